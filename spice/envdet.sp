@@ -10,7 +10,7 @@ xrset RSET VSS VSS rppd w=0.5u l=67u b=0 ; 35k, idle level near 0.37 V
 * INPUT FOLLOWER
 * The sink current is the slew limit of BUFFER. Keep wiring on BUFFER and GATE under about 20 fF,
 * or the follower clips at -25 dBm and the rise falls.
-xmfollower VDD RFOUT BUFFER VSS sg13_lv_nmos w=12u l=0.13u ng=6 ; 7.6 fF at RFOUT
+xmfollower VDD RFOUT BUFFER VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1 ; 7.6 fF at RFOUT
 xmfollowsink BUFFER IBIAS VSS VSS sg13_lv_nmos w=24u l=2u ng=4 ; 120 uA, 25 fF at 0.26 V peak
 
 * RECTIFIER
