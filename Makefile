@@ -2,8 +2,12 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := lna_ac isense_dc isense_loop ved_step top_tran
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+BLOCKS := lna isense envdet
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all tt test signoff check lock clean $(BENCHES)
+.PHONY: all tt test signoff check lock clean layout $(BENCHES)
 
 all: tt
 
@@ -13,6 +17,13 @@ tt:
 
 $(BENCHES):
 	$(SIGNOFF) sim signoff/crestsense.toml $@ --corner $(CORNER)
+
+# the drawn leaves, from the kit's device cells
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py layout/common.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py $@
 
 test:
 	tclsh tests/run.tcl
