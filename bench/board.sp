@@ -1,7 +1,7 @@
 .subckt board BOARD RFIN RFOUT VCS VED IREF IBIAS IREFSET IBIASSET VDD VREFSUPPLY VSS
 
 * input
-xlg BOARD RFIN coil l=6n q=20 ; off-chip gate coil
+xlg BOARD RFIN coil l=7n q=20 ; off-chip gate coil
 cpad RFIN VSS 150f ; pad and ESD budget
 
 * mixer input behind its DC block

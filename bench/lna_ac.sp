@@ -11,7 +11,8 @@ ibias ibiasset 0 10u
 vsource emf 0 dc 0 ac 1
 rsrc emf board 50 dtemp={source_dtemp}
 xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board
-xdut rfin rfout vdd 0 iref ibias vcs ved crestsense
+rtone tone 0 50 ; tone driver off
+xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
 
 .control
 set wr_vecnames

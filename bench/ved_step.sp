@@ -1,4 +1,4 @@
-ved_step: envelope-detector and current-sensor response to tone steps at 2.44 GHz
+ved_step: envelope-detector response and output swing as the board drive steps at 2.44 GHz
 
 .include spice/crestsense.sp
 .include bench/board.sp
@@ -18,15 +18,16 @@ vamplitude amplitude 0 pwl(0 0 150n 0 150.02n {emf35} 300n {emf35} 300.02n {emf3
 bsource emf 0 v=v(amplitude)*sin(2*pi*2.44e9*time)
 rsrc emf board 50 dtemp={source_dtemp}
 xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board
-xdut rfin rfout vdd 0 iref ibias vcs ved crestsense
+rtone tone 0 50 ; tone driver off
+xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
 
 .control
 set wr_vecnames
 set wr_singlescale
-save v(ved) v(vcs) v(rfout) v(vdd) @n.xdut.xcore.xlna.xm2.nsg13_lv_nmos[vth]
+save v(ved) v(rfout) v(vdd) @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth]
 tran 20p 600n 0 20p
-let gate_less_vth = v(vdd) - @n.xdut.xcore.xlna.xm2.nsg13_lv_nmos[vth]
-wrdata ved_step.tran.dat v(ved) v(vcs) v(rfout) gate_less_vth
+let gate_less_vth = v(vdd) - @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth]
+wrdata ved_step.tran.dat v(ved) v(rfout) gate_less_vth
 .endc
 
 .end

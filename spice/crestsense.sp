@@ -3,8 +3,8 @@
 * CORE
 * AOUT and PG stay apart here so that the loop-gain bench can open the sensor loop between the
 * amplifier output and the copy transistor's gate. crestsense below ties them together.
-.subckt crestsense_core RFIN RFOUT VDD VSS IREF IBIAS VCS VED AOUT PG
-xlna RFIN gate source RFOUT VDD VDDL VSS IREF lna
+.subckt crestsense_core RFIN TONE RFOUT VDD VSS IREF IBIAS VCS VED AOUT PG
+xlna RFIN TONE gate source RFOUT VDD VDDL VSS IREF lna
 xls source VSS coil l=1.1n q=10
 xld VDDL RFOUT coil l=5n q=10
 xisense VDD VDDL VSS IBIAS VCS AOUT PG isense
@@ -17,6 +17,6 @@ xwrfout RFOUT VSS cparasitic c=20f
 xwvddl VDDL VSS cparasitic c=50f
 .ends crestsense_core
 
-.subckt crestsense RFIN RFOUT VDD VSS IREF IBIAS VCS VED
-xcore RFIN RFOUT VDD VSS IREF IBIAS VCS VED ampout ampout crestsense_core
+.subckt crestsense RFIN TONE RFOUT VDD VSS IREF IBIAS VCS VED
+xcore RFIN TONE RFOUT VDD VSS IREF IBIAS VCS VED ampout ampout crestsense_core
 .ends crestsense
