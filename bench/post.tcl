@@ -48,11 +48,31 @@ proc post::lna_ac {folder} {
     }
 }
 
+proc post::lna_cell {folder} {
+    variable tone
+    set ac [table $folder lna_cell.ac.dat]
+    figure gain_db %.3f {
+        measure::gain_db [measure::column $ac frequency] [measure::complex_column $ac v(rfout)] \
+            [measure::complex_column $ac v(rfin)] $tone
+    }
+}
+
 proc post::isense_dc {folder} {
     set sweep [table $folder isense_dc.dc.dat]
     figure lin_err_pct %.4f {
         set currents {}
         foreach i [measure::column $sweep irs] {
+            lappend currents [expr {abs($i)}]
+        }
+        measure::line_error_pct $currents [measure::column $sweep v(vcs)] 3e-3 9e-3
+    }
+}
+
+proc post::isense_cell {folder} {
+    set sweep [table $folder isense_cell.dc.dat]
+    figure lin_err_pct %.4f {
+        set currents {}
+        foreach i [measure::column $sweep isupply] {
             lappend currents [expr {abs($i)}]
         }
         measure::line_error_pct $currents [measure::column $sweep v(vcs)] 3e-3 9e-3
@@ -88,18 +108,12 @@ proc post::ved_step {folder} {
     set run [table $folder ved_step.tran.dat]
     set times [measure::column $run time]
     set ved [measure::column $run v(ved)]
-    set vcs [measure::column $run v(vcs)]
     set rfout [measure::column $run v(rfout)]
     # segment ends: tone off, -35, -30 and -25 dBm
     lassign {150e-9 300e-9 450e-9 600e-9} off m35 m30 m25
     figure rise_mv %.3f {
         expr {1e3 * ([measure::mean $times $ved {*}[tail_window $m25]] - [measure::mean $times $ved {*}[tail_window $m35]])}
     }
-    figure tone_rise_mv %.3f {
-        expr {1e3 * ([measure::mean $times $ved {*}[tail_window $m30]] - [measure::mean $times $ved {*}[tail_window $off]])}
-    }
-    figure vcs_off_v %.5f {measure::mean $times $vcs {*}[tail_window $off]}
-    figure vcs_on_v %.5f {measure::mean $times $vcs {*}[tail_window $m30]}
     foreach {name stop} [list m30 $m30 m25 $m25] {
         figure rfout_peak_${name}_v %.4f {
             expr {([measure::maximum $times $rfout {*}[tail_window $stop]] - [measure::minimum $times $rfout {*}[tail_window $stop]]) / 2.0}
@@ -110,6 +124,31 @@ proc post::ved_step {folder} {
             expr {[measure::minimum $times $rfout {*}[tail_window $stop]] - $edge}
         }
     }
+}
+
+proc post::envdet_cell {folder} {
+    set run [table $folder envdet_cell.tran.dat]
+    set times [measure::column $run time]
+    set ved [measure::column $run v(ved)]
+    # segment ends: -35 and -25 dBm
+    lassign {150e-9 300e-9} m35 m25
+    figure rise_mv %.3f {
+        expr {1e3 * ([measure::mean $times $ved {*}[tail_window $m25]] - [measure::mean $times $ved {*}[tail_window $m35]])}
+    }
+}
+
+proc post::tone_step {folder} {
+    set run [table $folder tone_step.tran.dat]
+    set times [measure::column $run time]
+    set ved [measure::column $run v(ved)]
+    set vcs [measure::column $run v(vcs)]
+    # segment ends: tone off, tone on
+    lassign {150e-9 300e-9} off on
+    figure tone_rise_mv %.3f {
+        expr {1e3 * ([measure::mean $times $ved {*}[tail_window $on]] - [measure::mean $times $ved {*}[tail_window $off]])}
+    }
+    figure vcs_off_v %.5f {measure::mean $times $vcs {*}[tail_window $off]}
+    figure vcs_on_v %.5f {measure::mean $times $vcs {*}[tail_window $on]}
 }
 
 proc post::top_tran {folder} {
@@ -141,7 +180,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         set folder $env(SIGNOFF_DIR)
     }
-    if {$bench ni {lna_ac isense_dc isense_loop ved_step top_tran}} {
+    if {$bench ni {lna_ac isense_dc isense_loop ved_step tone_step top_tran isense_cell envdet_cell lna_cell}} {
         puts stderr "no bench '$bench'"
         exit 2
     }

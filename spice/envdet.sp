@@ -5,19 +5,27 @@ xmfeed PGATE IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ; 10 uA
 xmpdiode PGATE PGATE VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ; wide for 0.15 V saturation at 1.14 V
 xmpsource BIAS PGATE VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ; 10 uA into the replica
 xmreplica BIAS BIAS RSET VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; rectifier current density
-xrset RSET VSS VSS rppd w=0.5u l=67u b=0 ; 35k, idle level near 0.37 V
+* RSET and RGATE are four straight segments each, sized to keep the resistance of one 67u and one 60u
+* body (each further segment adds two contact ends of 70 ohm).
+xrset1 RSET RSET_1 VSS rppd w=0.5u l=16.55u b=0 ; 35k in all, idle level near 0.37 V
+xrset2 RSET_1 RSET_2 VSS rppd w=0.5u l=16.55u b=0
+xrset3 RSET_2 RSET_3 VSS rppd w=0.5u l=16.55u b=0
+xrset4 RSET_3 VSS VSS rppd w=0.5u l=16.55u b=0
 
 * INPUT FOLLOWER
 * The sink current is the slew limit of BUFFER. Keep wiring on BUFFER and GATE under about 20 fF,
 * or the follower clips at -25 dBm and the rise falls.
 xmfollower VDD RFOUT BUFFER VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1 ; 7.6 fF at RFOUT
-xmfollowsink BUFFER IBIAS VSS VSS sg13_lv_nmos w=24u l=2u ng=4 ; 120 uA, 25 fF at 0.26 V peak
+xmfollowsink BUFFER IBIAS VSS VSS sg13_lv_nmos w=24u l=2u ng=12 ; 120 uA, 25 fF at 0.26 V peak
 
 * RECTIFIER
 xccouple GATE BUFFER cap_cmim w=8u l=8u ; 96 fF, bottom plate on the driven side
-xrgate BIAS GATE VSS rppd w=0.5u l=60u b=0 ; 31k, 3 ns with the coupling cap
+xrgate1 BIAS GATE_1 VSS rppd w=0.5u l=14.8u b=0 ; 31k in all, 3 ns with the coupling cap
+xrgate2 GATE_1 GATE_2 VSS rppd w=0.5u l=14.8u b=0
+xrgate3 GATE_2 GATE_3 VSS rppd w=0.5u l=14.8u b=0
+xrgate4 GATE_3 GATE VSS rppd w=0.5u l=14.8u b=0
 xmrectifier VDD GATE HOLD VSS sg13_lv_nmos w=16u l=0.13u ng=4 ; weak inversion at 40 uA
-xmholdsink HOLD IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=2 ; 40 uA
+xmholdsink HOLD IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=4 ; 40 uA
 xchold HOLD VSS cap_cmim w=18u l=18u ; 0.49 pF
 
 * LOW-PASS

@@ -387,7 +387,7 @@ test post-loop-missing {a missing run at 100 % fails} -body {
 } -result 1
 
 # Ved settles at 0.37, 0.38, 0.40 and 0.45 V over the four segments, with 1 mV of ripple at the tone.
-test post-ved-step {rises, sensor levels, peaks and downswing from a stepped run} -body {
+test post-ved-step {rise, peaks and downswing from a stepped run} -body {
     set folder $scratch/ved_step
     file mkdir $folder
     set w [expr {2 * acos(-1) * 2.44e9}]
@@ -406,11 +406,138 @@ test post-ved-step {rises, sensor levels, peaks and downswing from a stepped run
     foreach {-> name value} [regexp -all -inline {(\w+) = ([-0-9.]+)} $output] {
         dict set figures $name $value
     }
-    list $code [near [dict get $figures rise_mv] 70.0 0.01] [near [dict get $figures tone_rise_mv] 30.0 0.01] \
-        [dict get $figures vcs_off_v] [dict get $figures vcs_on_v] \
+    list $code [near [dict get $figures rise_mv] 70.0 0.01] \
         [near [dict get $figures rfout_peak_m30_v] 0.16 0.0005] [near [dict get $figures rfout_peak_m25_v] 0.29 0.0005] \
         [near [dict get $figures downswing_m30_v] 0.13 0.0005] [near [dict get $figures downswing_m25_v] 0.0 0.0005]
-} -result {0 1 1 0.40000 0.40100 1 1 1 1}
+} -result {0 1 1 1 1 1}
+
+# Ved settles at 0.37 V with the tone off and at 0.40 V with it on, with 1 mV of ripple at the tone.
+proc write_tone_run {folder off on} {
+    file mkdir $folder
+    set w [expr {2 * acos(-1) * 2.44e9}]
+    set rows {}
+    for {set k 0} {$k <= 15000} {incr k} {
+        set t [expr {$k * 20e-12}]
+        set tone [expr {$t > 150e-9}]
+        set ved [expr {($tone ? $on : $off) + 0.001 * sin($w * $t)}]
+        lappend rows [list $t $ved [expr {$tone ? 0.401 : 0.400}]]
+    }
+    write_table $folder/tone_step.tran.dat {time v(ved) v(vcs)} $rows
+}
+
+proc figures_of {output} {
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline {(\w+) = ([-0-9.]+)} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+test post-tone-step {tone rise and sensor levels from a tone step} -body {
+    write_tone_run $scratch/tone_step 0.37 0.40
+    lassign [run_post tone_step $scratch/tone_step] code output
+    set figures [figures_of $output]
+    list $code [near [dict get $figures tone_rise_mv] 30.0 0.01] [dict get $figures vcs_off_v] [dict get $figures vcs_on_v]
+} -result {0 1 0.40000 0.40100}
+
+test post-tone-step-fall {a Ved that falls with the tone on reads a negative rise} -body {
+    write_tone_run $scratch/tone_fall 0.40 0.37
+    lassign [run_post tone_step $scratch/tone_fall] code output
+    list $code [near [dict get [figures_of $output] tone_rise_mv] -30.0 0.01]
+} -result {0 1}
+
+test post-tone-step-short {a run that stops before the tone segment ends fails} -body {
+    write_tone_run $scratch/tone_short 0.37 0.40
+    set channel [open $scratch/tone_short/tone_step.tran.dat]
+    set lines [lrange [split [read $channel] "\n"] 0 10000]
+    close $channel
+    write_file $scratch/tone_short/tone_step.tran.dat [join $lines "\n"]
+    lassign [run_post tone_step $scratch/tone_short] code output
+    list $code [regexp {tone_rise_mv =} $output]
+} -result {1 0}
+
+# Vcs over 21 even steps of the LNA current from 3 to 9 mA, with a bow of c at the ends: the error is
+# c (1 - 7.7 / 21) over the line's span of 0.4 V, as in line-bowed.
+proc write_cell_sweep {folder c} {
+    file mkdir $folder
+    set rows {}
+    for {set k -12} {$k <= 12} {incr k} {
+        set u [expr {$k / 10.0}]
+        set vcs [expr {abs($k) > 10 ? 0.4 + 0.2 * $u + 0.5 : 0.4 + 0.2 * $u + $c * $u * $u}]
+        lappend rows [list [expr {6e-3 + 3e-3 * $u}] $vcs [expr {6e-3 + 3e-3 * $u}]]
+    }
+    write_table $folder/isense_cell.dc.dat {i-sweep v(vcs) isupply} $rows
+}
+
+test post-cell-straight {a straight Vcs reads no error} -body {
+    write_cell_sweep $scratch/cell_straight 0.0
+    run_post isense_cell $scratch/cell_straight
+} -result {0 {lin_err_pct = 0.0000}}
+
+test post-cell-bowed {a bowed Vcs reads its known error, points outside 3 to 9 mA left out} -body {
+    write_cell_sweep $scratch/cell_bowed 0.004
+    run_post isense_cell $scratch/cell_bowed
+} -result {0 {lin_err_pct = 0.6333}}
+
+test post-cell-missing {a run without its table fails} -body {
+    file mkdir $scratch/cell_empty
+    lindex [run_post isense_cell $scratch/cell_empty] 0
+} -result 1
+
+# Ved settles at one level through the -35 dBm segment and another through the -25 dBm one, with 1 mV
+# of ripple at the tone.
+proc write_envdet_run {folder low high} {
+    file mkdir $folder
+    set w [expr {2 * acos(-1) * 2.44e9}]
+    set rows {}
+    for {set k 0} {$k <= 15000} {incr k} {
+        set t [expr {$k * 20e-12}]
+        lappend rows [list $t [expr {($t > 150e-9 ? $high : $low) + 0.001 * sin($w * $t)}]]
+    }
+    write_table $folder/envdet_cell.tran.dat {time v(ved)} $rows
+}
+
+test post-envdet-rise {a Ved step of 70 mV reads its rise} -body {
+    write_envdet_run $scratch/envdet_rise 0.38 0.45
+    lassign [run_post envdet_cell $scratch/envdet_rise] code output
+    list $code [near [dict get [figures_of $output] rise_mv] 70.0 0.01]
+} -result {0 1}
+
+test post-envdet-swapped {segments in the other order read a negative rise} -body {
+    write_envdet_run $scratch/envdet_swapped 0.45 0.38
+    lassign [run_post envdet_cell $scratch/envdet_swapped] code output
+    list $code [near [dict get [figures_of $output] rise_mv] -70.0 0.01]
+} -result {0 1}
+
+test post-envdet-missing {a run without its table fails} -body {
+    file mkdir $scratch/envdet_empty
+    lindex [run_post envdet_cell $scratch/envdet_empty] 0
+} -result 1
+
+# A cell sweep whose output is 10 times its input at the tone, rotated by 90 degrees.
+proc write_lna_cell_run {folder input output} {
+    file mkdir $folder
+    set rows {}
+    foreach f {2.40e9 2.44e9 2.48e9} {
+        lappend rows [list $f {*}$input {*}$output 0.5 0.0]
+    }
+    write_table $folder/lna_cell.ac.dat {frequency v(rfin) v(rfin) v(rfout) v(rfout) v(board) v(board)} $rows
+}
+
+test post-lna-cell-gain {an output 10 times the input reads 20 dB} -body {
+    write_lna_cell_run $scratch/lna_cell {0.0 0.1} {0.6 0.8}
+    run_post lna_cell $scratch/lna_cell
+} -result {0 {gain_db = 20.000}}
+
+test post-lna-cell-swapped {input and output swapped read -20 dB} -body {
+    write_lna_cell_run $scratch/lna_cell_swapped {0.6 0.8} {0.0 0.1}
+    run_post lna_cell $scratch/lna_cell_swapped
+} -result {0 {gain_db = -20.000}}
+
+test post-lna-cell-missing {a run without its table fails} -body {
+    file mkdir $scratch/lna_cell_empty
+    lindex [run_post lna_cell $scratch/lna_cell_empty] 0
+} -result 1
 
 test post-missing {a run folder without its table prints no figure and fails} -body {
     file mkdir $scratch/empty
