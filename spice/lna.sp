@@ -1,7 +1,8 @@
 .subckt lna RFIN TONE GATE SOURCE RFOUT VDD VDDL VSS IREF
 
 * INPUT AND BIAS
-xcblk RFIN GATE cap_cmim w=58u l=58u ; 5 pF, small against Cgs
+* Cblk's top plate is GATE, so that the bottom plate's substrate capacitance loads the pad side.
+xcblk GATE RFIN cap_cmim w=58u l=58u ; 5 pF, small against Cgs
 xcinj TONE RFIN cap_cmim w=5.8u l=5.8u ; 50 fF, 1.3 kohm at 2.44 GHz
 xmb IREF IREF VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1 ; 1:73, short of 1:60 for the DC drop of Ls
 xcbias IREF VSS cap_cmim w=37u l=37u ; 2 pF shorts Mb noise
