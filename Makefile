@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 BLOCKS := lna isense envdet
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all tt test signoff check lock clean layout $(BENCHES)
+.PHONY: all tt test signoff check lock clean layout crossings $(BENCHES)
 
 all: tt
 
@@ -25,6 +25,10 @@ build/layout/%.gds: layout/%.py layout/common.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py $@
 
+# each block's shortest benches at the crossings, outside CI
+crossings:
+	tclsh bench/crossings.tcl doc/crossings.md 6
+
 test:
 	tclsh tests/run.tcl
 
@@ -34,7 +38,7 @@ signoff:
 	@grep -v '^\s*$$' signoff/pending | sed 's/^/  /'
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-check: test signoff
+check: layout test signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -17,10 +17,11 @@ xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vcs) @n.xdut.xcore.xisense.xrs1.nr1[ibody] @n.xdut.xcore.xisense.xrs2.nr1[ibody] @n.xdut.xcore.xisense.xrs3.nr1[ibody] @n.xdut.xcore.xisense.xrs4.nr1[ibody] @n.xdut.xcore.xisense.xrs5.nr1[ibody] @n.xdut.xcore.xisense.xrs6.nr1[ibody] @n.xdut.xcore.xisense.xrs7.nr1[ibody] @n.xdut.xcore.xisense.xrs8.nr1[ibody] @n.xdut.xcore.xisense.xrs9.nr1[ibody]
+save v(vcs) l.xdut.xcore.xls.l1#branch
 dc iref 30u 300u 1u
-* current through Rs, the sum of its nine segments
-let irs = @n.xdut.xcore.xisense.xrs1.nr1[ibody] + @n.xdut.xcore.xisense.xrs2.nr1[ibody] + @n.xdut.xcore.xisense.xrs3.nr1[ibody] + @n.xdut.xcore.xisense.xrs4.nr1[ibody] + @n.xdut.xcore.xisense.xrs5.nr1[ibody] + @n.xdut.xcore.xisense.xrs6.nr1[ibody] + @n.xdut.xcore.xisense.xrs7.nr1[ibody] + @n.xdut.xcore.xisense.xrs8.nr1[ibody] + @n.xdut.xcore.xisense.xrs9.nr1[ibody]
+* At DC the current through Rs is the LNA's drain current, which leaves through Ls: VDDL has no other
+* DC load, and the drawn leaves offer no device probes.
+let irs = l.xdut.xcore.xls.l1#branch
 wrdata isense_dc.dc.dat v(vcs) irs
 .endc
 

@@ -110,7 +110,7 @@ proc post::ved_step {folder} {
     set ved [measure::column $run v(ved)]
     set rfout [measure::column $run v(rfout)]
     # segment ends: tone off, -35, -30 and -25 dBm
-    lassign {150e-9 300e-9 450e-9 600e-9} off m35 m30 m25
+    lassign {50e-9 200e-9 350e-9 500e-9} off m35 m30 m25
     figure rise_mv %.3f {
         expr {1e3 * ([measure::mean $times $ved {*}[tail_window $m25]] - [measure::mean $times $ved {*}[tail_window $m35]])}
     }

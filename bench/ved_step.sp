@@ -13,20 +13,25 @@ vrefsupply vrefsupply 0 {vdd}
 iref irefset 0 100u
 ibias ibiasset 0 10u
 
-* tone off, then -35, -30 and -25 dBm, 150 ns each
-vamplitude amplitude 0 pwl(0 0 150n 0 150.02n {emf35} 300n {emf35} 300.02n {emf30} 450n {emf30} 450.02n {emf25} 600n {emf25})
+* tone off for 50 ns, then -35, -30 and -25 dBm for 150 ns each
+vamplitude amplitude 0 pwl(0 0 50n 0 50.02n {emf35} 200n {emf35} 200.02n {emf30} 350n {emf30} 350.02n {emf25} 500n {emf25})
 bsource emf 0 v=v(amplitude)*sin(2*pi*2.44e9*time)
 rsrc emf board 50 dtemp={source_dtemp}
 xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board
 rtone tone 0 50 ; tone driver off
 xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
 
+* M2 threshold: one finger of M2 outside the IP, held at M2's own terminal voltages
+ereplicadrain replicadrain 0 rfout 0 1
+ereplicasource replicasource 0 xdut.xcore.xlna.cascode 0 1
+xreplica replicadrain vdd replicasource 0 sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1 pre_layout=0 ; as extracted
+
 .control
 set wr_vecnames
 set wr_singlescale
-save v(ved) v(rfout) v(vdd) @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth]
-tran 20p 600n 0 20p
-let gate_less_vth = v(vdd) - @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth]
+save v(ved) v(rfout) v(vdd) @n.xreplica.nsg13_lv_nmos[vth]
+tran 20p 500n 0 20p
+let gate_less_vth = v(vdd) - @n.xreplica.nsg13_lv_nmos[vth]
 wrdata ved_step.tran.dat v(ved) v(rfout) gate_less_vth
 .endc
 

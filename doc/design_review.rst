@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before design work began, in passes on ordinary
 operation, on limits and mode changes, and on the budgets. Each finding below was worked as a
-concrete failing case. A second reading of the plan added the cases R2-1 to R2-3. The last column
+concrete failing case. A second reading, after the first circuit had landed, added the cases 12 to 19. The last column
 names the bench or test that covers each finding, and whether that check is built yet.
 
 .. list-table::
@@ -91,32 +91,62 @@ names the bench or test that covers each finding, and whether that check is buil
      - Settle wait, first conversion after a channel change discarded, ADC time-out with
        ``adc_error``, first-order lags in the model.
      - bist_tb (controller and model not built yet, listed).
-   * - R2-1
-     - The test tone has no defined injection node. In an AC run of the schematic at tt, -30 dBm
-       from the board gives 21.4 mV at RFIN, while the same available power from a 50 ohm
-       generator at the pad gives 13.9 mV. Left in place while off, that generator's 50 ohm
-       cuts the board-driven level to 6.5 mV. A near-square-law detector then rises about half as
-       much as a window taken from board drive assumes.
+   * - 12
+     - The LNA ran on the DC model of the MOS, which has no gate resistance, substrate network or
+       non-quasi-static charge. With rfmode=1 the same circuit read 15.8 dB and 3.24 dB NF at tt
+       against 18.0 dB and 1.08 dB.
      - serious
-     - Open. The tone's injection node, source impedance, level tolerance and off-state load are
-       to be defined before the windows are derived, and the off-state load added to every LNA
-       bench.
-     - Listed in signoff/pending (tone_injection).
-   * - R2-2
+     - M1, M2 and the detector's follower run the RF model (rfmode=1) and are drawn as the kit's
+       rfnmos cell, with 3 um fingers. The LNA was re-closed on it (tank near 250 ohm, Lg 7 nH).
+     - lna_ac at every corner; tests/rfmode.test reads the netlists that signoff simulates and
+       fails on any transistor on an RF net without rfmode=1.
+   * - 13
+     - The self-test tone had no injection point. Driven from the board, -30 dBm gave 21.4 mV at
+       RFIN, a 50 ohm generator at the pad gave 13.9 mV, and that generator's off-state 50 ohm
+       cut board-driven levels to 6.5 mV.
+     - serious
+     - A TONE pin drives RFIN through Cinj (50 fF cmim), 250 mV peak from 50 ohm. Every LNA bench
+       holds TONE at VSS through 50 ohm, and the match was re-made with Cinj in place.
+     - tone_step (tone_rise_mv, vcs_off_v, vcs_on_v); lna_ac with Cinj and the off-state load.
+   * - 14
      - Windows taken over the four corners miss the crossings. A ved_step run at ss, 1.14 V and
-       125 C with fast passives gave Vcs of 0.353 V against 0.419 V at slow_hot, and a tone rise
-       of 23.0 mV against 24.7 mV.
+       125 C with fast passives gave Vcs of 0.353 V against 0.419 V at slow_hot.
+     - serious
+     - The windows are to be derived over the corners, the crossings, the tone's +-1.5 dB, a 2:1
+       board VSWR and 30 mismatch samples, with the ADC tolerance as guard band.
+     - ``make crossings`` (doc/crossings.md) runs each block's shortest benches there. The window
+       target and bist_tb are not built yet (listed in signoff/pending).
+   * - 15
+     - The ADC's full scale was undefined: 0.4 V of Vcs reads code 341 at 1.2 V full scale and 410
+       at 1.0 V.
      - moderate
-     - The windows are to be derived over the crossings too (slow and fast transistors against
-       both passive extremes, at both supply and temperature ends, with mismatch).
-     - The window target (not built yet, listed).
-   * - R2-3
-     - The ADC's full scale is undefined: 0.4 V of Vcs reads code 341 at 1.2 V full scale and 410
-       at 1.0 V, so reset windows derived for one reference flag a healthy part on another.
-     - moderate
-     - The ADC's full scale, reference and tolerance are to be stated as an interface
-       requirement and used for the reset codes, the guard band and bist_tb.
+     - 10 bits, 1.0 V bandgap-referred full scale (+-1 %), INL within +-2 LSB, codes
+       round(V / 1.0 V * 1024), stated with the pins in the README.
      - bist_tb (not built yet, listed).
+   * - 16
+     - On the RF model the gain at slow_hot had 0.07 dB left before extraction.
+     - serious
+     - The tank shunt went to 590 ohm (a tank near 250 ohm). A 265 ohm tank was tried and lost the
+       RFOUT downswing at fast_cold, -25 dBm (doc/notes).
+     - lna_ac and ved_step (rfout_peak and downswing figures) at every corner.
+   * - 17
+     - 7 um fingers break the NF budget and the RF cell's 1 to 6 um range.
+     - serious
+     - 3 um fingers, 40 to an RF cell.
+     - lna_ac at every corner; LVS of the drawn lna (crestsense_drawn).
+   * - 18
+     - Shared diffusion between M1 and M2 cannot be drawn with the RF cell.
+     - serious
+     - M1 and M2 are two rfnmos cells each, in the PCell's own ptap ring, joined by a short
+       metal link whose capacitance the extraction carries.
+     - LVS of the drawn lna (crestsense_drawn).
+   * - 19
+     - A received signal during the test makes the verdict wrong: a burst that starts between the
+       tone-off and tone-on readings moves Ved by the whole tone rise.
+     - serious
+     - Off, on and off readings, accepted only when the two tone-off readings agree within the
+       guard band, retried, then reported as inconclusive, never detuned.
+     - bist_tb with a steady and a stepped interferer (not built yet, listed).
 
 Also confirmed: DRC, LVS and extraction run only in a configuration of kind analog, so the drawn
 leaves get their own configuration (crestsense_drawn) with its own locked limits when the layout

@@ -10,11 +10,6 @@ xld VDDL RFOUT coil l=5n q=10
 xisense VDD VDDL VSS IBIAS VCS AOUT PG isense
 xenvdet RFOUT VDD VSS IBIAS VED envdet
 
-* wire-load estimates until the blocks are drawn
-xwrfin RFIN VSS cparasitic c=30f
-xwgate gate VSS cparasitic c=15f
-xwrfout RFOUT VSS cparasitic c=20f
-xwvddl VDDL VSS cparasitic c=50f
 .ends crestsense_core
 
 .subckt crestsense RFIN TONE RFOUT VDD VSS IREF IBIAS VCS VED

@@ -386,15 +386,16 @@ test post-loop-missing {a missing run at 100 % fails} -body {
     lindex [run_post isense_loop $scratch/loop_gap] 0
 } -result 1
 
-# Ved settles at 0.37, 0.38, 0.40 and 0.45 V over the four segments, with 1 mV of ripple at the tone.
+# Ved settles at 0.37, 0.38, 0.40 and 0.45 V over a 50 ns segment and three of 150 ns, with 1 mV of
+# ripple at the tone.
 test post-ved-step {rise, peaks and downswing from a stepped run} -body {
     set folder $scratch/ved_step
     file mkdir $folder
     set w [expr {2 * acos(-1) * 2.44e9}]
     set rows {}
-    for {set k 0} {$k <= 30000} {incr k} {
+    for {set k 0} {$k <= 25000} {incr k} {
         set t [expr {$k * 20e-12}]
-        set segment [expr {min(3, max(0, int(($t - 1e-12) / 150e-9)))}]
+        set segment [expr {min(3, max(0, int(($t + 100e-9 - 1e-12) / 150e-9)))}]
         set ved [expr {[lindex {0.37 0.38 0.40 0.45} $segment] + 0.001 * sin($w * $t)}]
         set vcs [expr {$segment >= 2 ? 0.401 : 0.400}]
         set rfout [expr {1.09 - [lindex {0.0 0.09 0.16 0.29} $segment] * sin($w * $t)}]
