@@ -1,8 +1,8 @@
 envdet_cell: drawn envelope detector alone as its 2.44 GHz input steps from -35 to -25 dBm
 
-* RFOUT peak amplitudes at -35 and -25 dBm in the whole circuit at tt (ved_step on the schematic)
-.param rfout35=0.108
-.param rfout25=0.343
+* RFOUT peak amplitudes at -35 and -25 dBm in the whole circuit at tt (ved_step on the extraction)
+.param rfout35=0.113
+.param rfout25=0.366
 
 vsupply vdd 0 {vdd}
 vrefsupply vrefsupply 0 {vdd}

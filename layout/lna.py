@@ -237,7 +237,7 @@ def draw(path):
     port(top, "Metal3", x0 + PLATE_INSET, rfout_bar[0], x0 + PLATE_INSET + 1.5, rfout_bar[1], "RFOUT")
 
     rload_x = trim_left + 18.5 + 4.0
-    rload = device(top, "rppd", rload_x, y2 + 8.5, w="2u", l="4.4u", b="0")
+    rload = device(top, "rppd", rload_x, y2 + 8.5, w="2u", l="3.4u", b="0")
     low_head, high_head = sorted(boxes(rload, "Metal1"), key=lambda b: b.bottom)
     stack_x = low_head.center().x
     via_stack(top, stack_x, rfout_stack[1], "Metal1", "Metal3", 2, 2)

@@ -18,6 +18,6 @@ xm2b RFOUT VDD cascode VSS sg13_lv_nmos w=120u l=0.13u ng=40 rfmode=1
 xcvdd VDD VSS cap_cmim w=52u l=52u ; 4 pF cascode gate bypass
 
 * OUTPUT TANK
-xrload RFOUT VDDL VSS rppd w=2u l=4.4u b=0 ; 590 ohm, 250 ohm with Ld and mixer
+xrload RFOUT VDDL VSS rppd w=2u l=3.4u b=0 ; 460 ohm, 220 ohm with Ld and mixer
 xctrim RFOUT VDDL cap_cmim w=18.5u l=18.5u ; tunes 5 nH near 2.48 GHz at tt, 2.41 GHz on slow caps
 .ends lna

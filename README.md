@@ -5,13 +5,14 @@ inductively degenerated cascode LNA in sg13_lv MOS at 1.2 V that drives a mixer 
 two sensors that let a radio chip check its receive path at power-up and in the field without an RF
 tester. Vcs comes from a high-side current sensor on the LNA supply, and Ved comes from an envelope
 detector on the output. Both are low-frequency voltages for the chip's housekeeping ADC, and together
-they flag a dead or detuned amplifier.
+they flag a dead or detuned amplifier. The self-test tone comes from the radio itself through the TONE
+pin, so the check works with the antenna connected.
 
 ```
  board                          | crestsense
  50 ohm -- Lg (off-chip, Q 20) -- RFIN --Cblk--+-- M1 --- M2 --+-- RFOUT --> mixer (100 fF || 1 kohm)
-                                pad            |   |      |    |      \--> envdet --> VED
-                                        Rb -- Mb  Ls (Q 10)  Ld (Q 10) to VDDL
+                                pad  |         |   |      |    |      \--> envdet --> VED
+                        TONE --Cinj--+  Rb -- Mb  Ls (Q 10)  Ld (Q 10) to VDDL
                                                |   to VSS
                                              IREF
  VDD --+-- Rs (rppd, 10 ohm) -- VDDL --+-- Cdec (cmim, 59 pF) -- VSS
@@ -20,14 +21,17 @@ they flag a dead or detuned amplifier.
                  A -- Mp -- VCS -- Rout -- VSS            Vcs = I_LNA * Rs * Rout / R1
 ```
 
-Every bias comes from the reference currents IREF (the LNA) or IBIAS (both sensors), so no block is
-self-biased and no block needs a start-up circuit.
+M1, M2 and the detector's input follower are the kit's RF transistors. They run the RF model
+(rfmode=1) in every simulation and are drawn as the rfnmos cell, with 3 um fingers. Every bias comes
+from the reference currents IREF (the LNA) or IBIAS (both sensors), so no block is self-biased and no
+block needs a start-up circuit.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN | input | RF input pad; the off-chip gate coil Lg lands here |
+| RFIN | input | RF input pad; the off-chip gate coil Lg (7 nH) lands here |
+| TONE | input | the radio's 2.44 GHz test tone, 250 mV peak from 50 ohm when on, held at VSS through 50 ohm when off |
 | RFOUT | output | LNA output node, drives the mixer input |
 | VDD, VSS | supply | 1.2 V (1.14 to 1.26 V), ground |
 | IREF | input | LNA bias reference, 100 uA sunk |
@@ -35,18 +39,52 @@ self-biased and no block needs a start-up circuit.
 | VCS | output | current-sensor voltage, 0.2 to 0.6 V over 50 to 150 % of the 6 mA LNA current, into 2 pF |
 | VED | output | envelope-detector voltage, into 2 pF |
 
+## Test tone and ADC
+
+The tone enters RFIN through Cinj, a 50 fF cmim whose 1.3 kohm at 2.44 GHz makes it a current source
+into the pad node, so its level hardly depends on the board. 250 mV at TONE puts about the same
+signal on RFIN as -30 dBm from the board. The tone's level tolerance is +-1.5 dB, and the board may
+present a 2:1 VSWR. With the tone off, Cinj and the driver's 50 ohm are part of the pad load, and
+every LNA bench carries them. During a self-test about -30 dBm leaves through the antenna for a few
+microseconds.
+
+Vcs and Ved are read by the chip's housekeeping ADC: 10 bits, referred to the bandgap with a 1.0 V
+full scale (+-1 %), INL within +-2 LSB, codes round(V / 1.0 V * 1024). A supply-referred ADC is not
+supported.
+
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| lna | spice/lna.sp | M1 (60 fingers, 6 mA), cascode M2 with its gate on VDD, mirror Mb and Rb from IREF, Cblk at the pad, rppd shunt and cmim trim on RFOUT returned to VDDL |
+| lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate on VDD with a cmim bypass, mirror Mb and Rb from IREF, Cblk at the pad, Cinj from TONE, rppd shunt and cmim trim on RFOUT returned to VDDL (a 250 ohm tank) |
 | isense | spice/isense.sp | Rs (nine rppd segments), Cdec, two-stage Miller amplifier with a folded NMOS input pair, RC low-passes on both inputs, copy PMOS Mp, R1 and Rout from one rppd unit |
-| envdet | spice/envdet.sp | source follower (7.6 fF on RFOUT), coupled NMOS rectifier, 20 ns RC low-pass |
+| envdet | spice/envdet.sp | RF source follower (7.6 fF on RFOUT), coupled NMOS rectifier, 20 ns RC low-pass |
 | coil | spice/coil.sp | lumped L in series with R = 2 pi 2.44 GHz L / Q |
-| crestsense | spice/crestsense.sp | the three blocks, Ls = 1.1 nH and Ld = 5 nH, wire-load estimates on RFIN, the M1 gate, RFOUT and VDDL |
+| crestsense | spice/crestsense.sp | the three blocks with Ls = 1.1 nH and Ld = 5 nH; the wiring of each block comes from its extraction |
 
 The top is written as `crestsense_core`, which keeps the amplifier output (AOUT) and Mp's gate (PG)
 apart, and `crestsense`, which ties them. Only the loop-gain bench uses the core.
+
+## Layout
+
+`make layout` runs one KLayout script a leaf (layout/lna.py, layout/isense.py, layout/envdet.py, with
+the shared routines in layout/common.py). Each places the kit's SG13_dev cells and wires them into a
+leaf cell with its ports labelled on metal, and writes build/layout/CELL.gds. The coils stay lumped
+and the top is not drawn.
+
+| Leaf | Area | Matching and placement |
+|---|---|---|
+| lna | 18,516 um2 | M1 and M2 as four rfnmos cells, each in the ptap ring the cell draws, no shared diffusion; M1's source plates run straight to the SOURCE port; tank parts return to VDDL |
+| isense | 57,593 um2 | input pair in common centroid (gates A L L A A L L A), R1 and Rout from one 25-unit rppd array with a shorted dummy at each end, PMOS sources interleaved, the NMOS load mirror (one long gate each) side by side, Rs's nine segments side by side |
+| envdet | 2,446 um2 | follower as an rfnmos cell, IBIAS mirrors with equal 2 um fingers in one orientation, BUFFER and GATE wiring under 17 fF |
+
+![lna](doc/plots/lna.png)
+![isense](doc/plots/isense.png)
+![envdet](doc/plots/envdet.png)
+
+signoff/crestsense_drawn.toml checks the three leaves alone: DRC, LVS and extraction, and one
+short bench on each extracted leaf (lna_cell, isense_cell, envdet_cell). signoff/crestsense.toml
+lists the same layouts, so every row of the whole circuit runs on the extracted leaves.
 
 ## Results
 

@@ -9,3 +9,8 @@ We tried a longer cascode (l = 0.2 um) to raise its threshold. The lv NMOS has a
 effect, so the threshold fell instead and the margin went to -50 mV. M2 stays at 0.13 um, and the
 shunt went back to 590 ohm (2u x 4.4u, a 250 ohm tank). The -25 dBm margin is then 17 mV at
 fast_cold and 48 mV at tt on the schematic.
+
+The extracted leaves then read about 1 dB more gain than the schematic (see
+extraction-rf-fingers.md), and ved_step on the extraction put the -25 dBm troughs 13 mV below the
+edge at tt and 30 mV below it at fast_cold. The shunt was shortened to 460 ohm (2u x 3.4u, a 220 ohm
+tank). That gives back 0.9 dB on the extraction and leaves 16.1 dB at slow_hot on the schematic.
