@@ -28,17 +28,36 @@ proc post::tail_window {stop} {
     list [expr {$stop - $periods / $tone}] $stop
 }
 
+# Gain from the pad to RFOUT at the tone, from an AC table.
+proc post::pad_gain_db {ac} {
+    variable tone
+    measure::gain_db [measure::column $ac frequency] [measure::complex_column $ac v(rfout)] \
+        [measure::complex_column $ac v(rfin)] $tone
+}
+
+# Rise in mV of a settled level between the ends of two segments.
+proc post::rise_mv {times values low_end high_end} {
+    expr {1e3 * ([measure::mean $times $values {*}[tail_window $high_end]] -
+                 [measure::mean $times $values {*}[tail_window $low_end]])}
+}
+
+# Vcs line error over 50 to 150 % of 6 mA, against the current in the named column.
+proc post::linearity {folder name current} {
+    set sweep [table $folder $name]
+    figure lin_err_pct %.4f {
+        set currents [lmap i [measure::column $sweep $current] {expr {abs($i)}}]
+        measure::line_error_pct $currents [measure::column $sweep v(vcs)] 3e-3 9e-3
+    }
+}
+
 # BENCHES
 
 proc post::lna_ac {folder} {
     variable tone
     set ac [table $folder lna_ac.ac.dat]
-    set frequencies [measure::column $ac frequency]
-    figure gain_db %.3f {
-        measure::gain_db $frequencies [measure::complex_column $ac v(rfout)] [measure::complex_column $ac v(rfin)] $tone
-    }
+    figure gain_db %.3f {pad_gain_db $ac}
     figure s11_db %.3f {
-        measure::s11_worst_db $frequencies [measure::complex_column $ac v(board)] 2.40e9 2.48e9
+        measure::s11_worst_db [measure::column $ac frequency] [measure::complex_column $ac v(board)] 2.40e9 2.48e9
     }
     set noise [table $folder lna_ac.noise.dat]
     figure nf_db %.3f {
@@ -49,34 +68,16 @@ proc post::lna_ac {folder} {
 }
 
 proc post::lna_cell {folder} {
-    variable tone
     set ac [table $folder lna_cell.ac.dat]
-    figure gain_db %.3f {
-        measure::gain_db [measure::column $ac frequency] [measure::complex_column $ac v(rfout)] \
-            [measure::complex_column $ac v(rfin)] $tone
-    }
+    figure gain_db %.3f {pad_gain_db $ac}
 }
 
 proc post::isense_dc {folder} {
-    set sweep [table $folder isense_dc.dc.dat]
-    figure lin_err_pct %.4f {
-        set currents {}
-        foreach i [measure::column $sweep irs] {
-            lappend currents [expr {abs($i)}]
-        }
-        measure::line_error_pct $currents [measure::column $sweep v(vcs)] 3e-3 9e-3
-    }
+    linearity $folder isense_dc.dc.dat irs
 }
 
 proc post::isense_cell {folder} {
-    set sweep [table $folder isense_cell.dc.dat]
-    figure lin_err_pct %.4f {
-        set currents {}
-        foreach i [measure::column $sweep isupply] {
-            lappend currents [expr {abs($i)}]
-        }
-        measure::line_error_pct $currents [measure::column $sweep v(vcs)] 3e-3 9e-3
-    }
+    linearity $folder isense_cell.dc.dat isupply
 }
 
 proc post::isense_loop {folder} {
@@ -104,16 +105,13 @@ proc post::isense_loop {folder} {
 }
 
 proc post::ved_step {folder} {
-    variable tone
     set run [table $folder ved_step.tran.dat]
     set times [measure::column $run time]
     set ved [measure::column $run v(ved)]
     set rfout [measure::column $run v(rfout)]
     # segment ends: tone off, -35, -30 and -25 dBm
     lassign {50e-9 200e-9 350e-9 500e-9} off m35 m30 m25
-    figure rise_mv %.3f {
-        expr {1e3 * ([measure::mean $times $ved {*}[tail_window $m25]] - [measure::mean $times $ved {*}[tail_window $m35]])}
-    }
+    figure rise_mv %.3f {rise_mv $times $ved $m35 $m25}
     foreach {name stop} [list m30 $m30 m25 $m25] {
         figure rfout_peak_${name}_v %.4f {
             expr {([measure::maximum $times $rfout {*}[tail_window $stop]] - [measure::minimum $times $rfout {*}[tail_window $stop]]) / 2.0}
@@ -132,9 +130,7 @@ proc post::envdet_cell {folder} {
     set ved [measure::column $run v(ved)]
     # segment ends: -35 and -25 dBm
     lassign {150e-9 300e-9} m35 m25
-    figure rise_mv %.3f {
-        expr {1e3 * ([measure::mean $times $ved {*}[tail_window $m25]] - [measure::mean $times $ved {*}[tail_window $m35]])}
-    }
+    figure rise_mv %.3f {rise_mv $times $ved $m35 $m25}
 }
 
 proc post::tone_step {folder} {
@@ -144,9 +140,7 @@ proc post::tone_step {folder} {
     set vcs [measure::column $run v(vcs)]
     # segment ends: tone off, tone on
     lassign {150e-9 300e-9} off on
-    figure tone_rise_mv %.3f {
-        expr {1e3 * ([measure::mean $times $ved {*}[tail_window $on]] - [measure::mean $times $ved {*}[tail_window $off]])}
-    }
+    figure tone_rise_mv %.3f {rise_mv $times $ved $off $on}
     figure vcs_off_v %.5f {measure::mean $times $vcs {*}[tail_window $off]}
     figure vcs_on_v %.5f {measure::mean $times $vcs {*}[tail_window $on]}
 }
