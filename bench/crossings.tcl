@@ -1,21 +1,17 @@
-# Runs each block's shortest benches at the crossings and writes the table of their figures.
-# Usage: tclsh bench/crossings.tcl OUTPUT.md [CORES]
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-set config signoff/crossings/crossings.toml
-set corners {ss_fastpass_hot ss_fastpass_cold ff_lowsupply_hot ff_slowpass_hot fs_cold fs_hot sf_cold sf_hot}
-set benches {lna_ac isense_dc isense_loop ved_step tone_step}
-set samples 5
+namespace eval crossings {
+    variable config signoff/crossings/crossings.toml
+    variable corners {ss_fastpass_hot ss_fastpass_cold ff_lowsupply_hot ff_slowpass_hot fs_cold fs_hot sf_cold sf_hot}
+    variable benches {lna_ac isense_dc isense_loop ved_step tone_step}
+    variable samples 5
+}
 
 # LIMITS
-# The rows of the locked limits that judge a bench figure, as figure to {min max}.
-proc row_limits {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+
+# The binding rows of a limits file that judge a bench figure, as BENCH.FIGURE to {min max}.
+proc crossings::row_limits {text} {
     set limits [dict create]
     foreach block [lrange [split $text "\["] 1 end] {
-        if {![regexp {^\[spec\]\]} "\[$block"] || ![regexp {figure = "(\w+)\.(\w+)"} $block -> bench name]} {
+        if {![string match {\[spec\]\]*} "\[$block"] || ![regexp {figure = "(\w+)\.(\w+)"} $block -> bench name]} {
             continue
         }
         if {[regexp {stretch = true} $block]} {
@@ -23,132 +19,171 @@ proc row_limits {path} {
         }
         set low ""
         set high ""
-        regexp {\nmin = ([-0-9.]+)} $block -> low
-        regexp {\nmax = ([-0-9.]+)} $block -> high
+        regexp {\nmin = ([-0-9.eE+]+)} $block -> low
+        regexp {\nmax = ([-0-9.eE+]+)} $block -> high
+        if {$low eq "" && $high eq ""} {
+            error "the row on $bench.$name has no bound"
+        }
         dict set limits $bench.$name [list $low $high]
+    }
+    if {[dict size $limits] == 0} {
+        error "no row judges a bench figure"
     }
     return $limits
 }
 
-# The figures a post script printed, as a dict.
-proc read_figures {path} {
+# The figures that a post script printed, as a dict; a line of another form fails.
+proc crossings::read_figures {path} {
     if {![file readable $path]} {
-        return {}
+        error "no figures in $path"
     }
     set channel [open $path]
-    set figures [dict create]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {^(\w+) = ([-0-9.eE+]+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
+    set text [string trim [read $channel]]
     close $channel
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^(\w+) = ([-0-9.eE+]+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path: '$line' is no figure"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "no figures in $path"
+    }
     return $figures
 }
 
-proc misses {value limit} {
+proc crossings::misses {value limit} {
     lassign $limit low high
     expr {($low ne "" && $value < $low) || ($high ne "" && $value > $high)}
 }
 
-# RUNS
-cd $root
-lassign $argv output cores
-if {$output eq ""} {
-    puts stderr "usage: tclsh bench/crossings.tcl OUTPUT.md \[CORES\]"
-    exit 2
-}
-if {$cores eq ""} {
-    set cores 4
-}
-set commands {}
-foreach bench $benches {
-    # mismatch only where a row asks for it
-    set count [expr {$bench eq "isense_dc" ? $samples : 0}]
-    set command [list signoff sim $config $bench --corner [join $corners ,] --samples $count -j $cores]
-    lappend commands [join $command]
-    if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
-        puts stderr "$bench: $message"
+# The worse of two samples against a row's bound; without a bound, the later one.
+proc crossings::worse {kept value limit} {
+    lassign $limit low high
+    if {$kept eq "" || ($low eq "" && $high eq "")} {
+        return $value
     }
+    if {$low ne ""} {
+        return [expr {min($kept, $value)}]
+    }
+    expr {max($kept, $value)}
+}
+
+# RUNS
+
+proc crossings::run {cores} {
+    variable config
+    variable corners
+    variable benches
+    variable samples
+    set commands {}
+    foreach bench $benches {
+        # mismatch only where a row asks for it
+        set count [expr {$bench eq "isense_dc" ? $samples : 0}]
+        set command [list signoff sim $config $bench --corner [join $corners ,] --samples $count -j $cores]
+        lappend commands [join $command]
+        if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
+            puts stderr "$bench: $message"
+        }
+    }
+    return $commands
 }
 
 # TABLE
-set limits [row_limits signoff/crestsense.limits.toml]
-set columns {}
-set table [dict create]
-set failures 0
-foreach bench $benches {
-    foreach corner $corners {
-        set folder [file join build signoff crossings.sim.$bench spec $bench]
-        set runs [lsort [glob -nocomplain -directory $folder -type d "${corner}" "${corner}_sample_*"]]
-        if {[llength $runs] == 0} {
-            dict set table $corner $bench.run "no run"
-            incr failures
-            continue
-        }
-        foreach run $runs {
-            set figures [read_figures [file join $run post.log]]
-            if {[dict size $figures] == 0} {
-                dict set table $corner $bench.run "failed"
+
+proc crossings::write_table {output commands limits} {
+    variable corners
+    variable benches
+    set columns {}
+    set table [dict create]
+    set failures 0
+    foreach bench $benches {
+        foreach corner $corners {
+            set folder [file join build signoff crossings.sim.$bench spec $bench]
+            set runs [lsort [glob -nocomplain -directory $folder -type d $corner ${corner}_sample_*]]
+            if {[llength $runs] == 0} {
+                dict set table $corner $bench.run "no run"
                 incr failures
             }
-            dict for {name value} $figures {
-                set key $bench.$name
-                if {$key ni $columns} {
-                    lappend columns $key
+            foreach run $runs {
+                if {[catch {read_figures [file join $run post.log]} figures]} {
+                    dict set table $corner $bench.run "failed"
+                    incr failures
+                    continue
                 }
-                # the worst sample against the row, else the last
-                if {[dict exists $table $corner $key] && [dict exists $limits $key]} {
-                    lassign [dict get $limits $key] low high
-                    set kept [dict get $table $corner $key]
-                    if {($low ne "" && $value > $kept) || ($high ne "" && $value < $kept)} {
-                        continue
+                dict for {name value} $figures {
+                    set key $bench.$name
+                    if {$key ni $columns} {
+                        lappend columns $key
                     }
+                    set limit [expr {[dict exists $limits $key] ? [dict get $limits $key] : {{} {}}}]
+                    set kept [expr {[dict exists $table $corner $key] ? [dict get $table $corner $key] : ""}]
+                    dict set table $corner $key [worse $kept $value $limit]
                 }
-                dict set table $corner $key $value
             }
         }
     }
+
+    set channel [open $output w]
+    puts $channel "# Crossings\n"
+    puts $channel "Each block's shortest benches at the crossings of process, passives, supply and temperature, on the"
+    puts $channel "netlists that signoff/crestsense.toml simulates (the extraction of each drawn leaf). isense_dc takes"
+    puts $channel "the worst of its mismatch samples. A figure that misses its row is marked **(miss)**.\n"
+    puts $channel "| Corner | Process | Supply | Temperature | Passives |"
+    puts $channel "|---|---|---|---|---|"
+    foreach row {
+        {ss_fastpass_hot ss 1.14 125 fast} {ss_fastpass_cold ss 1.14 -40 fast} {ff_lowsupply_hot ff 1.14 125 fast}
+        {ff_slowpass_hot ff 1.14 125 slow} {fs_cold fs 1.20 -40 typical} {fs_hot fs 1.20 125 typical}
+        {sf_cold sf 1.20 -40 typical} {sf_hot sf 1.20 125 typical}
+    } {
+        lassign $row name process vdd temp passives
+        puts $channel "| $name | $process | $vdd V | $temp C | $passives |"
+    }
+    puts $channel ""
+    puts $channel "| Figure | [join $corners { | }] |"
+    puts $channel "|---[string repeat {|---} [llength $corners]]|"
+    foreach key $columns {
+        set cells {}
+        foreach corner $corners {
+            set bench [lindex [split $key .] 0]
+            if {[dict exists $table $corner $bench.run]} {
+                lappend cells [dict get $table $corner $bench.run]
+            } elseif {![dict exists $table $corner $key]} {
+                lappend cells "-"
+            } elseif {[dict exists $limits $key] && [misses [dict get $table $corner $key] [dict get $limits $key]]} {
+                lappend cells "[dict get $table $corner $key] **(miss)**"
+                incr failures
+            } else {
+                lappend cells [dict get $table $corner $key]
+            }
+        }
+        puts $channel "| $key | [join $cells { | }] |"
+    }
+    puts $channel "\nMade by `make crossings`, which ran:\n"
+    foreach command $commands {
+        puts $channel "    $command"
+    }
+    close $channel
+    return $failures
 }
 
-set channel [open $output w]
-puts $channel "# Crossings\n"
-puts $channel "Each block's shortest benches at the crossings of process, passives, supply and temperature, on the"
-puts $channel "netlists that signoff/crestsense.toml simulates (the schematic, or the extraction of each drawn leaf)."
-puts $channel "isense_dc takes the worst of $samples mismatch samples. A figure that misses its row is marked **(miss)**.\n"
-puts $channel "| Corner | Process | Supply | Temperature | Passives |"
-puts $channel "|---|---|---|---|---|"
-foreach row {
-    {ss_fastpass_hot ss 1.14 125 fast} {ss_fastpass_cold ss 1.14 -40 fast} {ff_lowsupply_hot ff 1.14 125 fast}
-    {ff_slowpass_hot ff 1.14 125 slow} {fs_cold fs 1.20 -40 typical} {fs_hot fs 1.20 125 typical}
-    {sf_cold sf 1.20 -40 typical} {sf_hot sf 1.20 125 typical}
-} {
-    lassign $row name process vdd temp passives
-    puts $channel "| $name | $process | $vdd V | $temp C | $passives |"
-}
-puts $channel ""
-puts $channel "| Figure | [join $corners { | }] |"
-puts $channel "|---[string repeat {|---} [llength $corners]]|"
-foreach key $columns {
-    set cells {}
-    foreach corner $corners {
-        if {![dict exists $table $corner $key]} {
-            lappend cells [expr {[dict exists $table $corner [lindex [split $key .] 0].run] ? [dict get $table $corner [lindex [split $key .] 0].run] : "-"}]
-            continue
-        }
-        set value [dict get $table $corner $key]
-        if {[dict exists $limits $key] && [misses $value [dict get $limits $key]]} {
-            lappend cells "$value **(miss)**"
-            incr failures
-        } else {
-            lappend cells $value
-        }
+# MAIN
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv output cores
+    if {$output eq ""} {
+        puts stderr "usage: tclsh bench/crossings.tcl OUTPUT.md \[CORES\]"
+        exit 2
     }
-    puts $channel "| $key | [join $cells { | }] |"
+    if {$cores eq ""} {
+        set cores 4
+    }
+    cd [file dirname [file dirname [file normalize [info script]]]]
+    set channel [open signoff/crestsense.limits.toml]
+    set limits [crossings::row_limits [read $channel]]
+    close $channel
+    set commands [crossings::run $cores]
+    set failures [crossings::write_table $output $commands $limits]
+    puts "crossings: $failures figures missed or failed; table in $output"
 }
-puts $channel "\nMade by \`make crossings\`, which ran:\n"
-foreach command $commands {
-    puts $channel "    $command"
-}
-close $channel
-puts "crossings: $failures figures missed or failed; table in $output"

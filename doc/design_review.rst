@@ -97,7 +97,7 @@ names the bench or test that covers each finding, and whether that check is buil
        against 18.0 dB and 1.08 dB.
      - serious
      - M1, M2 and the detector's follower run the RF model (rfmode=1) and are drawn as the kit's
-       rfnmos cell, with 3 um fingers. The LNA was re-closed on it (tank near 250 ohm, Lg 7 nH).
+       rfnmos cell, with 3 um fingers. The LNA was re-closed on it (Lg 7 nH, Mb at 1:73).
      - lna_ac at every corner; tests/rfmode.test reads the netlists that signoff simulates and
        fails on any transistor on an RF net without rfmode=1.
    * - 13
@@ -126,9 +126,11 @@ names the bench or test that covers each finding, and whether that check is buil
    * - 16
      - On the RF model the gain at slow_hot had 0.07 dB left before extraction.
      - serious
-     - The tank shunt went to 590 ohm (a tank near 250 ohm). A 265 ohm tank was tried and lost the
-       RFOUT downswing at fast_cold, -25 dBm (doc/notes).
-     - lna_ac and ved_step (rfout_peak and downswing figures) at every corner.
+     - Re-closed on the RF model, the schematic reads 16.1 dB at slow_hot with a 220 ohm tank
+       (460 ohm shunt). Tanks of 250 and 265 ohm were tried: the extraction reads about 1 dB more
+       gain than the schematic, and both put M2 out of saturation at -25 dBm there (doc/notes).
+     - lna_ac at every corner on the extraction (signed off) and the schematic; ved_step
+       (rfout_peak and downswing figures) at every corner.
    * - 17
      - 7 um fingers break the NF budget and the RF cell's 1 to 6 um range.
      - serious

@@ -56,7 +56,7 @@ supported.
 
 | Block | File | Contents |
 |---|---|---|
-| lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate on VDD with a cmim bypass, mirror Mb and Rb from IREF, Cblk at the pad, Cinj from TONE, rppd shunt and cmim trim on RFOUT returned to VDDL (a 250 ohm tank) |
+| lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate on VDD with a cmim bypass, mirror Mb and Rb from IREF, Cblk at the pad, Cinj from TONE, rppd shunt and cmim trim on RFOUT returned to VDDL (a 220 ohm tank) |
 | isense | spice/isense.sp | Rs (nine rppd segments), Cdec, two-stage Miller amplifier with a folded NMOS input pair, RC low-passes on both inputs, copy PMOS Mp, R1 and Rout from one rppd unit |
 | envdet | spice/envdet.sp | RF source follower (7.6 fF on RFOUT), coupled NMOS rectifier, 20 ns RC low-pass |
 | coil | spice/coil.sp | lumped L in series with R = 2 pi 2.44 GHz L / Q |
@@ -88,42 +88,63 @@ lists the same layouts, so every row of the whole circuit runs on the extracted 
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/crestsense.toml` on the schematic
-(SPICE netlists with wire-load estimates, no layout extracted yet). The vcs_linearity row holds at
-each corner over 30 fixed-seed mismatch samples, and the worst sample is given.
+The signed-off figures come from one run of `signoff run signoff/crestsense.toml` on the extracted
+leaves (capacitance only, coils lumped). The schematic column comes from
+`signoff sim signoff/crestsense.toml lna_ac isense_dc isense_loop ved_step tone_step top_tran --schematic`
+on the same sources, which carries no wire-load estimates. vcs_linearity holds at each corner over 30
+fixed-seed mismatch samples, and the worst sample is given.
 
-| Figure | Bench | Limit | tt | Worst of four corners |
+| Figure | Bench | Limit | Extraction, tt | Extraction, worst of four | Schematic, worst of four |
+|---|---|---|---|---|---|
+| Gain, pad to RFOUT at 2.44 GHz | lna_ac | 15 dB min | 17.66 dB | 17.29 dB (fast_cold) | 16.14 dB (slow_hot) |
+| Noise figure at 2.44 GHz | lna_ac | 4.5 dB max | 1.10 dB | 1.49 dB (slow_hot) | 2.62 dB (slow_hot) |
+| S11, 2.40 to 2.48 GHz | lna_ac | -7 dB max | -12.4 dB | -12.3 dB (fast_cold) | -13.0 dB (fast_cold) |
+| Vcs linearity, 50 to 150 % | isense_dc | 2 % FS max | 0.003 % | 0.066 % (slow_hot) | 0.068 % (slow_hot) |
+| Sensor loop phase margin, worst of 50/100/150 % | isense_loop | 60 deg min | 69.7 deg | 66.7 deg (fast_cold) | 71.3 deg (fast_cold) |
+| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 74.4 mV | 62.9 mV (slow_hot) | 60.1 mV (slow_hot) |
+| Transient gain from power-up, -30 dBm | top_tran | 15 dB min | 17.48 dB | 16.92 dB (slow_hot) | 15.56 dB (slow_hot) |
+| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 7.62 mW | | 7.61 mW (tt) |
+
+The drawn leaves alone, from `signoff run signoff/crestsense_drawn.toml` (extraction, every corner):
+DRC clean and LVS matched for all three, lna_cell gain 17.21 dB (fast_cold), isense_cell line error
+0.019 % (slow_hot) and envdet_cell rise 69.2 mV (slow_hot), each the worst of four corners.
+
+Note that the extraction reads about 1 dB more gain and 0.9 dB less NF than the schematic, although
+both run the kit's RF model. signoff simulates an rfnmos cell finger by finger, and the model's fixed
+gate resistance per device then falls 80 times for M1 (doc/notes/extraction-rf-fingers.md). We sign
+off on the extraction and take the schematic as the cautious NF. The specification marks the Ved
+rise as a schematic figure. signoff holds every row to the extraction once the leaves are listed, so
+ved_rise is judged there, and the schematic figure beside it comes from the `--schematic` run.
+
+The figures that the self-test windows will use come from tone_step, with the board terminated in
+50 ohm and the tone at 250 mV on TONE. ved_step gives the RFOUT swing against M2's saturation edge
+(VDD less Vth(M2), read from one M2 finger held at M2's terminal voltages outside the IP).
+
+| Figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Gain, pad to RFOUT at 2.44 GHz | lna_ac | 15 dB min | 17.96 dB | 17.51 dB (slow_hot) |
-| Noise figure at 2.44 GHz | lna_ac | 4.5 dB max | 1.08 dB | 1.44 dB (slow_hot) |
-| S11, 2.40 to 2.48 GHz | lna_ac | -7 dB max | -22.3 dB | -21.0 dB (fast_cold) |
-| Vcs linearity, 50 to 150 % | isense_dc | 2 % FS max | 0.003 % | 0.077 % (slow_hot) |
-| Sensor loop phase margin, worst of 50/100/150 % | isense_loop | 60 deg min | 74.0 deg | 71.4 deg (fast_cold) |
-| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 70.3 mV | 57.3 mV (slow_hot) |
-| Transient gain from power-up, -30 dBm | top_tran | 15 dB min | 17.76 dB | 17.08 dB (slow_hot) |
-| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 7.55 mW | |
+| Ved rise, tone off to on (extraction) | 56.9 mV | 75.1 mV | 53.0 mV | 50.0 mV |
+| Vcs, tone off / on (extraction) | 0.4028 / 0.4044 V | 0.3921 / 0.3944 V | 0.4219 / 0.4234 V | 0.3866 / 0.3880 V |
+| Ved rise, tone off to on (schematic) | 50.3 mV | 67.3 mV | 46.6 mV | 44.8 mV |
+| RFOUT peak at -30 / -25 dBm (extraction) | 0.202 / 0.366 V | 0.210 / 0.390 V | 0.188 / 0.343 V | 0.200 / 0.359 V |
+| RFOUT low point above the edge, -30 / -25 dBm (extraction) | 0.189 / 0.025 V | 0.242 / 0.063 V | 0.203 / 0.049 V | 0.166 / 0.009 V |
 
-ved_step also prints the figures that the self-test windows will use. At tt (same run, schematic):
+The crossings (slow transistors against fast passives, fast transistors hot at the low supply, fs
+and sf at both temperature ends) are run by `make crossings` outside CI, and doc/crossings.md holds
+the table with the command that made it.
 
-| Figure | tt | slow_hot |
-|---|---|---|
-| Ved rise, tone off to -30 dBm | 31.2 mV | 24.7 mV |
-| Vcs, tone off | 0.398 V | 0.419 V |
-| Vcs, tone on (-30 dBm) | 0.399 V | 0.420 V |
-| RFOUT peak at -30 / -25 dBm | 0.164 / 0.290 V | 0.151 / 0.270 V |
-| RFOUT low point above VDD less Vth(M2), -30 / -25 dBm | 0.213 / 0.086 V | 0.224 / 0.106 V |
-
-The model, the pass windows, the fault campaign, the self-test controller and its flow, the layout
-and the datasheet are not built yet. signoff/pending lists each of them and every row that is not
-met, with its reason.
+The model, the pass windows, the fault campaign, the self-test controller and its flow, and the
+datasheet are not built yet. signoff/pending lists each of them with its reason.
 
 ## Tools
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-  `SIGNOFF OPEN` means that every failing item is on the pending list. The current state is open.
+  `SIGNOFF OPEN` means that every failing item is on the pending list. crestsense_drawn passes;
+  crestsense is open.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+- KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) for the layout scripts,
+  and Magic and Netgen, which signoff runs for LVS and extraction.
 - Tcl 8.6 with tcltest (the measurements and the tests), GNU make and patch.
 
 ## Set-up
@@ -136,15 +157,17 @@ Run the tests and the whole sign-off of every configuration in signoff/ (this is
 
     make check
 
-`make lna_ac CORNER=slow_hot` runs one bench at one corner. Each run leaves its deck, log and tables
-under build/signoff/.
+`make layout` draws the three leaves into build/layout/. `make lna_ac CORNER=slow_hot` runs one bench
+at one corner. `make crossings` runs the crossings and rewrites doc/crossings.md. Each run leaves its
+deck, log and tables under build/signoff/.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks and the top |
-| bench/ | ngspice decks, the board fixture, and the measurements in Tcl (measure.tcl, post.tcl) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | known-answer tests of the measurements, test decks in cases/, planted faults in faults/ |
-| doc/ | design review, design notes |
+| bench/ | ngspice decks, the board fixture, the measurements in Tcl (measure.tcl, post.tcl) and the crossings script |
+| layout/ | the KLayout scripts that draw lna, isense and envdet |
+| signoff/ | the configurations, the locked limits, the pending list, and the crossings configuration |
+| tests/ | known-answer tests of the measurements, the RF-model netlist test, test decks in cases/, planted faults in faults/ |
+| doc/ | design review, design notes, the crossings table, layout plots |
