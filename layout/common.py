@@ -58,6 +58,15 @@ def device(cell, pcell, x, y, rotation=0, mirror=False, **parameters):
     return cell.insert(db.DCellInstArray(variant.cell_index(), transform))
 
 
+def boxes(instance, name):
+    """Shapes of a placed cell on one layer, in the parent's um, each once, left to right."""
+    cell = instance.cell
+    index = layer(cell, name)
+    found = {(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
+             for b in (shape.dbbox().transformed(instance.dcplx_trans) for shape in cell.shapes(index).each())}
+    return sorted(db.DBox(*corners) for corners in found)
+
+
 def rect(cell, name, x1, y1, x2, y2):
     box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
     cell.shapes(layer(cell, name)).insert(box)

@@ -1,22 +1,12 @@
 import sys
 
-import klayout.db as db
-
 import common
-from common import device, port, rect, via_stack
+from common import boxes, device, port, rect, via_stack
 
 BAR = 0.3  # Metal2 bar over a device row
 
 
 # DEVICE GEOMETRY
-
-def boxes(instance, name):
-    cell = instance.cell
-    index = common.layer(cell, name)
-    found = {(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
-             for b in (shape.dbbox().transformed(instance.dcplx_trans) for shape in cell.shapes(index).each())}
-    return sorted(db.DBox(*corners) for corners in found)
-
 
 def active(instance):
     return max(boxes(instance, "Activ"), key=lambda b: b.area())

@@ -1,7 +1,7 @@
 import sys
 
 import common
-from common import device, port, rect, via_stack
+from common import boxes, device, port, rect, via_stack
 
 CUT = 0.19  # Via1 and Via2
 
@@ -21,13 +21,6 @@ STRAP_TOP = 4.45
 PLATE_INSET = 1.1
 COLUMN_GAP = 1.2
 ROW_GAP = 0.6
-
-
-def boxes(instance, name):
-    cell = instance.cell
-    index = common.layer(cell, name)
-    return sorted((shape.dbbox().transformed(instance.dcplx_trans) for shape in cell.shapes(index).each()),
-                  key=lambda b: (b.left, b.bottom))
 
 
 def cut(cell, name, x, y):
