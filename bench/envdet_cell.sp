@@ -17,7 +17,7 @@ xmbias ibias ibias 0 0 sg13_lv_nmos w=2u l=2u ng=1
 * tone around the RFOUT level, behind the LNA tank's resistance, 150 ns at each level
 vamplitude amplitude 0 pwl(0 {rfout35} 150n {rfout35} 150.02n {rfout25} 300n {rfout25})
 bsource emf 0 v={vdd-0.09}+v(amplitude)*sin(2*pi*2.44e9*time)
-rtank emf rfout 250
+rtank emf rfout 220
 
 xdut rfout vdd 0 ibias ved envdet
 cved ved 0 2p
