@@ -130,7 +130,10 @@ names the bench or test that covers each finding, and whether that check is buil
        (460 ohm shunt). Tanks of 250 and 265 ohm were tried: the extraction reads about 1 dB more
        gain than the schematic, and both put M2 out of saturation at -25 dBm there (doc/notes).
      - lna_ac at every corner on the extraction (signed off) and the schematic; ved_step
-       (rfout_peak and downswing figures) at every corner.
+       (rfout_peak and downswing figures) at every corner. At three crossings (ff hot at 1.14 V,
+       fs hot) the -25 dBm margin is negative by up to 49 mV (doc/crossings.md); at -30 dBm it
+       is 95 mV or more. Left as it is, because a lower gain would take the schematic below
+       16 dB at slow_hot.
    * - 17
      - 7 um fingers break the NF budget and the RF cell's 1 to 6 um range.
      - serious

@@ -130,7 +130,10 @@ The figures that the self-test windows will use come from tone_step, with the bo
 
 The crossings (slow transistors against fast passives, fast transistors hot at the low supply, fs
 and sf at both temperature ends) are run by `make crossings` outside CI, and doc/crossings.md holds
-the table with the command that made it.
+the table with the commands that made it. Every row holds there on the extraction (gain 16.05 dB at
+worst, S11 -10.9 dB, Ved rise 55.8 mV). At -25 dBm, though, RFOUT dips below M2's saturation edge by
+up to 49 mV with fast NMOS hot at 1.14 V (ff_slowpass_hot, ff_lowsupply_hot) and at fs_hot. At
+-30 dBm, the level of the self-test tone, the margin is 95 mV or more at every crossing.
 
 The model, the pass windows, the fault campaign, the self-test controller and its flow, and the
 datasheet are not built yet. signoff/pending lists each of them with its reason.
