@@ -1,8 +1,34 @@
 namespace eval crossings {
     variable config signoff/crossings/crossings.toml
-    variable corners {ss_fastpass_hot ss_fastpass_cold ff_lowsupply_hot ff_slowpass_hot fs_cold fs_hot sf_cold sf_hot}
     variable benches {lna_ac isense_dc isense_loop ved_step tone_step}
     variable samples 5
+}
+
+# CORNERS
+
+# The corners of a configuration, each as {name process vdd temp passives}.
+proc crossings::read_corners {text} {
+    set corners {}
+    foreach block [lrange [split $text "\["] 1 end] {
+        if {![string match {\[corner\]\]*} "\[$block"]} {
+            continue
+        }
+        set fields [dict create res ""]
+        foreach key {name process vdd temp res} {
+            if {[regexp "\n$key = \"?(\[^\"\n\]+)\"?" $block -> value]} {
+                dict set fields $key $value
+            } elseif {$key ne "res"} {
+                error "a corner has no $key"
+            }
+        }
+        set passives [dict get {"" typical bcs fast wcs slow} [dict get $fields res]]
+        lappend corners [list [dict get $fields name] [dict get $fields process] [dict get $fields vdd] \
+            [dict get $fields temp] $passives]
+    }
+    if {[llength $corners] == 0} {
+        error "no corner"
+    }
+    return $corners
 }
 
 # LIMITS
@@ -72,16 +98,15 @@ proc crossings::worse {kept value limit} {
 
 # RUNS
 
-proc crossings::run {cores} {
+proc crossings::run {cores names} {
     variable config
-    variable corners
     variable benches
     variable samples
     set commands {}
     foreach bench $benches {
         # mismatch only where a row asks for it
         set count [expr {$bench eq "isense_dc" ? $samples : 0}]
-        set command [list signoff sim $config $bench --corner [join $corners ,] --samples $count -j $cores]
+        set command [list signoff sim $config $bench --corner [join $names ,] --samples $count -j $cores]
         lappend commands [join $command]
         if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
             puts stderr "$bench: $message"
@@ -92,9 +117,9 @@ proc crossings::run {cores} {
 
 # TABLE
 
-proc crossings::write_table {output commands limits} {
-    variable corners
+proc crossings::write_table {output commands limits rows} {
     variable benches
+    set corners [lmap row $rows {lindex $row 0}]
     set columns {}
     set table [dict create]
     set failures 0
@@ -132,11 +157,7 @@ proc crossings::write_table {output commands limits} {
     puts $channel "the worst of its mismatch samples. A figure that misses its row is marked **(miss)**.\n"
     puts $channel "| Corner | Process | Supply | Temperature | Passives |"
     puts $channel "|---|---|---|---|---|"
-    foreach row {
-        {ss_fastpass_hot ss 1.14 125 fast} {ss_fastpass_cold ss 1.14 -40 fast} {ff_lowsupply_hot ff 1.14 125 fast}
-        {ff_slowpass_hot ff 1.14 125 slow} {fs_cold fs 1.20 -40 typical} {fs_hot fs 1.20 125 typical}
-        {sf_cold sf 1.20 -40 typical} {sf_hot sf 1.20 125 typical}
-    } {
+    foreach row $rows {
         lassign $row name process vdd temp passives
         puts $channel "| $name | $process | $vdd V | $temp C | $passives |"
     }
@@ -183,7 +204,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set channel [open signoff/crestsense.limits.toml]
     set limits [crossings::row_limits [read $channel]]
     close $channel
-    set commands [crossings::run $cores]
-    set failures [crossings::write_table $output $commands $limits]
+    set channel [open $crossings::config]
+    set rows [crossings::read_corners [read $channel]]
+    close $channel
+    set commands [crossings::run $cores [lmap row $rows {lindex $row 0}]]
+    set failures [crossings::write_table $output $commands $limits $rows]
     puts "crossings: $failures figures missed or failed; table in $output"
 }

@@ -37,6 +37,49 @@ min = -12
 stretch = true
 }
 
+# CORNERS
+
+test corners-read {corners with their passives: fast, slow, or typical where none is named} -body {
+    crossings::read_corners {include = "signoff/crestsense.toml"
+
+[[corner]]
+name = "ss_fastpass_hot"
+process = "ss"
+vdd = 1.14
+temp = 125
+res = "bcs"
+params = {source_dtemp = -108.15}
+
+[[corner]]
+name = "ff_slowpass_hot"
+process = "ff"
+vdd = 1.14
+temp = 125
+res = "wcs"
+
+[[corner]]
+name = "fs_cold"
+process = "fs"
+vdd = 1.2
+temp = -40
+}
+} -result {{ss_fastpass_hot ss 1.14 125 fast} {ff_slowpass_hot ff 1.14 125 slow} {fs_cold fs 1.2 -40 typical}}
+
+test corners-none {a configuration with no corner fails} -body {
+    crossings::read_corners {include = "signoff/crestsense.toml"}
+} -returnCodes error -result {no corner}
+
+test corners-no-temperature {a corner without its temperature fails} -body {
+    crossings::read_corners "\[\[corner\]\]\nname = \"fs_cold\"\nprocess = \"fs\"\nvdd = 1.2\n"
+} -returnCodes error -result {a corner has no temp}
+
+test corners-project {the crossings configuration names the eight crossings} -body {
+    set channel [open [file join $root signoff crossings crossings.toml]]
+    set rows [crossings::read_corners [read $channel]]
+    close $channel
+    lmap row $rows {lindex $row 0}
+} -result {ss_fastpass_hot ss_fastpass_cold ff_lowsupply_hot ff_slowpass_hot fs_cold fs_hot sf_cold sf_hot}
+
 # LIMITS
 
 test limits-rows {binding rows with their bounds, the stretch row left out} -body {

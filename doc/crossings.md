@@ -10,10 +10,10 @@ the worst of its mismatch samples. A figure that misses its row is marked **(mis
 | ss_fastpass_cold | ss | 1.14 V | -40 C | fast |
 | ff_lowsupply_hot | ff | 1.14 V | 125 C | fast |
 | ff_slowpass_hot | ff | 1.14 V | 125 C | slow |
-| fs_cold | fs | 1.20 V | -40 C | typical |
-| fs_hot | fs | 1.20 V | 125 C | typical |
-| sf_cold | sf | 1.20 V | -40 C | typical |
-| sf_hot | sf | 1.20 V | 125 C | typical |
+| fs_cold | fs | 1.2 V | -40 C | typical |
+| fs_hot | fs | 1.2 V | 125 C | typical |
+| sf_cold | sf | 1.2 V | -40 C | typical |
+| sf_hot | sf | 1.2 V | 125 C | typical |
 
 | Figure | ss_fastpass_hot | ss_fastpass_cold | ff_lowsupply_hot | ff_slowpass_hot | fs_cold | fs_hot | sf_cold | sf_hot |
 |---|---|---|---|---|---|---|---|---|
