@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := lna_ac isense_dc isense_loop ved_step tone_step top_tran
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 BLOCKS := lna isense envdet
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
