@@ -1,13 +1,14 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := lna_ac isense_dc isense_loop ved_step tone_step top_tran
+BENCHES := lna_ac isense_dc isense_loop ved_step tone_step top_tran model faults bist_tb bist_flow
 PYTHON_EXE ?= /opt/eda/bin/python3
+PLOT_PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 BLOCKS := lna isense envdet
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all tt test signoff check lock clean layout crossings $(BENCHES)
+.PHONY: all tt test signoff check lock clean layout crossings windows plots $(BENCHES)
 
 all: tt
 
@@ -28,6 +29,14 @@ build/layout/%.gds: layout/%.py layout/common.py
 # each block's shortest benches at the crossings, outside CI
 crossings:
 	tclsh bench/crossings.tcl doc/crossings.md 6
+
+# tone_step spread, reset codes and the model at every corner and crossing, outside CI
+windows:
+	tclsh bench/windows.tcl all 4
+
+# datasheet plots from the last whole run (needs matplotlib)
+plots:
+	$(PLOT_PYTHON) doc/plot.py build/signoff/crestsense doc/plots
 
 test:
 	tclsh tests/run.tcl

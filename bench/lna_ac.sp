@@ -18,12 +18,13 @@ xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
 set wr_vecnames
 set wr_singlescale
 save v(rfin) v(rfout) v(board)
-ac lin 81 2.40e9 2.48e9
+ac lin 181 2.0e9 2.9e9
 wrdata lna_ac.ac.dat v(rfin) v(rfout) v(board)
 
 delete all
 * The trailing 1 keeps each device's contribution, onoise_rsrc among them.
-noise v(rfout) vsource lin 1 2.44e9 2.44e9 1
+noise v(rfout) vsource lin 17 2.36e9 2.52e9 1
+setplot noise1
 wrdata lna_ac.noise.dat onoise_spectrum onoise_rsrc
 .endc
 

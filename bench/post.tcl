@@ -134,6 +134,7 @@ proc post::envdet_cell {folder} {
 }
 
 proc post::tone_step {folder} {
+    variable tone
     set run [table $folder tone_step.tran.dat]
     set times [measure::column $run time]
     set ved [measure::column $run v(ved)]
@@ -141,8 +142,14 @@ proc post::tone_step {folder} {
     # segment ends: tone off, tone on
     lassign {150e-9 300e-9} off on
     figure tone_rise_mv %.3f {rise_mv $times $ved $off $on}
+    figure ved_off_v %.5f {measure::mean $times $ved {*}[tail_window $off]}
     figure vcs_off_v %.5f {measure::mean $times $vcs {*}[tail_window $off]}
     figure vcs_on_v %.5f {measure::mean $times $vcs {*}[tail_window $on]}
+    # tone power that leaves through the board's 50 ohm
+    figure emission_dbm %.2f {
+        set amplitude [measure::fourier_amplitude $times [measure::column $run v(board)] $tone {*}[tail_window $on]]
+        expr {10 * log10($amplitude ** 2 / (2 * 50.0) / 1e-3)}
+    }
 }
 
 proc post::top_tran {folder} {

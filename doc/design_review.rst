@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification before design work began, in passes on ordinary
 operation, on limits and mode changes, and on the budgets. Each finding below was worked as a
-concrete failing case. A second reading, after the first circuit had landed, added the cases 12 to 19. The last column
+concrete failing case. A second reading, after the first circuit had landed, added the cases 12 to 19, and the self-test
+work added 20 to 23. The last column
 names the bench or test that covers each finding, and whether that check is built yet.
 
 .. list-table::
@@ -37,14 +38,17 @@ names the bench or test that covers each finding, and whether that check is buil
      - serious
      - ved_step runs tone off, -35, -30 and -25 dBm and prints ``tone_rise_mv``, ``vcs_off_v`` and
        ``vcs_on_v``. The windows are to be derived from those figures alone.
-     - ved_step at every corner. The window target is not built yet (listed in signoff/pending).
+     - tone_step at every corner and crossing; ``make windows`` derives the windows from its
+       figures alone (doc/windows.md, rtl/bist_windows.svh).
    * - 4
      - The fault coverage figure is inflated or capped: a gate-drain short on the diode Mb is no
        fault, and an open at Mb's drain drives an ideal current source into no path.
      - serious
      - 100 Mohm opens and 1 ohm shorts, IREF and IBIAS fed through PMOS mirrors from VDD in every
        bench, null faults listed as untestable, failed runs printed as misses.
-     - The benches' PMOS bias mirrors are built. The fault campaign is not built yet (listed).
+     - The faults bench (bench/faults.tcl, tt, schematic) lists 2 untestable faults and prints each
+       of the 69 injected ones as caught or missed, failed runs and nodes beyond VDD + 0.5 V as
+       misses; tests/faults.test.
    * - 5
      - A 10 pF Cdec is 6.5 ohm at 2.44 GHz against the 10 ohm Rs, so the tank's RF current leaves
        through the VDD pin and 10 to 60 mV of ripple reaches the sensor input.
@@ -77,7 +81,8 @@ names the bench or test that covers each finding, and whether that check is buil
      - moderate
      - The budget expects about -17 dBm. The stretch row stays at -12 dBm and no gain margin is
        traded for it.
-     - The model's ``iip3_dbm`` (model not built yet, listed).
+     - The model bench's ``iip3_dbm`` at every corner, -4.1 to -7.8 dBm over the corners and
+       crossings on the extraction, beside ``p1db_dbm`` (-13 to -16 dBm).
    * - 10
      - Node A's pole moves with the copy transistor's gm, so a margin taken at nominal current
        falls near 52 deg at 150 %.
@@ -90,7 +95,9 @@ names the bench or test that covers each finding, and whether that check is buil
      - moderate
      - Settle wait, first conversion after a channel change discarded, ADC time-out with
        ``adc_error``, first-order lags in the model.
-     - bist_tb (controller and model not built yet, listed).
+     - bist_tb: settle-time check on every case, stale first conversion from the ADC stand-in,
+       silent ADC, start while busy, reset mid-test; the model's lags come from each corner's
+       runs.
    * - 12
      - The LNA ran on the DC model of the MOS, which has no gate resistance, substrate network or
        non-quasi-static charge. With rfmode=1 the same circuit read 15.8 dB and 3.24 dB NF at tt
@@ -114,15 +121,17 @@ names the bench or test that covers each finding, and whether that check is buil
      - serious
      - The windows are to be derived over the corners, the crossings, the tone's +-1.5 dB, a 2:1
        board VSWR and 30 mismatch samples, with the ADC tolerance as guard band.
-     - ``make crossings`` (doc/crossings.md) runs each block's shortest benches there. The window
-       target and bist_tb are not built yet (listed in signoff/pending).
+     - ``make crossings`` (doc/crossings.md) runs each block's shortest benches there.
+       ``make windows`` takes the windows over the corners, crossings, tone level, VSWR and
+       mismatch; bist_tb runs a healthy part at each corner's and crossing's model parameters.
    * - 15
      - The ADC's full scale was undefined: 0.4 V of Vcs reads code 341 at 1.2 V full scale and 410
        at 1.0 V.
      - moderate
      - 10 bits, 1.0 V bandgap-referred full scale (+-1 %), INL within +-2 LSB, codes
        round(V / 1.0 V * 1024), stated with the pins in the README.
-     - bist_tb (not built yet, listed).
+     - bist_tb's ADC stand-in (gain error of +1 % and -1 %, INL of +-2 LSB); the windows'
+       guard band in bench/windows.tcl, tests/windows.test.
    * - 16
      - On the RF model the gain at slow_hot had 0.07 dB left before extraction.
      - serious
@@ -151,7 +160,37 @@ names the bench or test that covers each finding, and whether that check is buil
      - serious
      - Off, on and off readings, accepted only when the two tone-off readings agree within the
        guard band, retried, then reported as inconclusive, never detuned.
-     - bist_tb with a steady and a stepped interferer (not built yet, listed).
+     - bist_tb cases with a steady, a starting, a stopping and a toggling interferer, strong
+       (-20 dBm) and weak (-35 dBm). A tone-off Ved above the quiet limit is inconclusive as well,
+       because a steady -20 dBm signal compresses the LNA and shrinks the tone rise.
+
+   * - 20
+     - The windows hold every healthy part with the worst tone level, board and mismatch stacked on
+       the worst crossing, so the least tone rise is 16.9 mV (12 codes). A part with 10 dB less
+       gain at slow_cold, where the rise is largest, still reads 13 codes and passes.
+     - moderate
+     - None yet. The tone level and a 2:1 VSWR alone move the rise by -23 % and -31 %, so a
+       tighter window needs a reference for the tone level at the part.
+     - bist_tb keeps the case as a listed miss (slow_cold/detuned), printed on every run.
+   * - 21
+     - A burst that covers only the tone-on reading leaves both tone-off readings quiet, so a
+       detuned part can read as a pass.
+     - moderate
+     - None yet. It needs an upper window on the rise, which the controller does not have.
+     - bist_tb case detuned_burst_on_tone, printed and not counted.
+   * - 22
+     - Faults that raise the rise (a shorted source coil, a shorted Cinj) pass for the same reason,
+       and so do opens at one of two parallel RF cells, opens at a bulk or a bypass capacitor and
+       shorts across the ideal supply, which leave Vcs and the rise inside the windows.
+     - moderate
+     - None; the stretch row for fault coverage (90 %) stays unmet at 60.9 % and is listed.
+     - The faults bench names every miss.
+   * - 23
+     - A compression law fitted with a free exponent settled near 1.5 and left the two-tone
+       intercept with no cubic term, moving it from -7 to +11 dBm over the crossings.
+     - moderate
+     - The exponent is held at 1, so the law has a cubic leading term (doc/notes).
+     - The model bench at every corner; tests/model.test (rapp-fit-held).
 
 Also confirmed: DRC, LVS and extraction run only in a configuration of kind analog, so the drawn
 leaves get their own configuration (crestsense_drawn) with its own locked limits when the layout

@@ -412,7 +412,8 @@ test post-ved-step {rise, peaks and downswing from a stepped run} -body {
         [near [dict get $figures downswing_m30_v] 0.13 0.0005] [near [dict get $figures downswing_m25_v] 0.0 0.0005]
 } -result {0 1 1 1 1 1}
 
-# Ved settles at 0.37 V with the tone off and at 0.40 V with it on, with 1 mV of ripple at the tone.
+# Ved settles at 0.37 V with the tone off and at 0.40 V with it on, with 1 mV of ripple at the tone,
+# and 10 mV of tone reaches the board's 50 ohm (-30 dBm).
 proc write_tone_run {folder off on} {
     file mkdir $folder
     set w [expr {2 * acos(-1) * 2.44e9}]
@@ -421,9 +422,10 @@ proc write_tone_run {folder off on} {
         set t [expr {$k * 20e-12}]
         set tone [expr {$t > 150e-9}]
         set ved [expr {($tone ? $on : $off) + 0.001 * sin($w * $t)}]
-        lappend rows [list $t $ved [expr {$tone ? 0.401 : 0.400}]]
+        set board [expr {$tone ? 0.01 * sin($w * $t + 0.3) : 0.0}]
+        lappend rows [list $t $ved [expr {$tone ? 0.401 : 0.400}] $board]
     }
-    write_table $folder/tone_step.tran.dat {time v(ved) v(vcs)} $rows
+    write_table $folder/tone_step.tran.dat {time v(ved) v(vcs) v(board)} $rows
 }
 
 proc figures_of {output} {
@@ -438,8 +440,9 @@ test post-tone-step {tone rise and sensor levels from a tone step} -body {
     write_tone_run $scratch/tone_step 0.37 0.40
     lassign [run_post tone_step $scratch/tone_step] code output
     set figures [figures_of $output]
-    list $code [near [dict get $figures tone_rise_mv] 30.0 0.01] [dict get $figures vcs_off_v] [dict get $figures vcs_on_v]
-} -result {0 1 0.40000 0.40100}
+    list $code [near [dict get $figures tone_rise_mv] 30.0 0.01] [dict get $figures vcs_off_v] [dict get $figures vcs_on_v] \
+        [near [dict get $figures ved_off_v] 0.37 0.0001] [near [dict get $figures emission_dbm] -30.0 0.05]
+} -result {0 1 0.40000 0.40100 1 1}
 
 test post-tone-step-fall {a Ved that falls with the tone on reads a negative rise} -body {
     write_tone_run $scratch/tone_fall 0.40 0.37

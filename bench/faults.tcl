@@ -1,0 +1,366 @@
+source [file join [file dirname [info script]] post.tcl]
+
+namespace eval faults {
+    variable open_ohms 100meg
+    variable short_ohms 1
+    variable headroom 0.5
+    variable workers 4
+    # devices under test, by the subcircuit that holds them
+    variable targets {lna spice/lna.sp crestsense_core spice/crestsense.sp}
+    variable terminals {sg13_lv_nmos {d g s b} cap_cmim {top bottom} coil {a b}}
+}
+
+# FAULT LIST
+
+# The transistors, capacitors and coils of one subcircuit, as {instance nodes model}.
+proc faults::devices {text subckt} {
+    variable terminals
+    set inside 0
+    set devices {}
+    foreach line [split $text "\n"] {
+        set words [regexp -inline -all {\S+} [lindex [split $line ";"] 0]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+            continue
+        }
+        if {!$inside || ![string match -nocase x* [lindex $words 0]]} {
+            continue
+        }
+        foreach {model names} $terminals {
+            set count [llength $names]
+            if {[lindex $words [expr {$count + 1}]] eq $model} {
+                lappend devices [list [lindex $words 0] [lrange $words 1 $count] $model]
+            }
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "no transistor, capacitor or coil in $subckt"
+    }
+    return $devices
+}
+
+# Opens at every terminal and shorts across every terminal pair, as {name kind subckt instance
+# terminal(s)}. A short across two terminals on one net changes nothing and goes to the untestable list.
+proc faults::fault_list {subckt devices} {
+    variable terminals
+    set faults {}
+    set untestable {}
+    foreach device $devices {
+        lassign $device instance nodes model
+        set names [dict get $terminals $model]
+        foreach name $names node $nodes {
+            lappend faults [list $instance.open_$name open $subckt $instance [lsearch $names $name]]
+        }
+        for {set i 0} {$i < [llength $names]} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $names]} {incr j} {
+                set name $instance.short_[lindex $names $i]_[lindex $names $j]
+                if {[lindex $nodes $i] eq [lindex $nodes $j]} {
+                    lappend untestable [list $name "both terminals on [lindex $nodes $i]"]
+                } else {
+                    lappend faults [list $name short $subckt $instance [list $i $j]]
+                }
+            }
+        }
+    }
+    list $faults $untestable
+}
+
+# The subcircuit text with one fault in place: an open puts a resistor in series with the terminal,
+# a short puts one across the pair.
+proc faults::inject {text fault} {
+    variable open_ohms
+    variable short_ohms
+    lassign $fault name kind subckt instance where
+    set lines {}
+    set found 0
+    foreach line [split $text "\n"] {
+        set words [regexp -inline -all {\S+} [lindex [split $line ";"] 0]]
+        if {[lindex $words 0] ne $instance} {
+            lappend lines $line
+            continue
+        }
+        incr found
+        if {$kind eq "open"} {
+            set node [lindex $words [expr {$where + 1}]]
+            lappend lines [join [lreplace $words [expr {$where + 1}] [expr {$where + 1}] ${node}_fault]]
+            lappend lines "rfault $node ${node}_fault $open_ohms"
+        } else {
+            lappend lines $line
+            lappend lines "rfault [lindex $words [expr {[lindex $where 0] + 1}]] [lindex $words [expr {[lindex $where 1] + 1}]] $short_ohms"
+        }
+    }
+    if {$found != 1} {
+        error "$name: $instance found $found times"
+    }
+    join $lines "\n"
+}
+
+# RUN DECKS
+
+# tone_step's own deck on a folder of leaf copies. The operating point is written whole, so that any
+# node beyond the supply shows.
+proc faults::deck {bench header folder} {
+    set text [string map [list ".include spice/crestsense.sp" ".include $folder/crestsense.sp\n.include $folder/lna.sp\n.include $folder/isense.sp\n.include $folder/envdet.sp"] $bench]
+    if {[string first "$folder/lna.sp" $text] < 0} {
+        error "the tone_step deck does not include spice/crestsense.sp"
+    }
+    set text [regsub {\.control\n} $text ".control\nset num_threads=1\n"]
+    set text [regsub {(set wr_singlescale\n)} $text "\\1op\nwrdata operating.dat all\n"]
+    if {[string first "wrdata operating.dat" $text] < 0} {
+        error "the tone_step deck has no wr_singlescale line to follow"
+    }
+    set lines [split $text "\n"]
+    join [list [lindex $lines 0] ".include $header" {*}[lrange $lines 1 end]] "\n"
+}
+
+proc faults::write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc faults::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# One folder a run: the leaves (one of them faulted) and the deck.
+proc faults::prepare {folder sources bench header fault} {
+    variable targets
+    file mkdir $folder
+    foreach name {lna isense envdet coil crestsense} {
+        set text [dict get $sources $name]
+        if {$fault ne "" && [dict get $targets [lindex $fault 2]] eq "spice/$name.sp"} {
+            set text [inject $text $fault]
+        }
+        write_file [file join $folder $name.sp] $text
+    }
+    write_file [file join $folder run.sp] [deck $bench $header [file normalize $folder]]
+}
+
+# Runs every folder's deck, a few at a time, and returns each folder's exit status.
+proc faults::run_all {folders} {
+    variable workers
+    variable status
+    variable running 0
+    array unset status
+    set queue $folders
+    while {[llength $queue] > 0 || $running > 0} {
+        while {[llength $queue] > 0 && $running < $workers} {
+            set folder [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set channel [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2>&1}" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list faults::finished $channel $folder]
+            incr running
+        }
+        vwait faults::running
+    }
+    array get status
+}
+
+proc faults::finished {channel folder} {
+    variable status
+    variable running
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status($folder) [expr {[catch {close $channel}] ? 1 : 0}]
+    incr running -1
+}
+
+# RESULTS
+
+# The highest node voltage of the operating point; a missing or garbled table fails.
+proc faults::highest_node {path} {
+    set table [measure::read_table $path]
+    set highest ""
+    foreach name [dict keys $table] {
+        if {$name eq "time" || [string match *#* $name] || [string match *\[* $name]} {
+            continue
+        }
+        foreach value [measure::column $table $name] {
+            if {$highest eq "" || $value > $highest} {
+                set highest $value
+            }
+        }
+    }
+    if {$highest eq ""} {
+        error "$path holds no node voltage"
+    }
+    return $highest
+}
+
+# The figures of a finished run, or an error that makes it a miss.
+proc faults::outcome {folder code vdd} {
+    variable headroom
+    if {$code != 0} {
+        error "ngspice failed"
+    }
+    set log [read_file [file join $folder run.log]]
+    if {[regexp -line {^.*(?:[Ee]rror|[Tt]imestep too small|singular matrix).*$} $log line]} {
+        error "ngspice: [string trim $line]"
+    }
+    set highest [highest_node [file join $folder operating.dat]]
+    if {$highest > $vdd + $headroom} {
+        error [format "a node at %.2f V" $highest]
+    }
+    set output [exec tclsh [file join [file dirname [info script]] post.tcl] tone_step $folder 2>@1]
+    set figures [dict create]
+    foreach line [split [string trim $output] "
+"] {
+        if {![regexp {^(\w+) = ([-0-9.eE+]+)$} $line -> name value]} {
+            error "post: $line"
+        }
+        dict set figures $name $value
+    }
+    foreach name {tone_rise_mv vcs_off_v ved_off_v} {
+        if {![dict exists $figures $name]} {
+            error "no $name"
+        }
+    }
+    set highest [expr {max($highest, [dict get $figures vcs_off_v], [dict get $figures ved_off_v])}]
+    if {$highest > $vdd + $headroom} {
+        error [format "a node at %.2f V" $highest]
+    }
+    return $figures
+}
+
+# WINDOWS
+
+# The reset codes from the generated header, as a dict.
+proc faults::read_windows {text} {
+    set codes [dict create]
+    foreach {-> name value} [regexp -all -inline {localparam logic \[9:0\] (\w+) = 10'd(\d+);} $text] {
+        dict set codes $name $value
+    }
+    foreach name {VCS_LO_RESET VCS_HI_RESET VED_RISE_MIN_RESET VED_QUIET_MAX} {
+        if {![dict exists $codes $name]} {
+            error "the windows have no $name"
+        }
+    }
+    return $codes
+}
+
+proc faults::code {volts} {
+    expr {max(0, min(1023, round($volts * 1024)))}
+}
+
+# The controller's flags for one part, read by an ideal ADC: empty for a pass.
+proc faults::judge {figures codes} {
+    set vcs [code [dict get $figures vcs_off_v]]
+    set off [code [dict get $figures ved_off_v]]
+    set on [code [expr {[dict get $figures ved_off_v] + 1e-3 * [dict get $figures tone_rise_mv]}]]
+    set flags {}
+    if {$vcs < [dict get $codes VCS_LO_RESET]} {
+        lappend flags dead
+    }
+    if {$vcs > [dict get $codes VCS_HI_RESET]} {
+        lappend flags overcurrent
+    }
+    if {$off > [dict get $codes VED_QUIET_MAX]} {
+        lappend flags inconclusive
+    } elseif {$on - $off < [dict get $codes VED_RISE_MIN_RESET]} {
+        lappend flags detuned
+    }
+    return $flags
+}
+
+# Percent of injected faults that the windows flag; a run that failed is a miss.
+proc faults::coverage {results} {
+    set caught 0
+    set injected 0
+    foreach {name result} $results {
+        incr injected
+        if {[lindex $result 0] eq "caught"} {
+            incr caught
+        }
+    }
+    if {$injected == 0} {
+        error "no fault was injected"
+    }
+    expr {100.0 * $caught / $injected}
+}
+
+# MAIN
+
+proc faults::main {} {
+    global env
+    variable targets
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set root $env(SIGNOFF_DIR)
+    set sources [dict create]
+    foreach name {lna isense envdet coil crestsense} {
+        dict set sources $name [read_file spice/$name.sp]
+    }
+    set bench [read_file bench/tone_step.sp]
+    set codes [read_windows [read_file rtl/bist_windows.svh]]
+
+    set faults {}
+    set untestable {}
+    foreach {subckt path} $targets {
+        lassign [fault_list $subckt [devices [read_file $path] $subckt]] found null
+        lappend faults {*}$found
+        lappend untestable {*}$null
+    }
+
+    set folders [list [file join $root healthy]]
+    prepare [file join $root healthy] $sources $bench $env(SIGNOFF_HEADER) ""
+    foreach fault $faults {
+        set folder [file join $root [lindex $fault 0]]
+        prepare $folder $sources $bench $env(SIGNOFF_HEADER) $fault
+        lappend folders $folder
+    }
+    set status [run_all $folders]
+
+    # a healthy part outside the windows makes every verdict meaningless
+    set healthy [outcome [file join $root healthy] [dict get $status [file join $root healthy]] $env(SIGNOFF_VDD)]
+    set flags [judge $healthy $codes]
+    if {[llength $flags] > 0} {
+        error "the healthy circuit reads $flags"
+    }
+
+    set results {}
+    foreach fault $faults {
+        set name [lindex $fault 0]
+        set folder [file join $root $name]
+        if {[catch {outcome $folder [dict get $status $folder] $env(SIGNOFF_VDD)} figures]} {
+            lappend results $name [list miss "run failed: $figures"]
+            continue
+        }
+        set flags [judge $figures $codes]
+        set reading [format "Vcs %.3f V, Ved %.3f V, rise %.1f mV" [dict get $figures vcs_off_v]             [dict get $figures ved_off_v] [dict get $figures tone_rise_mv]]
+        if {[llength $flags] > 0} {
+            lappend results $name [list caught "[join $flags ,]: $reading"]
+        } else {
+            lappend results $name [list miss "passes: $reading"]
+        }
+    }
+
+    foreach entry $untestable {
+        puts "untestable [lindex $entry 0]: [lindex $entry 1]"
+    }
+    foreach {name result} $results {
+        puts "[lindex $result 0] $name: [lindex $result 1]"
+    }
+    puts [format "faults: %d injected, %d untestable" [expr {[llength $results] / 2}] [llength $untestable]]
+    puts [format "coverage_pct = %.1f" [coverage $results]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch faults::main message]} {
+        puts stderr "faults: $message"
+        exit 1
+    }
+}

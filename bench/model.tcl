@@ -1,0 +1,309 @@
+source [file join [file dirname [info script]] model_fit.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable levels {-40 -35 -30 -27 -24 -21 -18 -15 -12} ;# dBm available from the board source
+    variable tone_peak 0.25                               ;# V EMF on TONE, board source off
+    variable iref_set 100e-6
+    variable jobs 3
+    variable backoff 20.0                                 ;# dB below the input 1 dB point, per tone
+    variable sharpness 1.0                                ;# Rapp exponent, held
+    variable samples 256
+    variable order {H_SOURCE H_TONE GAIN_DB OUT_SAT SHARPNESS I_PER_IREF I_OFFSET I_RF VCS_SLOPE VCS_OFFSET
+                    TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS}
+    # envelope-detector segments: EMF peak, end of its 150 ns
+    variable segments {{0.0 150e-9} {0.2 300e-9} {0.05 450e-9} {0.1 600e-9} {0.15 750e-9} {0.3 900e-9}}
+}
+
+# FILES
+
+proc model::read_file {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ONE FOLDER A RUN
+
+proc model::prepare {folder deck values} {
+    variable root
+    file mkdir $folder
+    write_file [file join $folder run.sp] [fill [read_file [file join $root bench $deck]] $values]
+    return $folder
+}
+
+# Runs the deck in each folder, a few at once, and fails on the first run that did not finish clean.
+proc model::run_decks {folders} {
+    variable jobs
+    variable queue $folders
+    variable running 0
+    variable status [dict create]
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $jobs && [llength $queue] > 0} {
+            set folder [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set script {cd "$1" && ngspice -b run.sp > run.log 2>&1; echo $?}
+            set channel [open |[list sh -c $script sh $folder] r]
+            fconfigure $channel -blocking 0
+            dict set status $folder ""
+            fileevent $channel readable [list model::collect $channel $folder]
+            incr running
+        }
+        vwait model::running
+    }
+    foreach folder $folders {
+        set log [file join $folder run.log]
+        set errors [log_errors [read_file $log]]
+        if {[llength $errors] > 0} {
+            error "[lindex $errors 0] (see $log)"
+        }
+        if {[string trim [dict get $status $folder]] ne "0"} {
+            error "ngspice ended with '[string trim [dict get $status $folder]]' (see $log)"
+        }
+    }
+}
+
+proc model::collect {channel folder} {
+    variable running
+    variable status
+    dict append status $folder [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        incr running -1
+    }
+}
+
+proc model::table {folder name} {
+    measure::read_table [file join $folder $name]
+}
+
+# BLOCK RUNS
+
+# LNA current against the IREF pin current, and Vcs against the LNA current, over 50 to 150 % of
+# the reference. The LNA current is the branch current of Ls.
+proc model::dc_fit {folder} {
+    variable iref_set
+    set sweep [table $folder model_dc.dc.dat]
+    set settings [measure::column $sweep i-sweep]
+    set low [expr {0.5 * $iref_set * (1 - 1e-6)}]
+    set high [expr {1.5 * $iref_set * (1 + 1e-6)}]
+    lassign [select $settings [measure::column $sweep ipin] [measure::column $sweep ils] $low $high] pins currents
+    set vcs [lindex [select $settings [measure::column $sweep ils] [measure::column $sweep v(vcs)] $low $high] 1]
+    if {[llength $pins] < 10} {
+        error "the IREF sweep holds [llength $pins] points between $low and $high A"
+    }
+    lassign [fit_line $pins $currents] per_iref offset
+    lassign [fit_line $currents $vcs] slope vcs_offset
+    set index [measure::point_at $settings $iref_set]
+    dict create I_PER_IREF $per_iref I_OFFSET $offset VCS_SLOPE $slope VCS_OFFSET $vcs_offset \
+        rfout_dc [lindex [measure::column $sweep v(rfout)] $index] iref_pin [lindex [measure::column $sweep ipin] $index]
+}
+
+# Vcs after the load step at 50 to 51 ns, timed from the middle of the ramp.
+proc model::isense_tau_ns {folder} {
+    set run [table $folder model_isense.tran.dat]
+    set times [measure::column $run time]
+    set vcs [measure::column $run v(vcs)]
+    set before [measure::mean $times $vcs 30e-9 50e-9]
+    set after [measure::mean $times $vcs 950e-9 1e-6]
+    set late [measure::mean $times $vcs 850e-9 900e-9]
+    if {abs($after - $late) > 0.01 * abs($after - $before)} {
+        error "Vcs has not settled within 1 % by the end of the step run"
+    }
+    expr {1e9 * [settling_time $times $vcs 50.5e-9 $before $after]}
+}
+
+# Ved against the 2.44 GHz amplitude at the detector's pin, each at the end of its segment.
+proc model::envdet_fit {folder} {
+    variable segments
+    variable tone
+    variable periods
+    set run [table $folder model_envdet.tran.dat]
+    set times [measure::column $run time]
+    set rfout [measure::column $run v(rfout)]
+    set ved [measure::column $run v(ved)]
+    set amplitudes {}
+    set levels {}
+    foreach segment $segments {
+        set stop [lindex $segment 1]
+        set start [expr {$stop - $periods / $tone}]
+        lappend amplitudes [measure::fourier_amplitude $times $rfout $tone $start $stop]
+        lappend levels [measure::mean $times $ved $start $stop]
+    }
+    lassign [fit_detector $amplitudes $levels] zero slope knee
+    set step [lindex $segments 0 1]
+    set tau [settling_time $times $ved $step [lindex $levels 0] [lindex $levels 1]]
+    dict create VED_ZERO $zero VED_SLOPE $slope VED_KNEE $knee TAU_ED_NS [expr {1e9 * $tau}] \
+        amplitudes $amplitudes veds $levels
+}
+
+# ICARUS
+
+proc model::write_parameters {folder parameters} {
+    variable order
+    set text ""
+    set include ""
+    foreach name $order {
+        set value [dict get $parameters $name]
+        append text [format "%s %.8g\n" $name $value]
+        append include [format "localparam real %s = %.10g;\n" $name $value]
+    }
+    write_file [file join $folder params.txt] $text
+    write_file [file join $folder model_params.svh] $include
+}
+
+# The model's sweep over the given levels and its two-tone envelope at one per-tone amplitude.
+proc model::run_model {folder powers amplitude} {
+    variable root
+    variable samples
+    write_file [file join $folder model_levels.txt] "[join $powers \n]\n"
+    set binary [file join $folder model_sweep.vvp]
+    exec iverilog -g2012 -I $folder -o $binary [file join $root model crestsense_model.sv] \
+        [file join $root model model_sweep.sv] >& [file join $folder iverilog.log]
+    exec vvp -n $binary +levels=[file join $folder model_levels.txt] +sweep=[file join $folder model_sweep.txt] \
+        +envelope=[file join $folder model_envelope.txt] +tone_amplitude=$amplitude +samples=$samples \
+        >& [file join $folder vvp.log]
+    set sweep [measure::read_table [file join $folder model_sweep.txt]]
+    set printed [measure::column $sweep dbm]
+    if {[llength $printed] != [llength $powers]} {
+        error "the model printed [llength $printed] levels for [llength $powers]"
+    }
+    foreach power $powers level $printed {
+        if {abs($power - $level) > 1e-3} {
+            error "the model printed $level dBm for $power dBm"
+        }
+    }
+    set envelope [measure::read_table [file join $folder model_envelope.txt]]
+    set output [measure::column $envelope rfout]
+    if {[llength $output] != $samples} {
+        error "the model's envelope holds [llength $output] samples, not $samples"
+    }
+    list [measure::column $sweep gain_db] $output
+}
+
+# MAIN
+
+proc model::main {} {
+    variable root
+    variable levels
+    variable tone
+    variable tone_peak
+    variable backoff
+    variable order
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set given [dict create SIGNOFF_HEADER $::env(SIGNOFF_HEADER) SIGNOFF_NETLIST $::env(SIGNOFF_NETLIST) ROOT $root]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        read_file [dict get $given $name]
+    }
+    # The leaves must come from the netlist alone, and the top may bring in nothing but its coils.
+    foreach {- path} [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)} [read_file $root/spice/crestsense.sp]] {
+        if {$path ne "coil.sp"} {
+            error "spice/crestsense.sp includes $path, which may hold leaves"
+        }
+    }
+
+    # bias and sensor
+    set dc [prepare $folder/dc model_dc.sp $given]
+    set isense [prepare $folder/isense model_isense.sp $given]
+    run_decks [list $dc $isense]
+    set parameters [dc_fit $dc]
+    dict set parameters TAU_CS_NS [isense_tau_ns $isense]
+
+    # power sweep, tone and detector
+    set envdet [prepare $folder/envdet model_envdet.sp [dict merge $given [dict create RFOUT_DC [dict get $parameters rfout_dc]]]]
+    set runs [list $envdet]
+    foreach power $levels {
+        set emf [source_emf $power]
+        lappend runs [prepare $folder/level[string map {- m} $power] model_level.sp \
+            [dict merge $given [dict create SOURCE_EMF $emf TONE_EMF 0]]]
+    }
+    set toned [prepare $folder/tone model_level.sp [dict merge $given [dict create SOURCE_EMF 0 TONE_EMF $tone_peak]]]
+    lappend runs $toned
+    run_decks $runs
+
+    set stop [expr {40.0 / $tone}]
+    set rfins {}
+    set gains {}
+    set currents {}
+    foreach power $levels {
+        lassign [level_figures [table $folder/level[string map {- m} $power] model_level.tran.dat] $stop] rfin rfout current
+        lappend rfins $rfin
+        lappend gains [measure::db20 [expr {$rfout / $rfin}]]
+        lappend currents $current
+    }
+    dict set parameters H_SOURCE [expr {[lindex $rfins 0] / [source_emf [lindex $levels 0]]}]
+    dict set parameters H_TONE [expr {[lindex [level_figures [table $toned model_level.tran.dat] $stop] 0] / $tone_peak}]
+    set p1db [input_p1db $levels $gains]
+
+    # The laws are fitted against the model's own RFIN, H_SOURCE times the EMF, not the measured one.
+    # The input network compresses too (RFIN per EMF falls about 1.3 dB by -15 dBm at tt), which the
+    # model's fixed H_SOURCE cannot follow, so the compression law takes up both. The model's gain
+    # then follows the transistors' gain at equal source power, and above -21 dBm its RFOUT reads
+    # high by about as much as the input network compresses.
+    set drives [lmap power $levels {expr {[dict get $parameters H_SOURCE] * [source_emf $power]}}]
+
+    # The compression law is fitted on every level, and gain_err_db is judged on those up to P1dB.
+    # SHARPNESS is held at 1, which gives the law a cubic leading term as a transistor's small-signal
+    # distortion has. A free exponent fitted the gain within 0.04 dB but, being near 1.5, left the
+    # intercept with no cubic term to rest on (-7 to +11 dBm over the crossings).
+    variable sharpness
+    lassign [fit_rapp $drives $gains $sharpness] gain_db out_sat sharpness
+    dict set parameters GAIN_DB $gain_db
+    dict set parameters OUT_SAT $out_sat
+    dict set parameters SHARPNESS $sharpness
+    lassign [select $levels [lmap drive $drives {expr {$drive * $drive}}] $currents -1e9 $p1db] squares below
+    dict set parameters I_RF [lindex [fit_line $squares $below] 0]
+    set parameters [dict merge $parameters [envdet_fit $envdet]]
+    write_parameters $folder $parameters
+
+    # model against transistors
+    set tone_dbm [expr {$p1db - $backoff}]
+    set amplitude [expr {[dict get $parameters H_SOURCE] * [source_emf $tone_dbm]}]
+    lassign [run_model $folder $levels $amplitude] model_gains envelope
+    set gain_err [worst_error $levels $gains $model_gains $p1db]
+    lassign [two_tone $envelope] fundamental product
+    set iip3 [intercept_dbm $tone_dbm $fundamental $product]
+
+    set report "dbm rfin_v model_rfin_v gain_db model_gain_db lna_current_a\n"
+    foreach power $levels rfin $rfins drive $drives gain $gains model_gain $model_gains current $currents {
+        append report [format "%g %.6g %.6g %.4f %.4f %.6g\n" $power $rfin $drive $gain $model_gain $current]
+    }
+    write_file [file join $folder model_gain.txt] $report
+
+    puts [format "gain_err_db = %.4f" $gain_err]
+    puts [format "iip3_dbm = %.3f" $iip3]
+    puts [format "p1db_dbm = %.3f" $p1db]
+    puts [format "iref_pin_ua = %.3f" [expr {1e6 * [dict get $parameters iref_pin]}]]
+    foreach name $order {
+        puts [format "%s = %.6g" [string tolower $name] [dict get $parameters $name]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs" && [string is integer -strict [lindex $argv 1]]} {
+        set model::jobs [lindex $argv 1]
+    } elseif {[llength $argv] > 0} {
+        puts stderr "usage: tclsh bench/model.tcl \[-jobs N\] (in the signoff environment)"
+        exit 2
+    }
+    if {[catch {model::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

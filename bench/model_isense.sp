@@ -1,0 +1,29 @@
+model_isense: current sensor alone, Vcs after a step of the LNA current from 6 to 7 mA
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+vsupply vdd 0 {vdd}
+vrefsupply vrefsupply 0 {vdd}
+ibias ibiasset 0 10u
+
+* bias mirror from VDD, reference on its own supply
+xibiasset ibiasset ibiasset vrefsupply vrefsupply sg13_lv_pmos w=4u l=4u ng=1
+xibias ibias ibiasset vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+
+xdut vdd vddl 0 ibias vcs ampout ampout isense
+cvcs vcs 0 2p
+
+* LNA supply current, stepped at 50 ns
+iload vddl 0 pwl(0 6m 50n 6m 51n 7m 1u 7m)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(vcs)
+tran 1n 1u 0 1n
+wrdata model_isense.tran.dat v(vcs)
+.endc
+
+.end

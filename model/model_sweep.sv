@@ -1,0 +1,74 @@
+// Power sweep and two-tone envelope of crestsense_model, with the fitted parameters of one corner.
+`timescale 1ns/1ps
+
+module model_sweep;
+  import crestsense_law::*;
+
+  `include "model_params.svh"
+
+  real source_emf, tone_emf, iref;
+  real rfin, rfout, gain_db, supply_current, vcs, ved;
+
+  crestsense_model #(
+    .H_SOURCE(H_SOURCE), .H_TONE(H_TONE),
+    .GAIN_DB(GAIN_DB), .OUT_SAT(OUT_SAT), .SHARPNESS(SHARPNESS),
+    .I_PER_IREF(I_PER_IREF), .I_OFFSET(I_OFFSET), .I_RF(I_RF),
+    .VCS_SLOPE(VCS_SLOPE), .VCS_OFFSET(VCS_OFFSET), .TAU_CS_NS(TAU_CS_NS),
+    .VED_ZERO(VED_ZERO), .VED_SLOPE(VED_SLOPE), .VED_KNEE(VED_KNEE), .TAU_ED_NS(TAU_ED_NS)
+  ) model (
+    .source_emf(source_emf), .tone_emf(tone_emf), .iref(iref),
+    .rfin(rfin), .rfout(rfout), .gain_db(gain_db),
+    .supply_current(supply_current), .vcs(vcs), .ved(ved)
+  );
+
+  string levels_path, sweep_path, envelope_path;
+  real tone_amplitude;
+  int samples;
+  int levels, sweep, envelope, count;
+  real dbm, envelope_in;
+
+  initial begin
+    if (!$value$plusargs("levels=%s", levels_path) || !$value$plusargs("sweep=%s", sweep_path) ||
+        !$value$plusargs("envelope=%s", envelope_path) || !$value$plusargs("tone_amplitude=%f", tone_amplitude) ||
+        !$value$plusargs("samples=%d", samples)) begin
+      $display("model_sweep: +levels, +sweep, +envelope, +tone_amplitude and +samples are needed");
+      $fatal(1);
+    end
+    source_emf = 0.0;
+    tone_emf = 0.0;
+    iref = 100e-6;
+
+    // POWER SWEEP
+    levels = $fopen(levels_path, "r");
+    sweep = $fopen(sweep_path, "w");
+    if (levels == 0 || sweep == 0) begin
+      $display("model_sweep: cannot open %s or %s", levels_path, sweep_path);
+      $fatal(1);
+    end
+    $fdisplay(sweep, "dbm rfin rfout gain_db");
+    while ($fscanf(levels, "%f", dbm) == 1) begin
+      source_emf = 2.0 * (0.1 * 10.0 ** (dbm / 10.0)) ** 0.5;
+      #1;
+      $fdisplay(sweep, "%.3f %.9e %.9e %.9e", dbm, rfin, rfout, gain_db);
+    end
+    $fclose(levels);
+    $fclose(sweep);
+
+    // TWO-TONE ENVELOPE
+    // Two equal tones of amplitude A beat as 2A cos(2 pi fm t). One period is sampled evenly.
+    envelope = $fopen(envelope_path, "w");
+    if (envelope == 0) begin
+      $display("model_sweep: cannot open %s", envelope_path);
+      $fatal(1);
+    end
+    $fdisplay(envelope, "phase rfin rfout");
+    for (count = 0; count < samples; count++) begin
+      envelope_in = 2.0 * tone_amplitude * $cos(2.0 * 3.14159265358979 * count / samples);
+      $fdisplay(envelope, "%.9e %.12e %.12e", 1.0 * count / samples, envelope_in,
+                amplify(envelope_in, GAIN_DB, OUT_SAT, SHARPNESS));
+    end
+    $fclose(envelope);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,139 @@
+package require tcltest
+namespace import ::tcltest::test
+tcltest::configure -tmpdir [exec mktemp -d]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench faults.tcl]
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set scratch [file join [tcltest::temporaryDirectory] faults-[pid]]
+file mkdir $scratch
+
+set text {.subckt other A B
+xcother A B cap_cmim w=1u l=1u
+.ends other
+.subckt amp IN OUT BIAS VDD VSS
+xmdiode BIAS BIAS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; diode
+xmain OUT IN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
+xcin IN BIAS cap_cmim w=10u l=10u
+xrload OUT VDD VSS rppd w=1u l=5u b=0
+.ends amp
+.subckt top A B
+xl A B coil l=1n q=10
+.ends top
+}
+
+set codes {VCS_LO_RESET 300 VCS_HI_RESET 500 VED_RISE_MIN_RESET 20 VED_QUIET_MAX 420 AGREE_CODES 4}
+
+proc part {vcs ved rise} {
+    dict create vcs_off_v $vcs ved_off_v $ved tone_rise_mv $rise
+}
+
+# FAULT LIST
+
+test devices-of-one-subckt {transistors and capacitors of the named subcircuit only, resistors left out} -body {
+    faults::devices $text amp
+} -result {{xmdiode {BIAS BIAS VSS VSS} sg13_lv_nmos} {xmain {OUT IN VSS VSS} sg13_lv_nmos} {xcin {IN BIAS} cap_cmim}}
+
+test devices-coil {a coil has two terminals} -body {
+    faults::devices $text top
+} -result {{xl {A B} coil}}
+
+test devices-none {a subcircuit with nothing to fault fails} -body {
+    faults::devices $text missing
+} -returnCodes error -match glob -result {no transistor*}
+
+test fault-list-counts {four opens and six shorts a transistor, shorts on one net untestable} -body {
+    lassign [faults::fault_list amp [faults::devices $text amp]] injected untestable
+    list [llength $injected] [lmap entry $untestable {lindex $entry 0}] \
+        [llength [lsearch -all -index 1 $injected open]] [llength [lsearch -all -index 1 $injected short]]
+} -result {20 {xmdiode.short_d_g xmdiode.short_s_b xmain.short_s_b} 10 10}
+
+# INJECTION
+
+test inject-open {an open puts 100 Mohm in series with the named terminal only} -body {
+    set fault [list xmain.open_g open amp xmain 1]
+    set faulted [faults::inject $text $fault]
+    list [regexp {\nxmain OUT IN_fault VSS VSS sg13_lv_nmos} $faulted] [regexp {\nrfault IN IN_fault 100meg} $faulted] \
+        [regexp {\nxcin IN BIAS} $faulted]
+} -result {1 1 1}
+
+test inject-short {a short puts 1 ohm across the named pair} -body {
+    set faulted [faults::inject $text [list xmain.short_d_s short amp xmain {0 2}]]
+    list [regexp {\nrfault OUT VSS 1\n} $faulted] [regexp {\nxmain OUT IN VSS VSS} $faulted]
+} -result {1 1}
+
+test inject-missing {a fault on an instance that is not there fails} -body {
+    faults::inject $text [list xgone.open_d open amp xgone 0]
+} -returnCodes error -match glob -result {*found 0 times}
+
+# WINDOWS
+
+test judge-pass {a part inside every window passes} -body {
+    faults::judge [part 0.40 0.37 50] $codes
+} -result {}
+
+test judge-dead-and-overcurrent {Vcs below and above its window, in both orders of the edges} -body {
+    list [faults::judge [part 0.25 0.37 50] $codes] [faults::judge [part 0.55 0.37 50] $codes] \
+        [faults::judge [part [expr {300 / 1024.0}] 0.37 50] $codes] [faults::judge [part [expr {299 / 1024.0}] 0.37 50] $codes]
+} -result {dead overcurrent {} dead}
+
+test judge-detuned {a rise of 19 codes is detuned, 20 passes} -body {
+    list [faults::judge [part 0.40 [expr {360 / 1024.0}] [expr {19e3 / 1024}]] $codes] \
+        [faults::judge [part 0.40 [expr {360 / 1024.0}] [expr {20e3 / 1024}]] $codes] \
+        [faults::judge [part 0.40 0.37 -50] $codes]
+} -result {detuned {} detuned}
+
+test judge-quiet {a tone-off Ved above the quiet limit is inconclusive, never detuned} -body {
+    faults::judge [part 0.40 0.45 0] $codes
+} -result {inconclusive}
+
+test read-windows {the reset codes are read from the generated header; a missing one fails} -body {
+    set header "// x\nlocalparam logic \[9:0\] VCS_LO_RESET = 10'd301;\nlocalparam logic \[9:0\] VCS_HI_RESET = 10'd502;\n"
+    list [catch {faults::read_windows $header} message] $message \
+        [dict get [faults::read_windows "$header[string map {VCS_LO_RESET VED_RISE_MIN_RESET 301 17} $header]localparam logic \[9:0\] VED_QUIET_MAX = 10'd420;"] VED_RISE_MIN_RESET]
+} -result {1 {the windows have no VED_RISE_MIN_RESET} 17}
+
+# RESULTS
+
+test coverage-counts-misses {three caught of four is 75 %} -body {
+    faults::coverage {a {caught dead} b {miss passes} c {caught detuned} d {caught overcurrent}}
+} -result 75.0
+
+test coverage-empty {no injected fault fails} -body {
+    faults::coverage {}
+} -returnCodes error -result {no fault was injected}
+
+test highest-node {branch currents are left out of the highest node} -body {
+    write_file $scratch/operating.dat " rfout vdd vsupply#branch\n 1.15 1.2 -5.0\n"
+    faults::highest_node $scratch/operating.dat
+} -result 1.2
+
+test highest-node-garbled {a garbled operating point fails} -body {
+    write_file $scratch/garbled.dat " rfout vdd\n 1.15 nan-ish\n"
+    faults::highest_node $scratch/garbled.dat
+} -returnCodes error -match glob -result {*is no number}
+
+test outcome-failed-run {a run that exits non-zero is a miss} -body {
+    faults::outcome $scratch 1 1.2
+} -returnCodes error -result {ngspice failed}
+
+test outcome-error-in-log {an error in the log is a miss even with exit 0} -body {
+    file mkdir $scratch/errored
+    write_file $scratch/errored/run.log "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n"
+    faults::outcome $scratch/errored 0 1.2
+} -returnCodes error -match glob -result {ngspice: doAnalyses*}
+
+test outcome-above-supply {a node beyond VDD + 0.5 V is a miss} -body {
+    file mkdir $scratch/high
+    write_file $scratch/high/run.log "ok\n"
+    write_file $scratch/high/operating.dat " rfout iref\n 1.15 1.8\n"
+    faults::outcome $scratch/high 0 1.2
+} -returnCodes error -result {a node at 1.80 V}
+
+tcltest::cleanupTests

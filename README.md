@@ -90,9 +90,9 @@ lists the same layouts, so every row of the whole circuit runs on the extracted 
 
 The signed-off figures come from one run of `signoff run signoff/crestsense.toml` on the extracted
 leaves (capacitance only, coils lumped). The schematic column comes from
-`signoff sim signoff/crestsense.toml lna_ac isense_dc isense_loop ved_step tone_step top_tran --schematic`
-on the same sources, which carries no wire-load estimates. vcs_linearity holds at each corner over 30
-fixed-seed mismatch samples, and the worst sample is given.
+`signoff sim signoff/crestsense.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic` for
+each analog bench, on the same sources. vcs_linearity holds at each corner over 30 fixed-seed
+mismatch samples, and the worst sample is given. doc/datasheet.md has every figure at every corner.
 
 | Figure | Bench | Limit | Extraction, tt | Extraction, worst of four | Schematic, worst of four |
 |---|---|---|---|---|---|
@@ -104,8 +104,15 @@ fixed-seed mismatch samples, and the worst sample is given.
 | Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 74.4 mV | 62.9 mV (slow_hot) | 60.1 mV (slow_hot) |
 | Transient gain from power-up, -30 dBm | top_tran | 15 dB min | 17.48 dB | 16.92 dB (slow_hot) | 15.56 dB (slow_hot) |
 | Power, whole circuit with both references | top_tran | 11 mW max (tt) | 7.62 mW | | 7.61 mW (tt) |
+| Model gain against the transistors | model | 0.5 dB max | 0.16 dB | 0.19 dB (slow_cold) | |
+| IIP3, two-tone run of the model (stretch) | model | -12 dBm min | -6.2 dBm | -7.8 dBm (slow_cold) | |
+| Faults flagged by the windows (stretch, tt, schematic) | faults | 90 % min | | | 60.9 % |
+| Controller testbench failures, unknowns after reset | bist_tb | 0 | 0, 0 | | |
+| Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 37.38 ns, 0.075 ns, 0 | | |
 
-The drawn leaves alone, from `signoff run signoff/crestsense_drawn.toml` (extraction, every corner):
+The run ends SIGNOFF OPEN. Every binding row is met, and the only open item is the fault-coverage
+stretch row (60.9 % against 90 %), which signoff/pending lists with its misses. The drawn leaves
+alone, from `signoff run signoff/crestsense_drawn.toml` (extraction, every corner), end SIGNOFF PASS:
 DRC clean and LVS matched for all three, lna_cell gain 17.21 dB (fast_cold), isense_cell line error
 0.019 % (slow_hot) and envdet_cell rise 69.2 mV (slow_hot), each the worst of four corners.
 
@@ -116,18 +123,6 @@ off on the extraction and take the schematic as the cautious NF. The specificati
 rise as a schematic figure. signoff holds every row to the extraction once the leaves are listed, so
 ved_rise is judged there, and the schematic figure beside it comes from the `--schematic` run.
 
-The figures that the self-test windows will use come from tone_step, with the board terminated in
-50 ohm and the tone at 250 mV on TONE. ved_step gives the RFOUT swing against M2's saturation edge
-(VDD less Vth(M2), read from one M2 finger held at M2's terminal voltages outside the IP).
-
-| Figure | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| Ved rise, tone off to on (extraction) | 56.9 mV | 75.1 mV | 53.0 mV | 50.0 mV |
-| Vcs, tone off / on (extraction) | 0.4028 / 0.4044 V | 0.3921 / 0.3944 V | 0.4219 / 0.4234 V | 0.3866 / 0.3880 V |
-| Ved rise, tone off to on (schematic) | 50.3 mV | 67.3 mV | 46.6 mV | 44.8 mV |
-| RFOUT peak at -30 / -25 dBm (extraction) | 0.202 / 0.366 V | 0.210 / 0.390 V | 0.188 / 0.343 V | 0.200 / 0.359 V |
-| RFOUT low point above the edge, -30 / -25 dBm (extraction) | 0.189 / 0.025 V | 0.242 / 0.063 V | 0.203 / 0.049 V | 0.166 / 0.009 V |
-
 The crossings (slow transistors against fast passives, fast transistors hot at the low supply, fs
 and sf at both temperature ends) are run by `make crossings` outside CI, and doc/crossings.md holds
 the table with the commands that made it. Every row holds there on the extraction (gain 16.05 dB at
@@ -135,8 +130,27 @@ worst, S11 -10.9 dB, Ved rise 55.8 mV). At -25 dBm, though, RFOUT dips below M2'
 up to 49 mV with fast NMOS hot at 1.14 V (ff_slowpass_hot, ff_lowsupply_hot) and at fs_hot. At
 -30 dBm, the level of the self-test tone, the margin is 95 mV or more at every crossing.
 
-The model, the pass windows, the fault campaign, the self-test controller and its flow, and the
-datasheet are not built yet. signoff/pending lists each of them with its reason.
+## Self-test
+
+| Part | Files | Contents |
+|---|---|---|
+| model | model/crestsense_model.sv | real-number model: Rapp compression of the output amplitude, LNA current against IREF and input amplitude, Vcs against current and Ved against output amplitude, each sensor with its first-order lag |
+| model bench | bench/model.tcl, bench/model_fit.tcl, bench/model_*.sp, model/model_sweep.sv | block runs at the corner, the fit, the model in Icarus, gain_err_db and iip3_dbm |
+| windows | bench/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: tone_step spread over corners, crossings, tone level, VSWR and mismatch, ADC guard band, reset codes; model parameters at every corner and crossing |
+| controller | rtl/bist_ctrl.sv | off, on, off readings through the ADC, settle wait, discarded first conversion, retries, ADC time-out |
+| controller testbench | bench/bist_tb.sv, bench/bist_tb.tcl | Icarus, the controller around the model at each corner's and crossing's parameters |
+| controller flow | flow/ | stock OpenROAD flow at the slow and fast corners with a 5 % derate |
+| fault campaign | bench/faults.tcl | 100 Mohm opens and 1 ohm shorts in the LNA's transistors, capacitors and coils, tone_step on each, schematic at tt |
+
+The windows are wide (Vcs codes 267 to 553, a tone rise of 12 codes or more), because mismatch moves
+the LNA current by 8 % and the board's VSWR moves the tone rise by up to 31 %. The fault campaign
+flags 60.9 % of 69 faults. bist_tb keeps one listed miss, a part with 10 dB less gain at slow_cold
+that still passes, and prints one case that it does not count, a burst that covers only the tone-on
+reading. doc/design_review.rst (rows 20 to 23) and doc/datasheet.md give the reasons.
+
+The planted faults are patches in tests/faults/: swapped coils (caught by function_tt), a load coil
+with a Q of 1 (gain), a missing via under M1's source (LVS of the drawn lna) and a reversed Ved rise
+in the controller (bist_bench).
 
 ## Tools
 
@@ -144,11 +158,16 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means that every failing item is on the pending list. crestsense_drawn passes;
-  crestsense is open.
+  crestsense is open on the fault-coverage stretch row alone.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 - KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) for the layout scripts,
   and Magic and Netgen, which signoff runs for LVS and extraction.
 - Tcl 8.6 with tcltest (the measurements and the tests), GNU make and patch.
+- Icarus Verilog 13 (the model and the controller's testbench), Yosys with its built-in slang
+  front end, OpenROAD and the OpenROAD flow scripts with the ihp-sg13g2 platform under `$FLOW_HOME`
+  (default `/opt/orfs/flow`).
+- Python with matplotlib for `make plots` only (`PLOT_PYTHON`); the plots are committed, so CI does
+  not need it.
 
 ## Set-up
 
@@ -160,7 +179,10 @@ Run the tests and the whole sign-off of every configuration in signoff/ (this is
 
     make check
 
-`make layout` draws the three leaves into build/layout/. `make lna_ac CORNER=slow_hot` runs one bench
+`make windows` reruns the window derivation (about an hour on 4 cores) and rewrites
+rtl/bist_windows.svh, model/cases.svh and doc/windows.md. `make plots` redraws the datasheet plots from
+the last whole run. `make faults` runs the fault campaign alone. `make layout` draws the three leaves
+into build/layout/. `make lna_ac CORNER=slow_hot` runs one bench
 at one corner. `make crossings` runs the crossings and rewrites doc/crossings.md. Each run leaves its
 deck, log and tables under build/signoff/.
 
@@ -169,8 +191,11 @@ deck, log and tables under build/signoff/.
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks and the top |
-| bench/ | ngspice decks, the board fixture, the measurements in Tcl (measure.tcl, post.tcl) and the crossings script |
+| bench/ | ngspice decks, the board fixture, the measurements in Tcl (measure.tcl, post.tcl), the crossings, windows, model and fault scripts, and the controller's testbench |
+| model/ | the real-number model, its sweep top and the generated corner parameters |
+| rtl/ | the self-test controller and its generated reset codes |
+| flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | layout/ | the KLayout scripts that draw lna, isense and envdet |
 | signoff/ | the configurations, the locked limits, the pending list, and the crossings configuration |
 | tests/ | known-answer tests of the measurements, the RF-model netlist test, test decks in cases/, planted faults in faults/ |
-| doc/ | design review, design notes, the crossings table, layout plots |
+| doc/ | datasheet, design review, design notes, the crossings and windows tables, plots and the plot script |
