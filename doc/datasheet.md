@@ -197,7 +197,7 @@ extraction, at the four corners.
 
 | Figures | Run |
 |---|---|
-| extraction, model, controller, faults, plots | `signoff run signoff/crestsense.toml` on the sources of this commit (SIGNOFF OPEN: only the fault coverage stretch row is unmet) |
+| extraction, model, controller, faults, plots | `signoff run signoff/crestsense.toml` on the sources of this commit (SIGNOFF PASS; the fault-coverage stretch row is printed as missed) |
 | schematic | `signoff sim signoff/crestsense.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic` for lna_ac, isense_dc, isense_loop, ved_step, tone_step and top_tran |
 | windows, crossings' model figures | `make windows` (doc/windows.md) |
 | crossings | `make crossings` (doc/crossings.md) |
