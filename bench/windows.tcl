@@ -266,7 +266,7 @@ proc windows::write_record {path commands sets span codes} {
     puts $channel "\n## Model parameters\n"
     puts $channel "The model bench runs at every corner and crossing on the extraction as well. Its fitted parameters"
     puts $channel "are written to model/cases.svh, which gives bist_tb its healthy parts."
-    puts $channel "\nMade by `make windows`, which ran:\n"
+    puts $channel "\nMade by bench/windows.tcl (`make windows`) from these runs:\n"
     foreach command $commands {
         puts $channel "    $command"
     }
