@@ -1,4 +1,6 @@
-source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] crossings.tcl]
+source [file join [file dirname [info script]] runs.tcl]
 
 namespace eval faults {
     variable open_ohms 100meg
@@ -116,19 +118,6 @@ proc faults::deck {bench header folder} {
     join [list [lindex $lines 0] ".include $header" {*}[lrange $lines 1 end]] "\n"
 }
 
-proc faults::write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-proc faults::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # One folder a run: the leaves (one of them faulted) and the deck.
 proc faults::prepare {folder sources bench header fault} {
     variable targets
@@ -138,42 +127,9 @@ proc faults::prepare {folder sources bench header fault} {
         if {$fault ne "" && [dict get $targets [lindex $fault 2]] eq "spice/$name.sp"} {
             set text [inject $text $fault]
         }
-        write_file [file join $folder $name.sp] $text
+        runs::write_file [file join $folder $name.sp] $text
     }
-    write_file [file join $folder run.sp] [deck $bench $header [file normalize $folder]]
-}
-
-# Runs every folder's deck, a few at a time, and returns each folder's exit status.
-proc faults::run_all {folders} {
-    variable workers
-    variable status
-    variable running 0
-    array unset status
-    set queue $folders
-    while {[llength $queue] > 0 || $running > 0} {
-        while {[llength $queue] > 0 && $running < $workers} {
-            set folder [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set channel [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2>&1}" r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list faults::finished $channel $folder]
-            incr running
-        }
-        vwait faults::running
-    }
-    array get status
-}
-
-proc faults::finished {channel folder} {
-    variable status
-    variable running
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status($folder) [expr {[catch {close $channel}] ? 1 : 0}]
-    incr running -1
+    runs::write_file [file join $folder run.sp] [deck $bench $header [file normalize $folder]]
 }
 
 # RESULTS
@@ -204,7 +160,7 @@ proc faults::outcome {folder code vdd} {
     if {$code != 0} {
         error "ngspice failed"
     }
-    set log [read_file [file join $folder run.log]]
+    set log [runs::read_file [file join $folder run.log]]
     if {[regexp -line {^.*(?:[Ee]rror|[Tt]imestep too small|singular matrix).*$} $log line]} {
         error "ngspice: [string trim $line]"
     }
@@ -212,15 +168,9 @@ proc faults::outcome {folder code vdd} {
     if {$highest > $vdd + $headroom} {
         error [format "a node at %.2f V" $highest]
     }
-    set output [exec tclsh [file join [file dirname [info script]] post.tcl] tone_step $folder 2>@1]
-    set figures [dict create]
-    foreach line [split [string trim $output] "
-"] {
-        if {![regexp {^(\w+) = ([-0-9.eE+]+)$} $line -> name value]} {
-            error "post: $line"
-        }
-        dict set figures $name $value
-    }
+    set post [file join $folder post.log]
+    exec tclsh [file join [file dirname [info script]] post.tcl] tone_step $folder > $post 2>@1
+    set figures [crossings::read_figures $post]
     foreach name {tone_rise_mv vcs_off_v ved_off_v} {
         if {![dict exists $figures $name]} {
             error "no $name"
@@ -294,6 +244,7 @@ proc faults::coverage {results} {
 proc faults::main {} {
     global env
     variable targets
+    variable workers
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             error "$name is not set"
@@ -302,15 +253,15 @@ proc faults::main {} {
     set root $env(SIGNOFF_DIR)
     set sources [dict create]
     foreach name {lna isense envdet coil crestsense} {
-        dict set sources $name [read_file spice/$name.sp]
+        dict set sources $name [runs::read_file spice/$name.sp]
     }
-    set bench [read_file bench/tone_step.sp]
-    set codes [read_windows [read_file rtl/bist_windows.svh]]
+    set bench [runs::read_file bench/tone_step.sp]
+    set codes [read_windows [runs::read_file rtl/bist_windows.svh]]
 
     set faults {}
     set untestable {}
     foreach {subckt path} $targets {
-        lassign [fault_list $subckt [devices [read_file $path] $subckt]] found null
+        lassign [fault_list $subckt [devices [runs::read_file $path] $subckt]] found null
         lappend faults {*}$found
         lappend untestable {*}$null
     }
@@ -322,7 +273,7 @@ proc faults::main {} {
         prepare $folder $sources $bench $env(SIGNOFF_HEADER) $fault
         lappend folders $folder
     }
-    set status [run_all $folders]
+    set status [runs::run_decks $folders $workers]
 
     # a healthy part outside the windows makes every verdict meaningless
     set healthy [outcome [file join $root healthy] [dict get $status [file join $root healthy]] $env(SIGNOFF_VDD)]

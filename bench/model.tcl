@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] model_fit.tcl]
+source [file join [file dirname [info script]] runs.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,72 +16,28 @@ namespace eval model {
     variable segments {{0.0 150e-9} {0.2 300e-9} {0.05 450e-9} {0.1 600e-9} {0.15 750e-9} {0.3 900e-9}}
 }
 
-# FILES
-
-proc model::read_file {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc model::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # ONE FOLDER A RUN
 
 proc model::prepare {folder deck values} {
     variable root
     file mkdir $folder
-    write_file [file join $folder run.sp] [fill [read_file [file join $root bench $deck]] $values]
+    runs::write_file [file join $folder run.sp] [fill [runs::read_file [file join $root bench $deck]] $values]
     return $folder
 }
 
 # Runs the deck in each folder, a few at once, and fails on the first run that did not finish clean.
 proc model::run_decks {folders} {
     variable jobs
-    variable queue $folders
-    variable running 0
-    variable status [dict create]
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $jobs && [llength $queue] > 0} {
-            set folder [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set script {cd "$1" && ngspice -b run.sp > run.log 2>&1; echo $?}
-            set channel [open |[list sh -c $script sh $folder] r]
-            fconfigure $channel -blocking 0
-            dict set status $folder ""
-            fileevent $channel readable [list model::collect $channel $folder]
-            incr running
-        }
-        vwait model::running
-    }
+    set status [runs::run_decks $folders $jobs]
     foreach folder $folders {
         set log [file join $folder run.log]
-        set errors [log_errors [read_file $log]]
+        set errors [log_errors [runs::read_file $log]]
         if {[llength $errors] > 0} {
             error "[lindex $errors 0] (see $log)"
         }
-        if {[string trim [dict get $status $folder]] ne "0"} {
-            error "ngspice ended with '[string trim [dict get $status $folder]]' (see $log)"
+        if {[dict get $status $folder] ne "0"} {
+            error "ngspice ended with '[dict get $status $folder]' (see $log)"
         }
-    }
-}
-
-proc model::collect {channel folder} {
-    variable running
-    variable status
-    dict append status $folder [read $channel]
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        catch {close $channel}
-        incr running -1
     }
 }
 
@@ -159,15 +116,15 @@ proc model::write_parameters {folder parameters} {
         append text [format "%s %.8g\n" $name $value]
         append include [format "localparam real %s = %.10g;\n" $name $value]
     }
-    write_file [file join $folder params.txt] $text
-    write_file [file join $folder model_params.svh] $include
+    runs::write_file [file join $folder params.txt] $text
+    runs::write_file [file join $folder model_params.svh] $include
 }
 
 # The model's sweep over the given levels and its two-tone envelope at one per-tone amplitude.
 proc model::run_model {folder powers amplitude} {
     variable root
     variable samples
-    write_file [file join $folder model_levels.txt] "[join $powers \n]\n"
+    runs::write_file [file join $folder model_levels.txt] "[join $powers \n]\n"
     set binary [file join $folder model_sweep.vvp]
     exec iverilog -g2012 -I $folder -o $binary [file join $root model crestsense_model.sv] \
         [file join $root model model_sweep.sv] >& [file join $folder iverilog.log]
@@ -209,10 +166,10 @@ proc model::main {} {
     set folder $::env(SIGNOFF_DIR)
     set given [dict create SIGNOFF_HEADER $::env(SIGNOFF_HEADER) SIGNOFF_NETLIST $::env(SIGNOFF_NETLIST) ROOT $root]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        read_file [dict get $given $name]
+        runs::read_file [dict get $given $name]
     }
     # The leaves must come from the netlist alone, and the top may bring in nothing but its coils.
-    foreach {- path} [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)} [read_file $root/spice/crestsense.sp]] {
+    foreach {- path} [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)} [runs::read_file $root/spice/crestsense.sp]] {
         if {$path ne "coil.sp"} {
             error "spice/crestsense.sp includes $path, which may hold leaves"
         }
@@ -284,7 +241,7 @@ proc model::main {} {
     foreach power $levels rfin $rfins drive $drives gain $gains model_gain $model_gains current $currents {
         append report [format "%g %.6g %.6g %.4f %.4f %.6g\n" $power $rfin $drive $gain $model_gain $current]
     }
-    write_file [file join $folder model_gain.txt] $report
+    runs::write_file [file join $folder model_gain.txt] $report
 
     puts [format "gain_err_db = %.4f" $gain_err]
     puts [format "iip3_dbm = %.3f" $iip3]

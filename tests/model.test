@@ -295,7 +295,7 @@ test icarus-sweep {the model's gain and envelope agree with the law in Tcl} -con
     }]
     lassign [model::two_tone $envelope] fundamental
     list [near [lindex $gains 0] [lindex $expected 0] 1e-6] [near [lindex $gains 1] [lindex $expected 1] 1e-6] \
-        [near $fundamental [model::rapp 0.003 16.6 1.34 1.45] 1e-5] [llength [split [string trim [model::read_file $folder/params.txt]] \n]]
+        [near $fundamental [model::rapp 0.003 16.6 1.34 1.45] 1e-5] [llength [split [string trim [runs::read_file $folder/params.txt]] \n]]
 } -result {1 1 1 15}
 
 file delete -force $scratch
