@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 BLOCKS := lna isense envdet
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all tt test signoff check lock clean layout crossings windows plots $(BENCHES)
+.PHONY: all tt test signoff check lock clean layout rejoin crossings windows plots $(BENCHES)
 
 all: tt
 
@@ -25,6 +25,14 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py layout/common.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py $@
+
+# lna and envdet extracted with each RF cell joined back into its schematic device
+RF_LEAVES := lna envdet
+rejoin: $(RF_LEAVES:%=build/rejoined/%.spice)
+
+build/rejoined/%.spice: build/layout/%.gds spice/%.sp layout/rejoin.tcl
+	$(SIGNOFF) extract layout/extract.toml $*
+	tclsh layout/rejoin.tcl $* spice/$*.sp build/extracted/$*.spice $@
 
 # each block's shortest benches at the crossings, outside CI
 crossings:
@@ -47,7 +55,7 @@ signoff:
 	@grep -v '^\s*$$' signoff/pending | sed 's/^/  /'
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-check: layout test signoff
+check: layout rejoin test signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -5,7 +5,7 @@ isense_dc: current-sensor transfer over 50 to 150 % of the LNA current
 
 vsupply vdd 0 {vdd}
 vrefsupply vrefsupply 0 {vdd}
-iref irefset 0 100u
+iref irefset 0 600u
 ibias ibiasset 0 10u
 
 vsource emf 0 0
@@ -18,7 +18,7 @@ xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
 set wr_vecnames
 set wr_singlescale
 save v(vcs) l.xdut.xcore.xls.l1#branch
-dc iref 30u 300u 1u
+dc iref 180u 1.8m 6u
 * At DC the current through Rs is the LNA's drain current, which leaves through Ls: VDDL has no other
 * DC load, and the drawn leaves offer no device probes.
 let irs = l.xdut.xcore.xls.l1#branch

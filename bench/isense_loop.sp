@@ -5,7 +5,7 @@ isense_loop: phase margin of the current-sensor loop at 50, 100 and 150 % of the
 
 vsupply vdd 0 {vdd}
 vrefsupply vrefsupply 0 {vdd}
-iref irefset 0 100u
+iref irefset 0 600u
 ibias ibiasset 0 10u
 
 vsource emf 0 0
@@ -23,7 +23,7 @@ set wr_vecnames
 set wr_singlescale
 save v(aout) v(pg) i(vprobe)
 foreach share 50 100 150
-  let amps = $share * 1e-6
+  let amps = $share * 6e-6
   alter iref dc = $&amps
   alter vprobe acmag = 1
   alter iinject acmag = 0

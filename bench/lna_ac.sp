@@ -5,7 +5,7 @@ lna_ac: gain, noise figure and input match of crestsense at 2.44 GHz
 
 vsupply vdd 0 {vdd}
 vrefsupply vrefsupply 0 {vdd}
-iref irefset 0 100u
+iref irefset 0 600u
 ibias ibiasset 0 10u
 
 vsource emf 0 dc 0 ac 1

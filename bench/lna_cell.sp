@@ -7,16 +7,16 @@ vsupply vdd 0 {vdd}
 vlocal vddl 0 {vdd-0.06} ; VDD less the sense resistor's drop
 cdec vddl 0 58p ; stands in for the on-chip decoupling
 vrefsupply vrefsupply 0 {vdd}
-iref irefset 0 100u
+iref irefset 0 600u
 
 * bias mirror from VDD, reference on its own supply
-xirefset irefset irefset vrefsupply vrefsupply sg13_lv_pmos w=20u l=2u ng=4
-xiref iref irefset vdd vdd sg13_lv_pmos w=20u l=2u ng=4
+xirefset irefset irefset vrefsupply vrefsupply sg13_lv_pmos w=120u l=2u ng=24
+xiref iref irefset vdd vdd sg13_lv_pmos w=120u l=2u ng=24
 
 * INPUT
 vsource emf 0 dc 0 ac 1
 rsrc emf board 50 dtemp={source_dtemp}
-xlg board rfin coil l=7n q=20 ; off-chip gate coil
+xlg board rfin coil l=7.5n q=20 ; off-chip gate coil
 cpad rfin 0 150f ; pad and ESD budget
 rtone tone 0 50 ; tone driver off
 

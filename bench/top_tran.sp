@@ -7,7 +7,7 @@ top_tran: crestsense from a supply ramp with a -30 dBm tone at 2.44 GHz
 
 vsupply vdd 0 pwl(0 0 50n {vdd})
 vrefsupply vrefsupply 0 pwl(0 0 50n {vdd})
-iref irefset 0 100u
+iref irefset 0 600u
 ibias ibiasset 0 10u
 
 vsource emf 0 dc 0 sin(0 {emf30} 2.44e9)

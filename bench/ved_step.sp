@@ -10,7 +10,7 @@ ved_step: envelope-detector response and output swing as the board drive steps a
 
 vsupply vdd 0 {vdd}
 vrefsupply vrefsupply 0 {vdd}
-iref irefset 0 100u
+iref irefset 0 600u
 ibias ibiasset 0 10u
 
 * tone off for 50 ns, then -35, -30 and -25 dBm for 150 ns each

@@ -14,6 +14,20 @@ LAYER_PROPERTIES = os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp")
 sys.path.append(os.path.join(KLAYOUT_TECH, "python"))
 sys.path.append(os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python"))
 import sg13g2_pycell_lib  # noqa: E402,F401
+from cni.box import Box as _KitBox  # noqa: E402
+
+# The kit's RF MOS PCell merges its gate stripes with dbLayerOrList, which already frees the first
+# stripe, and then frees every stripe of the list again, so the first one is released twice and the
+# kit warns "Box.destroy: already destroyed!". A box already released is left alone here.
+_kit_box_destroy = _KitBox.destroy
+
+
+def _destroy_once(box):
+    if not box.box._destroyed():
+        _kit_box_destroy(box)
+
+
+_KitBox.destroy = _destroy_once
 
 
 def _layer_table():

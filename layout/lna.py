@@ -164,24 +164,27 @@ def draw(path):
     cut(top, "Via1", gate_head.center().x - CUT / 2, gate_head.center().y - CUT / 2)
     iref_head = rb_heads[0]
 
-    # Mb below Rb, diode-connected
+    # Mb below Rb, diode-connected, six fingers under one poly strap
     mb_bottom = iref_head.bottom - 4.3
-    mb = device(top, "nmos", rb_x - 0.2, mb_bottom, w="3.3u", l="0.13u", ng="1")
-    mb_strips = sorted(boxes(mb, "Metal1"), key=lambda b: b.left)
-    mb_gate = boxes(mb, "GatPoly")[0]
-    mb_top = mb_bottom + 3.3
-    rect(top, "GatPoly", mb_gate.left, mb_top, mb_gate.right, mb_top + 0.48)
-    via_stack(top, mb_gate.center().x, mb_top + 0.32, "GatPoly", "Metal1", 1, 1)
-    drain = mb_strips[1]
+    mb = device(top, "nmos", rb_x - 0.2, mb_bottom, w="19.8u", l="0.13u", ng="6")
+    mb_area = max(boxes(mb, "Activ"), key=lambda b: b.area())
+    mb_strips = [b for b in boxes(mb, "Metal1") if b.height() >= mb_area.height() - 1e-6]
+    mb_gates = [g for g in boxes(mb, "GatPoly") if g.height() > mb_area.height()]
+    mb_top = mb_area.top
+    rect(top, "GatPoly", mb_gates[0].left, mb_top + 0.10, mb_gates[-1].right, mb_top + 0.48)
+    for gate in mb_gates:
+        via_stack(top, gate.center().x, mb_top + 0.32, "GatPoly", "Metal1", 1, 1)
     iref_y = (mb_top + 0.22, iref_head.top)
-    rect(top, "Metal1", drain.left, drain.bottom, drain.right, iref_y[1])
-    rect(top, "Metal1", mb_gate.center().x - 0.13, iref_y[0], iref_head.right, iref_y[1])
+    rect(top, "Metal1", mb_gates[0].left, iref_y[0], max(mb_gates[-1].right, iref_head.right), iref_y[0] + 0.2)
+    rect(top, "Metal1", iref_head.left, iref_y[0], iref_head.right, iref_y[1])
+    for drain in mb_strips[1::2]:
+        rect(top, "Metal1", drain.left, drain.bottom, drain.right, iref_y[0] + 0.2)
 
-    # ptap under Mb, source strip down to it
-    tap = device(top, "ptap1", rb_x - 0.6, mb_bottom - 2.0, w="2u", l="0.78u")
+    # ptap under Mb, source strips down to it
+    tap = device(top, "ptap1", mb_area.left - 0.4, mb_bottom - 2.0, w=f"{mb_area.width() + 0.8:.2f}u", l="0.78u")
     tap_metal = max(boxes(tap, "Metal1"), key=lambda b: b.area())
-    source = mb_strips[0]
-    rect(top, "Metal1", source.left, tap_metal.bottom, source.right, source.top)
+    for source in mb_strips[0::2]:
+        rect(top, "Metal1", source.left, tap_metal.bottom, source.right, source.top)
 
     # Cbias below Cblk, top plate to the IREF node
     cbias_top = -29.0
@@ -221,25 +224,32 @@ def draw(path):
 
     # OUTPUT TANK
     # Both tank parts return to VDDL above the cascode, and the trim's top plate is RFOUT.
-    trim_left = middle - 9.25
+    trim = 20.2
+    trim_left = middle - trim / 2
     trim_bottom = y2 + 10.0
-    device(top, "cmim", trim_left, trim_bottom, w="18.5u", l="18.5u")
+    device(top, "cmim", trim_left, trim_bottom, w=f"{trim}u", l=f"{trim}u")
     rfout_stack = (middle, (rfout_bar[0] + rfout_bar[1]) / 2)
     via_stack(top, *rfout_stack, "Metal3", "TopMetal1", 2, 2)
     rect(top, "TopMetal1", middle - 0.82, rfout_stack[1] - 0.82, middle + 0.82, trim_bottom + 0.6)
     port(top, "Metal3", x0 + PLATE_INSET, rfout_bar[0], x0 + PLATE_INSET + 1.5, rfout_bar[1], "RFOUT")
 
-    rload_x = trim_left + 18.5 + 4.0
-    rload = device(top, "rppd", rload_x, y2 + 8.5, w="2u", l="3.4u", b="0")
-    low_head, high_head = sorted(boxes(rload, "Metal1"), key=lambda b: b.bottom)
-    stack_x = low_head.center().x
+    # The shunt's rsil runs right from the end of the RFOUT bar, above Cvdd, into the short rppd.
+    shunt_y = y2 + 8.5
+    rsil = device(top, "rsil", 158.2, shunt_y, rotation=90, w="1u", l="50u", b="0")
+    rfout_head, shunt_head = sorted(boxes(rsil, "Metal1"), key=lambda b: b.left)
+    stack_x = rfout_head.center().x
     via_stack(top, stack_x, rfout_stack[1], "Metal1", "Metal3", 2, 2)
-    rect(top, "Metal1", stack_x - 0.35, rfout_stack[1], stack_x + 0.35, low_head.top)
-    vddl_stack = (stack_x, high_head.top + 0.8)
+    rect(top, "Metal1", stack_x - 0.35, rfout_stack[1], stack_x + 0.35, rfout_head.top)
+
+    rppd = device(top, "rppd", shunt_head.left, shunt_y + 2.2, w="2u", l="1u", b="0")
+    low_head, high_head = sorted(boxes(rppd, "Metal1"), key=lambda b: b.bottom)
+    rect(top, "Metal1", shunt_head.left, shunt_head.bottom, shunt_head.right, low_head.top)
+    rect(top, "Metal1", shunt_head.left, low_head.bottom, low_head.right, low_head.top)
+    vddl_stack = (high_head.center().x, high_head.top + 0.8)
     via_stack(top, *vddl_stack, "Metal1", "Metal5", 2, 2)
-    rect(top, "Metal1", stack_x - 0.35, high_head.bottom, stack_x + 0.35, vddl_stack[1])
-    rect(top, "Metal5", trim_left + 18.0, vddl_stack[1] - 0.35, stack_x + 0.35, vddl_stack[1] + 0.35)
-    trim_top = trim_bottom + 18.5
+    rect(top, "Metal1", vddl_stack[0] - 0.35, high_head.bottom, vddl_stack[0] + 0.35, vddl_stack[1])
+    rect(top, "Metal5", trim_left + trim - 0.5, vddl_stack[1] - 0.35, vddl_stack[0] + 0.35, vddl_stack[1] + 0.35)
+    trim_top = trim_bottom + trim
     rect(top, "Metal5", middle - 1.5, trim_top, middle + 1.5, trim_top + 1.6)
     port(top, "Metal5", middle - 1.5, trim_top + 0.6, middle + 1.5, trim_top + 1.6, "VDDL")
 

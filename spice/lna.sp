@@ -4,7 +4,7 @@
 * Cblk's top plate is GATE, so that the bottom plate's substrate capacitance loads the pad side.
 xcblk GATE RFIN cap_cmim w=58u l=58u ; 5 pF, small against Cgs
 xcinj TONE RFIN cap_cmim w=5.8u l=5.8u ; 50 fF, 1.3 kohm at 2.44 GHz
-xmb IREF IREF VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1 ; 1:73, short of 1:60 for the DC drop of Ls
+xmb IREF IREF VSS VSS sg13_lv_nmos w=19.8u l=0.13u ng=6 ; 1:12 for 1:10 with the DC drop of Ls, six fingers for sigma under 3 %
 xcbias IREF VSS cap_cmim w=37u l=37u ; 2 pF shorts Mb noise
 xrb IREF GATE VSS rppd w=1u l=38u b=0 ; 10 kohm keeps its noise off the input
 
@@ -18,6 +18,9 @@ xm2b RFOUT VDD cascode VSS sg13_lv_nmos w=120u l=0.13u ng=40 rfmode=1
 xcvdd VDD VSS cap_cmim w=52u l=52u ; 4 pF cascode gate bypass
 
 * OUTPUT TANK
-xrload RFOUT VDDL VSS rppd w=2u l=3.4u b=0 ; 460 ohm, 220 ohm with Ld and mixer
-xctrim RFOUT VDDL cap_cmim w=18.5u l=18.5u ; tunes 5 nH near 2.48 GHz at tt, 2.41 GHz on slow caps
+* The shunt is mostly silicided poly, whose rising resistance with temperature makes up for the fall of
+* gm, so the gain holds from -40 to 125 C.
+xrshunt RFOUT SHUNT VSS rsil w=1u l=50u b=0 ; 360 ohm, +3100 ppm/K
+xrtrim SHUNT VDDL VSS rppd w=2u l=1u b=0 ; 150 ohm, flat, sets the shunt's temperature slope
+xctrim RFOUT VDDL cap_cmim w=20.2u l=20.2u ; tunes 5 nH near 2.40 GHz at tt, 2.47 GHz on fast caps
 .ends lna

@@ -1,0 +1,12 @@
+* The ADC's 2 pF track capacitor, one a channel. It is held at VSS (the ADC's reset) through the
+* operating point, tracks FIRST from t=0 and moves over to SECOND at swap, break before make.
+.subckt adc FIRST SECOND VSS swap=1
+vreset on_reset VSS pwl(0 1 0.1n 0)
+vfirst on_first VSS pwl(0 0 0.1n 1 {swap} 1 {swap+0.1n} 0)
+vsecond on_second VSS pwl(0 0 {swap+0.2n} 0 {swap+0.3n} 1)
+sreset track VSS on_reset VSS adcswitch
+sfirst FIRST track on_first VSS adcswitch
+ssecond SECOND track on_second VSS adcswitch
+csample track VSS 2p
+.model adcswitch sw vt=0.5 vh=0.1 ron=200 roff=1e12
+.ends adc
