@@ -3,7 +3,7 @@
 .subckt board BOARD RFIN RFOUT VCS VED IREF IBIAS IREFSET IBIASSET VDD VREFSUPPLY VSS adc_swap=1
 
 * input
-xlg BOARD RFIN coil l=7.5n q=20 ; off-chip gate coil
+xlg BOARD RFIN coil l=7.8n q=20 ; off-chip gate coil
 cpad RFIN VSS 150f ; pad and ESD budget
 
 * mixer input behind its DC block

@@ -16,7 +16,7 @@ xiref iref irefset vdd vdd sg13_lv_pmos w=120u l=2u ng=24
 * INPUT
 vsource emf 0 dc 0 ac 1
 rsrc emf board 50 dtemp={source_dtemp}
-xlg board rfin coil l=7.5n q=20 ; off-chip gate coil
+xlg board rfin coil l=7.8n q=20 ; off-chip gate coil
 cpad rfin 0 150f ; pad and ESD budget
 rtone tone 0 50 ; tone driver off
 

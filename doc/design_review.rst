@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification before design work began, in passes on ordinary
 operation, on limits and mode changes, and on the budgets. Each finding below was worked as a
 concrete failing case. A second reading, after the first circuit had landed, added the cases 12 to 19, and the self-test
-work added 20 to 23. The last column
+work added 20 to 23. A third reading, after the drawn core and the self-test had landed, added 24
+to 35. The last column
 names the bench or test that covers each finding, and whether that check is built yet.
 
 .. list-table::
@@ -191,6 +192,90 @@ names the bench or test that covers each finding, and whether that check is buil
      - moderate
      - The exponent is held at 1, so the law has a cubic leading term (doc/notes).
      - The model bench at every corner; tests/model.test (rapp-fit-held).
+   * - 24
+     - The signed-off RF figures rest on signoff's finger-by-finger RF cells. The model adds its
+       40 ohm gate resistance once a device, so M1's 20.5 ohm reads as 1.0 ohm. Rejoined, slow_hot
+       reads 16.37 dB, 2.29 dB NF and -9.1 dB S11 (signed off: 17.45, 1.49, -12.5), and
+       ss_fastpass_hot 15.12 dB and -7.6 dB.
+     - serious
+     - ``make rejoin`` joins each RF cell of Magic's extraction back into its schematic device and
+       both configurations name the result as the cells' extracted netlist. The LNA is re-centred
+       on it (Lg 7.5 nH, trim 20.2 um, a shunt of rsil and rppd whose temperature slope holds the
+       gain flat).
+     - Every lna_ac row in CI; ``make crossings``; tests/rejoin.test.
+   * - 25
+     - The self-test passes amplifiers that have lost 3 to 7 dB, because a single rise threshold
+       must hold the least healthy part with every stress stacked.
+     - serious
+     - To be built next: a reference detector on the tone and lower and upper bounds on the ratio
+       of the two rises, in production and field modes.
+     - Not built yet.
+   * - 26
+     - The board's 2:1 VSWR was sampled at two real loads, which miss the worst phase.
+     - moderate
+     - tone_step takes a reflection phase on the 2:1 circle; the windows run eight phases.
+     - ``make windows``; the field windows are to be built next.
+   * - 27
+     - The ADC was modelled as a fixed 2 pF. A 2 pF switched onto VCS from VSS reads 115 mV low
+       after 50 ns.
+     - serious
+     - The ADC's track capacitor is switched in every bench (bench/adc.sp), from VSS and from the
+       other channel, and tone_step prints the error at 200 ns. VCS is driven from a lower output
+       resistance.
+     - tone_step ``settle_vcs_mv`` and ``settle_ved_mv`` at every corner.
+   * - 28
+     - The Vcs windows covered about 2 sigma of mismatch. The main source was Mb, one 3.3 by
+       0.13 um finger at 1:73 (LNA current sigma 5 to 6.5 %).
+     - serious
+     - Mb is six interdigitated fingers at 1:12 from IREF 600 uA (sigma 2.9 % on the schematic,
+       2.3 % on the extraction). Windows at 4.5 sigma of the fitted spread are to be built next.
+     - 30 samples of isense_dc at tt (doc/notes); the windows are not built yet.
+   * - 29
+     - The IIP3 came from a compression law that no transistor follows, holding RFOUT at twice the
+       supply.
+     - moderate
+     - A transistor two-tone at -25 dBm per tone runs in the model bench at every corner, and the
+       model fits its third-order term to it with its output limit below the supply.
+     - model bench ``iip3_transistor_dbm`` and ``iip3_dbm``; tests/model.test.
+   * - 30
+     - A broken detector or tone path reads as a detuned amplifier.
+     - moderate
+     - To be built next: the reference rise proves the tone and gives no_tone.
+     - Not built yet.
+   * - 31
+     - 16 dB at every crossing and M2 saturated at -25 dBm cannot both hold with a 1.7 dB gain
+       spread and 105 mV of supply drop.
+     - serious
+     - The spread is cut to about 1 dB: the shunt's positive temperature slope cancels the fall of
+       gm with temperature. Saturation at -25 dBm holds at the four corners, and the crossings print
+       it.
+     - ved_step downswing margins at every corner; doc/crossings.md.
+   * - 32
+     - Population windows cannot reach a 4 dB threshold, since injection times gain spans 3.5 dB.
+     - serious
+     - To be built next: the ADC's difference error as the guard, production windows aiming at
+       5 dB, field windows against the part's stored reading.
+     - Not built yet.
+   * - 33
+     - The tone overdrives the output at its worst case (+1.5 dB and the worst phase of the 2:1
+       circle), 92 mV below M2's edge at ff_slowpass_hot.
+     - serious
+     - tone_step prints M2's margin and the follower's current margin, run at the tone's worst
+       case at every corner and crossing; Cinj is sized for them.
+     - tone_step ``m2_margin_v`` and ``follower_margin_pct``; doc/crossings.md.
+   * - 34
+     - A goal on a command bench cannot gate, and tone_step, the model and the windows would still
+       run on the finger-split netlist.
+     - serious
+     - The cells' ``extracted`` key names the rejoined netlist, so every row runs on it.
+     - Both configurations in CI.
+   * - 35
+     - no_tone cannot cover a missing Cinj or an open in the RFOUT detector, since refdet takes the
+       tone ahead of Cinj.
+     - moderate
+     - To be built next: no_tone covers a missing tone and a broken refdet, and the other two stay
+       safe fails stated in the datasheet.
+     - Not built yet.
 
 Also confirmed: DRC, LVS and extraction run only in a configuration of kind analog, so the drawn
 leaves get their own configuration (crestsense_drawn) with its own locked limits when the layout

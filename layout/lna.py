@@ -148,10 +148,10 @@ def draw(path):
     port(top, "Metal2", 62.6, y1 + STRAP_BOTTOM, 63.4, y1 + STRAP_TOP, "GATE")
 
     # Cinj beside Cblk, bottom plates joined
-    device(top, "cmim", -8.4, 20.0, w="5.8u", l="5.8u")
-    rect(top, "Metal5", -2.1, 20.0, -0.5, 25.0)
-    rect(top, "TopMetal1", -12.0, 21.3, -7.5, 24.5)
-    port(top, "TopMetal1", -12.0, 21.3, -10.0, 24.5, "TONE")
+    device(top, "cmim", -7.1, 20.0, w="4.5u", l="4.5u")
+    rect(top, "Metal5", -2.1, 20.0, -0.5, 24.0)
+    rect(top, "TopMetal1", -12.0, 21.0, -6.2, 23.5)
+    port(top, "TopMetal1", -12.0, 21.0, -10.0, 23.5, "TONE")
     port(top, "Metal5", -4.0, 0.0, -0.5, 3.0, "RFIN")
 
     # BIAS

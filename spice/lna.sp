@@ -3,7 +3,7 @@
 * INPUT AND BIAS
 * Cblk's top plate is GATE, so that the bottom plate's substrate capacitance loads the pad side.
 xcblk GATE RFIN cap_cmim w=58u l=58u ; 5 pF, small against Cgs
-xcinj TONE RFIN cap_cmim w=5.8u l=5.8u ; 50 fF, 1.3 kohm at 2.44 GHz
+xcinj TONE RFIN cap_cmim w=4.5u l=4.5u ; 30 fF, 2.2 kohm at 2.44 GHz, small enough for the tone's worst case
 xmb IREF IREF VSS VSS sg13_lv_nmos w=19.8u l=0.13u ng=6 ; 1:12 for 1:10 with the DC drop of Ls, six fingers for sigma under 3 %
 xcbias IREF VSS cap_cmim w=37u l=37u ; 2 pF shorts Mb noise
 xrb IREF GATE VSS rppd w=1u l=38u b=0 ; 10 kohm keeps its noise off the input
