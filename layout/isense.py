@@ -215,10 +215,10 @@ def resistor_across(cell, channel, x, y, width, length, left_net, right_net):
         channel.stub(pad, middle, net, -1)
 
 
-def unit_link(cell, xa, xb, y_pad, side):
-    """Join the pads of two 1 um units on one side (side +1 top, -1 bottom), hopping a unit between on Metal2."""
+def unit_link(cell, xa, xb, y_pad, side, pitch):
+    """Join the pads of two units on one side (side +1 top, -1 bottom), hopping a unit between on Metal2."""
     pad_low, pad_high = (y_pad + 0.13, y_pad + 0.43) if side > 0 else (y_pad - 0.43, y_pad - 0.13)
-    if abs(xb - xa) < 2.5:
+    if abs(xb - xa) < 1.5 * pitch:
         box(cell, "Metal1", xa + 0.5, pad_low, xb + 0.5, pad_high)
         return
     hop = y_pad + side * 1.6
@@ -264,9 +264,9 @@ def draw():
     rail_vss = 0.0          # substrate tie under the NMOS row
     edge_n = 8.0            # NMOS active tops
     track0 = edge_n + 1.3
-    order = ["VSS", "IBIAS", "TAIL", "A_FILT", "VDDL_FILT", "MIRROR", "R1_2", "R1_1", "COMP", "VCS",
-             "FIRST_OUT", "AOUT", "A", "FOLD_A", "FOLD_L", "BIAS_P", "BIAS_CASC", "CASC_REF", "PG",
-             "VDDL", "VDD"]
+    # VCS runs between the two supplies, away from the first-stage output and the Miller node.
+    order = ["VSS", "IBIAS", "TAIL", "A_FILT", "VDDL_FILT", "MIRROR", "R1_2", "R1_1", "COMP", "FIRST_OUT",
+             "AOUT", "A", "FOLD_A", "FOLD_L", "BIAS_P", "BIAS_CASC", "CASC_REF", "PG", "VDDL", "VCS", "VDD"]
     edge_p = snap(track0 + (len(order) - 1) * TRACK_PITCH + 1.4)
     p_height = 8.0
     rail_vdd = snap(edge_p + p_height + 0.9)
@@ -288,14 +288,16 @@ def draw():
     # R1 takes three slots spread over the Rout units; a shorted dummy closes each end.
     top_r = edge_n - 2.0
     x_r = snap(n_end + 1.0)
+    unit_width, unit_length = 2.0, 1.8
+    pitch = unit_width + 1.0
     slots = 25
     r1_slots = [4, 12, 20]
     r1_nets = [("R1_1", "VDD"), ("R1_1", "R1_2"), ("A", "R1_2")]
     rout_slots = [slot for slot in range(1, slots - 1) if slot not in r1_slots]
-    bottom_r = top_r - 3.6
+    bottom_r = top_r - unit_length
     for slot in range(slots):
-        x = x_r + 2.0 * slot
-        resistor(cell, x, top_r, 1.0, 3.6)
+        x = x_r + pitch * slot
+        resistor(cell, x, top_r, unit_width, unit_length)
         if slot in (0, slots - 1):
             top_pin(cell, channel, x, top_r, "VSS")
             cut(cell, "Via1", x + 0.8, top_r + 0.28)
@@ -304,18 +306,18 @@ def draw():
         elif slot in r1_slots:
             top_net, bottom_net = r1_nets[r1_slots.index(slot)]
             top_pin(cell, channel, x, top_r, top_net)
-            bottom_pin(cell, channel, x + 0.5, bottom_r, bottom_net)
+            bottom_pin(cell, channel, x + unit_width / 2, bottom_r, bottom_net)
     for index, slot in enumerate(rout_slots):
-        x = x_r + 2.0 * slot
+        x = x_r + pitch * slot
         entry = -1 if index % 2 == 0 else 1
         if index == 0:
-            bottom_pin(cell, channel, x + 0.5, bottom_r, "VCS")
+            bottom_pin(cell, channel, x + unit_width / 2, bottom_r, "VCS")
         if index == len(rout_slots) - 1:
-            bottom_pin(cell, channel, x + 0.5, bottom_r, "VSS")
+            bottom_pin(cell, channel, x + unit_width / 2, bottom_r, "VSS")
         else:
-            following = x_r + 2.0 * rout_slots[index + 1]
+            following = x_r + pitch * rout_slots[index + 1]
             side = -entry
-            unit_link(cell, x, following, top_r if side > 0 else bottom_r, side)
+            unit_link(cell, x, following, top_r if side > 0 else bottom_r, side, pitch)
 
     # PMOS ROW
     mirror = {"P": ("VDD", "BIAS_P", "BIAS_P"), "A": ("VDD", "BIAS_P", "FOLD_A"),
@@ -325,9 +327,9 @@ def draw():
     p_groups = [
         (8.0, 2.0, [mirror[key] for key in "OALPOOPLAO" "OALPOOPLAO"]),
         (4.0, 0.5, [cascode[key] for key in "CALCCLAC"]),
-        (5.0, 0.5, [("A", "PG", "VCS")] * 2),
+        (5.0, 0.5, [("A", "PG", "VCS")] * 8),
     ]
-    p_start = snap(x_r + 2.0 * slots + 3.0)
+    p_start = snap(x_r + pitch * slots + 3.0)
     p_end = mos_row(cell, channel, "pmos", p_start, edge_p, -1, ("VDD", rail_vdd + 0.5), p_groups)
     p_last = p_end - 1.6  # last gate's active edge
 

@@ -22,33 +22,34 @@ xcd7 VDDL VSS cap_cmim w=70u l=70u
 xcd8 VDDL VSS cap_cmim w=70u l=70u
 
 * SCALING RESISTORS
-* R1 is 3 and Rout 20 series units of 1k, giving Vcs = 6.67 * I * Rs.
-xr1a VDD R1_1 VSS rppd w=1u l=3.6u b=0 ; 1k unit
-xr1b R1_1 R1_2 VSS rppd w=1u l=3.6u b=0
-xr1c R1_2 A VSS rppd w=1u l=3.6u b=0
-xrout1 VCS ROUT_1 VSS rppd w=1u l=3.6u b=0
-xrout2 ROUT_1 ROUT_2 VSS rppd w=1u l=3.6u b=0
-xrout3 ROUT_2 ROUT_3 VSS rppd w=1u l=3.6u b=0
-xrout4 ROUT_3 ROUT_4 VSS rppd w=1u l=3.6u b=0
-xrout5 ROUT_4 ROUT_5 VSS rppd w=1u l=3.6u b=0
-xrout6 ROUT_5 ROUT_6 VSS rppd w=1u l=3.6u b=0
-xrout7 ROUT_6 ROUT_7 VSS rppd w=1u l=3.6u b=0
-xrout8 ROUT_7 ROUT_8 VSS rppd w=1u l=3.6u b=0
-xrout9 ROUT_8 ROUT_9 VSS rppd w=1u l=3.6u b=0
-xrout10 ROUT_9 ROUT_10 VSS rppd w=1u l=3.6u b=0
-xrout11 ROUT_10 ROUT_11 VSS rppd w=1u l=3.6u b=0
-xrout12 ROUT_11 ROUT_12 VSS rppd w=1u l=3.6u b=0
-xrout13 ROUT_12 ROUT_13 VSS rppd w=1u l=3.6u b=0
-xrout14 ROUT_13 ROUT_14 VSS rppd w=1u l=3.6u b=0
-xrout15 ROUT_14 ROUT_15 VSS rppd w=1u l=3.6u b=0
-xrout16 ROUT_15 ROUT_16 VSS rppd w=1u l=3.6u b=0
-xrout17 ROUT_16 ROUT_17 VSS rppd w=1u l=3.6u b=0
-xrout18 ROUT_17 ROUT_18 VSS rppd w=1u l=3.6u b=0
-xrout19 ROUT_18 ROUT_19 VSS rppd w=1u l=3.6u b=0
-xrout20 ROUT_19 VSS VSS rppd w=1u l=3.6u b=0
+* R1 is 3 and Rout 20 series units of 270 ohm, giving Vcs = 6.67 * I * Rs.
+* Rout at 5.4k brings the ADC's 2 pF track capacitor from VSS to within 1 mV of VCS in 130 ns at slow_hot.
+xr1a VDD R1_1 VSS rppd w=2u l=1.8u b=0 ; 270 ohm unit, 3.6 um2 for matching
+xr1b R1_1 R1_2 VSS rppd w=2u l=1.8u b=0
+xr1c R1_2 A VSS rppd w=2u l=1.8u b=0
+xrout1 VCS ROUT_1 VSS rppd w=2u l=1.8u b=0
+xrout2 ROUT_1 ROUT_2 VSS rppd w=2u l=1.8u b=0
+xrout3 ROUT_2 ROUT_3 VSS rppd w=2u l=1.8u b=0
+xrout4 ROUT_3 ROUT_4 VSS rppd w=2u l=1.8u b=0
+xrout5 ROUT_4 ROUT_5 VSS rppd w=2u l=1.8u b=0
+xrout6 ROUT_5 ROUT_6 VSS rppd w=2u l=1.8u b=0
+xrout7 ROUT_6 ROUT_7 VSS rppd w=2u l=1.8u b=0
+xrout8 ROUT_7 ROUT_8 VSS rppd w=2u l=1.8u b=0
+xrout9 ROUT_8 ROUT_9 VSS rppd w=2u l=1.8u b=0
+xrout10 ROUT_9 ROUT_10 VSS rppd w=2u l=1.8u b=0
+xrout11 ROUT_10 ROUT_11 VSS rppd w=2u l=1.8u b=0
+xrout12 ROUT_11 ROUT_12 VSS rppd w=2u l=1.8u b=0
+xrout13 ROUT_12 ROUT_13 VSS rppd w=2u l=1.8u b=0
+xrout14 ROUT_13 ROUT_14 VSS rppd w=2u l=1.8u b=0
+xrout15 ROUT_14 ROUT_15 VSS rppd w=2u l=1.8u b=0
+xrout16 ROUT_15 ROUT_16 VSS rppd w=2u l=1.8u b=0
+xrout17 ROUT_16 ROUT_17 VSS rppd w=2u l=1.8u b=0
+xrout18 ROUT_17 ROUT_18 VSS rppd w=2u l=1.8u b=0
+xrout19 ROUT_18 ROUT_19 VSS rppd w=2u l=1.8u b=0
+xrout20 ROUT_19 VSS VSS rppd w=2u l=1.8u b=0
 
 * COPY DEVICE
-xmp VCS PG A VDD sg13_lv_pmos w=10u l=0.5u ng=2 ; 30 uA at 0.15 V overdrive, keeps 0.3 V across at 9 mA
+xmp VCS PG A VDD sg13_lv_pmos w=40u l=0.5u ng=8 ; 110 uA at 0.15 V overdrive, keeps 0.3 V across at 9 mA
 
 * INPUT FILTERS
 xrfa A A_FILT VSS rppd w=0.5u l=9.4u b=0 ; 5k, pole near 67 MHz with cap and gate
