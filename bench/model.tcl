@@ -5,12 +5,12 @@ namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable levels {-40 -35 -30 -27 -24 -21 -18 -15 -12} ;# dBm available from the board source
     variable tone_peak 0.25                               ;# V EMF on TONE, board source off
-    variable iref_set 100e-6
-    variable jobs 3
-    variable backoff 20.0                                 ;# dB below the input 1 dB point, per tone
-    variable sharpness 1.0                                ;# Rapp exponent, held
+    variable iref_set 600e-6
+    variable jobs 2
+    variable two_tone_dbm -25.0                           ;# dBm available from the board source, each tone
+    variable two_tone_window {100e-9 300e-9}              ;# s, two periods of the 10 MHz grid
     variable samples 256
-    variable order {H_SOURCE H_TONE GAIN_DB OUT_SAT SHARPNESS I_PER_IREF I_OFFSET I_RF VCS_SLOPE VCS_OFFSET
+    variable order {H_SOURCE H_TONE GAIN_DB OUT_SAT SHARPNESS AM_PM I_PER_IREF I_OFFSET I_RF VCS_SLOPE VCS_OFFSET
                     TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS}
     # envelope-detector segments: EMF peak, end of its 150 ns
     variable segments {{0.0 150e-9} {0.2 300e-9} {0.05 450e-9} {0.1 600e-9} {0.15 750e-9} {0.3 900e-9}}
@@ -67,18 +67,23 @@ proc model::dc_fit {folder} {
         rfout_dc [lindex [measure::column $sweep v(rfout)] $index] iref_pin [lindex [measure::column $sweep ipin] $index]
 }
 
-# Vcs after the load step at 50 to 51 ns, timed from the middle of the ramp.
+# Vcs after the load step at 400 to 401 ns, timed from the middle of the ramp. Vcs must have
+# recovered from the ADC's reset before the step and settled again by the end.
 proc model::isense_tau_ns {folder} {
     set run [table $folder model_isense.tran.dat]
     set times [measure::column $run time]
     set vcs [measure::column $run v(vcs)]
-    set before [measure::mean $times $vcs 30e-9 50e-9]
-    set after [measure::mean $times $vcs 950e-9 1e-6]
-    set late [measure::mean $times $vcs 850e-9 900e-9]
+    set early [measure::mean $times $vcs 300e-9 350e-9]
+    set before [measure::mean $times $vcs 350e-9 400e-9]
+    set after [measure::mean $times $vcs 1.35e-6 1.4e-6]
+    set late [measure::mean $times $vcs 1.25e-6 1.3e-6]
+    if {abs($before - $early) > 0.01 * abs($after - $before)} {
+        error "Vcs has not recovered within 1 % from the ADC's reset by the load step"
+    }
     if {abs($after - $late) > 0.01 * abs($after - $before)} {
         error "Vcs has not settled within 1 % by the end of the step run"
     }
-    expr {1e9 * [settling_time $times $vcs 50.5e-9 $before $after]}
+    expr {1e9 * [settling_time $times $vcs 400.5e-9 $before $after]}
 }
 
 # Ved against the 2.44 GHz amplitude at the detector's pin, each at the end of its segment.
@@ -142,11 +147,26 @@ proc model::run_model {folder powers amplitude} {
         }
     }
     set envelope [measure::read_table [file join $folder model_envelope.txt]]
-    set output [measure::column $envelope rfout]
-    if {[llength $output] != $samples} {
-        error "the model's envelope holds [llength $output] samples, not $samples"
+    set in_phase [measure::column $envelope rfout_i]
+    if {[llength $in_phase] != $samples} {
+        error "the model's envelope holds [llength $in_phase] samples, not $samples"
     }
-    list [measure::column $sweep gain_db] $output
+    list [measure::column $sweep gain_db] [list $in_phase [measure::column $envelope rfout_q]]
+}
+
+# The transistors' intercept over the two-tone window, after checking that its two halves agree.
+proc model::transistor_iip3 {folder} {
+    variable two_tone_dbm
+    variable two_tone_window
+    lassign $two_tone_window start stop
+    set middle [expr {($start + $stop) / 2.0}]
+    set run [table $folder two_tone.tran.dat]
+    set first [tone_intercept_dbm $two_tone_dbm [tone_lines $run $start $middle]]
+    set second [tone_intercept_dbm $two_tone_dbm [tone_lines $run $middle $stop]]
+    if {abs($first - $second) > 0.2} {
+        error [format "the two-tone has not settled: %.2f dBm in the first half of its window, %.2f dBm in the second" $first $second]
+    }
+    tone_intercept_dbm $two_tone_dbm [tone_lines $run $start $stop]
 }
 
 # MAIN
@@ -156,7 +176,8 @@ proc model::main {} {
     variable levels
     variable tone
     variable tone_peak
-    variable backoff
+    variable two_tone_dbm
+    variable samples
     variable order
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {
@@ -182,9 +203,11 @@ proc model::main {} {
     set parameters [dc_fit $dc]
     dict set parameters TAU_CS_NS [isense_tau_ns $isense]
 
-    # power sweep, tone and detector
+    # two tones, power sweep, tone and detector
+    # The two-tone is the longest run, so it goes first.
+    set pair [prepare $folder/two_tone two_tone.sp [dict merge $given [dict create EACH_EMF [source_emf $two_tone_dbm]]]]
     set envdet [prepare $folder/envdet model_envdet.sp [dict merge $given [dict create RFOUT_DC [dict get $parameters rfout_dc]]]]
-    set runs [list $envdet]
+    set runs [list $pair $envdet]
     foreach power $levels {
         set emf [source_emf $power]
         lappend runs [prepare $folder/level[string map {- m} $power] model_level.sp \
@@ -215,27 +238,33 @@ proc model::main {} {
     # high by about as much as the input network compresses.
     set drives [lmap power $levels {expr {[dict get $parameters H_SOURCE] * [source_emf $power]}}]
 
-    # The compression law is fitted on every level, and gain_err_db is judged on those up to P1dB.
-    # SHARPNESS is held at 1, which gives the law a cubic leading term as a transistor's small-signal
-    # distortion has. A free exponent fitted the gain within 0.04 dB but, being near 1.5, left the
-    # intercept with no cubic term to rest on (-7 to +11 dBm over the crossings).
-    variable sharpness
-    lassign [fit_rapp $drives $gains $sharpness] gain_db out_sat sharpness
+    # The amplitude law is fitted on the levels up to P1dB, where gain_err_db is judged, with its
+    # limit held below RFOUT's DC level. The levels above would pull the limit over the supply,
+    # because the model's RFIN does not compress as the input network does.
+    lassign [select $levels $drives $gains -1e9 $p1db] fitted_drives fitted_gains
+    lassign [fit_rapp $fitted_drives $fitted_gains [dict get $parameters rfout_dc]] gain_db out_sat sharpness
     dict set parameters GAIN_DB $gain_db
     dict set parameters OUT_SAT $out_sat
     dict set parameters SHARPNESS $sharpness
+
+    # The amplitude law alone gives far less IM3 than the transistors, and the levels are too far
+    # apart to pin its curvature where the two-tone's envelope peaks. AM_PM, a lag that grows with
+    # the square of RFIN, is fitted so that the law's own two-tone gives the transistors' intercept.
+    set iip3_transistor [transistor_iip3 $pair]
+    set amplitude [expr {[dict get $parameters H_SOURCE] * [source_emf $two_tone_dbm]}]
+    dict set parameters AM_PM [fit_am_pm $amplitude $samples $gain_db $out_sat $sharpness \
+        [expr {2.0 * ($iip3_transistor - $two_tone_dbm)}]]
+
     lassign [select $levels [lmap drive $drives {expr {$drive * $drive}}] $currents -1e9 $p1db] squares below
     dict set parameters I_RF [lindex [fit_line $squares $below] 0]
     set parameters [dict merge $parameters [envdet_fit $envdet]]
     write_parameters $folder $parameters
 
     # model against transistors
-    set tone_dbm [expr {$p1db - $backoff}]
-    set amplitude [expr {[dict get $parameters H_SOURCE] * [source_emf $tone_dbm]}]
     lassign [run_model $folder $levels $amplitude] model_gains envelope
     set gain_err [worst_error $levels $gains $model_gains $p1db]
-    lassign [two_tone $envelope] fundamental product
-    set iip3 [intercept_dbm $tone_dbm $fundamental $product]
+    lassign [two_tone {*}$envelope] fundamental product
+    set iip3 [intercept_dbm $two_tone_dbm $fundamental $product]
 
     set report "dbm rfin_v model_rfin_v gain_db model_gain_db lna_current_a\n"
     foreach power $levels rfin $rfins drive $drives gain $gains model_gain $model_gains current $currents {
@@ -245,6 +274,7 @@ proc model::main {} {
 
     puts [format "gain_err_db = %.4f" $gain_err]
     puts [format "iip3_dbm = %.3f" $iip3]
+    puts [format "iip3_transistor_dbm = %.3f" $iip3_transistor]
     puts [format "p1db_dbm = %.3f" $p1db]
     puts [format "iref_pin_ua = %.3f" [expr {1e6 * [dict get $parameters iref_pin]}]]
     foreach name $order {

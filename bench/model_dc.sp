@@ -7,7 +7,7 @@ model_dc: LNA current and Vcs of the whole circuit against IREF, through the boa
 
 vsupply vdd 0 {vdd}
 vrefsupply vrefsupply 0 {vdd}
-iref irefset 0 100u
+iref irefset 0 600u
 ibias ibiasset 0 10u
 
 vsource emf 0 0
@@ -22,7 +22,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vcs) v(rfout) i(viref) l.xdut.xcore.xls.l1#branch
-dc iref 40u 160u 2u
+dc iref 240u 960u 12u
 * The LNA current is taken from Ls, as in isense_dc.
 let ipin = i(viref)
 let ils = l.xdut.xcore.xls.l1#branch

@@ -1,8 +1,12 @@
 source [file join [file dirname [info script]] measure.tcl]
+package require math::fourier
+package require math::optimize
+package require math::statistics
 
 namespace eval model {
     variable tone 2.44e9
     variable periods 20
+    variable two_tones {2.43e9 2.45e9}
 }
 
 # SOURCE POWER
@@ -27,22 +31,23 @@ proc model::fit_line {xs ys} {
     if {$count != [llength $ys]} {
         error "$count abscissas against [llength $ys] ordinates"
     }
-    if {$count < 2} {
+    if {$count < 3} {
         error "$count points, too few for a line"
     }
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
+    foreach value [concat $xs $ys] {
+        if {![string is double -strict $value]} {
+            error "'$value' is no number"
+        }
     }
-    set determinant [expr {$count * $sxx - $sx * $sx}]
-    if {$determinant <= 1e-12 * $count * $sxx} {
+    if {[tcl::mathfunc::max {*}$xs] == [tcl::mathfunc::min {*}$xs]} {
         error "the abscissa does not move"
     }
-    set slope [expr {($count * $sxy - $sx * $sy) / $determinant}]
-    list $slope [expr {($sy - $slope * $sx) / $count}]
+    # linear-model divides by the spread of the ordinate as well
+    if {[tcl::mathfunc::max {*}$ys] == [tcl::mathfunc::min {*}$ys]} {
+        return [list 0.0 [lindex $ys 0]]
+    }
+    lassign [math::statistics::linear-model $xs $ys] intercept slope
+    list $slope $intercept
 }
 
 # The pairs of two lists whose key lies in [low, high], as two lists.
@@ -60,73 +65,18 @@ proc model::select {keys xs ys low high} {
 
 # SEARCH
 
-# Nelder-Mead minimum of a command prefix taking one point (a list). Restarts once from the best
-# point, because a simplex can collapse on a slope before it reaches the floor.
-proc model::minimize {cost start steps {iterations 4000} {tolerance 1e-14}} {
+# Nelder-Mead minimum of a command prefix that takes the coordinates as arguments. Restarts once
+# from the best point, because a simplex can collapse on a slope before it reaches the floor.
+proc model::minimize {cost start steps} {
     set best $start
     foreach round {1 2} {
-        set best [simplex $cost $best $steps $iterations $tolerance]
+        set result [math::optimize::nelderMead $cost $best -scale $steps -ftol 1e-12 -maxiter 8000]
+        set best [dict get $result x]
+    }
+    if {[dict get $result status] ne "ok"} {
+        error "the simplex did not settle within its iterations"
     }
     return $best
-}
-
-proc model::simplex {cost start steps iterations tolerance} {
-    set size [llength $start]
-    set points [list $start]
-    for {set axis 0} {$axis < $size} {incr axis} {
-        set point $start
-        lset point $axis [expr {[lindex $start $axis] + [lindex $steps $axis]}]
-        lappend points $point
-    }
-    set values [lmap point $points {{*}$cost $point}]
-    for {set step 0} {$step < $iterations} {incr step} {
-        set order [lsort -real -indices $values]
-        set points [lmap index $order {lindex $points $index}]
-        set values [lmap index $order {lindex $values $index}]
-        if {abs([lindex $values end] - [lindex $values 0]) <= $tolerance * (abs([lindex $values 0]) + $tolerance)} {
-            break
-        }
-        set centre [lrepeat $size 0.0]
-        foreach point [lrange $points 0 end-1] {
-            set centre [lmap c $centre p $point {expr {$c + $p / $size}}]
-        }
-        set worst [lindex $points end]
-        set reflected [lmap c $centre w $worst {expr {2.0 * $c - $w}}]
-        set reflected_value [{*}$cost $reflected]
-        if {$reflected_value < [lindex $values 0]} {
-            set expanded [lmap c $centre w $worst {expr {3.0 * $c - 2.0 * $w}}]
-            set expanded_value [{*}$cost $expanded]
-            if {$expanded_value < $reflected_value} {
-                lset points end $expanded
-                lset values end $expanded_value
-            } else {
-                lset points end $reflected
-                lset values end $reflected_value
-            }
-            continue
-        }
-        if {$reflected_value < [lindex $values end-1]} {
-            lset points end $reflected
-            lset values end $reflected_value
-            continue
-        }
-        set contracted [lmap c $centre w $worst {expr {0.5 * ($c + $w)}}]
-        set contracted_value [{*}$cost $contracted]
-        if {$contracted_value < [lindex $values end]} {
-            lset points end $contracted
-            lset values end $contracted_value
-            continue
-        }
-        # shrink towards the best point
-        set first [lindex $points 0]
-        for {set index 1} {$index <= $size} {incr index} {
-            set point [lmap b $first p [lindex $points $index] {expr {0.5 * ($b + $p)}}]
-            lset points $index $point
-            lset values $index [{*}$cost $point]
-        }
-    }
-    set index [lindex [lsort -real -indices $values] 0]
-    lindex $points $index
 }
 
 # AMPLIFIER LAW
@@ -135,26 +85,43 @@ proc model::simplex {cost start steps iterations tolerance} {
 proc model::rapp {rfin gain_db out_sat sharpness} {
     set linear [expr {10.0 ** ($gain_db / 20.0) * $rfin}]
     set sign [expr {$linear < 0.0 ? -1.0 : 1.0}]
-    set linear [expr {abs($linear)}]
-    expr {$sign * $linear / (1.0 + ($linear / $out_sat) ** (2.0 * $sharpness)) ** (1.0 / (2.0 * $sharpness))}
+    set ratio [expr {abs($linear) / $out_sat}]
+    if {$ratio <= 1.0} {
+        return [expr {$sign * abs($linear) / (1.0 + $ratio ** (2.0 * $sharpness)) ** (1.0 / (2.0 * $sharpness))}]
+    }
+    expr {$sign * $out_sat / (1.0 + $ratio ** (-2.0 * $sharpness)) ** (1.0 / (2.0 * $sharpness))}
 }
 
-proc model::rapp_cost {rfins gains sharpness point} {
-    lassign $point gain_db log_sat log_sharpness
-    if {$sharpness ne ""} {
-        set log_sharpness [expr {log($sharpness)}]
+# The law on a signed envelope as {in-phase quadrature}: Rapp amplitude and a phase lag of AM_PM
+# radians per V^2 of RFIN, as crestsense_law::amplify and crestsense_law::phase_lag.
+proc model::amplify {rfin gain_db out_sat sharpness am_pm} {
+    set amplitude [rapp $rfin $gain_db $out_sat $sharpness]
+    set lag [expr {$am_pm * $rfin * $rfin}]
+    list [expr {$amplitude * cos($lag)}] [expr {-$amplitude * sin($lag)}]
+}
+
+# Coordinates of the search: the gain, the limit as a share of its bound, and the exponent's log.
+proc model::rapp_point {limit gain_db share log_sharpness} {
+    list $gain_db [expr {$limit / (1.0 + exp(-$share))}] [expr {exp($log_sharpness)}]
+}
+
+proc model::rapp_cost {rfins gains limit gain_db share log_sharpness} {
+    # outside these the exponent or the limit stops moving the law
+    if {abs($share) > 30.0 || abs($log_sharpness) > 4.0} {
+        return 1e30
     }
+    lassign [rapp_point $limit $gain_db $share $log_sharpness] gain_db out_sat sharpness
     set sum 0.0
     foreach rfin $rfins gain $gains {
-        set out [rapp $rfin $gain_db [expr {exp($log_sat)}] [expr {exp($log_sharpness)}]]
+        set out [rapp $rfin $gain_db $out_sat $sharpness]
         set sum [expr {$sum + (20.0 * log10($out / $rfin) - $gain) ** 2}]
     }
     return $sum
 }
 
 # GAIN_DB, OUT_SAT and SHARPNESS by least squares on the gain in dB against the input amplitude,
-# with SHARPNESS held where one is given.
-proc model::fit_rapp {rfins gains {sharpness ""}} {
+# with OUT_SAT kept below the limit.
+proc model::fit_rapp {rfins gains limit} {
     if {[llength $rfins] != [llength $gains] || [llength $rfins] < 4} {
         error "[llength $rfins] amplitudes against [llength $gains] gains, too few for the compression law"
     }
@@ -163,17 +130,105 @@ proc model::fit_rapp {rfins gains {sharpness ""}} {
             error "an input amplitude of $rfin V"
         }
     }
+    if {$limit <= 0.0} {
+        error "an output limit of $limit V"
+    }
     set order [lsort -real -indices $rfins]
     set small [lindex $gains [lindex $order 0]]
-    set largest [lindex $rfins [lindex $order end]]
-    set start [list $small [expr {log(10.0 ** ($small / 20.0) * $largest)}]]
-    if {$sharpness eq ""} {
-        lassign [minimize [list model::rapp_cost $rfins $gains ""] [list {*}$start 0.0] {0.5 0.3 0.3}] \
-            gain_db log_sat log_sharpness
-        return [list $gain_db [expr {exp($log_sat)}] [expr {exp($log_sharpness)}]]
+    set largest [expr {10.0 ** ($small / 20.0) * [lindex $rfins [lindex $order end]]}]
+    set share [expr {min(0.95, 1.5 * $largest / $limit)}]
+    set start [list $small [expr {log($share / (1.0 - $share))}] 0.0]
+    rapp_point $limit {*}[minimize [list model::rapp_cost $rfins $gains $limit] $start {0.5 1.0 0.3}]
+}
+
+# TWO TONES
+
+# The law's output over one period of the beat of two equal tones of the given amplitude each,
+# which sum to the envelope 2A cos, as {in-phase quadrature} lists.
+proc model::envelope {amplitude count gain_db out_sat sharpness am_pm} {
+    set in_phase {}
+    set quadrature {}
+    for {set index 0} {$index < $count} {incr index} {
+        set rfin [expr {2.0 * $amplitude * cos(2.0 * acos(-1) * $index / $count)}]
+        lassign [amplify $rfin $gain_db $out_sat $sharpness $am_pm] real imaginary
+        lappend in_phase $real
+        lappend quadrature $imaginary
     }
-    lassign [minimize [list model::rapp_cost $rfins $gains $sharpness] $start {0.5 0.3}] gain_db log_sat
-    list $gain_db [expr {exp($log_sat)}] $sharpness
+    list $in_phase $quadrature
+}
+
+# Amplitude of the line at a bin of a complex envelope sampled evenly over one period.
+proc model::envelope_line {in_phase quadrature bin} {
+    set count [llength $in_phase]
+    if {$count != [llength $quadrature]} {
+        error "$count in-phase samples against [llength $quadrature] in quadrature"
+    }
+    if {$count < 2 * $bin + 2} {
+        error "$count samples are too few for bin $bin"
+    }
+    set spectrum [math::fourier::dft [lmap real $in_phase imaginary $quadrature {list $real $imaginary}]]
+    lassign [lindex $spectrum $bin] real imaginary
+    expr {hypot($real, $imaginary) / $count}
+}
+
+# Per-tone output fundamental and third-order product of the law's envelope. The beat is even in
+# time, so each line at k fm holds exactly the tone or product at f0 + k fm.
+proc model::two_tone {in_phase quadrature} {
+    list [envelope_line $in_phase $quadrature 1] [envelope_line $in_phase $quadrature 3]
+}
+
+# Input intercept in dBm from the per-tone input power and the two output amplitudes.
+proc model::intercept_dbm {input_dbm fundamental product} {
+    if {$fundamental <= 0.0 || $product <= 0.0} {
+        error "no intercept from a fundamental of $fundamental and a product of $product"
+    }
+    expr {$input_dbm + 10.0 * log10($fundamental / $product)}
+}
+
+proc model::phase_cost {amplitude count gain_db out_sat sharpness ratio_db am_pm} {
+    lassign [two_tone {*}[envelope $amplitude $count $gain_db $out_sat $sharpness $am_pm]] fundamental product
+    expr {(20.0 * log10($fundamental / $product) - $ratio_db) ** 2}
+}
+
+# AM_PM that gives the law's two-tone the wanted fundamental-to-product ratio in dB. The search
+# stops where the envelope's peak lags a quarter turn. The amplitude law alone may already give a
+# larger product, and then AM_PM is 0.
+proc model::fit_am_pm {amplitude count gain_db out_sat sharpness ratio_db} {
+    if {$amplitude <= 0.0} {
+        error "a tone amplitude of $amplitude V"
+    }
+    set highest [expr {acos(0.0) / (2.0 * $amplitude) ** 2}]
+    lassign [math::optimize::min_bound_1d \
+        [list model::phase_cost $amplitude $count $gain_db $out_sat $sharpness $ratio_db] 0.0 $highest \
+        -relerror 1e-9 -abserror [expr {1e-12 * $highest}] -maxiter 200] am_pm
+    if {$am_pm > 0.999 * $highest} {
+        error "the two-tone asks for a phase lag beyond a quarter turn at the envelope's peak"
+    }
+    return $am_pm
+}
+
+# TRANSISTOR TWO-TONE
+
+# Amplitudes at RFOUT of the lower product, the two tones and the upper product over a window.
+proc model::tone_lines {table start stop} {
+    variable two_tones
+    lassign $two_tones low high
+    set spacing [expr {$high - $low}]
+    set times [measure::column $table time]
+    set output [measure::column $table v(rfout)]
+    lmap frequency [list [expr {$low - $spacing}] $low $high [expr {$high + $spacing}]] {
+        measure::fourier_amplitude $times $output $frequency $start $stop
+    }
+}
+
+# Input intercept from the lines at one per-tone input power: the lower of the intercepts that each
+# tone gives with the product beside it.
+proc model::tone_intercept_dbm {input_dbm lines} {
+    if {[llength $lines] != 4} {
+        error "[llength $lines] lines, not a product, two tones and a product"
+    }
+    lassign $lines lower_product lower_tone upper_tone upper_product
+    expr {min([intercept_dbm $input_dbm $lower_tone $lower_product], [intercept_dbm $input_dbm $upper_tone $upper_product])}
 }
 
 # COMPRESSION
@@ -226,41 +281,6 @@ proc model::worst_error {powers reference candidate limit} {
     return $worst
 }
 
-# TWO TONES
-
-# Amplitude of the component at a bin of samples spread evenly over one period.
-proc model::dft_amplitude {samples bin} {
-    set count [llength $samples]
-    if {$count < 2 * $bin + 2} {
-        error "$count samples are too few for bin $bin"
-    }
-    set re 0.0
-    set im 0.0
-    set index 0
-    foreach sample $samples {
-        set angle [expr {2.0 * acos(-1) * $bin * $index / $count}]
-        set re [expr {$re + $sample * cos($angle)}]
-        set im [expr {$im - $sample * sin($angle)}]
-        incr index
-    }
-    expr {2.0 * hypot($re, $im) / $count}
-}
-
-# Per-tone output fundamental and third-order product from one period of the output envelope
-# of two equal tones (input 2A cos(2 pi fm t)). Each envelope line at k fm is split equally
-# between the tones at f0 +- k fm.
-proc model::two_tone {samples} {
-    list [expr {[dft_amplitude $samples 1] / 2.0}] [expr {[dft_amplitude $samples 3] / 2.0}]
-}
-
-# Input intercept in dBm from the per-tone input power and the two output amplitudes.
-proc model::intercept_dbm {input_dbm fundamental product} {
-    if {$fundamental <= 0.0 || $product <= 0.0} {
-        error "no intercept from a fundamental of $fundamental and a product of $product"
-    }
-    expr {$input_dbm + 10.0 * log10($fundamental / $product)}
-}
-
 # DETECTOR
 
 proc model::detector {rfout zero slope knee} {
@@ -278,8 +298,13 @@ proc model::detector_residual {amplitudes veds knee} {
     list $sum $zero $slope
 }
 
+proc model::detector_log_residual {amplitudes veds log_knee} {
+    lindex [detector_residual $amplitudes $veds [expr {exp($log_knee)}]] 0
+}
+
 # VED_ZERO, VED_SLOPE and VED_KNEE. The knee is searched over 1 mV to 1 V on a log grid and then
-# by golden section, with the line fitted exactly at each knee.
+# by Brent's method between the grid points either side of the best, with the line fitted exactly
+# at each knee.
 proc model::fit_detector {amplitudes veds} {
     if {[llength $amplitudes] != [llength $veds] || [llength $amplitudes] < 4} {
         error "[llength $amplitudes] amplitudes against [llength $veds] levels, too few for the detector law"
@@ -297,18 +322,13 @@ proc model::fit_detector {amplitudes veds} {
     }
     set low [expr {log(1e-3) + log(1000.0) * max(0, $best_index - 1) / $steps}]
     set high [expr {log(1e-3) + log(1000.0) * min($steps, $best_index + 1) / $steps}]
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set round 0} {$round < 60} {incr round} {
-        set left [expr {$high - $ratio * ($high - $low)}]
-        set right [expr {$low + $ratio * ($high - $low)}]
-        if {[lindex [detector_residual $amplitudes $veds [expr {exp($left)}]] 0] <
-            [lindex [detector_residual $amplitudes $veds [expr {exp($right)}]] 0]} {
-            set high $right
-        } else {
-            set low $left
-        }
+    set options {-relerror 1e-9 -maxiter 200}
+    if {$best_index > 0 && $best_index < $steps} {
+        lappend options -guess [expr {log(1e-3) + log(1000.0) * $best_index / $steps}] -fguess $best
     }
-    set knee [expr {exp(($low + $high) / 2.0)}]
+    set log_knee [lindex [math::optimize::min_bound_1d [list model::detector_log_residual $amplitudes $veds] \
+        $low $high {*}$options] 0]
+    set knee [expr {exp($log_knee)}]
     lassign [detector_residual $amplitudes $veds $knee] sum zero slope
     list $zero $slope $knee
 }

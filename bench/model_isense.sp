@@ -2,6 +2,7 @@ model_isense: current sensor alone, Vcs after a step of the LNA current from 6 t
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/bench/adc.sp
 
 vsupply vdd 0 {vdd}
 vrefsupply vrefsupply 0 {vdd}
@@ -12,17 +13,17 @@ xibiasset ibiasset ibiasset vrefsupply vrefsupply sg13_lv_pmos w=4u l=4u ng=1
 xibias ibias ibiasset vdd vdd sg13_lv_pmos w=4u l=4u ng=1
 
 xdut vdd vddl 0 ibias vcs ampout ampout isense
-cvcs vcs 0 2p
+xadc vcs 0 0 adc ; tracks VCS from its reset for the whole run
 
-* LNA supply current, stepped at 50 ns
-iload vddl 0 pwl(0 6m 50n 6m 51n 7m 1u 7m)
+* LNA supply current, stepped at 400 ns once Vcs has recovered from the ADC's reset
+iload vddl 0 pwl(0 6m 400n 6m 401n 7m 1.4u 7m)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vcs)
-tran 1n 1u 0 1n
+tran 1n 1.4u 0 1n
 wrdata model_isense.tran.dat v(vcs)
 .endc
 

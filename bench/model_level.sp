@@ -10,7 +10,7 @@ model_level: whole circuit driven at 2.44 GHz from its operating point, board so
 
 vsupply vdd 0 {vdd}
 vrefsupply vrefsupply 0 {vdd}
-iref irefset 0 100u
+iref irefset 0 600u
 ibias ibiasset 0 10u
 
 vsource emf 0 dc 0 sin(0 {source_emf} 2.44e9)

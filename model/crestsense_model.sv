@@ -3,7 +3,8 @@
 
 // LNA LAW
 // Amplitudes are fundamental peaks at 2.44 GHz. The law is odd, so it also
-// serves a signed two-tone envelope.
+// serves a signed two-tone envelope. The phase lag changes no amplitude, so
+// the model below leaves it out and only a two-tone uses it.
 package crestsense_law;
 
   function automatic real db_to_ratio(input real db);
@@ -13,11 +14,20 @@ package crestsense_law;
   // Rapp compression of the output amplitude
   function automatic real amplify(input real rfin, input real gain_db,
                                   input real out_sat, input real sharpness);
-    real linear;
+    real linear, ratio;
     linear = db_to_ratio(gain_db) * rfin;
     if (linear < 0.0)
       return -amplify(-rfin, gain_db, out_sat, sharpness);
-    return linear / ((1.0 + (linear / out_sat) ** (2.0 * sharpness)) ** (1.0 / (2.0 * sharpness)));
+    ratio = linear / out_sat;
+    // far above the limit the ratio's power would overflow, so it is taken the other way up
+    if (ratio > 1.0)
+      return out_sat / ((1.0 + ratio ** (-2.0 * sharpness)) ** (1.0 / (2.0 * sharpness)));
+    return linear / ((1.0 + ratio ** (2.0 * sharpness)) ** (1.0 / (2.0 * sharpness)));
+  endfunction
+
+  // AM to PM conversion, radians of lag for am_pm in rad/V^2
+  function automatic real phase_lag(input real rfin, input real am_pm);
+    return am_pm * rfin * rfin;
   endfunction
 
   // detector law, square below the knee and linear above it

@@ -25,7 +25,7 @@ module model_sweep;
   real tone_amplitude;
   int samples;
   int levels, sweep, envelope, count;
-  real dbm, envelope_in;
+  real dbm, envelope_in, envelope_out, lag;
 
   initial begin
     if (!$value$plusargs("levels=%s", levels_path) || !$value$plusargs("sweep=%s", sweep_path) ||
@@ -36,7 +36,7 @@ module model_sweep;
     end
     source_emf = 0.0;
     tone_emf = 0.0;
-    iref = 100e-6;
+    iref = 600e-6;
 
     // POWER SWEEP
     levels = $fopen(levels_path, "r");
@@ -55,17 +55,20 @@ module model_sweep;
     $fclose(sweep);
 
     // TWO-TONE ENVELOPE
-    // Two equal tones of amplitude A beat as 2A cos(2 pi fm t). One period is sampled evenly.
+    // Two equal tones of amplitude A beat as 2A cos(2 pi fm t). One period is sampled evenly, and
+    // the output is written as its in-phase and quadrature parts.
     envelope = $fopen(envelope_path, "w");
     if (envelope == 0) begin
       $display("model_sweep: cannot open %s", envelope_path);
       $fatal(1);
     end
-    $fdisplay(envelope, "phase rfin rfout");
+    $fdisplay(envelope, "phase rfin rfout_i rfout_q");
     for (count = 0; count < samples; count++) begin
       envelope_in = 2.0 * tone_amplitude * $cos(2.0 * 3.14159265358979 * count / samples);
-      $fdisplay(envelope, "%.9e %.12e %.12e", 1.0 * count / samples, envelope_in,
-                amplify(envelope_in, GAIN_DB, OUT_SAT, SHARPNESS));
+      envelope_out = amplify(envelope_in, GAIN_DB, OUT_SAT, SHARPNESS);
+      lag = phase_lag(envelope_in, AM_PM);
+      $fdisplay(envelope, "%.9e %.12e %.12e %.12e", 1.0 * count / samples, envelope_in,
+                envelope_out * $cos(lag), -envelope_out * $sin(lag));
     end
     $fclose(envelope);
     $finish;

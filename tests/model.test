@@ -44,13 +44,49 @@ test line-known {slope and intercept of a known line} -body {
     list [near $slope 2.0 1e-12] [near $intercept 0.5 1e-12]
 } -result {1 1}
 
+test line-falling {a falling line keeps its sign} -body {
+    lassign [model::fit_line {0.1 0.3 0.2 0.4} {0.7 0.1 0.4 -0.2}] slope intercept
+    list [near $slope -3.0 1e-12] [near $intercept 1.0 1e-12]
+} -result {1 1}
+
+test line-flat-ordinate {a flat ordinate gives a flat line} -body {
+    model::fit_line {1 2 3} {0.4 0.4 0.4}
+} -result {0.0 0.4}
+
 test line-flat-abscissa {a sweep that does not move fails} -body {
     model::fit_line {1 1 1} {1 2 3}
 } -returnCodes error -result {the abscissa does not move}
 
+test line-two {two points are too few} -body {
+    model::fit_line {1 2} {1 2}
+} -returnCodes error -match glob -result {2 points*}
+
 test line-empty {an empty sweep fails} -body {
     model::fit_line {} {}
 } -returnCodes error -match glob -result {0 points*}
+
+test line-garbled {a value that is no number fails} -body {
+    model::fit_line {1 2 3} {1 x 3}
+} -returnCodes error -result {'x' is no number}
+
+# SEARCH
+
+proc bowl {x y} {
+    expr {($x - 1.5) ** 2 + 10.0 * ($y + 2.0) ** 2 + 0.25}
+}
+
+test minimize-known {the floor of a known bowl} -body {
+    lassign [model::minimize bowl {0.0 0.0} {0.5 0.5}] x y
+    list [near $x 1.5 1e-4] [near $y -2.0 1e-4]
+} -result {1 1}
+
+proc slope {x} {
+    expr {-$x}
+}
+
+test minimize-no-floor {a slope with no floor fails} -body {
+    model::minimize slope {0.0} {1.0}
+} -returnCodes error -match glob -result *
 
 # COMPRESSION LAW
 
@@ -62,36 +98,56 @@ test rapp-odd {the law is odd} -body {
     near [model::rapp -0.1 16.0 1.0 1.5] [expr {-[model::rapp 0.1 16.0 1.0 1.5]}] 1e-15
 } -result 1
 
-test rapp-limit {far above the knee the output stands at OUT_SAT} -body {
-    list [near [model::rapp 100.0 16.0 1.2 2.0] 1.2 1e-6] [near [model::rapp 1e-6 20.0 1.2 2.0] 1e-5 1e-12]
-} -result {1 1}
+test rapp-limit {far above the knee the output stands at OUT_SAT, far below it follows the gain} -body {
+    list [near [model::rapp 100.0 16.0 1.2 2.0] 1.2 1e-6] [near [model::rapp 1e-6 20.0 1.2 2.0] 1e-5 1e-12] \
+        [near [model::rapp 1e3 20.0 1.0 50.0] 1.0 1e-9]
+} -result {1 1 1}
 
-test rapp-fit-known {the fit recovers the law's own parameters} -body {
+test rapp-knee {at the knee the output is 2^(-1/2p) of the linear one} -body {
+    near [model::rapp 0.1 20.0 1.0 2.0] [expr {2.0 ** -0.25}] 1e-12
+} -result 1
+
+test rapp-fit-known {the fit recovers the law's own parameters below the bound} -body {
     set rfins {0.008 0.015 0.027 0.038 0.054 0.075 0.10 0.136 0.184}
-    lassign [model::fit_rapp $rfins [rapp_data 16.6 1.34 1.45 $rfins]] gain_db out_sat sharpness
-    list [near $gain_db 16.6 1e-3] [near $out_sat 1.34 0.005] [near $sharpness 1.45 0.01]
+    lassign [model::fit_rapp $rfins [rapp_data 16.6 0.95 2.2 $rfins] 1.09] gain_db out_sat sharpness
+    list [near $gain_db 16.6 1e-3] [near $out_sat 0.95 0.005] [near $sharpness 2.2 0.02]
 } -result {1 1 1}
 
 test rapp-fit-soft {a soft law, in shuffled order} -body {
     set rfins {0.2 0.01 0.12 0.02 0.3 0.05 0.08}
-    lassign [model::fit_rapp $rfins [rapp_data 12.0 0.6 0.8 $rfins]] gain_db out_sat sharpness
+    lassign [model::fit_rapp $rfins [rapp_data 12.0 0.6 0.8 $rfins] 1.2] gain_db out_sat sharpness
     list [near $gain_db 12.0 1e-3] [near $out_sat 0.6 0.005] [near $sharpness 0.8 0.01]
 } -result {1 1 1}
 
-test rapp-fit-held {with the exponent held at 1 the fit recovers gain and limit, and the intercept sits at sqrt(2) OUT_SAT / G} -body {
-    set rfins {0.009 0.016 0.028 0.04 0.056 0.079 0.11 0.16 0.22}
-    lassign [model::fit_rapp $rfins [rapp_data 17.7 2.3 1.0 $rfins] 1.0] gain_db out_sat sharpness
-    set gain [expr {10 ** ($gain_db / 20.0)}]
-    list [near $gain_db 17.7 1e-4] [near $out_sat 2.3 1e-4] $sharpness [near [expr {sqrt(2) * $out_sat / $gain}] [expr {sqrt(2) * 2.3 / 10 ** (17.7 / 20.0)}] 1e-4]
-} -result {1 1 1.0 1}
+test rapp-fit-bound {a law whose limit lies above the bound is fitted with the limit at the bound} -body {
+    set rfins {0.009 0.016 0.028 0.04 0.056 0.079 0.11 0.15}
+    lassign [model::fit_rapp $rfins [rapp_data 16.8 2.0 1.2 $rfins] 1.1] gain_db out_sat sharpness
+    list [expr {$out_sat <= 1.1}] [expr {$out_sat > 1.09}] [expr {$sharpness > 1.2}]
+} -result {1 1 1}
 
 test rapp-fit-few {three levels are too few} -body {
-    model::fit_rapp {0.01 0.1 0.2} {16 15 14}
+    model::fit_rapp {0.01 0.1 0.2} {16 15 14} 1.1
 } -returnCodes error -match glob -result {*too few*}
 
 test rapp-fit-empty {an empty sweep fails} -body {
-    model::fit_rapp {} {}
+    model::fit_rapp {} {} 1.1
 } -returnCodes error -match glob -result {*too few*}
+
+test rapp-fit-no-bound {a bound of zero fails} -body {
+    model::fit_rapp {0.01 0.02 0.05 0.1} {16 16 15.9 15.5} 0.0
+} -returnCodes error -result {an output limit of 0.0 V}
+
+test amplify-lag {the amplitude is the Rapp law's, lagged by AM_PM times RFIN squared} -body {
+    lassign [model::amplify 0.1 16.0 1.0 2.0 12.0] real imaginary
+    list [near [expr {hypot($real, $imaginary)}] [model::rapp 0.1 16.0 1.0 2.0] 1e-12] \
+        [near [expr {atan2(-$imaginary, $real)}] 0.12 1e-12]
+} -result {1 1}
+
+test amplify-odd {a negative envelope turns the output over, lag and all} -body {
+    lassign [model::amplify -0.1 16.0 1.0 2.0 12.0] real imaginary
+    lassign [model::amplify 0.1 16.0 1.0 2.0 12.0] positive_real positive_imaginary
+    list [near $real [expr {-$positive_real}] 1e-15] [near $imaginary [expr {-$positive_imaginary}] 1e-15]
+} -result {1 1}
 
 # COMPRESSION POINT
 
@@ -144,55 +200,194 @@ test worst-ragged {lists of unequal length fail} -body {
 
 # TWO TONES
 
-proc envelope {amplitude count law} {
-    set samples {}
+# The envelope 2A cos through a law given as a lambda of x that returns {in-phase quadrature}.
+proc beat {amplitude count law} {
+    set in_phase {}
+    set quadrature {}
     for {set index 0} {$index < $count} {incr index} {
         set x [expr {2.0 * $amplitude * cos(2.0 * acos(-1) * $index / $count)}]
-        lappend samples [apply $law $x]
+        lassign [apply $law $x] real imaginary
+        lappend in_phase $real
+        lappend quadrature $imaginary
     }
-    return $samples
+    list $in_phase $quadrature
 }
 
-test dft-bins {each bin reads its own component} -body {
-    set samples {}
+test line-bins {each bin reads its own component, in phase or in quadrature} -body {
+    set in_phase {}
+    set quadrature {}
     for {set index 0} {$index < 64} {incr index} {
         set angle [expr {2.0 * acos(-1) * $index / 64}]
-        lappend samples [expr {0.1 + 0.3 * cos($angle) + 0.2 * sin(2 * $angle) + 0.05 * cos(3 * $angle + 0.7)}]
+        lappend in_phase [expr {0.1 + 0.6 * cos($angle) + 0.1 * cos(3 * $angle + 0.7)}]
+        lappend quadrature [expr {0.4 * sin(2 * $angle)}]
     }
-    lmap bin {1 2 3 4} {format %.9f [model::dft_amplitude $samples $bin]}
+    lmap bin {1 2 3 4} {format %.9f [model::envelope_line $in_phase $quadrature $bin]}
 } -result {0.300000000 0.200000000 0.050000000 0.000000000}
 
-test dft-short {too few samples for bin 3 fail} -body {
-    model::dft_amplitude {1 2 3 4 5 6 7} 3
+test line-short {too few samples for bin 3 fail} -body {
+    model::envelope_line {1 2 3 4 5 6 7} {0 0 0 0 0 0 0} 3
 } -returnCodes error -match glob -result {*too few*}
+
+test line-ragged {in-phase and quadrature samples of unequal count fail} -body {
+    model::envelope_line {1 2 3 4 5 6 7 8} {0 0 0} 1
+} -returnCodes error -match glob -result {8 in-phase samples against 3*}
 
 # y = G x + k x^3 on the envelope 2A cos: fundamental G A + 3 k A^3 and product |k| A^3 per tone
 test two-tone-cubic {per-tone fundamental and product of a known cubic} -body {
     set amplitude 0.01
-    lassign [model::two_tone [envelope $amplitude 64 {x {expr {6.0 * $x - 20.0 * $x ** 3}}}]] fundamental product
+    lassign [model::two_tone {*}[beat $amplitude 64 {x {list [expr {6.0 * $x - 20.0 * $x ** 3}] 0.0}}]] fundamental product
     list [near $fundamental [expr {6.0 * $amplitude - 60.0 * $amplitude ** 3}] 1e-12] \
         [near $product [expr {20.0 * $amplitude ** 3}] 1e-12]
+} -result {1 1}
+
+# y = G x - j k G x^3: fundamental |G A - 3 j k G A^3| and product k G A^3 per tone
+test two-tone-quadrature {a cubic in quadrature gives its product as an in-phase one would} -body {
+    set amplitude 0.02
+    lassign [model::two_tone {*}[beat $amplitude 64 {x {list [expr {6.0 * $x}] [expr {-6.0 * 12.0 * $x ** 3}]}}]] fundamental product
+    list [near $fundamental [expr {hypot(6.0 * $amplitude, 3.0 * 12.0 * 6.0 * $amplitude ** 3)}] 1e-12] \
+        [near $product [expr {12.0 * 6.0 * $amplitude ** 3}] 1e-12]
 } -result {1 1}
 
 test iip3-cubic {the intercept of a known cubic, in source dBm} -body {
     set h_source 1.35
     set amplitude 0.001
     set input_dbm [model::source_dbm [expr {$amplitude / $h_source}]]
-    lassign [model::two_tone [envelope $amplitude 64 {x {expr {6.0 * $x - 20.0 * $x ** 3}}}]] fundamental product
+    lassign [model::two_tone {*}[beat $amplitude 64 {x {list [expr {6.0 * $x - 20.0 * $x ** 3}] 0.0}}]] fundamental product
     set expected [model::source_dbm [expr {sqrt(6.0 / 20.0) / $h_source}]]
     list [near [model::intercept_dbm $input_dbm $fundamental $product] $expected 0.01] [near $expected -3.857 0.001]
 } -result {1 1}
 
 test iip3-expansive {an expanding cubic has the same intercept} -body {
     set amplitude 0.001
-    lassign [model::two_tone [envelope $amplitude 128 {x {expr {6.0 * $x + 20.0 * $x ** 3}}}]] fundamental product
+    lassign [model::two_tone {*}[beat $amplitude 128 {x {list [expr {6.0 * $x + 20.0 * $x ** 3}] 0.0}}]] fundamental product
     near [model::intercept_dbm [model::source_dbm $amplitude] $fundamental $product] [model::source_dbm [expr {sqrt(0.3)}]] 0.01
 } -result 1
 
 test iip3-linear {a linear law has no intercept} -body {
-    lassign [model::two_tone [envelope 0.01 64 {x {expr {6.0 * $x}}}]] fundamental product
+    lassign [model::two_tone {*}[beat 0.01 64 {x {list [expr {6.0 * $x}] 0.0}}]] fundamental product
     model::intercept_dbm -30 $fundamental 0.0
 } -returnCodes error -match glob -result {no intercept*}
+
+proc law_ratio_db {amplitude am_pm} {
+    lassign [model::two_tone {*}[model::envelope $amplitude 256 16.8 1.09 2.2 $am_pm]] fundamental product
+    expr {20.0 * log10($fundamental / $product)}
+}
+
+test am-pm-known {the fit finds the AM_PM that gave a law its two-tone} -body {
+    near [model::fit_am_pm 0.046 256 16.8 1.09 2.2 [law_ratio_db 0.046 12.0]] 12.0 1e-4
+} -result 1
+
+test am-pm-more {a stronger product asks for more lag} -body {
+    set weak [model::fit_am_pm 0.046 256 16.8 1.09 2.2 32.0]
+    set strong [model::fit_am_pm 0.046 256 16.8 1.09 2.2 29.0]
+    list [expr {$strong > $weak}] [near [law_ratio_db 0.046 $weak] 32.0 1e-4] [near [law_ratio_db 0.046 $strong] 29.0 1e-4]
+} -result {1 1 1}
+
+test am-pm-none {a product weaker than the amplitude law's own leaves AM_PM at 0} -body {
+    near [model::fit_am_pm 0.046 256 16.8 1.09 2.2 [expr {[law_ratio_db 0.046 0.0] + 6.0}]] 0.0 1e-6
+} -result 1
+
+test am-pm-beyond {a product that needs more than a quarter turn fails} -body {
+    model::fit_am_pm 0.046 256 16.8 1.09 2.2 3.0
+} -returnCodes error -match glob -result {*quarter turn*}
+
+test am-pm-no-tone {a zero tone amplitude fails} -body {
+    model::fit_am_pm 0.0 256 16.8 1.09 2.2 30.0
+} -returnCodes error -result {a tone amplitude of 0.0 V}
+
+# TRANSISTOR TWO-TONE
+
+# RFOUT with two tones at 2.43 and 2.45 GHz and products at 2.41 and 2.47 GHz, from 100 to 300 ns
+# at 20 ps. The products may change halfway through.
+proc write_pair_run {path tones products {late_products ""}} {
+    if {$late_products eq ""} {
+        set late_products $products
+    }
+    lassign $tones low high
+    set rows {}
+    for {set k 5000} {$k <= 15000} {incr k} {
+        set t [expr {$k * 20e-12}]
+        lassign [expr {$t < 200e-9 ? $products : $late_products}] lower upper
+        set value [expr {1.09 + $low * sin(2 * acos(-1) * 2.43e9 * $t) + $high * cos(2 * acos(-1) * 2.45e9 * $t + 0.3) \
+            + $lower * sin(2 * acos(-1) * 2.41e9 * $t + 1.1) + $upper * cos(2 * acos(-1) * 2.47e9 * $t)}]
+        lappend rows [list $t $value]
+    }
+    write_table $path {time v(rfout)} $rows
+}
+
+test pair-lines {the four lines of a synthetic two-tone} -body {
+    write_pair_run $scratch/pair.dat {0.3 0.29} {0.009 0.0087}
+    lmap line [model::tone_lines [measure::read_table $scratch/pair.dat] 100e-9 300e-9] {format %.5f $line}
+} -result {0.00900 0.30000 0.29000 0.00870}
+
+# 31 dB between tone and product at -25 dBm per tone puts the intercept at -9.5 dBm.
+test pair-intercept {the intercept of a known two-tone} -body {
+    set product [expr {0.3 / 10 ** (31.0 / 20.0)}]
+    write_pair_run $scratch/pair.dat {0.3 0.3} [list $product $product]
+    near [model::tone_intercept_dbm -25.0 [model::tone_lines [measure::read_table $scratch/pair.dat] 100e-9 300e-9]] -9.5 1e-3
+} -result 1
+
+test pair-double {a product twice as large lowers the intercept by 3 dB} -body {
+    set product [expr {2.0 * 0.3 / 10 ** (31.0 / 20.0)}]
+    write_pair_run $scratch/pair.dat {0.3 0.3} [list $product $product]
+    near [model::tone_intercept_dbm -25.0 [model::tone_lines [measure::read_table $scratch/pair.dat] 100e-9 300e-9]] -12.51 0.01
+} -result 1
+
+test pair-worst-side {the worse side counts, whichever it is} -body {
+    set lower [model::tone_intercept_dbm -25.0 {0.02 0.3 0.3 0.01}]
+    set upper [model::tone_intercept_dbm -25.0 {0.01 0.3 0.3 0.02}]
+    set expected [expr {-25.0 + 10.0 * log10(0.3 / 0.02)}]
+    list [near $lower $expected 1e-12] [near $upper $expected 1e-12]
+} -result {1 1}
+
+test pair-worst-tone {a weaker tone counts against its own product} -body {
+    list [near [model::tone_intercept_dbm -25.0 {0.01 0.15 0.3 0.01}] [expr {-25.0 + 10.0 * log10(15.0)}] 1e-12] \
+        [near [model::tone_intercept_dbm -25.0 {0.01 0.3 0.15 0.01}] [expr {-25.0 + 10.0 * log10(15.0)}] 1e-12]
+} -result {1 1}
+
+test pair-three-lines {three lines are not a two-tone} -body {
+    model::tone_intercept_dbm -25.0 {0.01 0.3 0.3}
+} -returnCodes error -match glob -result {3 lines*}
+
+test pair-no-product {a missing product gives no intercept} -body {
+    model::tone_intercept_dbm -25.0 {0.0 0.3 0.3 0.01}
+} -returnCodes error -match glob -result {no intercept*}
+
+test pair-run {the bench's figure from a run folder} -body {
+    file mkdir $scratch/pair
+    set product [expr {0.3 / 10 ** (31.0 / 20.0)}]
+    write_pair_run $scratch/pair/two_tone.tran.dat {0.3 0.3} [list $product $product]
+    near [model::transistor_iip3 $scratch/pair] -9.5 1e-3
+} -result 1
+
+test pair-unsettled {products that still move within the window fail} -body {
+    file mkdir $scratch/moving
+    write_pair_run $scratch/moving/two_tone.tran.dat {0.3 0.3} {0.008 0.008} {0.01 0.01}
+    model::transistor_iip3 $scratch/moving
+} -returnCodes error -match glob -result {the two-tone has not settled*}
+
+test pair-missing {a missing run fails} -body {
+    model::transistor_iip3 $scratch/none
+} -returnCodes error -match glob -result {no table *}
+
+test pair-garbled {a bad line in the run fails} -body {
+    file mkdir $scratch/garbled
+    write_pair_run $scratch/garbled/two_tone.tran.dat {0.3 0.3} {0.009 0.009}
+    set channel [open $scratch/garbled/two_tone.tran.dat a]
+    puts $channel " 3.0002e-07 1.1e+00x"
+    close $channel
+    model::transistor_iip3 $scratch/garbled
+} -returnCodes error -match glob -result {*is no number}
+
+test pair-short {a run that stops before the window's end fails} -body {
+    file mkdir $scratch/short_pair
+    write_pair_run $scratch/short_pair/two_tone.tran.dat {0.3 0.3} {0.009 0.009}
+    set channel [open $scratch/short_pair/two_tone.tran.dat]
+    set lines [lrange [split [read $channel] "\n"] 0 9000]
+    close $channel
+    write_file $scratch/short_pair/two_tone.tran.dat [join $lines "\n"]
+    model::transistor_iip3 $scratch/short_pair
+} -returnCodes error -match glob -result {*does not cover*}
 
 # DETECTOR AND SETTLING
 
@@ -228,6 +423,32 @@ test settling-never {a step that stops short fails} -body {
     lassign [lag 20e-9 50e-9 0.4 0.42] times values
     model::settling_time $times $values 50e-9 0.4 0.45
 } -returnCodes error -match glob -result {*never reaches*}
+
+# Vcs from the ADC's reset at 0 V, recovering with its own lag, then the load step at 400.5 ns.
+proc write_isense_run {path recovery tau} {
+    set rows {}
+    for {set k 0} {$k <= 1400} {incr k} {
+        set t [expr {$k * 1e-9}]
+        set vcs [expr {0.4 * (1.0 - exp(-$t / $recovery))}]
+        if {$t > 400.5e-9} {
+            set vcs [expr {$vcs + 0.067 * (1.0 - exp(-($t - 400.5e-9) / $tau))}]
+        }
+        lappend rows [list $t $vcs]
+    }
+    write_table $path {time v(vcs)} $rows
+}
+
+test isense-tau {the lag of Vcs after the load step} -body {
+    file mkdir $scratch/isense
+    write_isense_run $scratch/isense/model_isense.tran.dat 40e-9 50e-9
+    near [model::isense_tau_ns $scratch/isense] 50.0 0.5
+} -result 1
+
+test isense-unrecovered {Vcs still recovering from the ADC's reset at the step fails} -body {
+    file mkdir $scratch/isense_slow
+    write_isense_run $scratch/isense_slow/model_isense.tran.dat 200e-9 50e-9
+    model::isense_tau_ns $scratch/isense_slow
+} -returnCodes error -match glob -result {*ADC's reset*}
 
 # RUN TABLES
 
@@ -284,19 +505,21 @@ test fill-set {every value is filled in} -body {
 test icarus-sweep {the model's gain and envelope agree with the law in Tcl} -constraints iverilog -body {
     set folder $scratch/icarus
     file mkdir $folder
-    set parameters [dict create H_SOURCE 1.35 H_TONE 0.13 GAIN_DB 16.6 OUT_SAT 1.34 SHARPNESS 1.45 \
-        I_PER_IREF 52.6 I_OFFSET 7.8e-4 I_RF 0.011 VCS_SLOPE 66.6 VCS_OFFSET 0.002 TAU_CS_NS 79 \
-        VED_ZERO 0.375 VED_SLOPE 0.49 VED_KNEE 0.17 TAU_ED_NS 23]
+    set parameters [dict create H_SOURCE 1.31 H_TONE 0.082 GAIN_DB 16.8 OUT_SAT 1.09 SHARPNESS 2.2 AM_PM 12.0 \
+        I_PER_IREF 8.77 I_OFFSET 7.8e-4 I_RF 0.0089 VCS_SLOPE 66.6 VCS_OFFSET 0.002 TAU_CS_NS 50 \
+        VED_ZERO 0.375 VED_SLOPE 0.48 VED_KNEE 0.16 TAU_ED_NS 23]
     model::write_parameters $folder $parameters
-    lassign [model::run_model $folder {-40 -15} 0.003] gains envelope
+    lassign [model::run_model $folder {-40 -15} 0.046] gains envelope
     set expected [lmap power {-40 -15} {
-        set rfin [expr {1.35 * [model::source_emf $power]}]
-        expr {20 * log10([model::rapp $rfin 16.6 1.34 1.45] / $rfin)}
+        set rfin [expr {1.31 * [model::source_emf $power]}]
+        expr {20 * log10([model::rapp $rfin 16.8 1.09 2.2] / $rfin)}
     }]
-    lassign [model::two_tone $envelope] fundamental
+    lassign [model::two_tone {*}$envelope] fundamental product
+    lassign [model::two_tone {*}[model::envelope 0.046 256 16.8 1.09 2.2 12.0]] tcl_fundamental tcl_product
     list [near [lindex $gains 0] [lindex $expected 0] 1e-6] [near [lindex $gains 1] [lindex $expected 1] 1e-6] \
-        [near $fundamental [model::rapp 0.003 16.6 1.34 1.45] 1e-5] [llength [split [string trim [runs::read_file $folder/params.txt]] \n]]
-} -result {1 1 1 15}
+        [near $fundamental $tcl_fundamental 1e-9] [near $product $tcl_product 1e-9] \
+        [llength [split [string trim [runs::read_file $folder/params.txt]] \n]]
+} -result {1 1 1 1 16}
 
 file delete -force $scratch
 file delete -force [tcltest::temporaryDirectory]
