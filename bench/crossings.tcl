@@ -2,6 +2,14 @@ namespace eval crossings {
     variable config signoff/crossings/crossings.toml
     variable benches {lna_ac isense_dc isense_loop ved_step tone_step}
     variable samples 5
+
+    # the tone's worst case: +1.5 dB on the 2:1 VSWR circle at eight phases
+    variable worst_case {--at tone_peak=0.2971 --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315}
+    variable worst_figures {m2_margin_v follower_margin_pct}
+
+    # the worse side of figures that no row bounds
+    variable worst_of {m2_margin_v min follower_margin_pct min settle_vcs_mv max settle_ved_mv max
+        downswing_m30_v min downswing_m25_v min}
 }
 
 # CORNERS
@@ -84,69 +92,128 @@ proc crossings::misses {value limit} {
     expr {($low ne "" && $value < $low) || ($high ne "" && $value > $high)}
 }
 
-# The worse of two samples against a row's bound; without a bound, the later one.
-proc crossings::worse {kept value limit} {
-    lassign $limit low high
-    if {$kept eq "" || ($low eq "" && $high eq "")} {
+# The side on which a figure is worse: min, max, or empty for a figure that has none.
+proc crossings::direction {key limits} {
+    variable worst_of
+    if {[dict exists $limits $key]} {
+        lassign [dict get $limits $key] low high
+        if {$low ne ""} {
+            return min
+        }
+        if {$high ne ""} {
+            return max
+        }
+    }
+    set name [lindex [split $key .] end]
+    if {[dict exists $worst_of $name]} {
+        return [dict get $worst_of $name]
+    }
+    return ""
+}
+
+# The worse of two runs' values; without a side, the later one.
+proc crossings::worse {kept value direction} {
+    if {$kept eq "" || $direction eq ""} {
         return $value
     }
-    if {$low ne ""} {
+    if {$direction eq "min"} {
         return [expr {min($kept, $value)}]
     }
-    expr {max($kept, $value)}
+    if {$direction eq "max"} {
+        return [expr {max($kept, $value)}]
+    }
+    error "no side '$direction'"
 }
 
 # RUNS
 
-proc crossings::run {cores names} {
-    variable config
+# Each run set as {label bench folder patterns figures arguments}: the benches at each crossing, and
+# tone_step again at the tone's worst case. An empty figure list keeps every figure.
+proc crossings::run_sets {} {
     variable benches
     variable samples
-    set commands {}
+    variable worst_case
+    variable worst_figures
+    set sets {}
     foreach bench $benches {
         # mismatch only where a row asks for it
         set count [expr {$bench eq "isense_dc" ? $samples : 0}]
-        set command [list signoff sim $config $bench --corner [join $names ,] --samples $count -j $cores]
+        lappend sets [list $bench $bench build/signoff/crossings.sim.$bench {{} _sample_*} {} [list --samples $count]]
+    }
+    lappend sets [list tone_step_worst tone_step build/signoff/crossings.sim.tone_step_worst {_tone_peak_*} \
+        $worst_figures [list {*}$worst_case --samples 0 --out build/signoff/crossings.sim.tone_step_worst]]
+}
+
+proc crossings::command {set cores names} {
+    variable config
+    lassign $set label bench folder patterns figures arguments
+    list signoff sim $config $bench --corner [join $names ,] {*}$arguments -j $cores
+}
+
+proc crossings::run {cores names} {
+    set commands {}
+    foreach set [run_sets] {
+        set command [command $set $cores $names]
         lappend commands [join $command]
         if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
-            puts stderr "$bench: $message"
+            puts stderr "[lindex $set 0]: $message"
         }
     }
     return $commands
 }
 
+# The worst of each figure over a set's runs at one corner, as label.figure to value, or the
+# dict {label.run failed} or {label.run "no run"} when a run is missing or printed no figures.
+proc crossings::read_runs {set corner limits} {
+    lassign $set label bench folder patterns figures
+    set found {}
+    foreach pattern $patterns {
+        lappend found {*}[glob -nocomplain -directory [file join $folder spec $bench] -type d $corner$pattern]
+    }
+    set found [lsort -unique $found]
+    if {[llength $found] == 0} {
+        return [dict create $label.run "no run"]
+    }
+    set worst [dict create]
+    foreach run $found {
+        if {[catch {read_figures [file join $run post.log]} values]} {
+            return [dict create $label.run failed]
+        }
+        foreach name [expr {$figures eq "" ? [dict keys $values] : $figures}] {
+            if {![dict exists $values $name]} {
+                return [dict create $label.run failed]
+            }
+            set key $label.$name
+            set kept [expr {[dict exists $worst $key] ? [dict get $worst $key] : ""}]
+            dict set worst $key [worse $kept [dict get $values $name] [direction $bench.$name $limits]]
+        }
+    }
+    return $worst
+}
+
 # TABLE
 
 proc crossings::write_table {output commands limits rows} {
-    variable benches
     set corners [lmap row $rows {lindex $row 0}]
     set columns {}
     set table [dict create]
     set failures 0
-    foreach bench $benches {
+    foreach set [run_sets] {
         foreach corner $corners {
-            set folder [file join build signoff crossings.sim.$bench spec $bench]
-            set runs [lsort [glob -nocomplain -directory $folder -type d $corner ${corner}_sample_*]]
-            if {[llength $runs] == 0} {
-                dict set table $corner $bench.run "no run"
-                incr failures
-            }
-            foreach run $runs {
-                if {[catch {read_figures [file join $run post.log]} figures]} {
-                    dict set table $corner $bench.run "failed"
+            set worst [read_runs $set $corner $limits]
+            dict for {key value} $worst {
+                if {[string match *.run $key]} {
                     incr failures
-                    continue
+                } elseif {$key ni $columns} {
+                    lappend columns $key
                 }
-                dict for {name value} $figures {
-                    set key $bench.$name
-                    if {$key ni $columns} {
-                        lappend columns $key
-                    }
-                    set limit [expr {[dict exists $limits $key] ? [dict get $limits $key] : {{} {}}}]
-                    set kept [expr {[dict exists $table $corner $key] ? [dict get $table $corner $key] : ""}]
-                    dict set table $corner $key [worse $kept $value $limit]
-                }
+                dict set table $corner $key $value
             }
+        }
+        # a set that ran nowhere still gets its row
+        set label [lindex $set 0]
+        if {[lsearch -glob $columns $label.*] < 0} {
+            lappend columns $label.run
         }
     }
 
@@ -154,7 +221,9 @@ proc crossings::write_table {output commands limits rows} {
     puts $channel "# Crossings\n"
     puts $channel "Each block's shortest benches at the crossings of process, passives, supply and temperature, on the"
     puts $channel "netlists that signoff/crestsense.toml simulates (the extraction of each drawn leaf). isense_dc takes"
-    puts $channel "the worst of its mismatch samples. A figure that misses its row is marked **(miss)**.\n"
+    puts $channel "the worst of its mismatch samples. tone_step_worst is tone_step at the tone's worst case (+1.5 dB,"
+    puts $channel "the board on the 2:1 VSWR circle at eight phases), and each of its figures is the worst of the eight"
+    puts $channel "runs. A figure that misses its row is marked **(miss)**.\n"
     puts $channel "| Corner | Process | Supply | Temperature | Passives |"
     puts $channel "|---|---|---|---|---|"
     foreach row $rows {

@@ -1,5 +1,7 @@
 envdet_cell: drawn envelope detector alone as its 2.44 GHz input steps from -35 to -25 dBm
 
+.include bench/adc.sp
+
 * RFOUT peak amplitudes at -35 and -25 dBm in the whole circuit at tt (ved_step on the extraction)
 .param rfout35=0.113
 .param rfout25=0.366
@@ -20,7 +22,7 @@ bsource emf 0 v={vdd-0.09}+v(amplitude)*sin(2*pi*2.44e9*time)
 rtank emf rfout 220
 
 xdut rfout vdd 0 ibias ved envdet
-cved ved 0 2p
+xadc ved 0 0 adc ; tracks VED from VSS, never swaps
 
 .control
 set wr_vecnames

@@ -7,6 +7,7 @@ namespace eval faults {
     variable short_ohms 1
     variable headroom 0.5
     variable workers 4
+    variable post [file join [file dirname [file normalize [info script]]] post.tcl]
     # devices under test, by the subcircuit that holds them
     variable targets {lna spice/lna.sp crestsense_core spice/crestsense.sp}
     variable terminals {sg13_lv_nmos {d g s b} cap_cmim {top bottom} coil {a b}}
@@ -154,6 +155,26 @@ proc faults::highest_node {path} {
     return $highest
 }
 
+# tone_step's figures of one run, which must hold the named ones. A faulted part may leave a margin
+# that the windows never judge unmeasured (a follower with no current), so post's exit status is not
+# taken as the verdict.
+proc faults::read_post {folder names} {
+    variable post
+    set printed [file join $folder post.log]
+    set reasons [file join $folder post.err]
+    catch {exec [info nameofexecutable] $post tone_step $folder > $printed 2> $reasons}
+    if {[catch {crossings::read_figures $printed} figures]} {
+        set figures {}
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            set reason [lindex [split [string trim [runs::read_file $reasons]] "\n"] 0]
+            error [expr {$reason eq "" ? "no $name" : "no $name ($reason)"}]
+        }
+    }
+    return $figures
+}
+
 # The figures of a finished run, or an error that makes it a miss.
 proc faults::outcome {folder code vdd} {
     variable headroom
@@ -168,14 +189,7 @@ proc faults::outcome {folder code vdd} {
     if {$highest > $vdd + $headroom} {
         error [format "a node at %.2f V" $highest]
     }
-    set post [file join $folder post.log]
-    exec tclsh [file join [file dirname [info script]] post.tcl] tone_step $folder > $post 2>@1
-    set figures [crossings::read_figures $post]
-    foreach name {tone_rise_mv vcs_off_v ved_off_v} {
-        if {![dict exists $figures $name]} {
-            error "no $name"
-        }
-    }
+    set figures [read_post $folder {tone_rise_mv vcs_off_v ved_off_v}]
     set highest [expr {max($highest, [dict get $figures vcs_off_v], [dict get $figures ved_off_v])}]
     if {$highest > $vdd + $headroom} {
         error [format "a node at %.2f V" $highest]

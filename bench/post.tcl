@@ -50,6 +50,51 @@ proc post::linearity {folder name current} {
     }
 }
 
+# Worse error in mV at the ends of the ADC's track phases, against the run's first point. The run starts
+# at its operating point, where the held sampling capacitors do not load the output.
+proc post::settle_mv {times values ends} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "the run is empty or ragged"
+    }
+    if {[lindex $times 0] != 0.0} {
+        error "the run starts at [lindex $times 0] s, not at its operating point"
+    }
+    set final [lindex $values 0]
+    set worst 0.0
+    foreach end $ends {
+        set worst [expr {max($worst, abs([value_at $times $values $end] - $final))}]
+    }
+    expr {1e3 * $worst}
+}
+
+# A value at one time, interpolated between the samples either side.
+proc post::value_at {times values time} {
+    set t0 [lindex $times 0]
+    set x0 [lindex $values 0]
+    if {$time == $t0} {
+        return $x0
+    }
+    foreach t1 [lrange $times 1 end] x1 [lrange $values 1 end] {
+        if {$t1 <= $t0} {
+            error "the run's time does not rise at $t1 s"
+        }
+        if {$time > $t0 && $time <= $t1} {
+            return [expr {$x0 + ($x1 - $x0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set x0 $x1
+    }
+    error "the run does not reach $time s"
+}
+
+# Mean of the product of two columns over a window, such as the power of a voltage and a current.
+proc post::mean_product {times first second start stop} {
+    if {[llength $first] != [llength $second]} {
+        error "the two columns differ in length"
+    }
+    measure::mean $times [lmap a $first b $second {expr {$a * $b}}] $start $stop
+}
+
 # BENCHES
 
 proc post::lna_ac {folder} {
@@ -134,21 +179,45 @@ proc post::envdet_cell {folder} {
 }
 
 proc post::tone_step {folder} {
-    variable tone
     set run [table $folder tone_step.tran.dat]
     set times [measure::column $run time]
     set ved [measure::column $run v(ved)]
     set vcs [measure::column $run v(vcs)]
-    # segment ends: tone off, tone on
-    lassign {150e-9 300e-9} off on
+    # segment ends: ADC tracking from VSS, from the other channel, then the tone on
+    lassign {200e-9 400e-9 550e-9} first off on
+    set tone_on [list $off $on]
+
+    figure settle_vcs_mv %.3f {settle_mv $times $vcs [list $first $off]}
+    figure settle_ved_mv %.3f {settle_mv $times $ved [list $first $off]}
     figure tone_rise_mv %.3f {rise_mv $times $ved $off $on}
     figure ved_off_v %.5f {measure::mean $times $ved {*}[tail_window $off]}
     figure vcs_off_v %.5f {measure::mean $times $vcs {*}[tail_window $off]}
     figure vcs_on_v %.5f {measure::mean $times $vcs {*}[tail_window $on]}
-    # tone power that leaves through the board's 50 ohm
+
+    # tone power into the board's real part
     figure emission_dbm %.2f {
-        set amplitude [measure::fourier_amplitude $times [measure::column $run v(board)] $tone {*}[tail_window $on]]
-        expr {10 * log10($amplitude ** 2 / (2 * 50.0) / 1e-3)}
+        set power [mean_product $times [measure::column $run v(board)] [measure::column $run i(vsource)] {*}[tail_window $on]]
+        if {$power <= 0.0} {
+            error "no tone power leaves through the board ($power W)"
+        }
+        expr {10 * log10($power / 1e-3)}
+    }
+
+    # M2 saturates while RFOUT stays above its gate (VDD) less its threshold, taken with the tone off
+    figure m2_margin_v %.4f {
+        set edges [lmap supply [measure::column $run v(vdd)] threshold [measure::column $run m2_vth] {
+            expr {$supply - $threshold}
+        }]
+        expr {[measure::minimum $times [measure::column $run v(rfout)] {*}$tone_on] -
+              [measure::mean $times $edges {*}[tail_window $off]]}
+    }
+    figure follower_margin_pct %.2f {
+        set current [measure::column $run follower_ids]
+        set idle [measure::mean $times $current {*}[tail_window $off]]
+        if {$idle <= 0.0} {
+            error "the follower carries [format %.3g $idle] A with the tone off"
+        }
+        expr {100.0 * [measure::minimum $times $current {*}$tone_on] / $idle}
     }
 }
 

@@ -2,9 +2,10 @@ source [file join [file dirname [info script]] crossings.tcl]
 
 namespace eval windows {
     variable folder build/windows
-    # tone level tolerance and board reflection
+    # tone level tolerance, and the board on the 2:1 VSWR circle
     variable tone_peaks {0.2104 0.2971}
-    variable board_ohms {25 100}
+    variable vswr 2
+    variable vswr_phases {0 45 90 135 180 225 270 315}
     variable samples 30
 
     # housekeeping ADC
@@ -22,12 +23,13 @@ namespace eval windows {
 # Each run set as {name config bench arguments}.
 proc windows::run_sets {corners} {
     variable tone_peaks
-    variable board_ohms
+    variable vswr
+    variable vswr_phases
     variable samples
     list \
         [list corners signoff/crossings/crossings.toml tone_step [list --corner [join $corners ,] --samples 0]] \
         [list tone signoff/crestsense.toml tone_step [list --corner tt --at tone_peak=[join $tone_peaks ,] --samples 0]] \
-        [list vswr signoff/crestsense.toml tone_step [list --corner tt --at board_ohm=[join $board_ohms ,] --samples 0]] \
+        [list vswr signoff/crestsense.toml tone_step [list --corner tt --at vswr=$vswr --at vswr_phase=[join $vswr_phases ,] --samples 0]] \
         [list schematic signoff/crestsense.toml tone_step [list --corner tt --schematic --samples 0]] \
         [list mismatch signoff/crestsense.toml tone_step [list --corner tt --schematic --samples $samples]] \
         [list model signoff/crossings/crossings.toml model [list --corner [join $corners ,] --samples 0]]
@@ -237,7 +239,7 @@ proc windows::write_record {path commands sets span codes} {
     puts $channel "rtl/bist_windows.svh are written by `make windows` (bench/windows.tcl).\n"
     puts $channel "## Runs\n"
     puts $channel "The corners and crossings run on the extraction of each drawn leaf. The tone level (+-1.5 dB) and"
-    puts $channel "the board's 2:1 VSWR (25 and 100 ohm, reflection phases 180 and 0 deg) run at tt on the extraction."
+    puts $channel "the board on the 2:1 VSWR circle (eight reflection phases, 45 deg apart) run at tt on the extraction."
     puts $channel "Mismatch runs 30 fixed-seed samples at tt on the schematic, against the schematic's own nominal run,"
     puts $channel "because 30 extracted transients would take hours. Each shift seen at tt is added to the extremes of"
     puts $channel "the corners and crossings, and each ratio of the rise is applied to its smallest value.\n"

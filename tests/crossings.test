@@ -117,21 +117,127 @@ test figures-missing {a missing log fails} -body {
 
 # WORST OF SAMPLES
 
-test worse-min-both-orders {against a minimum the lower sample is kept, in either order} -body {
-    list [crossings::worse 16.5 15.2 {15 {}}] [crossings::worse 15.2 16.5 {15 {}}]
+test worse-min-both-orders {on the low side the lower sample is kept, in either order} -body {
+    list [crossings::worse 16.5 15.2 min] [crossings::worse 15.2 16.5 min]
 } -result {15.2 15.2}
 
-test worse-max-both-orders {against a maximum the higher sample is kept, in either order} -body {
-    list [crossings::worse 0.02 0.3 {{} 2}] [crossings::worse 0.3 0.02 {{} 2}]
+test worse-max-both-orders {on the high side the higher sample is kept, in either order} -body {
+    list [crossings::worse 0.02 0.3 max] [crossings::worse 0.3 0.02 max]
 } -result {0.3 0.3}
 
 test worse-first {the first sample is kept as it is} -body {
-    crossings::worse "" 0.7 {{} 2}
+    crossings::worse "" 0.7 max
 } -result 0.7
+
+test worse-no-side {without a side the later sample is kept} -body {
+    crossings::worse 0.7 0.2 ""
+} -result 0.2
+
+test worse-garbled-side {an unknown side fails} -body {
+    crossings::worse 0.7 0.2 lowest
+} -returnCodes error -result {no side 'lowest'}
+
+test direction-rows {a row's bound sets the side, before the figure's own} -body {
+    set limits {lna_ac.gain_db {15 {}} lna_ac.nf_db {{} 4.5} tone_step.settle_vcs_mv {1 {}}}
+    list [crossings::direction lna_ac.gain_db $limits] [crossings::direction lna_ac.nf_db $limits] \
+        [crossings::direction tone_step.settle_vcs_mv $limits]
+} -result {min max min}
+
+test direction-unbounded {margins are worst low and settling errors high; other figures have no side} -body {
+    lmap key {tone_step_worst.m2_margin_v tone_step.follower_margin_pct tone_step.settle_vcs_mv tone_step.settle_ved_mv tone_step.vcs_on_v} {
+        crossings::direction $key {}
+    }
+} -result {min min max max {}}
 
 test misses-bounds {a figure below a minimum or above a maximum misses} -body {
     list [crossings::misses 14.9 {15 {}}] [crossings::misses 15.1 {15 {}}] [crossings::misses 2.1 {{} 2}] [crossings::misses 1.9 {{} 2}]
 } -result {1 0 1 0}
+
+# RUN SETS
+
+test run-sets-worst-case {tone_step runs again at +1.5 dB on the 2:1 circle at eight phases, into its own folder} -body {
+    set worst [lindex [crossings::run_sets] end]
+    list [lrange $worst 0 1] [lindex $worst 4] [crossings::command $worst 2 {fs_cold sf_hot}]
+} -result {{tone_step_worst tone_step} {m2_margin_v follower_margin_pct} {signoff sim signoff/crossings/crossings.toml tone_step --corner fs_cold,sf_hot --at tone_peak=0.2971 --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 --out build/signoff/crossings.sim.tone_step_worst -j 2}}
+
+test run-sets-benches {each bench once, mismatch on isense_dc alone} -body {
+    lmap set [lrange [crossings::run_sets] 0 end-1] {list [lindex $set 0] [lindex $set 5]}
+} -result {{lna_ac {--samples 0}} {isense_dc {--samples 5}} {isense_loop {--samples 0}} {ved_step {--samples 0}} {tone_step {--samples 0}}}
+
+# Post logs of a worst-case set at one corner: one run a phase, each printing the given figures.
+proc write_worst_runs {folder corner runs} {
+    foreach {phase text} $runs {
+        set run [file join $folder spec tone_step ${corner}_tone_peak_0.2971_vswr_2.0_vswr_phase_$phase]
+        file mkdir $run
+        write_file $run/post.log $text
+    }
+    list tone_step_worst tone_step $folder {_tone_peak_*} {m2_margin_v follower_margin_pct}
+}
+
+test read-runs-worst-late {the lowest margins of eight phases, taken where they fall late} -body {
+    set runs {}
+    foreach phase {0.0 45.0 90.0 135.0 180.0 225.0 270.0 315.0} margin {0.20 0.15 0.10 0.05 0.02 -0.01 -0.04 -0.09} percent {40 35 30 25 20 15 10 5} {
+        lappend runs $phase "tone_rise_mv = 50\nm2_margin_v = $margin\nfollower_margin_pct = $percent\n"
+    }
+    crossings::read_runs [write_worst_runs $scratch/late ff_slowpass_hot $runs] ff_slowpass_hot {}
+} -result {tone_step_worst.m2_margin_v -0.09 tone_step_worst.follower_margin_pct 5}
+
+test read-runs-worst-early {the lowest margins of eight phases, taken where they fall early} -body {
+    set runs {}
+    foreach phase {0.0 45.0 90.0 135.0 180.0 225.0 270.0 315.0} margin {-0.09 -0.04 -0.01 0.02 0.05 0.10 0.15 0.20} percent {5 10 15 20 25 30 35 40} {
+        lappend runs $phase "m2_margin_v = $margin\nfollower_margin_pct = $percent\n"
+    }
+    crossings::read_runs [write_worst_runs $scratch/early ff_slowpass_hot $runs] ff_slowpass_hot {}
+} -result {tone_step_worst.m2_margin_v -0.09 tone_step_worst.follower_margin_pct 5}
+
+test read-runs-other-corner {runs of another corner are not read} -body {
+    set set [write_worst_runs $scratch/corners fs_hot {0.0 "m2_margin_v = 0.1\nfollower_margin_pct = 30\n"}]
+    write_worst_runs $scratch/corners fs_cold {0.0 "m2_margin_v = -0.3\nfollower_margin_pct = 1\n"}
+    crossings::read_runs $set fs_hot {}
+} -result {tone_step_worst.m2_margin_v 0.1 tone_step_worst.follower_margin_pct 30}
+
+test read-runs-none {a corner without runs reads no run} -body {
+    crossings::read_runs [list tone_step_worst tone_step $scratch/nowhere {_tone_peak_*} {m2_margin_v}] fs_hot {}
+} -result {tone_step_worst.run {no run}}
+
+test read-runs-missing-figure {a run that left out a kept figure fails the corner} -body {
+    set set [write_worst_runs $scratch/partial sf_cold {0.0 "m2_margin_v = 0.1\nfollower_margin_pct = 30\n" 45.0 "m2_margin_v = 0.1\n"}]
+    crossings::read_runs $set sf_cold {}
+} -result {tone_step_worst.run failed}
+
+test read-runs-garbled {a run whose log is garbled fails the corner} -body {
+    set set [write_worst_runs $scratch/garbled sf_cold {0.0 "m2_margin_v = 0.1\nfollower_margin_pct: not measured: no table\n"}]
+    crossings::read_runs $set sf_cold {}
+} -result {tone_step_worst.run failed}
+
+test read-runs-every-figure {a set with no figure list keeps every figure, the worst of each sample by its row} -body {
+    set folder $scratch/samples
+    foreach run {sf_hot sf_hot_sample_1 sf_hot_sample_2} error {0.02 0.30 0.05} {
+        file mkdir $folder/spec/isense_dc/$run
+        write_file $folder/spec/isense_dc/$run/post.log "lin_err_pct = $error\n"
+    }
+    crossings::read_runs [list isense_dc isense_dc $folder {{} _sample_*} {}] sf_hot {isense_dc.lin_err_pct {{} 2}}
+} -result {isense_dc.lin_err_pct 0.3}
+
+# TABLE
+
+test table-worst-case {the worst case's margins stand beside the nominal run's settling, missing benches count} -body {
+    set folder $scratch/table
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    file mkdir build/signoff/crossings.sim.tone_step/spec/tone_step/fs_hot
+    write_file build/signoff/crossings.sim.tone_step/spec/tone_step/fs_hot/post.log \
+        "settle_vcs_mv = 0.210\nsettle_ved_mv = 0.045\nm2_margin_v = 0.1200\n"
+    write_worst_runs build/signoff/crossings.sim.tone_step_worst fs_hot \
+        {0.0 "m2_margin_v = 0.0500\nfollower_margin_pct = 12.0\n" 135.0 "m2_margin_v = -0.0400\nfollower_margin_pct = 0.8\n"}
+    set failures [crossings::write_table table.md {} {} {{fs_hot fs 1.2 125 typical}}]
+    set channel [open table.md]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    cd $here
+    list $failures [lsearch -all -inline -glob $lines {| tone_step*}] [lsearch -inline -glob $lines {| lna_ac.run*}]
+} -result {4 {{| tone_step.settle_vcs_mv | 0.210 |} {| tone_step.settle_ved_mv | 0.045 |} {| tone_step.m2_margin_v | 0.1200 |} {| tone_step_worst.m2_margin_v | -0.04 |} {| tone_step_worst.follower_margin_pct | 0.8 |}} {| lna_ac.run | no run |}}
 
 file delete -force [tcltest::temporaryDirectory]
 tcltest::cleanupTests

@@ -136,4 +136,47 @@ test outcome-above-supply {a node beyond VDD + 0.5 V is a miss} -body {
     faults::outcome $scratch/high 0 1.2
 } -returnCodes error -result {a node at 1.80 V}
 
+# RUN DECKS
+
+test deck-tone-step {the tone_step deck runs on the folder's copies, with its operating point written whole} -body {
+    set channel [open [file join $root bench tone_step.sp]]
+    set bench [read $channel]
+    close $channel
+    set lines [split [faults::deck $bench /tmp/header.spice /tmp/run] "\n"]
+    list [lindex $lines 1] [lsearch -inline -glob $lines {.include /tmp/run/lna.sp}] \
+        [expr {[lsearch $lines {set num_threads=1}] == [lsearch $lines .control] + 1}] \
+        [expr {[lsearch $lines {wrdata operating.dat all}] < [lsearch -glob $lines {tran *}]}] \
+        [lsearch -glob $lines {.include spice/*}]
+} -result {{.include /tmp/header.spice} {.include /tmp/run/lna.sp} 1 1 -1}
+
+test deck-no-include {a deck that does not include the top fails} -body {
+    faults::deck "title\n.include spice/other.sp\n.control\nset wr_singlescale\n.endc\n" /tmp/header.spice /tmp/run
+} -returnCodes error -result {the tone_step deck does not include spice/crestsense.sp}
+
+# A tone_step table at 100 ps steps with the tone on from 400 ns, and the follower's current as given.
+proc write_tone_table {folder follower} {
+    file mkdir $folder
+    set w [expr {2 * acos(-1) * 2.44e9}]
+    set text " time v(ved) v(vcs) v(board) i(vsource) v(rfout) v(vdd) m2_vth follower_ids\n"
+    for {set k 0} {$k <= 5500} {incr k} {
+        set t [expr {$k * 100e-12}]
+        set tone [expr {$k > 4000}]
+        set board [expr {$tone ? 0.01 * sin($w * $t) : 0.0}]
+        append text [format " %.9e %.9e %.9e %.9e %.9e %.9e 1.2 0.5 %.9e\n" $t [expr {$tone ? 0.40 : 0.37}] 0.40 \
+            $board [expr {$board / 50.0}] [expr {1.09 - ($tone ? 0.2 * sin($w * $t) : 0.0)}] $follower]
+    }
+    write_file $folder/tone_step.tran.dat $text
+}
+
+test read-post-unjudged {a margin that the windows never judge may fail without voiding the run} -body {
+    write_tone_table $scratch/no_follower 0.0
+    set figures [faults::read_post $scratch/no_follower {tone_rise_mv vcs_off_v ved_off_v}]
+    list [format %.1f [dict get $figures tone_rise_mv]] [dict get $figures vcs_off_v] [dict exists $figures follower_margin_pct]
+} -result {30.0 0.40000 0}
+
+test read-post-judged {a run without a judged figure is a miss, with post's reason} -body {
+    file mkdir $scratch/no_table
+    faults::read_post $scratch/no_table {tone_rise_mv vcs_off_v ved_off_v}
+} -returnCodes error -match glob -result {no tone_rise_mv (tone_step: no table *)}
+
 tcltest::cleanupTests

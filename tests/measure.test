@@ -412,20 +412,57 @@ test post-ved-step {rise, peaks and downswing from a stepped run} -body {
         [near [dict get $figures downswing_m30_v] 0.13 0.0005] [near [dict get $figures downswing_m25_v] 0.0 0.0005]
 } -result {0 1 1 1 1 1}
 
-# Ved settles at 0.37 V with the tone off and at 0.40 V with it on, with 1 mV of ripple at the tone,
-# and 10 mV of tone reaches the board's 50 ohm (-30 dBm).
-proc write_tone_run {folder off on} {
+# A tone_step run at 20 ps steps. Each output starts at its operating point (final), is pulled to VSS
+# at 0 ns and closes in on final + first from 10 mV above it between 20 and 200 ns. It is then pulled
+# to the other channel's level, and closes in on final + second from 5 mV above it between 220 and
+# 380 ns. The tone comes on at 400 ns: Ved steps by rise (V) with 1 mV of ripple, Vcs by
+# 1 mV, RFOUT swings by swing (V) with an extra dip of 50 mV over 1 ns at dip (s), M2's threshold falls
+# from 0.50 to 0.45 V, and the follower swings by 100 uA around 120 uA. 10 mV reaches the board's
+# resistive part (-30 dBm), with a quadrature current in its reactive part.
+proc write_tone_run {folder args} {
+    set options [dict merge {vcs {0.400 -2e-3 0.5e-3} ved {0.370 -0.3e-3 0.8e-3} rise 0.030 swing 0.2
+        dip 410e-9 stop 27500 start 0 sign 1.0} $args]
     file mkdir $folder
     set w [expr {2 * acos(-1) * 2.44e9}]
     set rows {}
-    for {set k 0} {$k <= 15000} {incr k} {
+    for {set k [dict get $options start]} {$k <= [dict get $options stop]} {incr k} {
         set t [expr {$k * 20e-12}]
-        set tone [expr {$t > 150e-9}]
-        set ved [expr {($tone ? $on : $off) + 0.001 * sin($w * $t)}]
+        set tone [expr {$k > 20000}]
+        set levels {}
+        foreach name {vcs ved} other {ved vcs} {
+            lassign [dict get $options $name] final first second
+            set from [lindex [dict get $options $other] 0]
+            if {$k == 0} {
+                set level $final
+            } elseif {$k <= 1000} {
+                set level [expr {($final + $first + 0.01) * $k / 1000.0}]
+            } elseif {$k <= 10000} {
+                set level [expr {$final + $first + 0.01 * (10000 - $k) / 9000.0}]
+            } elseif {$k <= 11000} {
+                set level [expr {$from + ($final + $second + 0.005 - $from) * ($k - 10000) / 1000.0}]
+            } elseif {$k <= 20000} {
+                set level [expr {$final + $second + 0.005 * max(0.0, 19000 - $k) / 8000.0}]
+            } else {
+                set level [expr {$final + $second}]
+            }
+            lappend levels $level
+        }
+        lassign $levels vcs ved
+        if {$tone} {
+            set vcs [expr {$vcs + 0.001}]
+            set ved [expr {$ved + [dict get $options rise] + 0.001 * sin($w * $t)}]
+        }
         set board [expr {$tone ? 0.01 * sin($w * $t + 0.3) : 0.0}]
-        lappend rows [list $t $ved [expr {$tone ? 0.401 : 0.400}] $board]
+        set current [expr {$tone ? [dict get $options sign] * ($board / 50.0 + 0.01 / 40.0 * cos($w * $t + 0.3)) : 0.0}]
+        set rfout [expr {1.09 - ($tone ? [dict get $options swing] * sin($w * $t) : 0.0)}]
+        if {abs($t - [dict get $options dip]) < 0.5e-9} {
+            set rfout [expr {$rfout - 0.05}]
+        }
+        set threshold [expr {$tone ? 0.45 : 0.50}]
+        set follower [expr {120e-6 + ($tone ? 100e-6 * sin($w * $t) : 0.0)}]
+        lappend rows [list $t $ved $vcs $board $current $rfout 1.2 $threshold $follower]
     }
-    write_table $folder/tone_step.tran.dat {time v(ved) v(vcs) v(board)} $rows
+    write_table $folder/tone_step.tran.dat {time v(ved) v(vcs) v(board) i(vsource) v(rfout) v(vdd) m2_vth follower_ids} $rows
 }
 
 proc figures_of {output} {
@@ -436,28 +473,80 @@ proc figures_of {output} {
     return $figures
 }
 
-test post-tone-step {tone rise and sensor levels from a tone step} -body {
-    write_tone_run $scratch/tone_step 0.37 0.40
+test post-tone-step {settling, tone rise, sensor levels and emission from a tone step} -body {
+    write_tone_run $scratch/tone_step
     lassign [run_post tone_step $scratch/tone_step] code output
     set figures [figures_of $output]
-    list $code [near [dict get $figures tone_rise_mv] 30.0 0.01] [dict get $figures vcs_off_v] [dict get $figures vcs_on_v] \
-        [near [dict get $figures ved_off_v] 0.37 0.0001] [near [dict get $figures emission_dbm] -30.0 0.05]
-} -result {0 1 0.40000 0.40100 1 1}
+    list $code [dict get $figures settle_vcs_mv] [dict get $figures settle_ved_mv] \
+        [near [dict get $figures tone_rise_mv] 30.0 0.01] [dict get $figures ved_off_v] \
+        [dict get $figures vcs_off_v] [dict get $figures vcs_on_v] [near [dict get $figures emission_dbm] -30.0 0.05]
+} -result {0 2.000 0.800 1 0.37080 0.40050 0.40150 1}
+
+test post-tone-step-settle-order {the worse track phase is taken, whichever comes first and whatever its sign} -body {
+    write_tone_run $scratch/tone_settle vcs {0.400 0.6e-3 -1.5e-3} ved {0.370 1.2e-3 0.2e-3}
+    set figures [figures_of [lindex [run_post tone_step $scratch/tone_settle] 1]]
+    list [dict get $figures settle_vcs_mv] [dict get $figures settle_ved_mv]
+} -result {1.500 1.200}
+
+test post-tone-step-settle-start {a run that does not start at its operating point reads no settling} -body {
+    write_tone_run $scratch/tone_late start 1
+    lassign [run_post tone_step $scratch/tone_late] code output
+    list $code [regexp {settle_vcs_mv =} $output] [regexp {settle_vcs_mv: not measured: the run starts at 2.0+e-11 s} $output]
+} -result {1 0 1}
+
+test post-tone-step-margins {M2's margin against its tone-off threshold, the follower's least current} -body {
+    write_tone_run $scratch/tone_margins
+    set figures [figures_of [lindex [run_post tone_step $scratch/tone_margins] 1]]
+    list [near [dict get $figures m2_margin_v] 0.14 0.0005] [near [dict get $figures follower_margin_pct] [expr {100 / 6.0}] 0.05]
+} -result {1 1}
+
+test post-tone-step-trough-late {a trough late in the tone counts as one early} -body {
+    write_tone_run $scratch/tone_late_dip dip 540e-9
+    near [dict get [figures_of [lindex [run_post tone_step $scratch/tone_late_dip] 1]] m2_margin_v] 0.14 0.0005
+} -result 1
+
+test post-tone-step-overdriven {RFOUT below M2's edge reads a negative margin} -body {
+    write_tone_run $scratch/tone_overdriven swing 0.4 dip 0
+    near [dict get [figures_of [lindex [run_post tone_step $scratch/tone_overdriven] 1]] m2_margin_v] -0.01 0.0005
+} -result 1
 
 test post-tone-step-fall {a Ved that falls with the tone on reads a negative rise} -body {
-    write_tone_run $scratch/tone_fall 0.40 0.37
+    write_tone_run $scratch/tone_fall rise -0.030
     lassign [run_post tone_step $scratch/tone_fall] code output
     list $code [near [dict get [figures_of $output] tone_rise_mv] -30.0 0.01]
 } -result {0 1}
 
+test post-tone-step-reversed-current {power flowing into the circuit from the board reads no emission} -body {
+    write_tone_run $scratch/tone_reversed sign -1.0
+    lassign [run_post tone_step $scratch/tone_reversed] code output
+    list $code [regexp {emission_dbm =} $output] [regexp {m2_margin_v =} $output]
+} -result {1 0 1}
+
 test post-tone-step-short {a run that stops before the tone segment ends fails} -body {
-    write_tone_run $scratch/tone_short 0.37 0.40
-    set channel [open $scratch/tone_short/tone_step.tran.dat]
-    set lines [lrange [split [read $channel] "\n"] 0 10000]
-    close $channel
-    write_file $scratch/tone_short/tone_step.tran.dat [join $lines "\n"]
+    write_tone_run $scratch/tone_short stop 25000
     lassign [run_post tone_step $scratch/tone_short] code output
-    list $code [regexp {tone_rise_mv =} $output]
+    list $code [regexp {tone_rise_mv =} $output] [regexp {m2_margin_v =} $output] [regexp {settle_ved_mv =} $output]
+} -result {1 0 0 1}
+
+test post-tone-step-no-probe {a run without the device probes fails those margins} -body {
+    set folder $scratch/tone_no_probe
+    write_tone_run $folder
+    set channel [open $folder/tone_step.tran.dat]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    write_file $folder/tone_step.tran.dat [join [lmap line $lines {lrange $line 0 end-2}] "\n"]
+    lassign [run_post tone_step $folder] code output
+    list $code [regexp {m2_margin_v =} $output] [regexp {follower_margin_pct =} $output] [regexp {tone_rise_mv =} $output]
+} -result {1 0 0 1}
+
+test post-tone-step-garbled {a garbled table fails every figure} -body {
+    set folder $scratch/tone_garbled
+    write_tone_run $folder
+    set channel [open $folder/tone_step.tran.dat a]
+    puts $channel " 5.5001e-07 0.4 0.4x 0 0 1.09 1.2 0.5 1e-4"
+    close $channel
+    lassign [run_post tone_step $folder] code output
+    list $code [regexp { = } $output]
 } -result {1 0}
 
 # Vcs over 21 even steps of the LNA current from 3 to 9 mA, with a bow of c at the ends: the error is

@@ -37,6 +37,28 @@ test spread-no-typical {corners without tt fail} -body {
     windows::spread [list slow_hot [dict get $corners slow_hot]] $tone $vswr $nominal $mismatch
 } -returnCodes error -match glob -result {*tt*}
 
+test spread-vswr-circle {the worst of eight phases widens the rise, whether it comes first or last} -body {
+    set circle {}
+    foreach phase {0 45 90 135 180 225 270 315} rise {39 42 60 70 65 50 44 40} {
+        lappend circle tt_vswr_2.0_vswr_phase_$phase.0 [run 0.40 0.41 $rise 0.37]
+    }
+    set reversed {}
+    foreach {name figures} [lreverse $circle] {
+        lappend reversed $figures $name
+    }
+    set forward [windows::spread $corners $tone $circle $nominal $mismatch]
+    set backward [windows::spread $corners $tone $reversed $nominal $mismatch]
+    list [near [dict get $forward rise_low_mv] [expr {40 * 0.8 * 39 / 50.0 * 44 / 48.0}] 1e-9] \
+        [near [dict get $forward rise_high_mv] [expr {50 * 1.2 * 70 / 50.0 * 50 / 48.0}] 1e-9] [expr {$forward eq $backward}]
+} -result {1 1 1}
+
+# RUN SETS
+
+test run-sets-vswr {the board runs on the 2:1 circle at eight phases, 45 deg apart, at the nominal tone} -body {
+    set sets [windows::run_sets {tt slow_hot}]
+    list [windows::command [lindex $sets 2] 2] [lindex [windows::command [lindex $sets 1] ""] 7]
+} -result {{signoff sim signoff/crestsense.toml tone_step --corner tt --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 -j 2 --out build/windows/vswr} tone_peak=0.2104,0.2971}
+
 # CODES
 
 test code-span {0.4 V reads 403 to 417 with 1 % full-scale error, 2 LSB INL and rounding} -body {
