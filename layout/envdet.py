@@ -70,12 +70,12 @@ def draw(path):
     # MIRROR ROW FROM IBIAS
     # Every IBIAS mirror device has 2 um fingers of 2 um length, placed in one orientation.
     row = 1.5
-    sink = device(top, "nmos", 2.0, row, w="24u", l="2u", ng="12")
-    hold_sink = device(top, "nmos", 31.46, row, w="8u", l="2u", ng="4")
-    feed = device(top, "nmos", 41.88, row, w="2u", l="2u", ng="1")
+    sink = device(top, "nmos", 2.0, row, w="56u", l="2u", ng="28")
+    hold_sink = device(top, "nmos", sink.dbbox().right + 0.6, row, w="8u", l="2u", ng="4")
+    feed = device(top, "nmos", hold_sink.dbbox().right + 0.6, row, w="2u", l="2u", ng="1")
     mirror = [sink, hold_sink, feed]
     ibias = gate_strap(top, mirror, "top")
-    device(top, "ptap1", 1.0, 0.0, w="77.5u", l="0.78u")
+    device(top, "ptap1", 1.0, 0.0, w="82u", l="0.78u")
     for instance in mirror:
         extend_strips(top, instance, even(instance), 0.5)
     buffer_bar = strip_bar(top, sink, odd(sink), row + 1.0, left=2.85)
@@ -95,9 +95,16 @@ def draw(path):
         extend_strips(top, instance, even(instance), ntap_y + 0.3)
     bias_bar = strip_bar(top, source, odd(source), pmos_row + 1.0)
     strip_bar(top, diode, odd(diode), pmos_row + 1.0)
-    # feed drain, diode drains and the gate strap meet on one Metal2 riser
-    riser_x = strips(feed)[1].center().x
-    rect(top, "Metal2", riser_x - 0.15, row + 0.85, riser_x + 0.15, pmos_row + 1.15)
+    # The feed sits at the far end of the row, so its drain runs back along the row in Metal3,
+    # clear of the BUFFER bar, to a Metal2 riser on the diode drains and the gate strap.
+    feed_x = strips(feed)[1].center().x
+    riser_x = strips(diode)[3].center().x
+    jog_y = row + 1.8
+    rect(top, "Metal2", feed_x - 0.15, row + 0.85, feed_x + 0.15, jog_y)
+    via_stack(top, feed_x, jog_y, "Metal2", "Metal3", 1, 1)
+    rect(top, "Metal3", riser_x - 0.15, jog_y - 0.15, feed_x + 0.15, jog_y + 0.15)
+    via_stack(top, riser_x, jog_y, "Metal2", "Metal3", 1, 1)
+    rect(top, "Metal2", riser_x - 0.15, jog_y, riser_x + 0.15, pmos_row + 1.15)
     via_stack(top, riser_x, pgate.center().y, "Metal1", "Metal2", 1, 1)
 
     # VDD RAIL
@@ -203,23 +210,23 @@ def draw(path):
     via_stack(top, ground_x, 0.39, "Metal1", "Metal3", 1, 1)
 
     # HOLD CAP AND LOW-PASS
-    # The filter cap and RFILTER sit low, beside the mirror rows, with HOLD at the foot of RFILTER.
+    # The filter cap and RFILTER sit above the end of the mirror row, with HOLD at the foot of RFILTER.
     hold_x = 25.6
     device(top, "cmim", hold_x, caps_y, w="18u", l="18u")
-    low_y = 3.0
+    low_y = 5.0
     rfilter = device(top, "rppd", 48.5, low_y, w="1u", l="25u", b="0")
     filter_x = 51.9
     device(top, "cmim", filter_x, low_y, w="26u", l="26u")
 
     # HOLD on Metal4 from the rectifier to the hold sink and RFILTER, then TopMetal1 to the hold cap
     hold_y = pmos_row + 1.6
-    hold_column = strips(hold_sink)[3].center().x
+    hold_column = strips(hold_sink)[1].center().x
     left = strips(rectifier)[0].center().x
     filter_heads = sorted(boxes(rfilter, "Metal1"), key=lambda b: b.bottom)
     hold_pad = filter_heads[0].center()
     via_stack(top, left, hold_start.center().y, "Metal2", "Metal4", 1, 1)
     rect(top, "Metal4", left - 0.145, hold_start.center().y, left + 0.145, hold_y)
-    rect(top, "Metal4", left - 0.145, hold_y - 0.15, hold_pad.x + 0.15, hold_y + 0.15)
+    rect(top, "Metal4", left - 0.145, hold_y - 0.15, max(hold_pad.x, hold_column) + 0.15, hold_y + 0.15)
     via_stack(top, hold_column, hold_bar.center().y, "Metal2", "Metal4", 1, 1)
     rect(top, "Metal4", hold_column - 0.145, hold_bar.center().y, hold_column + 0.145, hold_y)
     via_stack(top, hold_pad.x, hold_pad.y, "Metal1", "TopMetal1", 1, 1)

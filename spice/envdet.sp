@@ -13,10 +13,10 @@ xrset3 RSET_2 RSET_3 VSS rppd w=0.5u l=16.55u b=0
 xrset4 RSET_3 VSS VSS rppd w=0.5u l=16.55u b=0
 
 * INPUT FOLLOWER
-* The sink current is the slew limit of BUFFER. Keep wiring on BUFFER and GATE under about 20 fF,
-* or the follower clips at -25 dBm and the rise falls.
-xmfollower VDD RFOUT BUFFER VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1 ; 7.6 fF at RFOUT
-xmfollowsink BUFFER IBIAS VSS VSS sg13_lv_nmos w=24u l=2u ng=12 ; 120 uA, 25 fF at 0.26 V peak
+* BUFFER carries about 70 fF as drawn (sink drains, wiring, the coupling cap into GATE), and only the
+* sink pulls it down. Each added sink finger brings about 1.5 fF, so size the sink on the extraction.
+xmfollower VDD RFOUT BUFFER VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1 ; 9.8 fF at RFOUT as drawn, fast_cold
+xmfollowsink BUFFER IBIAS VSS VSS sg13_lv_nmos w=56u l=2u ng=28 ; 280 uA, 17 % left on the downswing at 0.30 V peak
 
 * RECTIFIER
 xccouple GATE BUFFER cap_cmim w=8u l=8u ; 96 fF, bottom plate on the driven side
