@@ -13,10 +13,10 @@ LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 all: tt
 
 # every bench once at one corner
-tt:
+tt: layout rejoin
 	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/crestsense.toml $$bench --corner $(CORNER); done
 
-$(BENCHES):
+$(BENCHES): layout rejoin
 	$(SIGNOFF) sim signoff/crestsense.toml $@ --corner $(CORNER)
 
 # the drawn leaves, from the kit's device cells
@@ -35,11 +35,11 @@ build/rejoined/%.spice: build/layout/%.gds spice/%.sp layout/rejoin.tcl
 	tclsh layout/rejoin.tcl $* spice/$*.sp build/extracted/$*.spice $@
 
 # each block's shortest benches at the crossings, outside CI
-crossings:
+crossings: layout rejoin
 	tclsh bench/crossings.tcl doc/crossings.md 6
 
 # tone_step spread, reset codes and the model at every corner and crossing, outside CI
-windows:
+windows: layout rejoin
 	tclsh bench/windows.tcl all 4
 
 # datasheet plots from the last whole run (needs matplotlib)

@@ -209,7 +209,7 @@ module bist_harness
         .VCS_SLOPE(vcs_slope), .VCS_OFFSET(vcs_offset), .TAU_CS_NS(tau_cs), \
         .VED_ZERO(ved_zero), .VED_SLOPE(ved_slope), .VED_KNEE(ved_knee), .TAU_ED_NS(tau_ed) \
       ) model ( \
-        .source_emf(source_emf), .tone_emf(tone_emf), .iref(100e-6), \
+        .source_emf(source_emf), .tone_emf(tone_emf), .iref(600e-6), \
         .rfin(rfin), .rfout(rfout), .gain_db(gain_db), .supply_current(supply_current), \
         .vcs(vcs), .ved(ved)); \
       initial begin \

@@ -3,9 +3,12 @@ namespace eval bist_tb {
     variable sources {model/crestsense_model.sv rtl/bist_ctrl.sv bench/bist_tb.sv}
     variable end_line "bist_tb: end of run"
     # cases that fail and stay in as listed misses, with the reason
-    variable listed {
-        slow_cold/detuned "the windows hold every healthy part with the worst tone level, board and mismatch stacked, so the least tone rise is 12 codes; 10 dB less gain at slow_cold, the corner with the largest rise, still gives 13"
+    variable detuned_reason "the tone is cut to 30 fF of Cinj so that its worst case keeps M2 saturated, and the windows hold every healthy part with the worst tone level, the 2:1 board at eight phases and mismatch stacked on the worst crossing, so the least tone rise is 6.4 mV, one code after the guard band; 10 dB less gain leaves more than that at every corner"
+    variable listed [dict create]
+    foreach corner {tt slow_cold slow_hot fast_cold ss_fastpass_hot ss_fastpass_cold ff_lowsupply_hot ff_slowpass_hot fs_cold fs_hot sf_cold sf_hot} {
+        dict set listed $corner/detuned $detuned_reason
     }
+    dict set listed sf_cold/detuned_strong_stops $detuned_reason
 }
 
 # LOG

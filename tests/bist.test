@@ -22,9 +22,9 @@ set scratch [file join [tcltest::temporaryDirectory] bist-[pid]]
 file mkdir $scratch
 
 set known_log {case tt/healthy_adc_high: pass
-case tt/detuned: pass
-FAIL tt/detuned: detuned missing
-FAIL tt/detuned: pass set
+case tt/overcurrent: pass
+FAIL tt/overcurrent: overcurrent missing
+FAIL tt/overcurrent: pass set
 UNKNOWN tt/dead: busy after reset
 case tt/dead: dead
 failures = 2
@@ -42,8 +42,8 @@ test log-known {counts and case lines from a known log} -body {
 
 test listed-split {FAIL lines of a listed case leave the count, those of others stay} -body {
     set counts [bist_tb::read_log $known_log]
-    list [bist_tb::split_listed $counts {tt/detuned "known"}] [bist_tb::split_listed $counts {tt/dead "other"}]
-} -result {{0 {{tt/detuned known}}} {2 {}}}
+    list [bist_tb::split_listed $counts {tt/overcurrent "known"}] [bist_tb::split_listed $counts {tt/dead "other"}]
+} -result {{0 {{tt/overcurrent known}}} {2 {}}}
 
 test log-cut-short {a log without the end line fails} -body {
     bist_tb::read_log [string map {"bist_tb: end of run\n" ""} $known_log]

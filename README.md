@@ -30,34 +30,39 @@ block needs a start-up circuit.
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN | input | RF input pad; the off-chip gate coil Lg (7 nH) lands here |
+| RFIN | input | RF input pad; the off-chip gate coil Lg (7.8 nH) lands here |
 | TONE | input | the radio's 2.44 GHz test tone, 250 mV peak from 50 ohm when on, held at VSS through 50 ohm when off |
 | RFOUT | output | LNA output node, drives the mixer input |
 | VDD, VSS | supply | 1.2 V (1.14 to 1.26 V), ground |
-| IREF | input | LNA bias reference, 100 uA sunk |
+| IREF | input | LNA bias reference, 600 uA sunk |
 | IBIAS | input | sensor bias reference, 10 uA sunk |
-| VCS | output | current-sensor voltage, 0.2 to 0.6 V over 50 to 150 % of the 6 mA LNA current, into 2 pF |
-| VED | output | envelope-detector voltage, into 2 pF |
+| VCS | output | current-sensor voltage, 0.2 to 0.6 V over 50 to 150 % of the 6 mA LNA current at tt, into the ADC's 2 pF |
+| VED | output | envelope-detector voltage, into the ADC's 2 pF |
 
 ## Test tone and ADC
 
-The tone enters RFIN through Cinj, a 50 fF cmim whose 1.3 kohm at 2.44 GHz makes it a current source
-into the pad node, so its level hardly depends on the board. 250 mV at TONE puts about the same
-signal on RFIN as -30 dBm from the board. The tone's level tolerance is +-1.5 dB, and the board may
-present a 2:1 VSWR. With the tone off, Cinj and the driver's 50 ohm are part of the pad load, and
-every LNA bench carries them. During a self-test about -30 dBm leaves through the antenna for a few
-microseconds.
+The tone enters RFIN through Cinj, a 30 fF cmim whose 2.2 kohm at 2.44 GHz makes it a current into
+the pad node. Its level still depends on the board, because the board and Lg set the impedance at
+RFIN: across the 2:1 VSWR circle the tone at RFOUT moves by about 6 dB. Cinj is sized for the tone's
+worst case (+1.5 dB of level and the worst phase of the circle), which must leave M2 saturated and
+the detector's follower inside its slew at every corner and crossing. With a 50 ohm board the tone
+puts about 0.16 V peak on RFOUT at tt, the level of -32 dBm from the board (tone_step). With the tone off, Cinj
+and the driver's 50 ohm are part of the pad load, and every LNA bench carries them.
 
 Vcs and Ved are read by the chip's housekeeping ADC: 10 bits, referred to the bandgap with a 1.0 V
 full scale (+-1 %), INL within +-2 LSB, codes round(V / 1.0 V * 1024). A supply-referred ADC is not
-supported.
+supported. The ADC samples onto 2 pF, which starts each track phase at the voltage of the channel
+sampled last, or at VSS after its reset, and tracks for 200 ns. Every bench switches that capacitor
+(bench/adc.sp) rather than hanging a fixed 2 pF on the outputs, and tone_step prints each output's
+error at the end of a track phase from VSS and from the other channel (settle_vcs_mv,
+settle_ved_mv). Both settle within 1 LSB.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate on VDD with a cmim bypass, mirror Mb and Rb from IREF, Cblk at the pad, Cinj from TONE, rppd shunt and cmim trim on RFOUT returned to VDDL (a 220 ohm tank) |
-| isense | spice/isense.sp | Rs (nine rppd segments), Cdec, two-stage Miller amplifier with a folded NMOS input pair, RC low-passes on both inputs, copy PMOS Mp, R1 and Rout from one rppd unit |
+| lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate on VDD with a cmim bypass, mirror Mb (six interdigitated fingers, 1:12) and Rb from IREF, Cblk at the pad, Cinj from TONE, a shunt of rsil and rppd whose temperature slope holds the gain flat, and a cmim trim on RFOUT, both returned to VDDL |
+| isense | spice/isense.sp | Rs (nine rppd segments), Cdec, two-stage Miller amplifier with a folded NMOS input pair, RC low-passes on both inputs, copy PMOS Mp, R1 and Rout (5.4 kohm, low enough to settle into the ADC) from one rppd unit |
 | envdet | spice/envdet.sp | RF source follower (7.6 fF on RFOUT), coupled NMOS rectifier, 20 ns RC low-pass |
 | coil | spice/coil.sp | lumped L in series with R = 2 pi 2.44 GHz L / Q |
 | crestsense | spice/crestsense.sp | the three blocks with Ls = 1.1 nH and Ld = 5 nH; the wiring of each block comes from its extraction |
@@ -85,6 +90,30 @@ and the top is not drawn.
 signoff/crestsense_drawn.toml checks the three leaves alone: DRC, LVS and extraction, and one
 short bench on each extracted leaf (lna_cell, isense_cell, envdet_cell). signoff/crestsense.toml
 lists the same layouts, so every row of the whole circuit runs on the extracted leaves.
+
+## RF cells after extraction
+
+signoff simulates an extracted rfnmos cell finger by finger, each finger a device of w = 3 um and
+ng = 1. The kit's RF model adds a fixed gate resistance (rgo, 40 ohm with rfmode=1) once a device
+and changes its charge length below three fingers, so M1's two 40-finger cells, 20.5 ohm of gate
+resistance as drawn, would be simulated as 1.0 ohm. That netlist reads about 1 dB more gain and
+0.6 to 0.9 dB less NF than the circuit has. The kit's RF cell has one gate ring and is modelled as
+one device of ng fingers.
+
+`make rejoin` therefore builds the netlist that both configurations name for lna and envdet with
+the cells' `extracted` key. It takes Magic's extraction (`signoff extract layout/extract.toml`, a
+configuration that names no netlist of its own) and joins each RF cell's fingers back into the
+device that the schematic names, with the schematic's w and ng, rfmode=1 and the fingers' diffusion
+areas summed (layout/rejoin.tcl, tests/rejoin.test). Every wiring capacitor stays. A finger that no
+schematic device owns stops the build. signoff checks that the result is the schematic's circuit and
+holds Magic's capacitance, and every row, the crossings, the model and the windows run on it. isense
+has no RF cell and keeps signoff's own extraction. The rejoined netlist keeps the schematic's device
+names, so tone_step probes M2 and the follower directly.
+
+A capacitance-only extraction leaves out the metal resistance of the gate rings, the source plates
+and the wiring, so the rejoined figures are still slightly kind. `-D rf_netlists=build/extracted`
+runs any bench on signoff's finger-by-finger netlist instead, which the results below quote beside
+the rejoined figures.
 
 ## Results
 
@@ -161,7 +190,8 @@ The project needs these tools on the machine:
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 - KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) for the layout scripts,
   and Magic and Netgen, which signoff runs for LVS and extraction.
-- Tcl 8.6 with tcltest (the measurements and the tests), GNU make and patch.
+- Tcl 8.6 with tcltest (the measurements and the tests) and tcllib (the model's simplex, line fit
+  and Fourier sums), GNU make and patch. .ci/run installs tcllib where it is missing.
 - Icarus Verilog 13 (the model and the controller's testbench), Yosys with its built-in slang
   front end, OpenROAD and the OpenROAD flow scripts with the ihp-sg13g2 platform under `$FLOW_HOME`
   (default `/opt/orfs/flow`).
@@ -178,7 +208,9 @@ Run the tests and the whole sign-off of every configuration in signoff/ (this is
 
     make check
 
-`make windows` reruns the window derivation (about an hour on 4 cores) and rewrites
+Both build the drawn leaves and their rejoined netlists first (`make layout rejoin`).
+
+`make windows` reruns the window derivation (about 20 minutes on 8 cores) and rewrites
 rtl/bist_windows.svh, model/cases.svh and doc/windows.md. `make plots` redraws the datasheet plots from
 the last whole run. `make faults` runs the fault campaign alone. `make layout` draws the three leaves
 into build/layout/. `make lna_ac CORNER=slow_hot` runs one bench
@@ -194,7 +226,7 @@ deck, log and tables under build/signoff/.
 | model/ | the real-number model, its sweep top and the generated corner parameters |
 | rtl/ | the self-test controller and its generated reset codes |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
-| layout/ | the KLayout scripts that draw lna, isense and envdet |
+| layout/ | the KLayout scripts that draw lna, isense and envdet, and the step that rejoins the RF cells of their extraction |
 | signoff/ | the configurations, the locked limits, the pending list, and the crossings configuration |
 | tests/ | known-answer tests of the measurements, the RF-model netlist test, test decks in cases/, planted faults in faults/ |
 | doc/ | datasheet, design review, design notes, the crossings and windows tables, plots and the plot script |

@@ -14,3 +14,7 @@ RF devices also slowed the transient benches about 40 times (ved_step from 15 s 
 tt), so the models configuration runs with reltol=1e-3. At tt that reads the transient gain 0.15 dB
 below the run at reltol=1e-4 (18.39 dB against 18.54 dB), which agrees with the AC gain of 18.56 dB,
 and it cut top_tran from 12 to 4.5 minutes.
+
+This netlist is no longer the one signed off. Both configurations now run the rejoined extraction,
+with each RF cell joined back into its schematic device (doc/notes/extraction-rejoined.md), and the
+finger-by-finger figures are quoted beside it only.
