@@ -167,12 +167,15 @@ names the bench or test that covers each finding, and whether that check is buil
 
    * - 20
      - The windows hold every healthy part with the worst tone level, board and mismatch stacked on
-       the worst crossing, so the least tone rise is 16.9 mV (12 codes). A part with 10 dB less
-       gain at slow_cold, where the rise is largest, still reads 13 codes and passes.
-     - moderate
-     - None yet. The tone level and a 2:1 VSWR alone move the rise by -23 % and -31 %, so a
-       tighter window needs a reference for the tone level at the part.
-     - bist_tb keeps the case as a listed miss (slow_cold/detuned), printed on every run.
+       the worst crossing. With Cinj at 50 fF and the board at two real loads the least tone rise
+       was 16.9 mV (12 codes), and a part with 10 dB less gain passed at slow_cold. With Cinj cut
+       to 30 fF for the tone's worst case (row 33) and the board at eight phases of the 2:1 circle,
+       the least rise is 6.4 mV (1 code), and the 10 dB loss passes at every corner and crossing.
+     - serious
+     - None within the single rise window. The tone level and the board move the rise by more than
+       a 10 dB loss does, so a reference for the tone at the part is needed (rows 25 and 32).
+     - bist_tb keeps the detuned case of every corner and crossing, and the detuned part after a
+       strong interferer stops, as listed misses, printed on every run.
    * - 21
      - A burst that covers only the tone-on reading leaves both tone-off readings quiet, so a
        detuned part can read as a pass.

@@ -8,7 +8,7 @@ a high-side sensor, and Ved follows the output envelope. A small controller turn
 overcurrent or a detuned amplifier, with the antenna connected.
 
 M1, M2 and the detector's input follower are the kit's RF transistors (rfnmos, rfmode=1). The gate
-coil Lg (7 nH, Q 20) is off-chip. The source and load coils (1.1 nH and 5 nH, Q 10) are lumped and
+coil Lg (7.8 nH, Q 20) is off-chip. The source and load coils (1.1 nH and 5 nH, Q 10) are lumped and
 not drawn. The drawn part is three leaf cells, lna, isense and envdet.
 
 ## Pins
@@ -19,10 +19,10 @@ not drawn. The drawn part is three leaf cells, lna, isense and envdet.
 | TONE | input | the radio's 2.44 GHz test tone, 250 mV peak from 50 ohm when on, held at VSS through 50 ohm when off |
 | RFOUT | output | LNA output, drives the mixer input (100 fF in parallel with 1 kohm, behind a DC block) |
 | VDD, VSS | supply | 1.2 V (1.14 to 1.26 V), ground |
-| IREF | input | LNA bias reference, 100 uA sunk |
+| IREF | input | LNA bias reference, 600 uA sunk (the LNA mirror is 1:10 after the DC drop of Ls) |
 | IBIAS | input | sensor bias reference, 10 uA sunk |
-| VCS | output | current-sensor voltage, about 66 mV/mA, into a 2 pF ADC sampling load |
-| VED | output | envelope-detector voltage, into a 2 pF ADC sampling load |
+| VCS | output | current-sensor voltage, about 66 mV/mA, into the ADC's switched 2 pF |
+| VED | output | envelope-detector voltage, into the ADC's switched 2 pF |
 
 ## Operating conditions
 
