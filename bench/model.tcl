@@ -12,6 +12,11 @@ namespace eval model {
     variable samples 256
     variable order {H_SOURCE H_TONE GAIN_DB OUT_SAT SHARPNESS AM_PM I_PER_IREF I_OFFSET I_RF VCS_SLOPE VCS_OFFSET
                     TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS}
+    # self-test tone: its worst case is 1.5 dB up on the 2:1 board at eight phases
+    variable tone_worst_peak 0.2971
+    variable vswr 2
+    variable vswr_phases {0 45 90 135 180 225 270 315}
+    variable tone_figures {settle_vcs_mv settle_ved_mv tone_rise_mv m2_margin_v follower_margin_pct}
     # envelope-detector segments: EMF peak, end of its 150 ns
     variable segments {{0.0 150e-9} {0.2 300e-9} {0.05 450e-9} {0.1 600e-9} {0.15 750e-9} {0.3 900e-9}}
 }
@@ -43,6 +48,77 @@ proc model::run_decks {folders} {
 
 proc model::table {folder name} {
     measure::read_table [file join $folder $name]
+}
+
+# SELF-TEST TONE
+# tone_step itself runs here, at the nominal tone and at its worst case, because signoff runs no bench
+# that no row uses, so the tone's settling and margins would not be printed at every corner in CI.
+
+# tone_step's deck for a folder of its own, with the tone's peak and the board's point on the circle.
+proc model::tone_deck {text peak vswr phase} {
+    set includes [list ".include spice/crestsense.sp" ".include \$SIGNOFF_HEADER\n.include \$SIGNOFF_NETLIST\n.include \$ROOT/spice/crestsense.sp" \
+        ".include bench/board.sp" ".include \$ROOT/bench/board.sp"]
+    foreach {pattern replacement} [list {^\.param tone_peak=\S+$} ".param tone_peak=$peak" \
+            {^\.param vswr=\S+ vswr_phase=\S+$} ".param vswr=$vswr vswr_phase=$phase" \
+            {^\.control$} ".control\nset num_threads=1"] {
+        if {[regsub -line -all $pattern $text $replacement text] != 1} {
+            error "the tone_step deck has no single line '$pattern'"
+        }
+    }
+    foreach {line -} $includes {
+        if {[string first $line $text] < 0} {
+            error "the tone_step deck has no line '$line'"
+        }
+    }
+    string map $includes $text
+}
+
+# The figures that post.tcl printed for a tone_step run, each of the named ones once.
+proc model::tone_figures {text names} {
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "'$line' is no figure"
+            }
+            if {[dict exists $figures $name]} {
+                error "$name is printed twice"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "tone_step printed no $name"
+        }
+    }
+    return $figures
+}
+
+# The least of each margin over the worst-case runs, each a dict of figures.
+proc model::least_margins {runs} {
+    if {[llength $runs] == 0} {
+        error "no worst-case tone run"
+    }
+    set least [dict create]
+    foreach figures $runs {
+        foreach name {m2_margin_v follower_margin_pct} {
+            set value [dict get $figures $name]
+            if {![dict exists $least $name] || $value < [dict get $least $name]} {
+                dict set least $name $value
+            }
+        }
+    }
+    return $least
+}
+
+proc model::tone_post {folder} {
+    variable root
+    variable tone_figures
+    if {[catch {exec [info nameofexecutable] [file join $root bench post.tcl] tone_step $folder} printed]} {
+        error "tone_step's figures in $folder: $printed"
+    }
+    tone_figures $printed $tone_figures
 }
 
 # BLOCK RUNS
@@ -176,6 +252,9 @@ proc model::main {} {
     variable levels
     variable tone
     variable tone_peak
+    variable tone_worst_peak
+    variable vswr
+    variable vswr_phases
     variable two_tone_dbm
     variable samples
     variable order
@@ -215,7 +294,24 @@ proc model::main {} {
     }
     set toned [prepare $folder/tone model_level.sp [dict merge $given [dict create SOURCE_EMF 0 TONE_EMF $tone_peak]]]
     lappend runs $toned
+
+    # self-test tone, nominal and worst case
+    set template [runs::read_file [file join $root bench tone_step.sp]]
+    set nominal $folder/tone_step
+    file mkdir $nominal
+    runs::write_file $nominal/run.sp [fill [tone_deck $template $tone_peak 1 0] $given]
+    lappend runs $nominal
+    set worst_runs {}
+    foreach phase $vswr_phases {
+        set worst $folder/tone_step_phase$phase
+        file mkdir $worst
+        runs::write_file $worst/run.sp [fill [tone_deck $template $tone_worst_peak $vswr $phase] $given]
+        lappend runs $worst
+        lappend worst_runs $worst
+    }
     run_decks $runs
+    set tone_nominal [tone_post $nominal]
+    set tone_worst [least_margins [lmap run $worst_runs {tone_post $run}]]
 
     set stop [expr {40.0 / $tone}]
     set rfins {}
@@ -277,6 +373,11 @@ proc model::main {} {
     puts [format "iip3_transistor_dbm = %.3f" $iip3_transistor]
     puts [format "p1db_dbm = %.3f" $p1db]
     puts [format "iref_pin_ua = %.3f" [expr {1e6 * [dict get $parameters iref_pin]}]]
+    foreach name {settle_vcs_mv settle_ved_mv tone_rise_mv m2_margin_v follower_margin_pct} {
+        puts "$name = [dict get $tone_nominal $name]"
+    }
+    puts "m2_margin_worst_v = [dict get $tone_worst m2_margin_v]"
+    puts "follower_margin_worst_pct = [dict get $tone_worst follower_margin_pct]"
     foreach name $order {
         puts [format "%s = %.6g" [string tolower $name] [dict get $parameters $name]]
     }

@@ -492,6 +492,59 @@ test log-errors {a stopped transient voids the run, a clean log does not} -body 
         [llength [model::log_errors "Note: No compatibility mode selected!\nNo. of Data Rows : 3279\n"]]
 } -result {1 0}
 
+# SELF-TEST TONE
+
+set tone_template {tone_step: title
+.include spice/crestsense.sp
+.include bench/board.sp
+.param tone_peak=0.25
+.param vswr=1 vswr_phase=0
+.control
+tran 20p 550n 0 20p
+.endc
+}
+
+test tone-deck {the tone's peak, the board's point and the includes are set} -body {
+    set text [model::tone_deck $tone_template 0.2971 2 135]
+    list [regexp -line {^\.param tone_peak=0\.2971$} $text] [regexp -line {^\.param vswr=2 vswr_phase=135$} $text] \
+        [regexp -line {^\.include \$ROOT/bench/board\.sp$} $text] [regexp -line {^\.include \$SIGNOFF_NETLIST$} $text] \
+        [regexp -line {^set num_threads=1$} $text] [regexp -line {^\.include spice/} $text]
+} -result {1 1 1 1 1 0}
+
+test tone-deck-no-board {a deck whose board has no point on the circle fails} -body {
+    model::tone_deck [string map {".param vswr=1 vswr_phase=0" ".param board_ohm=50"} $tone_template] 0.25 1 0
+} -returnCodes error -match glob -result {the tone_step deck has no single line*vswr*}
+
+test tone-deck-no-include {a deck that does not include the top fails} -body {
+    model::tone_deck [string map {".include spice/crestsense.sp" ""} $tone_template] 0.25 1 0
+} -returnCodes error -result {the tone_step deck has no line '.include spice/crestsense.sp'}
+
+test tone-figures {the named figures of post's output} -body {
+    model::tone_figures "settle_vcs_mv = 0.005\nnoise\nm2_margin_v = -0.0120\n" {settle_vcs_mv m2_margin_v}
+} -result {settle_vcs_mv 0.005 m2_margin_v -0.0120}
+
+test tone-figures-missing {a figure that post did not print fails} -body {
+    model::tone_figures "settle_vcs_mv = 0.005\n" {settle_vcs_mv settle_ved_mv}
+} -returnCodes error -result {tone_step printed no settle_ved_mv}
+
+test tone-figures-garbled {a figure that is no number fails} -body {
+    model::tone_figures "settle_vcs_mv = nan?\n" {settle_vcs_mv}
+} -returnCodes error -result {'settle_vcs_mv = nan?' is no figure}
+
+test tone-figures-twice {a figure printed twice fails} -body {
+    model::tone_figures "tone_rise_mv = 20\ntone_rise_mv = 21\n" {tone_rise_mv}
+} -returnCodes error -result {tone_rise_mv is printed twice}
+
+test tone-least {the least of each margin, in either order of the runs} -body {
+    set first {m2_margin_v 0.120 follower_margin_pct 8.0}
+    set second {m2_margin_v -0.015 follower_margin_pct 30.0}
+    list [model::least_margins [list $first $second]] [model::least_margins [list $second $first]]
+} -result {{m2_margin_v -0.015 follower_margin_pct 8.0} {m2_margin_v -0.015 follower_margin_pct 8.0}}
+
+test tone-least-none {no worst-case run fails} -body {
+    model::least_margins {}
+} -returnCodes error -result {no worst-case tone run}
+
 test fill-unset {a deck with a value left unset fails} -body {
     model::fill ".param a=\$SOURCE_EMF b=\$TONE_EMF\n" {SOURCE_EMF 0.02}
 } -returnCodes error -result {the deck leaves $TONE_EMF unset}
