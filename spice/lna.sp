@@ -20,7 +20,7 @@ xcvdd VDD VSS cap_cmim w=52u l=52u ; 4 pF cascode gate bypass
 * OUTPUT TANK
 * The shunt is mostly silicided poly, whose rising resistance with temperature makes up for the fall of
 * gm, so the gain holds from -40 to 125 C.
-xrshunt RFOUT SHUNT VSS rsil w=1u l=50u b=0 ; 360 ohm, +3100 ppm/K
-xrtrim SHUNT VDDL VSS rppd w=2u l=1u b=0 ; 150 ohm, flat, sets the shunt's temperature slope
+xrshunt RFOUT SHUNT VSS rsil w=1u l=50u b=0 ; 350 ohm, +3100 ppm/K
+xrtrim SHUNT VDDL VSS rppd w=2u l=1u b=0 ; 165 ohm, flat, sets the shunt's temperature slope
 xctrim RFOUT VDDL cap_cmim w=20.2u l=20.2u ; tunes 5 nH near 2.40 GHz at tt, 2.47 GHz on fast caps
 .ends lna

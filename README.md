@@ -4,8 +4,9 @@ crestsense is a 2.4 GHz low-noise amplifier hard IP for IHP SG13G2 with built-in
 inductively degenerated cascode LNA in sg13_lv MOS at 1.2 V that drives a mixer input, and it carries
 two sensors that let a radio chip check its receive path at power-up and in the field without an RF
 tester. Vcs comes from a high-side current sensor on the LNA supply, and Ved comes from an envelope
-detector on the output. Both are low-frequency voltages for the chip's housekeeping ADC, and together
-they flag a dead or detuned amplifier. The self-test tone comes from the radio itself through the TONE
+detector on the output. Both are low-frequency voltages for the chip's housekeeping ADC. Vcs flags a
+dead or overcurrent amplifier, and the tone rise of Ved is meant to flag a detuned one, which the
+present windows cannot yet do (Self-test, below). The self-test tone comes from the radio itself through the TONE
 pin, so the check works with the antenna connected.
 
 ```
@@ -46,8 +47,8 @@ the pad node. Its level still depends on the board, because the board and Lg set
 RFIN: across the 2:1 VSWR circle the tone at RFOUT moves by about 6 dB. Cinj is sized for the tone's
 worst case (+1.5 dB of level and the worst phase of the circle), which must leave M2 saturated and
 the detector's follower inside its slew at every corner and crossing. With a 50 ohm board the tone
-puts about 0.16 V peak on RFOUT at tt, the level of -32 dBm from the board (tone_step). With the tone off, Cinj
-and the driver's 50 ohm are part of the pad load, and every LNA bench carries them.
+puts about 0.16 V peak on RFOUT at tt, the level of -32 dBm from the board (tone_step). With the
+tone off, Cinj and the driver's 50 ohm are part of the pad load, and every LNA bench carries them.
 
 Vcs and Ved are read by the chip's housekeeping ADC: 10 bits, referred to the bandgap with a 1.0 V
 full scale (+-1 %), INL within +-2 LSB, codes round(V / 1.0 V * 1024). A supply-referred ADC is not
@@ -63,7 +64,7 @@ settle_ved_mv). Both settle within 1 LSB.
 |---|---|---|
 | lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate on VDD with a cmim bypass, mirror Mb (six interdigitated fingers, 1:12) and Rb from IREF, Cblk at the pad, Cinj from TONE, a shunt of rsil and rppd whose temperature slope holds the gain flat, and a cmim trim on RFOUT, both returned to VDDL |
 | isense | spice/isense.sp | Rs (nine rppd segments), Cdec, two-stage Miller amplifier with a folded NMOS input pair, RC low-passes on both inputs, copy PMOS Mp, R1 and Rout (5.4 kohm, low enough to settle into the ADC) from one rppd unit |
-| envdet | spice/envdet.sp | RF source follower (7.6 fF on RFOUT), coupled NMOS rectifier, 20 ns RC low-pass |
+| envdet | spice/envdet.sp | RF source follower (9.7 fF on RFOUT as drawn) with a 280 uA sink for slew, coupled NMOS rectifier, 20 ns RC low-pass |
 | coil | spice/coil.sp | lumped L in series with R = 2 pi 2.44 GHz L / Q |
 | crestsense | spice/crestsense.sp | the three blocks with Ls = 1.1 nH and Ld = 5 nH; the wiring of each block comes from its extraction |
 
@@ -79,9 +80,9 @@ and the top is not drawn.
 
 | Leaf | Area | Matching and placement |
 |---|---|---|
-| lna | 18,516 um2 | M1 and M2 as four rfnmos cells, each in the ptap ring the cell draws, no shared diffusion; M1's source plates run straight to the SOURCE port; tank parts return to VDDL |
-| isense | 57,593 um2 | input pair in common centroid (gates A L L A A L L A), R1 and Rout from one 25-unit rppd array with a shorted dummy at each end, PMOS sources interleaved, the NMOS load mirror (one long gate each) side by side, Rs's nine segments side by side |
-| envdet | 2,446 um2 | follower as an rfnmos cell, IBIAS mirrors with equal 2 um fingers in one orientation, BUFFER and GATE wiring under 17 fF |
+| lna | 18,823 um2 | M1 and M2 as four rfnmos cells, each in the ptap ring the cell draws, no shared diffusion; M1's source plates run straight to the SOURCE port; Mb's six fingers side by side under one poly strap; the shunt's rsil runs from the RFOUT bar over Cvdd; tank parts return to VDDL |
+| isense | 57,978 um2 | input pair in common centroid (gates A L L A A L L A), R1 and Rout from one 25-unit rppd array with a shorted dummy at each end, PMOS sources interleaved, the NMOS load mirror (one long gate each) side by side, Rs's nine segments side by side |
+| envdet | 2,620 um2 | follower as an rfnmos cell, IBIAS mirrors with equal 2 um fingers in one orientation |
 
 ![lna](doc/plots/lna.png)
 ![isense](doc/plots/isense.png)
@@ -117,65 +118,86 @@ the rejoined figures.
 
 ## Results
 
-The signed-off figures come from one run of `signoff run signoff/crestsense.toml` on the extracted
-leaves (capacitance only, coils lumped). The schematic column comes from
+The signed-off figures come from `signoff run signoff/crestsense.toml` in .ci/run on a clean clone,
+on the rejoined extraction of the drawn leaves (capacitance only, coils lumped). The finger-split
+column is signoff's own extraction of the same layout
+(`signoff sim signoff/crestsense.toml lna_ac --corner tt,slow_cold,slow_hot,fast_cold -D rf_netlists=build/extracted`),
+and the schematic column comes from
 `signoff sim signoff/crestsense.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic` for
 each analog bench, on the same sources. vcs_linearity holds at each corner over 30 fixed-seed
 mismatch samples, and the worst sample is given. doc/datasheet.md has every figure at every corner.
 
-| Figure | Bench | Limit | Extraction, tt | Extraction, worst of four | Schematic, worst of four |
-|---|---|---|---|---|---|
-| Gain, pad to RFOUT at 2.44 GHz | lna_ac | 15 dB min | 17.66 dB | 17.29 dB (fast_cold) | 16.14 dB (slow_hot) |
-| Noise figure at 2.44 GHz | lna_ac | 4.5 dB max | 1.10 dB | 1.49 dB (slow_hot) | 2.62 dB (slow_hot) |
-| S11, 2.40 to 2.48 GHz | lna_ac | -7 dB max | -12.4 dB | -12.3 dB (fast_cold) | -13.0 dB (fast_cold) |
-| Vcs linearity, 50 to 150 % | isense_dc | 2 % FS max | 0.003 % | 0.066 % (slow_hot) | 0.068 % (slow_hot) |
-| Sensor loop phase margin, worst of 50/100/150 % | isense_loop | 60 deg min | 69.7 deg | 66.7 deg (fast_cold) | 71.3 deg (fast_cold) |
-| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 74.4 mV | 62.9 mV (slow_hot) | 60.1 mV (slow_hot) |
-| Transient gain from power-up, -30 dBm | top_tran | 15 dB min | 17.48 dB | 16.92 dB (slow_hot) | 15.56 dB (slow_hot) |
-| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 7.62 mW | | 7.61 mW (tt) |
-| Model gain against the transistors | model | 0.5 dB max | 0.16 dB | 0.19 dB (slow_cold) | |
-| IIP3, two-tone run of the model (stretch) | model | -12 dBm min | -6.2 dBm | -7.8 dBm (slow_cold) | |
-| Faults flagged by the windows (stretch, tt, schematic) | faults | 90 % min | | | 60.9 % |
-| Controller testbench failures, unknowns after reset | bist_tb | 0 | 0, 0 | | |
-| Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 37.38 ns, 0.075 ns, 0 | | |
+| Figure | Bench | Limit | Rejoined, tt | Rejoined, worst of four | Finger-split, worst of four | Schematic, worst of four |
+|---|---|---|---|---|---|---|
+| Gain, pad to RFOUT at 2.44 GHz | lna_ac | 15 dB min | 17.10 dB | 16.60 dB (slow_hot) | 17.45 dB (fast_cold) | 16.31 dB (slow_hot) |
+| Noise figure at 2.44 GHz | lna_ac | 4.5 dB max | 1.72 dB | 2.21 dB (slow_hot) | 1.47 dB (slow_hot) | 2.59 dB (slow_hot) |
+| S11, 2.40 to 2.48 GHz | lna_ac | -7 dB max | -12.7 dB | -11.7 dB (fast_cold) | -17.4 dB (fast_cold) | -20.6 dB (fast_cold) |
+| Vcs linearity, 50 to 150 % | isense_dc | 2 % FS max | 0.003 % | 0.078 % (slow_hot) | | 0.082 % (slow_hot) |
+| Sensor loop phase margin, worst of 50/100/150 % | isense_loop | 60 deg min | 69.8 deg | 66.8 deg (fast_cold) | | 70.7 deg (fast_cold) |
+| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 79.6 mV | 60.7 mV (slow_hot) | | 54.8 mV (slow_hot) |
+| M2's downswing margin at -25 dBm | ved_step | printed | 50 mV | 24 mV (fast_cold) | | 81 mV (fast_cold) |
+| Transient gain from power-up, -30 dBm | top_tran | 15 dB min | 16.38 dB | 15.53 dB (slow_hot) | | 15.23 dB (slow_hot) |
+| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 8.50 mW | | | 8.49 mW (tt) |
+| Model gain against the transistors | model | 0.5 dB max | 0.057 dB | 0.057 dB (tt) | | |
+| IIP3, two-tone of the model (stretch) | model | -12 dBm min | -11.3 dBm | -11.4 dBm (fast_cold) | | |
+| IIP3, two-tone of the transistors, -25 dBm per tone | model | printed | -11.3 dBm | -11.4 dBm (fast_cold) | | |
+| VCS and VED settling at 200 ns into the ADC's 2 pF | model (tone_step) | printed, 1 mV aim | 0.005, 0.042 mV | 0.023, 0.139 mV (slow_hot) | | |
+| M2's margin at the tone's worst case | model (tone_step) | printed | 122 mV | 120 mV (slow_hot) | | |
+| Follower's least current at the tone's worst case | model (tone_step) | printed | 29.9 % | 21.4 % (slow_cold) | | |
+| Faults flagged by the windows (stretch, tt, schematic) | faults | 90 % min | | | | 58.0 % |
+| Controller testbench failures, unknowns after reset | bist_tb | 0 | 0, 0 | | | |
+| Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 37.03 ns, 0.075 ns, 0 | | | |
 
-The run ends SIGNOFF PASS. Every binding row is met. The fault-coverage stretch row gates nothing
-and is printed as missed (60.9 % against 90 %), and signoff/pending keeps it listed with its misses. The drawn leaves
-alone, from `signoff run signoff/crestsense_drawn.toml` (extraction, every corner), end SIGNOFF PASS:
-DRC clean and LVS matched for all three, lna_cell gain 17.21 dB (fast_cold), isense_cell line error
-0.019 % (slow_hot) and envdet_cell rise 69.2 mV (slow_hot), each the worst of four corners.
+The run ends SIGNOFF PASS. Every binding row is met, and the IIP3 stretch row is met as well. The
+fault-coverage stretch row gates nothing and is printed as missed (58.0 % against 90 %), and
+signoff/pending keeps it listed with its misses. bist_tb lists the 10 dB detuned part of every corner
+and crossing as a miss, printed on every run (Self-test, below). The drawn leaves alone, from
+`signoff run signoff/crestsense_drawn.toml` (rejoined extraction, every corner), end SIGNOFF PASS:
+DRC clean and LVS matched for all three, lna_cell gain 16.68 dB (fast_cold), isense_cell line error
+0.019 % (slow_hot) and envdet_cell rise 78.8 mV (slow_hot), each the worst of four corners. CI took
+15.5 minutes on 8 cores.
 
-Note that the extraction reads about 1 dB more gain and 0.9 dB less NF than the schematic, although
-both run the kit's RF model. signoff simulates an rfnmos cell finger by finger, and the model's fixed
-gate resistance per device then falls 80 times for M1 (doc/notes/extraction-rf-fingers.md). We sign
-off on the extraction and take the schematic as the cautious NF. The specification marks the Ved
-rise as a schematic figure. signoff holds every row to the extraction once the leaves are listed, so
+The two-tone, the tone margins and the settling figures are printed by the model bench, which runs
+bench/two_tone.sp and bench/tone_step.sp at its corner, because signoff runs no bench that no row
+uses. The IIP3 stretch row is the model's own two-tone, whose AM-PM term is fitted to the
+transistors' two-tone, so the two read the same. The specification marks the Ved rise as a
+schematic figure. signoff holds every row to the extraction once the leaves are listed, so
 ved_rise is judged there, and the schematic figure beside it comes from the `--schematic` run.
+
+The budget of 0.2 to 0.6 V for Vcs over 50 to 150 % holds at tt (0.202 to 0.602 V) but not at every
+corner. Vcs follows Rs's absolute value, which moves with the passives, so it reads 0.185 V at 3 mA
+at fast_cold and 0.656 V at 9 mA at slow_hot (isense_dc on the extraction).
 
 The crossings (slow transistors against fast passives, fast transistors hot at the low supply, fs
 and sf at both temperature ends) are run by `make crossings` outside CI, and doc/crossings.md holds
-the table with the commands that made it. Every row holds there on the extraction (gain 16.05 dB at
-worst, S11 -10.9 dB, Ved rise 55.8 mV). At -25 dBm, though, RFOUT dips below M2's saturation edge by
-up to 49 mV with fast NMOS hot at 1.14 V (ff_slowpass_hot, ff_lowsupply_hot) and at fs_hot. At
--30 dBm, the level of the self-test tone, the margin is 95 mV or more at every crossing.
+the table with the commands that made it. Every row holds there on the rejoined extraction (gain
+16.19 dB at worst, S11 -10.6 dB, NF 2.26 dB), and so do the tone's worst-case margins (M2 15 mV and
+the follower 27.5 % at worst) and the settling (0.15 mV at worst). At -25 dBm, RFOUT dips below M2's
+saturation edge by up to 38 mV with fast NMOS hot at 1.14 V (ff_lowsupply_hot, ff_slowpass_hot) and
+at fs_hot. At -30 dBm the margin is 103 mV or more at every crossing.
 
 ## Self-test
 
 | Part | Files | Contents |
 |---|---|---|
-| model | model/crestsense_model.sv | real-number model: Rapp compression of the output amplitude, LNA current against IREF and input amplitude, Vcs against current and Ved against output amplitude, each sensor with its first-order lag |
-| model bench | bench/model.tcl, bench/model_fit.tcl, bench/model_*.sp, model/model_sweep.sv | block runs at the corner, the fit, the model in Icarus, gain_err_db and iip3_dbm |
-| windows | bench/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: tone_step spread over corners, crossings, tone level, VSWR and mismatch, ADC guard band, reset codes; model parameters at every corner and crossing |
+| model | model/crestsense_model.sv | real-number model: Rapp compression of the output amplitude with its limit below RFOUT's DC level and an AM-PM lag fitted to the transistors' two-tone, LNA current against IREF and input amplitude, Vcs against current and Ved against output amplitude, each sensor with its first-order lag |
+| model bench | bench/model.tcl, bench/model_fit.tcl, bench/model_*.sp, bench/two_tone.sp, model/model_sweep.sv | block runs at the corner, the transistor two-tone, tone_step at the nominal tone and its worst case, the fit, the model in Icarus; gain_err_db, iip3_dbm, iip3_transistor_dbm, the settling and the tone's margins |
+| windows | bench/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: tone_step spread over corners, crossings, tone level, eight phases of the 2:1 VSWR circle and mismatch, ADC guard band, reset codes; model parameters at every corner and crossing |
 | controller | rtl/bist_ctrl.sv | off, on, off readings through the ADC, settle wait, discarded first conversion, retries, ADC time-out |
 | controller testbench | bench/bist_tb.sv, bench/bist_tb.tcl | Icarus, the controller around the model at each corner's and crossing's parameters |
 | controller flow | flow/ | stock OpenROAD flow at the slow and fast corners with a 5 % derate |
 | fault campaign | bench/faults.tcl | 100 Mohm opens and 1 ohm shorts in the LNA's transistors, capacitors and coils, tone_step on each, schematic at tt |
 
-The windows are wide (Vcs codes 267 to 553, a tone rise of 12 codes or more), because mismatch moves
-the LNA current by 8 % and the board's VSWR moves the tone rise by up to 31 %. The fault campaign
-flags 60.9 % of 69 faults. bist_tb keeps one listed miss, a part with 10 dB less gain at slow_cold
-that still passes, and prints one case that it does not count, a burst that covers only the tone-on
-reading. doc/design_review.rst (rows 20 to 23) and doc/datasheet.md give the reasons.
+The Vcs window spans codes 315 to 536, narrower than before since Mb's six fingers cut the LNA
+current's mismatch. The rise window has fallen to one code. Cinj is 30 fF so that the tone's worst
+case keeps M2 saturated, the board's eight phases move the tone rise from 47 % to 172 % of its 50 ohm
+value, and the tone level adds 27 %, so the least healthy rise stacked on the least crossing is
+6.4 mV. A part with 10 dB less gain therefore passes at every corner and crossing, and bist_tb keeps
+those cases as listed misses, printed on every run. It also prints one case that it does not count,
+a burst that covers only the tone-on reading. The fault campaign flags 58.0 % of 69 faults.
+doc/design_review.rst (rows 20 to 35), doc/notes/windows-tone-rise.md and doc/datasheet.md give the
+reasons. A detector on the tone itself, with the ratio of the two rises, is the way to tell a
+detuned part.
 
 The planted faults are patches in tests/faults/: swapped coils (caught by function_tt), a load coil
 with a Q of 1 (gain), a missing via under M1's source (LVS of the drawn lna) and a reversed Ved rise
@@ -210,7 +232,7 @@ Run the tests and the whole sign-off of every configuration in signoff/ (this is
 
 Both build the drawn leaves and their rejoined netlists first (`make layout rejoin`).
 
-`make windows` reruns the window derivation (about 20 minutes on 8 cores) and rewrites
+`make windows` reruns the window derivation (about half an hour on 8 cores) and rewrites
 rtl/bist_windows.svh, model/cases.svh and doc/windows.md. `make plots` redraws the datasheet plots from
 the last whole run. `make faults` runs the fault campaign alone. `make layout` draws the three leaves
 into build/layout/. `make lna_ac CORNER=slow_hot` runs one bench

@@ -4,8 +4,9 @@ crestsense is a 2.4 GHz low-noise amplifier hard IP for IHP SG13G2 with built-in
 inductively degenerated cascode in sg13_lv MOS at 1.2 V drives a mixer input, and two sensors report
 its health as DC voltages for the chip's housekeeping ADC. Vcs follows the LNA supply current through
 a high-side sensor, and Ved follows the output envelope. A small controller turns the radio's own
-2.44 GHz tone on and off at the TONE pin, reads both voltages through the ADC and flags a dead, an
-overcurrent or a detuned amplifier, with the antenna connected.
+2.44 GHz tone on and off at the TONE pin, reads both voltages through the ADC and flags a dead or an
+overcurrent amplifier, with the antenna connected. Its rise window cannot yet tell a detuned
+amplifier from a healthy one over every corner, tone level and board (Windows, below).
 
 M1, M2 and the detector's input follower are the kit's RF transistors (rfnmos, rfmode=1). The gate
 coil Lg (7.8 nH, Q 20) is off-chip. The source and load coils (1.1 nH and 5 nH, Q 10) are lumped and
@@ -38,63 +39,98 @@ temperatures, ff hot at 1.14 V against fast and slow passives, and fs and sf at 
 
 ## Performance
 
-Every figure below names its source. The extraction is signoff's extraction of the three drawn
-leaves (capacitance only, coils lumped), the schematic is the same circuit from spice/, and the model
-is the real-number model fitted at each corner from block runs on the extraction.
+Every figure below names its source. The rejoined extraction is Magic's extraction of the three
+drawn leaves (capacitance only, coils lumped) with each RF cell of lna and envdet joined back into
+the device that the schematic names; it is the netlist that signoff signs off on. The finger-split
+extraction is signoff's own, which simulates every rfnmos finger as a device and so counts the RF
+model's gate resistance once a finger. The schematic is the same circuit from spice/, and the model
+is the real-number model fitted at each corner from block runs on the rejoined extraction.
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| Gain, pad to RFOUT at 2.44 GHz (dB) | 15 min | extraction | 17.66 | 18.39 | 17.45 | 17.29 |
-| | | schematic | 16.61 | 17.18 | 16.14 | 16.49 |
-| Noise figure at 2.44 GHz (dB) | 4.5 max | extraction | 1.10 | 0.87 | 1.49 | 0.86 |
-| | | schematic | 2.06 | 1.64 | 2.62 | 1.67 |
-| S11, 2.40 to 2.48 GHz, worst (dB) | -7 max | extraction | -12.4 | -13.0 | -12.5 | -12.3 |
-| | | schematic | -13.8 | -14.4 | -14.4 | -13.0 |
-| Vcs line error, 50 to 150 %, worst of 30 samples (% FS) | 2 max | extraction | 0.003 | 0.002 | 0.066 | 0.002 |
-| | | schematic | 0.003 | 0.001 | 0.068 | 0.002 |
-| Sensor loop phase margin, worst of 50/100/150 % (deg) | 60 min | extraction | 69.7 | 71.7 | 72.2 | 66.7 |
-| | | schematic | 74.0 | 75.9 | 76.1 | 71.3 |
-| Ved rise, -35 to -25 dBm (mV) | 10 min | extraction | 74.4 | 82.4 | 62.9 | 76.9 |
-| | | schematic | 73.6 | 83.0 | 60.1 | 77.6 |
-| Transient gain from power-up, -30 dBm (dB) | 15 min | extraction | 17.48 | 17.87 | 16.92 | 17.34 |
-| | | schematic | 16.31 | 16.60 | 15.56 | 16.40 |
-| Power with both sensors and references (mW) | 11 max at tt | extraction | 7.62 | | | |
-| | | schematic | 7.61 | 6.42 | 6.82 | 8.41 |
-| Model against transistors, worst gain error (dB) | 0.5 max | model | 0.16 | 0.19 | 0.11 | 0.15 |
-| Model small-signal gain, RFIN to RFOUT (dB) | | model | 17.76 | 18.50 | 17.54 | 17.38 |
-| Input 1 dB compression (dBm) | | extraction | -14.4 | -15.4 | -15.7 | -13.0 |
-| IIP3, two-tone run of the model (dBm) | -12 min, stretch | model | -6.2 | -7.8 | -7.6 | -4.1 |
+| Gain, pad to RFOUT at 2.44 GHz (dB) | 15 min | rejoined extraction | 17.10 | 16.73 | 16.60 | 16.66 |
+| | | finger-split extraction | 18.07 | 17.66 | 17.70 | 17.45 |
+| | | schematic | 16.83 | 16.44 | 16.31 | 16.46 |
+| Noise figure at 2.44 GHz (dB) | 4.5 max | rejoined extraction | 1.72 | 1.37 | 2.21 | 1.40 |
+| | | finger-split extraction | 1.11 | 0.88 | 1.47 | 0.89 |
+| | | schematic | 2.05 | 1.64 | 2.59 | 1.68 |
+| S11, 2.40 to 2.48 GHz, worst (dB) | -7 max | rejoined extraction | -12.7 | -13.0 | -13.7 | -11.7 |
+| | | finger-split extraction | -18.0 | -18.6 | -18.4 | -17.4 |
+| | | schematic | -23.2 | -22.8 | -25.2 | -20.6 |
+| Vcs line error, 50 to 150 %, worst of 30 samples (% FS) | 2 max | rejoined extraction | 0.003 | 0.001 | 0.078 | 0.002 |
+| | | schematic | 0.003 | 0.001 | 0.082 | 0.002 |
+| Sensor loop phase margin, worst of 50/100/150 % (deg) | 60 min | rejoined extraction | 69.8 | 71.7 | 72.5 | 66.8 |
+| | | schematic | 73.1 | 75.4 | 75.1 | 70.7 |
+| Ved rise, -35 to -25 dBm (mV) | 10 min | rejoined extraction | 79.6 | 77.7 | 60.7 | 82.7 |
+| | | schematic | 71.1 | 69.9 | 54.8 | 72.8 |
+| M2's downswing margin at -25 dBm (V) | | rejoined extraction | 0.050 | 0.131 | 0.084 | 0.024 |
+| | | schematic | 0.107 | 0.184 | 0.133 | 0.081 |
+| Transient gain from power-up, -30 dBm (dB) | 15 min | rejoined extraction | 16.38 | 15.77 | 15.53 | 16.27 |
+| | | schematic | 16.07 | 15.47 | 15.23 | 16.01 |
+| Power with both sensors and references (mW) | 11 max at tt | rejoined extraction | 8.50 | 7.29 | 7.69 | 9.33 |
+| | | schematic | 8.49 | 7.27 | 7.68 | 9.32 |
+| Model against transistors, worst gain error (dB) | 0.5 max | model | 0.057 | 0.039 | 0.045 | 0.042 |
+| Model small-signal gain, RFIN to RFOUT (dB) | | model | 17.06 | 16.67 | 16.53 | 16.65 |
+| Input 1 dB compression (dBm) | | rejoined extraction | -16.5 | -15.9 | -16.8 | -15.3 |
+| IIP3, two-tone at -25 dBm per tone (dBm) | | rejoined extraction | -11.3 | -9.2 | -10.4 | -11.4 |
+| IIP3, two-tone run of the model (dBm) | -12 min, stretch | model | -11.3 | -9.2 | -10.4 | -11.4 |
 
-The extraction reads about 1 dB more gain and 0.9 dB less NF than the schematic. signoff simulates
-an rfnmos cell finger by finger, and the RF model's fixed gate resistance per device then falls in
-parallel (doc/notes/extraction-rf-fingers.md). We take the schematic as the cautious NF. The
-specification marks the Ved rise as a schematic figure, and signoff judges it on the extraction too.
+The finger-split extraction reads about 1 dB more gain, 0.5 to 0.7 dB less NF and about 5 dB better S11
+than the rejoined one. The schematic carries no wiring capacitance, so its match sits elsewhere, and
+it reads 0.2 to 0.3 dB less gain and about 0.3 dB more NF than the rejoined extraction. We take the
+rejoined extraction as the figure the product is held to, and its metal resistance, which a
+capacitance-only extraction leaves out, makes even that slightly kind. The specification marks the
+Ved rise as a schematic figure, and signoff judges it on the extraction too.
 
-The model's gain error is judged from -40 dBm up to the transistors' input 1 dB point, on the nine
-levels that the fit also used. The IIP3 comes from a memoryless compression law with a cubic
-leading term, taken 20 dB below the 1 dB point. It leaves out the products that the bias network's
-baseband and second-harmonic impedances add, so a two-tone run on the transistors may read lower.
-Over the eight crossings the model meets the gain error at 0.33 dB at worst (ss_fastpass_cold), and
-the IIP3 lies between -6.0 and -7.2 dBm.
+The gain holds within 1 dB over every corner and crossing (16.19 to 17.15 dB, doc/crossings.md).
+The tank's shunt is 350 ohm of rsil in series with 165 ohm of rppd, and the rsil's positive
+temperature slope raises the tank resistance from cold to hot by about as much as gm falls
+(doc/notes/lna-gain-spread.md). The LNA current's mismatch sigma is 2.3 % on the rejoined extraction
+and 2.9 % on the schematic (30 samples of isense_dc at tt), from Mb's six interdigitated fingers.
 
-At -25 dBm, RFOUT dips below M2's saturation edge by up to 49 mV at three crossings (ff hot at 1.14 V,
-fs hot). At -30 dBm, the level of the self-test tone, the margin is 95 mV or more everywhere
-(doc/crossings.md).
+The two-tone runs on the transistors at 2.43 and 2.45 GHz and -25 dBm per tone, inside the model
+bench at each corner, since signoff runs no bench that no row uses. The model's amplitude law is
+fitted on the levels up to the 1 dB point with its limit held below RFOUT's DC level, and an AM-PM
+term fitted so that the model's own two-tone gives the transistors' intercept, so both IIP3 rows
+read the same. Over the eight crossings the model meets the gain error at 0.11 dB at worst
+(ff_lowsupply_hot), and the IIP3 lies between -12.5 and -8.8 dBm, below the stretch row's -12 dBm at
+the three hot fast-NMOS crossings.
+
+At -25 dBm, RFOUT dips below M2's saturation edge by up to 38 mV at three crossings (ff hot at 1.14 V,
+fs hot), while the four corners keep 24 mV or more. At the self-test tone's worst case M2 keeps
+15 mV or more at every crossing (doc/crossings.md).
 
 ## Self-test
 
 ### Tone and ADC
 
-The tone enters RFIN through Cinj, a 50 fF cmim (1.3 kohm at 2.44 GHz), so it is a current into the
-pad node and its level hardly depends on the board. 250 mV on TONE gives about the same signal at
-RFIN as -30 dBm from the board. The tone may be off by +-1.5 dB, and the board may present a 2:1
-VSWR. During the test the tone leaves through the antenna at -27.7 dBm (tone_step, tt, schematic, into
-the board's 50 ohm). With settle_cycles of 32 it is on for about 2 us an attempt, so 8 us at most
-over four attempts.
+The tone enters RFIN through Cinj, a 30 fF cmim (2.2 kohm at 2.44 GHz), so it is a current into the
+pad node. Its level follows the impedance at RFIN, which the board sets through Lg. With a 50 ohm
+board, 250 mV on TONE gives about 0.16 V peak at RFOUT at tt, the level of -32 dBm from the board,
+and a tone rise of 19 to 33 mV over the corners and crossings. Around the 2:1 VSWR circle the rise
+at tt spans 13.3 mV (69 - j37 ohm) to 48.6 mV (28 + j15 ohm). Cinj is sized for the tone's worst
+case, 1.5 dB up at the worst phase of the circle, which must keep M2 saturated and the detector's
+follower inside its slew at every corner and crossing (table below and doc/crossings.md). During
+the test the tone leaves through the antenna at -30.8 dBm (tone_step, tt, rejoined extraction, into
+the board's 50 ohm). With settle_cycles of 32 it is on for about 2 us an attempt, so 8 us at most over four
+attempts.
+
+| Tone figure (tone_step in the model bench, rejoined extraction) | tt | slow_cold | slow_hot | fast_cold | worst crossing |
+|---|---|---|---|---|---|
+| Tone rise, 50 ohm board (mV) | 28.2 | 32.7 | 24.3 | 24.2 | 19.2 (ss_fastpass_hot) |
+| M2 margin at the tone's worst case (V) | 0.122 | 0.171 | 0.120 | 0.124 | 0.015 (ff_slowpass_hot) |
+| Follower's least current at the worst case (% of idle) | 29.9 | 21.4 | 25.4 | 37.0 | 27.5 (sf_cold) |
 
 The housekeeping ADC must be referred to the bandgap: 10 bits, 1.0 V full scale (+-1 %), INL within
 +-2 LSB, codes round(V / 1.0 V * 1024). A supply-referred ADC is not supported, because the windows
-would then move with VDD.
+would then move with VDD. It samples onto 2 pF, which starts each track phase at the voltage of the
+channel read last, or at VSS after its reset, and tracks for 200 ns. VCS (5.4 kohm of Rout behind
+the copy PMOS) and VED (the detector's 6.5 kohm and 1 pF low-pass) settle into it within 1 LSB:
+
+| Settling error at 200 ns, worse of the two starts (tone_step in the model bench, rejoined extraction) | tt | slow_cold | slow_hot | fast_cold | worst crossing |
+|---|---|---|---|---|---|
+| VCS (mV) | 0.005 | 0.003 | 0.023 | 0.000 | 0.082 (ff_slowpass_hot) |
+| VED (mV) | 0.042 | 0.090 | 0.139 | 0.011 | 0.150 (ff_slowpass_hot) |
 
 ### Controller
 
@@ -126,22 +162,28 @@ part reports dead alone, since it has no gain either.
 ### Windows
 
 The windows come from tone_step, the bench that measures what the controller reads, over the four
-corners and the eight crossings on the extraction. The tone at +-1.5 dB and the board at 25 and
-100 ohm (2:1 VSWR at reflection phases of 180 and 0 deg) were run at tt on the extraction, and 30
-mismatch samples at tt on the schematic. Each shift seen at tt is added to the extremes of the
-corners and crossings, and the ADC's tolerance is added as a guard band. `make windows` writes
-rtl/bist_windows.svh, which holds the controller's reset codes, and doc/windows.md with every run.
+corners and the eight crossings on the rejoined extraction. The tone at +-1.5 dB and the board at
+eight phases of the 2:1 VSWR circle were run at tt on the extraction, and 30 mismatch samples at tt
+on the schematic. Each shift seen at tt is added to the extremes of the corners and crossings, each
+ratio of the rise is applied to its smallest value, and the ADC's tolerance is added as a guard
+band. `make windows` writes rtl/bist_windows.svh, which holds the controller's reset codes, and
+doc/windows.md with every run.
 
 | Quantity | Healthy spread | Reset code |
 |---|---|---|
-| Vcs, tone off or on | 0.267 to 0.532 V | vcs_lo 267, vcs_hi 553 |
-| Ved rise, tone off to on | 16.9 mV or more | ved_rise_min 12 |
-| Ved, tone off (quiet limit) | 0.452 V or less | 470 |
+| Vcs, tone off or on | 0.314 to 0.516 V | vcs_lo 315, vcs_hi 536 |
+| Ved rise, tone off to on | 6.4 mV or more | ved_rise_min 1 |
+| Ved, tone off (quiet limit) | 0.447 V or less | 465 |
 | Tone-off readings agree | | within 4 codes |
 
-The windows are wide, mostly because mismatch moves the LNA current by 8 % (sigma 29 mV of Vcs) and
-the board's VSWR moves the tone rise by up to 31 %. A part with 10 dB less gain therefore still
-passes at slow_cold, where the rise is largest. bist_tb keeps that case as a listed miss.
+The Vcs window is narrower than before, because Mb's six fingers cut the LNA current's mismatch to
+2.9 % sigma on the schematic. The rise window, though, can no longer tell a detuned part. The tone
+was cut to 30 fF of Cinj for its worst case, the board's eight phases move the rise from 47 % to
+172 % of its 50 ohm value, and the tone level adds 27 %. Stacked on the least crossing, the healthy
+rise falls to 6.4 mV, and the guard band (INL twice and one step of rounding) leaves one code. A part
+with 10 dB less gain therefore passes at every corner and crossing, and bist_tb keeps those cases as
+listed misses. Telling a detuned part needs a reference for the tone at the part, such as a second
+detector on the TONE pin, and the ratio of the two rises.
 
 ### Fault coverage
 
@@ -149,19 +191,20 @@ The faults bench injects opens (100 Mohm in series) at every terminal and shorts
 terminal pair of the LNA's five transistors (M1 and M2 as two RF cells each, and Mb), its five cmim
 capacitors and the two lumped coils, runs tone_step on each at tt on the schematic and applies the
 windows with an ideal ADC. Two shorts on Mb join terminals on one net and are listed as untestable.
-A run that fails, or puts a node beyond VDD + 0.5 V, counts as a miss, and none did.
+A run that fails, or puts a node beyond VDD + 0.5 V, counts as a miss.
 
-Coverage is 60.9 % (42 of 69), against the stretch row's 90 %. The 27 misses fall in four groups:
+Coverage is 58.0 % (40 of 69), against the stretch row's 90 %. With the rise threshold at one code,
+the windows now catch a fault only through Vcs or a rise that all but vanishes. The 29 misses:
 
-- opens at one of the two parallel RF cells of M1 or M2, which the other cell carries (the tone rise
-  stays at 21 mV or more): 8;
-- opens at a bulk (5), at Mb's gate, at the bias and cascode bypass capacitors (4) and at the trim
-  capacitor (2, rise 19.3 mV): 12, of which all but the trim opens leave the current and the tone
-  response unchanged;
-- 1 ohm across the ideal supply through M2's gate and bulk or the cascode bypass: 3;
-- shorts that raise the rise (the source coil, M1's source to bulk, Cinj): 4. The controller has
-  no upper window on the rise, and the healthy spread would put one near 140 mV, above all of these
-  but the Cinj short (256 mV).
+- opens at one of the two parallel RF cells of M1 or M2, which the other cell carries (rise 8.6 mV
+  or more): 12;
+- opens at Mb's gate and bulk, at the bias and cascode bypass capacitors and at the trim capacitor
+  (rise 9.1 mV), and the cascode bypass short across the ideal supply: 9;
+- 1 ohm from M2's gate to its bulk, across the ideal supply: 2;
+- M2's drain-source shorts (Vcs 0.495 V, rise 2.4 mV, two codes): 2;
+- shorts that raise the rise (the source coil, M1's source to bulk): 3, up to 54.7 mV, which no
+  upper window meets;
+- the Cinj short, whose run stops ngspice and counts as a miss: 1.
 
 ## Controller implementation
 
@@ -171,21 +214,23 @@ Liberty corners with a 5 % derate.
 
 | Figure | Value |
 |---|---|
-| Setup slack, worst of slow and fast | 37.38 ns |
+| Setup slack, worst of slow and fast | 37.03 ns |
 | Hold slack, worst of slow and fast | 0.075 ns |
 | Violations after detailed routing | 0 |
 
 bist_tb (bench/bist_tb.sv) runs the controller around the model in Icarus with a healthy part at
-each corner's and crossing's fitted parameters, a dead, an overcurrent and a detuned part, a silent
-ADC, steady, starting, stopping and toggling interferers at -20 and -35 dBm, a start while busy and a
-reset in mid-test. It reports no failure and no unknown output after reset, with one listed miss
-(slow_cold/detuned, above) and one case printed and not counted: a burst that covers only the
-tone-on reading leaves both tone-off readings quiet, so a detuned part reads as a pass.
+each corner's and crossing's fitted parameters, a dead, an overcurrent and a detuned part (10 dB less
+gain), a silent ADC, steady, starting, stopping and toggling interferers at -20 and -35 dBm, a start
+while busy and a reset in mid-test. It reports no failure and no unknown output after reset. The
+detuned part of every corner and crossing, and the detuned part after a strong interferer stops,
+are listed misses printed on every run, since the rise window of one code cannot see 10 dB of lost
+gain (Windows, above). One case is printed and not counted: a burst that covers only the tone-on
+reading leaves both tone-off readings quiet, so a detuned part reads as a pass.
 
 ## Plots
 
 Made by `make plots` (doc/plot.py) from the run folders of the `signoff run` named below, on the
-extraction, at the four corners.
+rejoined extraction, at the four corners.
 
 ![Gain and noise figure against frequency](plots/gain_nf.png)
 
@@ -197,8 +242,10 @@ extraction, at the four corners.
 
 | Figures | Run |
 |---|---|
-| extraction, model, controller, faults, plots | `signoff run signoff/crestsense.toml` on the sources of this commit (SIGNOFF PASS; the fault-coverage stretch row is printed as missed) |
-| schematic | `signoff sim signoff/crestsense.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic` for lna_ac, isense_dc, isense_loop, ved_step, tone_step and top_tran |
+| rejoined extraction, model, two-tone, tone margins and settling, controller, faults, plots | `signoff run signoff/crestsense.toml` in .ci/run on a clean clone of this work (SIGNOFF PASS; the fault-coverage stretch row is printed as missed) |
+| finger-split extraction | `signoff sim signoff/crestsense.toml lna_ac --corner tt,slow_cold,slow_hot,fast_cold -D rf_netlists=build/extracted` |
+| LNA current's mismatch | `signoff sim signoff/crestsense.toml isense_dc --corner tt --samples 30`, with and without `--schematic`, the current through Ls at IREF 600 uA |
+| schematic | `signoff sim signoff/crestsense.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic` for lna_ac, isense_dc (30 samples), isense_loop, ved_step, tone_step and top_tran |
 | windows, crossings' model figures | `make windows` (doc/windows.md) |
 | crossings | `make crossings` (doc/crossings.md) |
 | drawn leaves alone | `signoff run signoff/crestsense_drawn.toml` (SIGNOFF PASS) |

@@ -1,10 +1,10 @@
 # envdet: input follower slewing at the tone's worst case
 
-At the tone's worst case (+1.5 dB and the 135 deg point of the 2:1 VSWR circle) RFOUT swings up to 0.286 V peak at slow_cold. With the 120 uA sink, the follower's least drain current during the tone fell to 2.2 % of its tone-off current at slow_cold, 7.8 % at tt and 4.9 % at sf_cold, so BUFFER slewed on every falling half of the tone. These figures come from the tone probe bench (tone_probe) on the rejoined extraction, at phase 135 deg, which is the worst of the eight phases at every corner and crossing.
+At the tone's worst case (+1.5 dB and the 135 deg point of the 2:1 VSWR circle) RFOUT swings up to 0.286 V peak at slow_cold. With the 120 uA sink, the follower's least drain current during the tone fell to 2.2 % of its tone-off current at slow_cold, 7.8 % at tt and 4.9 % at sf_cold, so BUFFER slewed on every falling half of the tone. These figures come from a scratch deck, not kept, that drove the tone at its worst case and probed the follower's current as tone_step now does, on the rejoined extraction, at phase 135 deg, which is the worst of the eight phases at every corner and crossing. tone_step itself reads 21.4 % at slow_cold after the fix (model bench).
 
 The cause is the load on BUFFER, which is larger than the earlier sizing assumed. We measured the 2.44 GHz admittance at BUFFER of the extracted leaf with the follower taken out. At slow_cold it is 44 fF, made up of 18 fF through the coupling cap into GATE, 13.5 fF of sink drains and 11 fF of wiring. The follower's own source junction comes on top.
 
-More sink current is the fix, but every 2u/2u sink finger brings about 1.1 fF of drain junction and overlap, and the longer BUFFER bar adds wiring too. The first tries were patched into the extraction:
+More sink current is the fix, but every 2u/2u sink finger brings about 1.1 fF of drain junction and overlap, and the longer BUFFER bar adds wiring too. The first tries were patched into the extraction and run through the same scratch deck:
 
 | Sink | Least current, slow_cold, 135 deg | RFOUT peak |
 |---|---|---|

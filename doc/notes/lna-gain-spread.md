@@ -13,9 +13,9 @@ crossings (lna_ac) split the 2.3 dB spread in three parts:
 - transistors and supply: about 0.5 dB between ss and ff.
 
 A smaller Ls raises the gain but widens the transistor spread, and a larger one costs gain faster
-than it narrows it. The fix is in the shunt. It is now 360 ohm of rsil (+3100 ppm/K) in series with
-150 ohm of rppd (nearly flat), so the tank resistance rises about 30 % from cold to hot and cancels
-the fall of gm. The trim grew to 20.2 um to centre the tank near 2.40 GHz at tt (2.47 GHz on fast
+than it narrows it. The fix is in the shunt. It is now 350 ohm of rsil (+3100 ppm/K) in series with
+165 ohm of rppd (nearly flat), so the shunt rises about 40 % and the whole tank about 16 % from
+-40 to 125 C, which cancels most of the fall of gm. The trim grew to 20.2 um to centre the tank near 2.40 GHz at tt (2.47 GHz on fast
 caps), and the off-chip Lg went to 7.8 nH, which holds S11 at -10.6 dB or better over the band at
 every corner and crossing.
 

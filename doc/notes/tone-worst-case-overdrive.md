@@ -34,10 +34,10 @@ reads, on the rejoined extraction, with the worst phase at 135 deg everywhere:
 | fast_cold | 23.0 mV | 0.124 V | 14.7 % |
 | ff_slowpass_hot | 22.6 mV | 0.015 V | 12.0 % |
 
-M2 now stays saturated at the four corners and at ff_slowpass_hot. The follower does not keep a
-comfortable margin at slow_cold, where its current falls to 2.5 % of idle on the trough, so it is
-at the edge of its slew there. This is still open. A larger sink or a smaller BUFFER load in envdet
-would widen it.
+M2 now stays saturated at the four corners and at ff_slowpass_hot. The follower kept only 2.5 % of
+its idle current at slow_cold, at the edge of its slew, so envdet's sink went from 120 to 280 uA
+(doc/notes/envdet-follower-slew-tone.md). The worst case then keeps 21.4 % at slow_cold and
+27.5 % or more at every crossing (model bench and doc/crossings.md).
 
 The figures come from `signoff sim signoff/crestsense.toml tone_step --corner tt,slow_cold,slow_hot,fast_cold`
 with and without `--at tone_peak=0.2971 --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315`, and
