@@ -220,10 +220,10 @@ proc crossings::write_table {output commands limits rows} {
     set channel [open $output w]
     puts $channel "# Crossings\n"
     puts $channel "Each block's shortest benches at the crossings of process, passives, supply and temperature, on the"
-    puts $channel "netlists that signoff/crestsense.toml simulates (the extraction of each drawn leaf). isense_dc takes"
-    puts $channel "the worst of its mismatch samples. tone_step_worst is tone_step at the tone's worst case (+1.5 dB,"
-    puts $channel "the board on the 2:1 VSWR circle at eight phases), and each of its figures is the worst of the eight"
-    puts $channel "runs. A figure that misses its row is marked **(miss)**.\n"
+    puts $channel "netlists that signoff/crestsense.toml simulates (the drawn leaves, each RF cell rejoined). isense_dc"
+    puts $channel "takes the worst of its mismatch samples. tone_step_worst is tone_step at the tone's worst case (+1.5"
+    puts $channel "dB, the board on the 2:1 VSWR circle at eight phases), and each of its figures is the worst of the"
+    puts $channel "eight runs. A figure that misses its row is marked **(miss)**.\n"
     puts $channel "| Corner | Process | Supply | Temperature | Passives |"
     puts $channel "|---|---|---|---|---|"
     foreach row $rows {

@@ -193,8 +193,10 @@ names the bench or test that covers each finding, and whether that check is buil
      - A compression law fitted with a free exponent settled near 1.5 and left the two-tone
        intercept with no cubic term, moving it from -7 to +11 dBm over the crossings.
      - moderate
-     - The exponent is held at 1, so the law has a cubic leading term (doc/notes).
-     - The model bench at every corner; tests/model.test (rapp-fit-held).
+     - The exponent was held at 1 at first. The law is now fitted up to the 1 dB point with a free
+       exponent and its limit below RFOUT's DC level, and an AM-PM term fitted to the transistors'
+       two-tone gives the intercept (row 29, doc/notes/model-compression-law.md).
+     - The model bench at every corner; tests/model.test.
    * - 24
      - The signed-off RF figures rest on signoff's finger-by-finger RF cells. The model adds its
        40 ohm gate resistance once a device, so M1's 20.5 ohm reads as 1.0 ohm. Rejoined, slow_hot

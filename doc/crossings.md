@@ -1,10 +1,10 @@
 # Crossings
 
 Each block's shortest benches at the crossings of process, passives, supply and temperature, on the
-netlists that signoff/crestsense.toml simulates (the extraction of each drawn leaf). isense_dc takes
-the worst of its mismatch samples. tone_step_worst is tone_step at the tone's worst case (+1.5 dB,
-the board on the 2:1 VSWR circle at eight phases), and each of its figures is the worst of the eight
-runs. A figure that misses its row is marked **(miss)**.
+netlists that signoff/crestsense.toml simulates (the drawn leaves, each RF cell rejoined). isense_dc
+takes the worst of its mismatch samples. tone_step_worst is tone_step at the tone's worst case (+1.5
+dB, the board on the 2:1 VSWR circle at eight phases), and each of its figures is the worst of the
+eight runs. A figure that misses its row is marked **(miss)**.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
