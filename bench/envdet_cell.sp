@@ -2,7 +2,8 @@ envdet_cell: drawn envelope detector alone as its 2.44 GHz input steps from -35 
 
 .include bench/adc.sp
 
-* RFOUT peak amplitudes at -35 and -25 dBm in the whole circuit at tt (ved_step on the extraction)
+* RFOUT peak amplitudes at -35 and -25 dBm in the whole circuit at tt (ved_step on the first drawn
+* LNA; the re-centred one reads 0.339 V at -25 dBm)
 .param rfout35=0.113
 .param rfout25=0.366
 

@@ -155,7 +155,7 @@ and crossing as a miss, printed on every run (Self-test, below). The drawn leave
 `signoff run signoff/crestsense_drawn.toml` (rejoined extraction, every corner), end SIGNOFF PASS:
 DRC clean and LVS matched for all three, lna_cell gain 16.68 dB (fast_cold), isense_cell line error
 0.019 % (slow_hot) and envdet_cell rise 78.8 mV (slow_hot), each the worst of four corners. CI took
-15.5 minutes on 8 cores.
+15.7 minutes on 8 cores (.ci/run on a clean clone).
 
 The two-tone, the tone margins and the settling figures are printed by the model bench, which runs
 bench/two_tone.sp and bench/tone_step.sp at its corner, because signoff runs no bench that no row
