@@ -4,7 +4,10 @@ namespace eval crossings {
     variable samples 5
 
     # the tone's worst case: +1.5 dB on the 2:1 VSWR circle at eight phases
-    variable worst_case {--at tone_peak=0.2971 --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315}
+    variable tone_worst_peak 0.2971
+    variable vswr 2
+    variable vswr_phases {0 45 90 135 180 225 270 315}
+    variable worst_case [list --at tone_peak=$tone_worst_peak --at vswr=$vswr --at vswr_phase=[join $vswr_phases ,]]
     variable worst_figures {m2_margin_v follower_margin_pct}
 
     # the worse side of figures that no row bounds

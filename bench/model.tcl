@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] model_fit.tcl]
 source [file join [file dirname [info script]] runs.tcl]
+source [file join [file dirname [info script]] crossings.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -12,10 +13,7 @@ namespace eval model {
     variable samples 256
     variable order {H_SOURCE H_TONE GAIN_DB OUT_SAT SHARPNESS AM_PM I_PER_IREF I_OFFSET I_RF VCS_SLOPE VCS_OFFSET
                     TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS}
-    # self-test tone: its worst case is 1.5 dB up on the 2:1 board at eight phases
-    variable tone_worst_peak 0.2971
-    variable vswr 2
-    variable vswr_phases {0 45 90 135 180 225 270 315}
+    # self-test tone, its worst case as the crossings run it
     variable tone_figures {settle_vcs_mv settle_ved_mv tone_rise_mv m2_margin_v follower_margin_pct}
     # envelope-detector segments: EMF peak, end of its 150 ns
     variable segments {{0.0 150e-9} {0.2 300e-9} {0.05 450e-9} {0.1 600e-9} {0.15 750e-9} {0.3 900e-9}}
@@ -252,9 +250,6 @@ proc model::main {} {
     variable levels
     variable tone
     variable tone_peak
-    variable tone_worst_peak
-    variable vswr
-    variable vswr_phases
     variable two_tone_dbm
     variable samples
     variable order
@@ -302,10 +297,11 @@ proc model::main {} {
     runs::write_file $nominal/run.sp [fill [tone_deck $template $tone_peak 1 0] $given]
     lappend runs $nominal
     set worst_runs {}
-    foreach phase $vswr_phases {
+    foreach phase $crossings::vswr_phases {
         set worst $folder/tone_step_phase$phase
         file mkdir $worst
-        runs::write_file $worst/run.sp [fill [tone_deck $template $tone_worst_peak $vswr $phase] $given]
+        runs::write_file $worst/run.sp \
+            [fill [tone_deck $template $crossings::tone_worst_peak $crossings::vswr $phase] $given]
         lappend runs $worst
         lappend worst_runs $worst
     }

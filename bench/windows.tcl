@@ -3,9 +3,7 @@ source [file join [file dirname [info script]] crossings.tcl]
 namespace eval windows {
     variable folder build/windows
     # tone level tolerance, and the board on the 2:1 VSWR circle
-    variable tone_peaks {0.2104 0.2971}
-    variable vswr 2
-    variable vswr_phases {0 45 90 135 180 225 270 315}
+    variable tone_peaks [list 0.2104 $crossings::tone_worst_peak]
     variable samples 30
 
     # housekeeping ADC
@@ -23,9 +21,9 @@ namespace eval windows {
 # Each run set as {name config bench arguments}.
 proc windows::run_sets {corners} {
     variable tone_peaks
-    variable vswr
-    variable vswr_phases
     variable samples
+    set vswr $crossings::vswr
+    set vswr_phases $crossings::vswr_phases
     list \
         [list corners signoff/crossings/crossings.toml tone_step [list --corner [join $corners ,] --samples 0]] \
         [list tone signoff/crestsense.toml tone_step [list --corner tt --at tone_peak=[join $tone_peaks ,] --samples 0]] \
