@@ -36,11 +36,11 @@ build/rejoined/%.spice: build/layout/%.gds spice/%.sp layout/rejoin.tcl
 
 # each block's shortest benches at the crossings, outside CI
 crossings: layout rejoin
-	tclsh bench/crossings.tcl doc/crossings.md 6
+	tclsh bist/crossings.tcl doc/crossings.md 6
 
 # tone_step spread, reset codes and the model at every corner and crossing, outside CI
 windows: layout rejoin
-	tclsh bench/windows.tcl all 4
+	tclsh bist/windows.tcl all 4
 
 # datasheet plots from the last whole run (needs matplotlib)
 plots:

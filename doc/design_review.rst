@@ -47,7 +47,7 @@ names the bench or test that covers each finding, and whether that check is buil
      - serious
      - 100 Mohm opens and 1 ohm shorts, IREF and IBIAS fed through PMOS mirrors from VDD in every
        bench, null faults listed as untestable, failed runs printed as misses.
-     - The faults bench (bench/faults.tcl, tt, schematic) lists 2 untestable faults and prints each
+     - The faults bench (bist/faults.tcl, tt, schematic) lists 2 untestable faults and prints each
        of the 69 injected ones as caught or missed, failed runs and nodes beyond VDD + 0.5 V as
        misses; tests/faults.test.
    * - 5
@@ -132,7 +132,7 @@ names the bench or test that covers each finding, and whether that check is buil
      - 10 bits, 1.0 V bandgap-referred full scale (+-1 %), INL within +-2 LSB, codes
        round(V / 1.0 V * 1024), stated with the pins in the README.
      - bist_tb's ADC stand-in (gain error of +1 % and -1 %, INL of +-2 LSB); the windows'
-       guard band in bench/windows.tcl, tests/windows.test.
+       guard band in bist/windows.tcl, tests/windows.test.
    * - 16
      - On the RF model the gain at slow_hot had 0.07 dB left before extraction.
      - serious

@@ -3,7 +3,7 @@ namespace import ::tcltest::test
 tcltest::configure -tmpdir [exec mktemp -d]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench bist_tb.tcl]
+source [file join $root rtl bist_tb.tcl]
 
 proc write_file {path text} {
     set channel [open $path w]
@@ -30,7 +30,7 @@ case tt/dead: dead
 failures = 2
 reset_unknowns = 1
 bist_tb: end of run
-bench/bist_tb.sv:600: $finish called at 48225000 (1ps)
+rtl/bist_tb.sv:600: $finish called at 48225000 (1ps)
 }
 
 # LOG
@@ -85,7 +85,7 @@ proc run_runner {compile_status simulation {simulation_status 0}} {
     set saved_path $env(PATH)
     set env(PATH) "$bin:$saved_path"
     set env(SIGNOFF_DIR) [file join $scratch run]
-    set code [catch {exec [info nameofexecutable] [file join $root bench bist_tb.tcl] \
+    set code [catch {exec [info nameofexecutable] [file join $root rtl bist_tb.tcl] \
         > $scratch/stdout.txt 2> $scratch/stderr.txt}]
     set env(PATH) $saved_path
     unset env(SIGNOFF_DIR)

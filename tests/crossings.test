@@ -3,7 +3,7 @@ namespace import ::tcltest::test
 tcltest::configure -tmpdir [exec mktemp -d]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench crossings.tcl]
+source [file join $root bist crossings.tcl]
 
 proc write_file {path text} {
     set channel [open $path w]

@@ -3,7 +3,7 @@ namespace import ::tcltest::test
 tcltest::configure -tmpdir [exec mktemp -d]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench faults.tcl]
+source [file join $root bist faults.tcl]
 
 proc write_file {path text} {
     set channel [open $path w]

@@ -3,7 +3,7 @@ namespace import ::tcltest::test
 tcltest::configure -tmpdir [exec mktemp -d]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench model.tcl]
+source [file join $root model model.tcl]
 tcltest::testConstraint iverilog [expr {[auto_execok iverilog] ne ""}]
 
 proc near {value expected tolerance} {

@@ -3,7 +3,7 @@ namespace import ::tcltest::test
 tcltest::configure -tmpdir [exec mktemp -d]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench windows.tcl]
+source [file join $root bist windows.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}

@@ -266,7 +266,7 @@ proc crossings::write_table {output commands limits rows} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv output cores
     if {$output eq ""} {
-        puts stderr "usage: tclsh bench/crossings.tcl OUTPUT.md \[CORES\]"
+        puts stderr "usage: tclsh bist/crossings.tcl OUTPUT.md \[CORES\]"
         exit 2
     }
     if {$cores eq ""} {

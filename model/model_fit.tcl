@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench measure.tcl]
 package require math::fourier
 package require math::optimize
 package require math::statistics

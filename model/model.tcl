@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] model_fit.tcl]
-source [file join [file dirname [info script]] runs.tcl]
-source [file join [file dirname [info script]] crossings.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench runs.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bist crossings.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -383,7 +383,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs" && [string is integer -strict [lindex $argv 1]]} {
         set model::jobs [lindex $argv 1]
     } elseif {[llength $argv] > 0} {
-        puts stderr "usage: tclsh bench/model.tcl \[-jobs N\] (in the signoff environment)"
+        puts stderr "usage: tclsh model/model.tcl \[-jobs N\] (in the signoff environment)"
         exit 2
     }
     if {[catch {model::main} message]} {

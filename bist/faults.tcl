@@ -1,13 +1,13 @@
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench measure.tcl]
 source [file join [file dirname [info script]] crossings.tcl]
-source [file join [file dirname [info script]] runs.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench runs.tcl]
 
 namespace eval faults {
     variable open_ohms 100meg
     variable short_ohms 1
     variable headroom 0.5
     variable workers 4
-    variable post [file join [file dirname [file normalize [info script]]] post.tcl]
+    variable post [file join [file dirname [file dirname [file normalize [info script]]]] bench post.tcl]
     # devices under test, by the subcircuit that holds them
     variable targets {lna spice/lna.sp crestsense_core spice/crestsense.sp}
     variable terminals {sg13_lv_nmos {d g s b} cap_cmim {top bottom} coil {a b}}

@@ -181,12 +181,12 @@ at fs_hot. At -30 dBm the margin is 103 mV or more at every crossing.
 | Part | Files | Contents |
 |---|---|---|
 | model | model/crestsense_model.sv | real-number model: Rapp compression of the output amplitude with its limit below RFOUT's DC level and an AM-PM lag fitted to the transistors' two-tone, LNA current against IREF and input amplitude, Vcs against current and Ved against output amplitude, each sensor with its first-order lag |
-| model bench | bench/model.tcl, bench/model_fit.tcl, bench/model_*.sp, bench/two_tone.sp, model/model_sweep.sv | block runs at the corner, the transistor two-tone, tone_step at the nominal tone and its worst case, the fit, the model in Icarus; gain_err_db, iip3_dbm, iip3_transistor_dbm, the settling and the tone's margins |
-| windows | bench/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: tone_step spread over corners, crossings, tone level, eight phases of the 2:1 VSWR circle and mismatch, ADC guard band, reset codes; model parameters at every corner and crossing |
+| model bench | model/model.tcl, model/model_fit.tcl, model/model_sweep.sv, with the decks bench/model_*.sp and bench/two_tone.sp | block runs at the corner, the transistor two-tone, tone_step at the nominal tone and its worst case, the fit, the model in Icarus; gain_err_db, iip3_dbm, iip3_transistor_dbm, the settling and the tone's margins |
+| windows | bist/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: tone_step spread over corners, crossings, tone level, eight phases of the 2:1 VSWR circle and mismatch, ADC guard band, reset codes; model parameters at every corner and crossing |
 | controller | rtl/bist_ctrl.sv | off, on, off readings through the ADC, settle wait, discarded first conversion, retries, ADC time-out |
-| controller testbench | bench/bist_tb.sv, bench/bist_tb.tcl | Icarus, the controller around the model at each corner's and crossing's parameters |
+| controller testbench | rtl/bist_tb.sv, rtl/bist_tb.tcl | Icarus, the controller around the model at each corner's and crossing's parameters |
 | controller flow | flow/ | stock OpenROAD flow at the slow and fast corners with a 5 % derate |
-| fault campaign | bench/faults.tcl | 100 Mohm opens and 1 ohm shorts in the LNA's transistors, capacitors and coils, tone_step on each, schematic at tt |
+| fault campaign | bist/faults.tcl | 100 Mohm opens and 1 ohm shorts in the LNA's transistors, capacitors and coils, tone_step on each, schematic at tt |
 
 The Vcs window spans codes 315 to 536, narrower than before since Mb's six fingers cut the LNA
 current's mismatch. The rise window has fallen to one code. Cinj is 30 fF so that the tone's worst
@@ -244,9 +244,10 @@ deck, log and tables under build/signoff/.
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks and the top |
-| bench/ | ngspice decks, the board fixture, the measurements in Tcl (measure.tcl, post.tcl), the crossings, windows, model and fault scripts, and the controller's testbench |
-| model/ | the real-number model, its sweep top and the generated corner parameters |
-| rtl/ | the self-test controller and its generated reset codes |
+| bench/ | ngspice decks, the board and ADC fixtures, the measurements in Tcl (measure.tcl, post.tcl) and the deck runner that the model and fault programs share (runs.tcl) |
+| bist/ | the self-test's programs: the window derivation (windows.tcl), the fault campaign (faults.tcl) and the crossings (crossings.tcl) |
+| model/ | the real-number model, its sweep top, its command bench and fit (model.tcl, model_fit.tcl) and the generated corner parameters |
+| rtl/ | the self-test controller, its generated reset codes and its testbench (bist_tb.sv, run by bist_tb.tcl) |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | layout/ | the KLayout scripts that draw lna, isense and envdet, and the step that rejoins the RF cells of their extraction |
 | signoff/ | the configurations, the locked limits, the pending list, and the crossings configuration |

@@ -218,7 +218,7 @@ Liberty corners with a 5 % derate.
 | Hold slack, worst of slow and fast | 0.075 ns |
 | Violations after detailed routing | 0 |
 
-bist_tb (bench/bist_tb.sv) runs the controller around the model in Icarus with a healthy part at
+bist_tb (rtl/bist_tb.sv) runs the controller around the model in Icarus with a healthy part at
 each corner's and crossing's fitted parameters, a dead, an overcurrent and a detuned part (10 dB less
 gain), a silent ADC, steady, starting, stopping and toggling interferers at -20 and -35 dBm, a start
 while busy and a reset in mid-test. It reports no failure and no unknown output after reset. The

@@ -2,7 +2,7 @@
 
 The controller's reset codes come from tone_step, the bench that measures what the controller
 reads: Vcs with the tone off and on, Ved with the tone off, and the tone rise of Ved. This file and
-rtl/bist_windows.svh are written by `make windows` (bench/windows.tcl).
+rtl/bist_windows.svh are written by `make windows` (bist/windows.tcl).
 
 ## Runs
 
@@ -58,7 +58,7 @@ its threshold carries the INL twice and one step of rounding.
 The model bench runs at every corner and crossing on the extraction as well. Its fitted parameters
 are written to model/cases.svh, which gives bist_tb its healthy parts.
 
-Made by bench/windows.tcl (`make windows`) from these runs:
+Made by bist/windows.tcl (`make windows`) from these runs:
 
     signoff sim signoff/crossings/crossings.toml tone_step --corner tt,slow_cold,slow_hot,fast_cold,ss_fastpass_hot,ss_fastpass_cold,ff_lowsupply_hot,ff_slowpass_hot,fs_cold,fs_hot,sf_cold,sf_hot --samples 0 -j 6 --out build/windows/corners
     signoff sim signoff/crestsense.toml tone_step --corner tt --at tone_peak=0.2104,0.2971 --samples 0 -j 6 --out build/windows/tone
