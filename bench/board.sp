@@ -1,6 +1,6 @@
 .include adc.sp
 
-.subckt board BOARD RFIN RFOUT VCS VED IREF IBIAS IREFSET IBIASSET VDD VREFSUPPLY VSS adc_swap=1
+.subckt board BOARD RFIN RFOUT VCS VED IREF IBIAS IREFSET IBIASSET VDD VREFSUPPLY VSS adc_swap=1 adc_held=0
 
 * input
 xlg BOARD RFIN coil l=7.8n q=20 ; off-chip gate coil
@@ -12,8 +12,8 @@ cmixer mixer VSS 100f
 rmixer mixer VSS 1k
 
 * ADC sampling loads, each output from VSS and then from the other
-xadcvcs VCS VED VSS adc swap={adc_swap}
-xadcved VED VCS VSS adc swap={adc_swap}
+xadcvcs VCS VED VSS adc swap={adc_swap} held={adc_held}
+xadcved VED VCS VSS adc swap={adc_swap} held={adc_held}
 
 * bias block mirrors from VDD
 * The reference branches run from their own supply so that the power figure counts each reference once.

@@ -13,7 +13,7 @@ vrefsupply vrefsupply 0 {vdd}
 iref irefset 0 600u
 ibias ibiasset 0 10u
 
-vsource emf 0 dc 0 sin(0 {source_emf} 2.44e9)
+vsource emf 0 dc 0 ac 1 sin(0 {source_emf} 2.44e9)
 rsrc emf board 50 dtemp={source_dtemp}
 xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board
 vtone tonesource 0 dc 0 sin(0 {tone_emf} 2.44e9)
@@ -27,6 +27,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(rfin) v(rfout) l.xdut.xcore.xls.l1#branch
+ac lin 1 2.44e9 2.44e9
+wrdata model_level.ac.dat v(rfin) v(rfout)
 tran 5p 16.393443n 0 5p
 let ils = l.xdut.xcore.xls.l1#branch
 wrdata model_level.tran.dat v(rfin) v(rfout) ils

@@ -35,6 +35,20 @@ proc post::pad_gain_db {ac} {
         [measure::complex_column $ac v(rfin)] $tone
 }
 
+# Transient gain from the pad to RFOUT at the tone, over the periods before stop.
+proc post::transient_gain_db {run stop} {
+    variable tone
+    set times [measure::column $run time]
+    set span [tail_window $stop]
+    measure::db20 [expr {[measure::fourier_amplitude $times [measure::column $run v(rfout)] $tone {*}$span] /
+                         [measure::fourier_amplitude $times [measure::column $run v(rfin)] $tone {*}$span]}]
+}
+
+# The transient gain less the same deck's AC gain.
+proc post::gain_vs_ac_db {folder ac_name run stop} {
+    expr {[transient_gain_db $run $stop] - [pad_gain_db [table $folder $ac_name]]}
+}
+
 # Rise in mV of a settled level between the ends of two segments.
 proc post::rise_mv {times values low_end high_end} {
     expr {1e3 * ([measure::mean $times $values {*}[tail_window $high_end]] -
@@ -155,13 +169,15 @@ proc post::ved_step {folder} {
     set ved [measure::column $run v(ved)]
     set rfout [measure::column $run v(rfout)]
     # segment ends: tone off, -35, -30 and -25 dBm
-    lassign {50e-9 200e-9 350e-9 500e-9} off m35 m30 m25
+    lassign {20e-9 140e-9 260e-9 380e-9} off m35 m30 m25
+    figure gain_vs_ac_db %.3f {gain_vs_ac_db $folder ved_step.ac.dat $run $m35}
+    figure compression_m25_db %.3f {expr {[transient_gain_db $run $m35] - [transient_gain_db $run $m25]}}
     figure rise_mv %.3f {rise_mv $times $ved $m35 $m25}
     foreach {name stop} [list m30 $m30 m25 $m25] {
         figure rfout_peak_${name}_v %.4f {
             expr {([measure::maximum $times $rfout {*}[tail_window $stop]] - [measure::minimum $times $rfout {*}[tail_window $stop]]) / 2.0}
         }
-        # M2 saturates while RFOUT stays above its gate (VDD) less its threshold, taken with the tone off
+        # M2 saturates while RFOUT stays above its gate less its threshold, taken with the tone off
         figure downswing_${name}_v %.4f {
             set edge [measure::mean $times [measure::column $run gate_less_vth] {*}[tail_window $off]]
             expr {[measure::minimum $times $rfout {*}[tail_window $stop]] - $edge}
@@ -179,16 +195,23 @@ proc post::envdet_cell {folder} {
 }
 
 proc post::tone_step {folder} {
+    # ADC track phases: from VSS, then from the other channel
+    foreach name {vcs ved} {
+        figure settle_${name}_mv %.3f {
+            set settling [table $folder tone_step.adc.dat]
+            settle_mv [measure::column $settling time] [measure::column $settling v($name)] {200e-9 400e-9}
+        }
+    }
+
     set run [table $folder tone_step.tran.dat]
     set times [measure::column $run time]
     set ved [measure::column $run v(ved)]
     set vcs [measure::column $run v(vcs)]
-    # segment ends: ADC tracking from VSS, from the other channel, then the tone on
-    lassign {200e-9 400e-9 550e-9} first off on
+    # segment ends: tone off, a tenth of the tone, the tone
+    lassign {10e-9 25e-9 175e-9} off small on
     set tone_on [list $off $on]
 
-    figure settle_vcs_mv %.3f {settle_mv $times $vcs [list $first $off]}
-    figure settle_ved_mv %.3f {settle_mv $times $ved [list $first $off]}
+    figure gain_vs_ac_db %.3f {gain_vs_ac_db $folder tone_step.ac.dat $run $small}
     figure tone_rise_mv %.3f {rise_mv $times $ved $off $on}
     figure ved_off_v %.5f {measure::mean $times $ved {*}[tail_window $off]}
     figure vcs_off_v %.5f {measure::mean $times $vcs {*}[tail_window $off]}
@@ -203,10 +226,10 @@ proc post::tone_step {folder} {
         expr {10 * log10($power / 1e-3)}
     }
 
-    # M2 saturates while RFOUT stays above its gate (VDD) less its threshold, taken with the tone off
+    # M2 saturates while RFOUT stays above its gate less its threshold, taken with the tone off
     figure m2_margin_v %.4f {
-        set edges [lmap supply [measure::column $run v(vdd)] threshold [measure::column $run m2_vth] {
-            expr {$supply - $threshold}
+        set edges [lmap gate [measure::column $run m2_gate] threshold [measure::column $run m2_vth] {
+            expr {$gate - $threshold}
         }]
         expr {[measure::minimum $times [measure::column $run v(rfout)] {*}$tone_on] -
               [measure::mean $times $edges {*}[tail_window $off]]}
@@ -230,6 +253,7 @@ proc post::top_tran {folder} {
         measure::db20 [expr {[measure::fourier_amplitude $times [measure::column $run v(rfout)] $tone {*}$span] /
                              [measure::fourier_amplitude $times [measure::column $run v(rfin)] $tone {*}$span]}]
     }
+    figure gain_vs_ac_db %.3f {gain_vs_ac_db $folder top_tran.ac.dat $run [lindex $times end]}
     figure power_mw %.4f {
         set drawn {}
         foreach i [measure::column $run i(vsupply)] {

@@ -5,12 +5,13 @@ top_tran: crestsense from a supply ramp with a -30 dBm tone at 2.44 GHz
 
 .param emf30={2*sqrt(0.1*pow(10,-3.0))}
 
-vsupply vdd 0 pwl(0 0 50n {vdd})
-vrefsupply vrefsupply 0 pwl(0 0 50n {vdd})
+* The DC values serve the AC gain check only, and the run starts from the ramp's 0 V.
+vsupply vdd 0 dc {vdd} pwl(0 0 50n {vdd})
+vrefsupply vrefsupply 0 dc {vdd} pwl(0 0 50n {vdd})
 iref irefset 0 600u
 ibias ibiasset 0 10u
 
-vsource emf 0 dc 0 sin(0 {emf30} 2.44e9)
+vsource emf 0 dc 0 ac 1 sin(0 {emf30} 2.44e9)
 rsrc emf board 50 dtemp={source_dtemp}
 xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board
 rtone tone 0 50 ; tone driver off
@@ -20,8 +21,13 @@ xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
 set wr_vecnames
 set wr_singlescale
 save v(rfin) v(rfout) v(vdd) i(vsupply)
-tran 20p 400n 0 20p
+
+* Gear needs 5 ps steps to hold the tanks (20 ps read 0.7 dB low).
+tran 5p 400n 0 5p
 wrdata top_tran.tran.dat v(rfin) v(rfout) v(vdd) i(vsupply)
+
+ac lin 1 2.44e9 2.44e9
+wrdata top_tran.ac.dat v(rfin) v(rfout)
 .endc
 
 .end

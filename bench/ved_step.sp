@@ -13,26 +13,27 @@ vrefsupply vrefsupply 0 {vdd}
 iref irefset 0 600u
 ibias ibiasset 0 10u
 
-* tone off for 50 ns, then -35, -30 and -25 dBm for 150 ns each
-vamplitude amplitude 0 pwl(0 0 50n 0 50.02n {emf35} 200n {emf35} 200.02n {emf30} 350n {emf30} 350.02n {emf25} 500n {emf25})
-bsource emf 0 v=v(amplitude)*sin(2*pi*2.44e9*time)
+* tone off for 20 ns, then -35, -30 and -25 dBm for 120 ns each, six time constants of VED
+vamplitude amplitude 0 pwl(0 0 20n 0 20.02n {emf35} 140n {emf35} 140.02n {emf30} 260n {emf30} 260.02n {emf25} 380n {emf25})
+bsource drive 0 v=v(amplitude)*sin(2*pi*2.44e9*time)
+vsignal drive emf dc 0 ac 1 ; the AC drive of the gain check
 rsrc emf board 50 dtemp={source_dtemp}
-xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board
+xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board adc_held=1
 rtone tone 0 50 ; tone driver off
 xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
-
-* M2 threshold: one finger of M2 outside the IP, held at M2's own terminal voltages
-ereplicadrain replicadrain 0 rfout 0 1
-ereplicasource replicasource 0 xdut.xcore.xlna.cascode 0 1
-xreplica replicadrain vdd replicasource 0 sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1 pre_layout=0 ; as extracted
 
 .control
 set wr_vecnames
 set wr_singlescale
-save v(ved) v(rfout) v(vdd) @n.xreplica.nsg13_lv_nmos[vth]
-tran 20p 500n 0 20p
-let gate_less_vth = v(vdd) - @n.xreplica.nsg13_lv_nmos[vth]
-wrdata ved_step.tran.dat v(ved) v(rfout) gate_less_vth
+save v(ved) v(rfin) v(rfout) v(xdut.xcore.vddl) @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth]
+
+* Gear needs 5 ps steps to hold the tanks (20 ps read 0.7 dB low).
+tran 5p 380n 0 5p
+let gate_less_vth = v(xdut.xcore.vddl) - @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth]
+wrdata ved_step.tran.dat v(ved) v(rfin) v(rfout) gate_less_vth
+
+ac lin 1 2.44e9 2.44e9
+wrdata ved_step.ac.dat v(rfin) v(rfout)
 .endc
 
 .end

@@ -7,12 +7,13 @@ namespace eval crossings {
     variable tone_worst_peak 0.2971
     variable vswr 2
     variable vswr_phases {0 45 90 135 180 225 270 315}
+    variable vswr_worst_phase 135                         ;# the one that CI runs
     variable worst_case [list --at tone_peak=$tone_worst_peak --at vswr=$vswr --at vswr_phase=[join $vswr_phases ,]]
-    variable worst_figures {m2_margin_v follower_margin_pct}
+    variable worst_figures {m2_margin_v follower_margin_pct gain_vs_ac_db}
 
     # the worse side of figures that no row bounds
     variable worst_of {m2_margin_v min follower_margin_pct min settle_vcs_mv max settle_ved_mv max
-        downswing_m30_v min downswing_m25_v min}
+        downswing_m30_v min downswing_m25_v min gain_vs_ac_db abs compression_m25_db max}
 }
 
 # CORNERS
@@ -114,7 +115,8 @@ proc crossings::direction {key limits} {
     return ""
 }
 
-# The worse of two runs' values; without a side, the later one.
+# The worse of two runs' values; without a side, the later one. On the side abs the larger magnitude
+# is worse and keeps its sign.
 proc crossings::worse {kept value direction} {
     if {$kept eq "" || $direction eq ""} {
         return $value
@@ -124,6 +126,9 @@ proc crossings::worse {kept value direction} {
     }
     if {$direction eq "max"} {
         return [expr {max($kept, $value)}]
+    }
+    if {$direction eq "abs"} {
+        return [expr {abs($value) > abs($kept) ? $value : $kept}]
     }
     error "no side '$direction'"
 }
@@ -178,17 +183,29 @@ proc crossings::read_runs {set corner limits} {
         return [dict create $label.run "no run"]
     }
     set worst [dict create]
+    set phases [dict create]
     foreach run $found {
         if {[catch {read_figures [file join $run post.log]} values]} {
             return [dict create $label.run failed]
         }
+        set phase [expr {[regexp {_vswr_phase_([0-9.]+)$} $run -> angle] ? $angle : ""}]
         foreach name [expr {$figures eq "" ? [dict keys $values] : $figures}] {
             if {![dict exists $values $name]} {
                 return [dict create $label.run failed]
             }
             set key $label.$name
             set kept [expr {[dict exists $worst $key] ? [dict get $worst $key] : ""}]
-            dict set worst $key [worse $kept [dict get $values $name] [direction $bench.$name $limits]]
+            set value [dict get $values $name]
+            dict set worst $key [worse $kept $value [direction $bench.$name $limits]]
+            if {$phase ne "" && ($kept eq "" || [dict get $worst $key] != $kept)} {
+                dict set phases $key.phase $phase
+            }
+        }
+    }
+    # the phase on the VSWR circle where each margin is least
+    foreach name {m2_margin_v follower_margin_pct} {
+        if {[dict exists $phases $label.$name.phase]} {
+            dict set worst $label.${name}_phase [dict get $phases $label.$name.phase]
         }
     }
     return $worst
@@ -221,12 +238,14 @@ proc crossings::write_table {output commands limits rows} {
     }
 
     set channel [open $output w]
-    puts $channel "# Crossings\n"
-    puts $channel "Each block's shortest benches at the crossings of process, passives, supply and temperature, on the"
-    puts $channel "netlists that signoff/crestsense.toml simulates (the drawn leaves, each RF cell rejoined). isense_dc"
-    puts $channel "takes the worst of its mismatch samples. tone_step_worst is tone_step at the tone's worst case (+1.5"
-    puts $channel "dB, the board on the 2:1 VSWR circle at eight phases), and each of its figures is the worst of the"
-    puts $channel "eight runs. A figure that misses its row is marked **(miss)**.\n"
+    puts $channel "# Corners and crossings\n"
+    puts $channel "Each block's shortest benches at the four corners and at the crossings of process, passives, supply"
+    puts $channel "and temperature, on the netlists that signoff/crestsense.toml simulates (the drawn leaves, each RF"
+    puts $channel "cell rejoined). isense_dc takes the worst of its mismatch samples. tone_step_worst is tone_step at the"
+    puts $channel "tone's worst case (+1.5 dB, the board on the 2:1 VSWR circle at eight phases), and each of its"
+    puts $channel "figures is the worst of the eight runs, with the phase where each margin is least. gain_vs_ac_db is"
+    puts $channel "each transient's small-signal gain less the AC gain of the same deck, and compression_m25_db the"
+    puts $channel "gain lost from -35 to -25 dBm. A figure that misses its row is marked **(miss)**.\n"
     puts $channel "| Corner | Process | Supply | Temperature | Passives |"
     puts $channel "|---|---|---|---|---|"
     foreach row $rows {
@@ -274,10 +293,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     cd [file dirname [file dirname [file normalize [info script]]]]
     set channel [open signoff/crestsense.limits.toml]
-    set limits [crossings::row_limits [read $channel]]
+    set text [read $channel]
     close $channel
+    set limits [crossings::row_limits $text]
+    set rows [crossings::read_corners $text]
     set channel [open $crossings::config]
-    set rows [crossings::read_corners [read $channel]]
+    lappend rows {*}[crossings::read_corners [read $channel]]
     close $channel
     set commands [crossings::run $cores [lmap row $rows {lindex $row 0}]]
     set failures [crossings::write_table $output $commands $limits $rows]

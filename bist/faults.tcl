@@ -115,6 +115,10 @@ proc faults::deck {bench header folder} {
     if {[string first "wrdata operating.dat" $text] < 0} {
         error "the tone_step deck has no wr_singlescale line to follow"
     }
+    # The windows read no settling, so the ADC's track phases are left out.
+    if {[regsub -line {^set adc_settling = 1$} $text "set adc_settling = 0" text] != 1} {
+        error "the tone_step deck has no line 'set adc_settling = 1'"
+    }
     set lines [split $text "\n"]
     join [list [lindex $lines 0] ".include $header" {*}[lrange $lines 1 end]] "\n"
 }
@@ -168,7 +172,11 @@ proc faults::read_post {folder names} {
     }
     foreach name $names {
         if {![dict exists $figures $name]} {
-            set reason [lindex [split [string trim [runs::read_file $reasons]] "\n"] 0]
+            set lines [split [string trim [runs::read_file $reasons]] "\n"]
+            set reason [lsearch -inline -glob $lines "$name: *"]
+            if {$reason eq ""} {
+                set reason [lsearch -inline -glob $lines "tone_step: *"]
+            }
             error [expr {$reason eq "" ? "no $name" : "no $name ($reason)"}]
         }
     }

@@ -136,8 +136,8 @@ def draw(path):
     m1[1].gate_strap("left", m1[0].right - GATE_RING - 0.2)
     m2[0].gate_strap("right", m2[1].left + GATE_RING + 0.2)
     m2[1].gate_strap("left", m2[0].right - GATE_RING - 0.2)
-    vdd_stack = (m2[1].right + 2.0, y2 + 2.7)
-    m2[1].gate_strap("right", vdd_stack[0] + 0.35)
+    casc_stack = (m2[1].right + 2.0, y2 + 2.7)
+    m2[1].gate_strap("right", casc_stack[0] + 0.35)
 
     # INPUT
     # Cblk's top plate is GATE, so the bottom plate's substrate capacitance lands on RFIN, which the pad
@@ -205,15 +205,15 @@ def draw(path):
     via_stack(top, *tap_stack, "Metal1", "Metal5", 2, 2)
     rect(top, "Metal1", tap_stack[0] - 0.35, tap_stack[1], tap_stack[0] + 0.35, tap_metal.top)
 
-    # Cvdd right of M2, the cascode gate bypass
+    # Cvdd right of M2, the cascode gate bypass on VCASC
     device(top, "cmim", cvdd_left, -40.0, w="52u", l="52u")
     rect(top, "Metal5", cvdd_left - 0.6, vss[0], cvdd_left + 4.0, -40.0)
-    via_stack(top, *vdd_stack, "Metal2", "TopMetal1", 2, 2)
-    rect(top, "TopMetal1", vdd_stack[0] - 0.82, vdd_stack[1] - 0.82, cvdd_left + 1.0, vdd_stack[1] + 0.82)
-    port(top, "TopMetal1", cvdd_left + 40.0, 10.2, cvdd_left + 44.0, 11.98, "VDD")
+    via_stack(top, *casc_stack, "Metal2", "TopMetal1", 2, 2)
+    rect(top, "TopMetal1", casc_stack[0] - 0.82, casc_stack[1] - 0.82, cvdd_left + 1.0, casc_stack[1] + 0.82)
+    port(top, "TopMetal1", cvdd_left + 40.0, 10.2, cvdd_left + 44.0, 11.98, "VCASC")
 
     # rings to Cvdd's bottom plate at the right end of M1
-    ring_stack = (vdd_stack[0], y1 + 2.7)
+    ring_stack = (casc_stack[0], y1 + 2.7)
     via_stack(top, *ring_stack, "Metal1", "Metal5", 2, 2)
     rect(top, "Metal1", m1[1].guard("right")[0], ring_stack[1] - 0.3, ring_stack[0] + 0.35, ring_stack[1] + 0.3)
     rect(top, "Metal5", ring_stack[0] - 0.35, ring_stack[1] - 0.35, cvdd_left, ring_stack[1] + 0.35)

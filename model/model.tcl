@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] model_fit.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench runs.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] bist crossings.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench post.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,12 +10,16 @@ namespace eval model {
     variable iref_set 600e-6
     variable jobs 2
     variable two_tone_dbm -25.0                           ;# dBm available from the board source, each tone
-    variable two_tone_window {100e-9 300e-9}              ;# s, two periods of the 10 MHz grid
+    variable two_tone_window {115e-9 315e-9}              ;# s, two periods of the 10 MHz grid
+    variable small_signal_stop 15e-9                      ;# s, end of the two-tone run's single -40 dBm tone
     variable samples 256
     variable order {H_SOURCE H_TONE GAIN_DB OUT_SAT SHARPNESS AM_PM I_PER_IREF I_OFFSET I_RF VCS_SLOPE VCS_OFFSET
                     TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS}
-    # self-test tone, its worst case as the crossings run it
-    variable tone_figures {settle_vcs_mv settle_ved_mv tone_rise_mv m2_margin_v follower_margin_pct}
+    # tone_step's figures, at the nominal tone and at its worst case
+    variable tone_figures {settle_vcs_mv settle_ved_mv tone_rise_mv m2_margin_v follower_margin_pct gain_vs_ac_db
+                           vcs_off_v vcs_on_v}
+    # the model's tone step against tone_step's
+    variable step_figures {tone_rise_mv vcs_off_v vcs_on_v}
     # envelope-detector segments: EMF peak, end of its 150 ns
     variable segments {{0.0 150e-9} {0.2 300e-9} {0.05 450e-9} {0.1 600e-9} {0.15 750e-9} {0.3 900e-9}}
 }
@@ -51,6 +56,7 @@ proc model::table {folder name} {
 # SELF-TEST TONE
 # tone_step itself runs here, at the nominal tone and at its worst case, because signoff runs no bench
 # that no row uses, so the tone's settling and margins would not be printed at every corner in CI.
+# The worst case runs at the worst phase on the circle only; make crossings runs all eight.
 
 # tone_step's deck for a folder of its own, with the tone's peak and the board's point on the circle.
 proc model::tone_deck {text peak vswr phase} {
@@ -199,17 +205,39 @@ proc model::write_parameters {folder parameters} {
     runs::write_file [file join $folder model_params.svh] $include
 }
 
-# The model's sweep over the given levels and its two-tone envelope at one per-tone amplitude.
-proc model::run_model {folder powers amplitude} {
+# The model's tone step from its file: Vcs and Ved with the tone off and on, and Ved's rise in mV.
+proc model::model_tone {path emf} {
+    set step [measure::read_table $path]
+    set emfs [measure::column $step tone_emf]
+    set vcs [measure::column $step vcs]
+    set ved [measure::column $step ved]
+    if {[llength $emfs] != 2 || [lindex $emfs 0] != 0.0 || abs([lindex $emfs 1] - $emf) > 1e-6 * abs($emf)} {
+        error "the model's tone step in $path is not one from 0 to $emf V"
+    }
+    foreach value [concat $vcs $ved] {
+        if {![finite $value]} {
+            error "the model's tone step in $path holds '$value'"
+        }
+    }
+    lassign $vcs vcs_off vcs_on
+    lassign $ved ved_off ved_on
+    dict create vcs_off_v $vcs_off vcs_on_v $vcs_on ved_off_v $ved_off ved_on_v $ved_on \
+        tone_rise_mv [expr {1e3 * ($ved_on - $ved_off)}]
+}
+
+# The model's sweep over the given levels, its two-tone envelope at one per-tone amplitude and its
+# step of the tone from 0 to the given EMF.
+proc model::run_model {folder powers amplitude tone_emf} {
     variable root
     variable samples
     runs::write_file [file join $folder model_levels.txt] "[join $powers \n]\n"
     set binary [file join $folder model_sweep.vvp]
     exec iverilog -g2012 -I $folder -o $binary [file join $root model crestsense_model.sv] \
         [file join $root model model_sweep.sv] >& [file join $folder iverilog.log]
+    file delete [file join $folder model_tone.txt]
     exec vvp -n $binary +levels=[file join $folder model_levels.txt] +sweep=[file join $folder model_sweep.txt] \
         +envelope=[file join $folder model_envelope.txt] +tone_amplitude=$amplitude +samples=$samples \
-        >& [file join $folder vvp.log]
+        +tone_step=[file join $folder model_tone.txt] +tone_emf=$tone_emf >& [file join $folder vvp.log]
     set sweep [measure::read_table [file join $folder model_sweep.txt]]
     set printed [measure::column $sweep dbm]
     if {[llength $printed] != [llength $powers]} {
@@ -225,7 +253,8 @@ proc model::run_model {folder powers amplitude} {
     if {[llength $in_phase] != $samples} {
         error "the model's envelope holds [llength $in_phase] samples, not $samples"
     }
-    list [measure::column $sweep gain_db] [list $in_phase [measure::column $envelope rfout_q]]
+    list [measure::column $sweep gain_db] [list $in_phase [measure::column $envelope rfout_q]] \
+        [model_tone [file join $folder model_tone.txt] $tone_emf]
 }
 
 # The transistors' intercept over the two-tone window, after checking that its two halves agree.
@@ -243,6 +272,21 @@ proc model::transistor_iip3 {folder} {
     tone_intercept_dbm $two_tone_dbm [tone_lines $run $start $stop]
 }
 
+# TRANSIENT AGAINST AC
+
+# Each run's transient gain less its own AC gain, post.tcl's gain_vs_ac_db: the -40 dBm level run up
+# to its stop, the two-tone run's small-signal segment and tone_step's own figure. The worst of the
+# three, by magnitude with its sign, is gain_vs_ac_db.
+proc model::gains_vs_ac {level stop pair tone_gain} {
+    variable small_signal_stop
+    set figures [dict create \
+        level_gain_vs_ac_db [post::gain_vs_ac_db $level model_level.ac.dat [table $level model_level.tran.dat] $stop] \
+        two_tone_gain_vs_ac_db [post::gain_vs_ac_db $pair two_tone.ac.dat [table $pair two_tone.tran.dat] $small_signal_stop] \
+        tone_gain_vs_ac_db $tone_gain]
+    dict set figures gain_vs_ac_db [worst_signed [dict values $figures]]
+    return $figures
+}
+
 # MAIN
 
 proc model::main {} {
@@ -253,10 +297,14 @@ proc model::main {} {
     variable two_tone_dbm
     variable samples
     variable order
+    variable step_figures
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
         }
+    }
+    if {![info exists crossings::vswr_worst_phase]} {
+        error "bist/crossings.tcl gives no vswr_worst_phase"
     }
     set folder $::env(SIGNOFF_DIR)
     set given [dict create SIGNOFF_HEADER $::env(SIGNOFF_HEADER) SIGNOFF_NETLIST $::env(SIGNOFF_NETLIST) ROOT $root]
@@ -296,18 +344,15 @@ proc model::main {} {
     file mkdir $nominal
     runs::write_file $nominal/run.sp [fill [tone_deck $template $tone_peak 1 0] $given]
     lappend runs $nominal
-    set worst_runs {}
-    foreach phase $crossings::vswr_phases {
-        set worst $folder/tone_step_phase$phase
-        file mkdir $worst
-        runs::write_file $worst/run.sp \
-            [fill [tone_deck $template $crossings::tone_worst_peak $crossings::vswr $phase] $given]
-        lappend runs $worst
-        lappend worst_runs $worst
-    }
+    set worst $folder/tone_step_worst
+    file mkdir $worst
+    runs::write_file $worst/run.sp \
+        [fill [tone_deck $template $crossings::tone_worst_peak $crossings::vswr $crossings::vswr_worst_phase] $given]
+    lappend runs $worst
     run_decks $runs
     set tone_nominal [tone_post $nominal]
-    set tone_worst [least_margins [lmap run $worst_runs {tone_post $run}]]
+    set tone_worst_figures [tone_post $worst]
+    set tone_worst [least_margins [list $tone_worst_figures]]
 
     set stop [expr {40.0 / $tone}]
     set rfins {}
@@ -330,11 +375,13 @@ proc model::main {} {
     # high by about as much as the input network compresses.
     set drives [lmap power $levels {expr {[dict get $parameters H_SOURCE] * [source_emf $power]}}]
 
-    # The amplitude law is fitted on the levels up to P1dB, where gain_err_db is judged, with its
-    # limit held below RFOUT's DC level. The levels above would pull the limit over the supply,
-    # because the model's RFIN does not compress as the input network does.
-    lassign [select $levels $drives $gains -1e9 $p1db] fitted_drives fitted_gains
-    lassign [fit_rapp $fitted_drives $fitted_gains [dict get $parameters rfout_dc]] gain_db out_sat sharpness
+    # The amplitude law is fitted on alternate levels from the first up to P1dB, and gain_err_db is
+    # judged on the levels between, with the law's limit held below RFOUT's DC level. The levels above
+    # P1dB would pull the limit over the supply, because the model's RFIN does not compress as the
+    # input network does.
+    set parts [level_parts $levels $p1db]
+    lassign [fit_rapp [pick $parts fit $drives] [pick $parts fit $gains] [dict get $parameters rfout_dc]] \
+        gain_db out_sat sharpness
     dict set parameters GAIN_DB $gain_db
     dict set parameters OUT_SAT $out_sat
     dict set parameters SHARPNESS $sharpness
@@ -353,14 +400,17 @@ proc model::main {} {
     write_parameters $folder $parameters
 
     # model against transistors
-    lassign [run_model $folder $levels $amplitude] model_gains envelope
-    set gain_err [worst_error $levels $gains $model_gains $p1db]
+    lassign [run_model $folder $levels $amplitude $tone_peak] model_gains envelope model_step
+    set gain_err [worst_error [pick $parts judged $levels] [pick $parts judged $gains] [pick $parts judged $model_gains] $p1db]
     lassign [two_tone {*}$envelope] fundamental product
     set iip3 [intercept_dbm $two_tone_dbm $fundamental $product]
+    set rise_err [worst_pct $model_step $tone_nominal $step_figures]
+    set against_ac [gains_vs_ac $folder/level[string map {- m} [lindex $levels 0]] $stop $pair \
+        [dict get $tone_nominal gain_vs_ac_db]]
 
-    set report "dbm rfin_v model_rfin_v gain_db model_gain_db lna_current_a\n"
-    foreach power $levels rfin $rfins drive $drives gain $gains model_gain $model_gains current $currents {
-        append report [format "%g %.6g %.6g %.4f %.4f %.6g\n" $power $rfin $drive $gain $model_gain $current]
+    set report "dbm rfin_v model_rfin_v gain_db model_gain_db lna_current_a part\n"
+    foreach power $levels rfin $rfins drive $drives gain $gains model_gain $model_gains current $currents part $parts {
+        append report [format "%g %.6g %.6g %.4f %.4f %.6g %s\n" $power $rfin $drive $gain $model_gain $current $part]
     }
     runs::write_file [file join $folder model_gain.txt] $report
 
@@ -369,11 +419,19 @@ proc model::main {} {
     puts [format "iip3_transistor_dbm = %.3f" $iip3_transistor]
     puts [format "p1db_dbm = %.3f" $p1db]
     puts [format "iref_pin_ua = %.3f" [expr {1e6 * [dict get $parameters iref_pin]}]]
-    foreach name {settle_vcs_mv settle_ved_mv tone_rise_mv m2_margin_v follower_margin_pct} {
+    foreach name {settle_vcs_mv settle_ved_mv tone_rise_mv vcs_off_v vcs_on_v m2_margin_v follower_margin_pct} {
         puts "$name = [dict get $tone_nominal $name]"
+    }
+    puts [format "model_rise_err_pct = %.3f" $rise_err]
+    puts [format "model_tone_rise_mv = %.3f" [dict get $model_step tone_rise_mv]]
+    puts [format "model_vcs_off_v = %.5f" [dict get $model_step vcs_off_v]]
+    puts [format "model_vcs_on_v = %.5f" [dict get $model_step vcs_on_v]]
+    foreach name {gain_vs_ac_db level_gain_vs_ac_db two_tone_gain_vs_ac_db tone_gain_vs_ac_db} {
+        puts [format "%s = %.3f" $name [dict get $against_ac $name]]
     }
     puts "m2_margin_worst_v = [dict get $tone_worst m2_margin_v]"
     puts "follower_margin_worst_pct = [dict get $tone_worst follower_margin_pct]"
+    puts "tone_worst_gain_vs_ac_db = [dict get $tone_worst_figures gain_vs_ac_db]"
     foreach name $order {
         puts [format "%s = %.6g" [string tolower $name] [dict get $parameters $name]]
     }

@@ -260,6 +260,41 @@ proc model::input_p1db {powers gains} {
     error "the gain never falls 1 dB below [format %.3f [lindex $gains 0]] dB up to $previous_power dBm"
 }
 
+# Each level's part in the amplitude law: up to the limit, alternate levels from the first are
+# fitted and those between judged; the levels above the limit are neither.
+proc model::level_parts {powers limit} {
+    set parts {}
+    set index 0
+    foreach power $powers {
+        if {$power > $limit} {
+            lappend parts above
+        } elseif {$index % 2 == 0} {
+            lappend parts fit
+        } else {
+            lappend parts judged
+        }
+        incr index
+    }
+    set fitted [llength [lsearch -all -exact $parts fit]]
+    if {$fitted < 4} {
+        error "$fitted alternate levels at or below $limit dBm, too few for the compression law"
+    }
+    return $parts
+}
+
+# The values whose level has the given part.
+proc model::pick {parts part values} {
+    if {[llength $parts] != [llength $values]} {
+        error "[llength $parts] parts against [llength $values] values"
+    }
+    lmap level_part $parts value $values {
+        if {$level_part ne $part} {
+            continue
+        }
+        set value
+    }
+}
+
 # Worst |candidate - reference| over the levels at or below the limit.
 proc model::worst_error {powers reference candidate limit} {
     if {[llength $powers] != [llength $reference] || [llength $powers] != [llength $candidate]} {
@@ -279,6 +314,53 @@ proc model::worst_error {powers reference candidate limit} {
         error "no level at or below $limit dBm"
     }
     return $worst
+}
+
+# WORST
+
+# Whether a value is a finite number: string is double takes NaN and Inf as well.
+proc model::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {abs($value)}} magnitude]} {
+        return 0
+    }
+    expr {$magnitude < Inf}
+}
+
+# The value of largest magnitude, with its sign; the first of equal magnitudes.
+proc model::worst_signed {values} {
+    if {[llength $values] == 0} {
+        error "no value to take the worst of"
+    }
+    foreach value $values {
+        if {![finite $value]} {
+            error "'$value' is no number"
+        }
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# The worst error of the named figures against the reference's, in % of the reference's magnitude.
+proc model::worst_pct {candidate reference names} {
+    set errors {}
+    foreach name $names {
+        foreach figures [list $candidate $reference] {
+            if {![dict exists $figures $name]} {
+                error "no $name to compare"
+            }
+        }
+        set expected [dict get $reference $name]
+        if {$expected == 0.0} {
+            error "the reference's $name is 0, no base for a percentage"
+        }
+        lappend errors [expr {100.0 * ([dict get $candidate $name] - $expected) / abs($expected)}]
+    }
+    worst_signed $errors
 }
 
 # DETECTOR
@@ -370,14 +452,15 @@ proc model::level_figures {table stop} {
         [measure::mean $times [measure::column $table ils] $start $stop]
 }
 
-# A deck from its template: every $NAME must be given.
+# A deck from its template: every $NAME in capitals must be given. The control language's own
+# variables, such as $adc_settling, are in lower case and stay.
 proc model::fill {template values} {
     set pairs {}
     foreach name [lsort -decreasing [dict keys $values]] {
         lappend pairs "\$$name" [dict get $values $name]
     }
     set text [string map $pairs $template]
-    if {[regexp {\$[A-Za-z_]\w*} $text left]} {
+    if {[regexp {\$[A-Z][A-Z0-9_]*\M} $text left]} {
         error "the deck leaves $left unset"
     }
     return $text

@@ -1,4 +1,4 @@
-// Power sweep and two-tone envelope of crestsense_model, with the fitted parameters of one corner.
+// Power sweep, two-tone envelope and tone step of crestsense_model, with the fitted parameters of one corner.
 `timescale 1ns/1ps
 
 module model_sweep;
@@ -21,17 +21,18 @@ module model_sweep;
     .supply_current(supply_current), .vcs(vcs), .ved(ved)
   );
 
-  string levels_path, sweep_path, envelope_path;
-  real tone_amplitude;
+  string levels_path, sweep_path, envelope_path, step_path;
+  real tone_amplitude, tone_on_emf, settle_ns;
   int samples;
-  int levels, sweep, envelope, count;
+  int levels, sweep, envelope, step, count;
   real dbm, envelope_in, envelope_out, lag;
 
   initial begin
     if (!$value$plusargs("levels=%s", levels_path) || !$value$plusargs("sweep=%s", sweep_path) ||
         !$value$plusargs("envelope=%s", envelope_path) || !$value$plusargs("tone_amplitude=%f", tone_amplitude) ||
-        !$value$plusargs("samples=%d", samples)) begin
-      $display("model_sweep: +levels, +sweep, +envelope, +tone_amplitude and +samples are needed");
+        !$value$plusargs("samples=%d", samples) || !$value$plusargs("tone_step=%s", step_path) ||
+        !$value$plusargs("tone_emf=%f", tone_on_emf)) begin
+      $display("model_sweep: +levels, +sweep, +envelope, +tone_amplitude, +samples, +tone_step and +tone_emf are needed");
       $fatal(1);
     end
     source_emf = 0.0;
@@ -71,6 +72,25 @@ module model_sweep;
                 envelope_out * $cos(lag), -envelope_out * $sin(lag));
     end
     $fclose(envelope);
+
+    // TONE STEP
+    // The board source off, the tone from 0 to its EMF. Each state is read after 20 time constants
+    // of the slower lag.
+    step = $fopen(step_path, "w");
+    if (step == 0) begin
+      $display("model_sweep: cannot open %s", step_path);
+      $fatal(1);
+    end
+    settle_ns = 20.0 * (TAU_CS_NS > TAU_ED_NS ? TAU_CS_NS : TAU_ED_NS);
+    $fdisplay(step, "tone_emf vcs ved");
+    source_emf = 0.0;
+    tone_emf = 0.0;
+    #(settle_ns);
+    $fdisplay(step, "%.9e %.12e %.12e", tone_emf, vcs, ved);
+    tone_emf = tone_on_emf;
+    #(settle_ns);
+    $fdisplay(step, "%.9e %.12e %.12e", tone_emf, vcs, ved);
+    $fclose(step);
     $finish;
   end
 

@@ -157,6 +157,7 @@ module bist_harness
   parameter real CURRENT_SCALE = 1.0,         // on I_PER_IREF
   parameter real OFFSET_SCALE = 1.0,          // on I_OFFSET
   parameter real GAIN_SHIFT_DB = 0.0,
+  parameter real DETECTOR_SCALE = 1.0,        // on VED_SLOPE
   parameter bit GAIN_FORCED = 0,
   parameter real FORCED_GAIN_DB = -20.0,
   parameter int INTERFERER = QUIET,
@@ -207,7 +208,7 @@ module bist_harness
         .OUT_SAT(out_sat), .SHARPNESS(sharpness), \
         .I_PER_IREF(i_per_iref * CURRENT_SCALE), .I_OFFSET(i_offset * OFFSET_SCALE), .I_RF(i_rf), \
         .VCS_SLOPE(vcs_slope), .VCS_OFFSET(vcs_offset), .TAU_CS_NS(tau_cs), \
-        .VED_ZERO(ved_zero), .VED_SLOPE(ved_slope), .VED_KNEE(ved_knee), .TAU_ED_NS(tau_ed) \
+        .VED_ZERO(ved_zero), .VED_SLOPE(ved_slope * DETECTOR_SCALE), .VED_KNEE(ved_knee), .TAU_ED_NS(tau_ed) \
       ) model ( \
         .source_emf(source_emf), .tone_emf(tone_emf), .iref(600e-6), \
         .rfin(rfin), .rfout(rfout), .gain_db(gain_db), .supply_current(supply_current), \
@@ -431,7 +432,7 @@ module bist_tb;
   // The first harness pulls in cases.svh, which defines the count used here.
   localparam int CASES = `BIST_CASE_COUNT;
   localparam int SPECIALS = 17;
-  localparam int HARNESSES = 5 * CASES + SPECIALS;
+  localparam int HARNESSES = 6 * CASES + SPECIALS;
   localparam int BOUND_CYCLES = 4000;
 
   logic clk = 1'b0;
@@ -450,36 +451,42 @@ module bist_tb;
   // PARTS FROM THE CASE LIST
   for (genvar i = 0; i < CASES; i++) begin : part
     bist_harness #(.CASE_INDEX(i), .SCENARIO("healthy_adc_high"), .ADC_GAIN_ERROR(0.01)) healthy_high (
-      .clk(clk), .rst_n(rst_n), .finished(finished[5*i]),
-      .failures(failure_counts[16*(5*i) +: 16]), .reset_unknowns(unknown_counts[16*(5*i) +: 16]));
+      .clk(clk), .rst_n(rst_n), .finished(finished[6*i]),
+      .failures(failure_counts[16*(6*i) +: 16]), .reset_unknowns(unknown_counts[16*(6*i) +: 16]));
 
     bist_harness #(.CASE_INDEX(i), .SCENARIO("healthy_adc_low"), .ADC_GAIN_ERROR(-0.01)) healthy_low (
-      .clk(clk), .rst_n(rst_n), .finished(finished[5*i+1]),
-      .failures(failure_counts[16*(5*i+1) +: 16]), .reset_unknowns(unknown_counts[16*(5*i+1) +: 16]));
+      .clk(clk), .rst_n(rst_n), .finished(finished[6*i+1]),
+      .failures(failure_counts[16*(6*i+1) +: 16]), .reset_unknowns(unknown_counts[16*(6*i+1) +: 16]));
 
     bist_harness #(.CASE_INDEX(i), .SCENARIO("dead"), .ADC_GAIN_ERROR(i % 2 ? -0.01 : 0.01),
                    .CURRENT_SCALE(0.0), .OFFSET_SCALE(0.0), .GAIN_FORCED(1), .FORCED_GAIN_DB(-20.0),
                    .EXPECTED(DEAD)) dead_part (
-      .clk(clk), .rst_n(rst_n), .finished(finished[5*i+2]),
-      .failures(failure_counts[16*(5*i+2) +: 16]), .reset_unknowns(unknown_counts[16*(5*i+2) +: 16]));
+      .clk(clk), .rst_n(rst_n), .finished(finished[6*i+2]),
+      .failures(failure_counts[16*(6*i+2) +: 16]), .reset_unknowns(unknown_counts[16*(6*i+2) +: 16]));
 
     bist_harness #(.CASE_INDEX(i), .SCENARIO("overcurrent"), .ADC_GAIN_ERROR(i % 2 ? 0.01 : -0.01),
                    .CURRENT_SCALE(1.8), .EXPECTED(OVERCURRENT)) overcurrent_part (
-      .clk(clk), .rst_n(rst_n), .finished(finished[5*i+3]),
-      .failures(failure_counts[16*(5*i+3) +: 16]), .reset_unknowns(unknown_counts[16*(5*i+3) +: 16]));
+      .clk(clk), .rst_n(rst_n), .finished(finished[6*i+3]),
+      .failures(failure_counts[16*(6*i+3) +: 16]), .reset_unknowns(unknown_counts[16*(6*i+3) +: 16]));
 
     bist_harness #(.CASE_INDEX(i), .SCENARIO("detuned"), .ADC_GAIN_ERROR(i % 2 ? -0.01 : 0.01),
                    .GAIN_SHIFT_DB(-10.0), .EXPECTED(DETUNED)) detuned_part (
-      .clk(clk), .rst_n(rst_n), .finished(finished[5*i+4]),
-      .failures(failure_counts[16*(5*i+4) +: 16]), .reset_unknowns(unknown_counts[16*(5*i+4) +: 16]));
+      .clk(clk), .rst_n(rst_n), .finished(finished[6*i+4]),
+      .failures(failure_counts[16*(6*i+4) +: 16]), .reset_unknowns(unknown_counts[16*(6*i+4) +: 16]));
+
+    // An open detector gives no rise, which must never read as a pass.
+    bist_harness #(.CASE_INDEX(i), .SCENARIO("broken_detector"), .ADC_GAIN_ERROR(i % 2 ? 0.01 : -0.01),
+                   .DETECTOR_SCALE(0.0), .EXPECTED(DETUNED)) broken_detector_part (
+      .clk(clk), .rst_n(rst_n), .finished(finished[6*i+5]),
+      .failures(failure_counts[16*(6*i+5) +: 16]), .reset_unknowns(unknown_counts[16*(6*i+5) +: 16]));
   end
 
   // SPECIAL CASES
   // Each runs on one part of the list, taken in turn, with the ADC gain error alternating.
   `define SPECIAL_PORTS(number) ( \
-    .clk(clk), .rst_n(rst_n), .finished(finished[5*CASES + number]), \
-    .failures(failure_counts[16*(5*CASES + number) +: 16]), \
-    .reset_unknowns(unknown_counts[16*(5*CASES + number) +: 16]))
+    .clk(clk), .rst_n(rst_n), .finished(finished[6*CASES + number]), \
+    .failures(failure_counts[16*(6*CASES + number) +: 16]), \
+    .reset_unknowns(unknown_counts[16*(6*CASES + number) +: 16]))
 
   bist_harness #(.CASE_INDEX(0 % CASES), .SCENARIO("silent_adc"), .ADC_GAIN_ERROR(0.01),
                  .ADC_SILENT(1), .EXPECTED(ADC_ERROR), .TONE_MIN(0), .TONE_MAX(0))

@@ -4,7 +4,7 @@
 * AOUT and PG stay apart here so that the loop-gain bench can open the sensor loop between the
 * amplifier output and the copy transistor's gate. crestsense below ties them together.
 .subckt crestsense_core RFIN TONE RFOUT VDD VSS IREF IBIAS VCS VED AOUT PG
-xlna RFIN TONE gate source RFOUT VDD VDDL VSS IREF lna
+xlna RFIN TONE gate source RFOUT VDDL VDDL VSS IREF lna
 xls source VSS coil l=1.1n q=10
 xld VDDL RFOUT coil l=5n q=10
 xisense VDD VDDL VSS IBIAS VCS AOUT PG isense

@@ -1,4 +1,4 @@
-.subckt lna RFIN TONE GATE SOURCE RFOUT VDD VDDL VSS IREF
+.subckt lna RFIN TONE GATE SOURCE RFOUT VCASC VDDL VSS IREF
 
 * INPUT AND BIAS
 * Cblk's top plate is GATE, so that the bottom plate's substrate capacitance loads the pad side.
@@ -10,12 +10,13 @@ xrb IREF GATE VSS rppd w=1u l=38u b=0 ; 10 kohm keeps its noise off the input
 
 * CASCODE
 * M1 and M2 are two RF cells each, never sharing diffusion. Fingers of 3 um keep the gate resistance
-* low, and the RF cell takes at most 40.
+* low, and the RF cell takes at most 40. M2's gate (VCASC) goes to VDDL in the top, so the sense
+* resistor's drop no longer comes off RFOUT's downswing.
 xm1a cascode GATE SOURCE VSS sg13_lv_nmos w=120u l=0.13u ng=40 rfmode=1 ; Cgs for an input Q near 1.5
 xm1b cascode GATE SOURCE VSS sg13_lv_nmos w=120u l=0.13u ng=40 rfmode=1
-xm2a RFOUT VDD cascode VSS sg13_lv_nmos w=120u l=0.13u ng=40 rfmode=1 ; a narrower M2 raised NF
-xm2b RFOUT VDD cascode VSS sg13_lv_nmos w=120u l=0.13u ng=40 rfmode=1
-xcvdd VDD VSS cap_cmim w=52u l=52u ; 4 pF cascode gate bypass
+xm2a RFOUT VCASC cascode VSS sg13_lv_nmos w=120u l=0.13u ng=40 rfmode=1 ; a narrower M2 raised NF
+xm2b RFOUT VCASC cascode VSS sg13_lv_nmos w=120u l=0.13u ng=40 rfmode=1
+xcvdd VCASC VSS cap_cmim w=52u l=52u ; 4 pF cascode gate bypass
 
 * OUTPUT TANK
 * The shunt is mostly silicided poly, whose rising resistance with temperature makes up for the fall of

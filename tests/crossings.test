@@ -129,6 +129,10 @@ test worse-first {the first sample is kept as it is} -body {
     crossings::worse "" 0.7 max
 } -result 0.7
 
+test worse-abs-both-orders {on the side abs the larger magnitude is kept with its sign, in either order} -body {
+    list [crossings::worse 0.05 -0.08 abs] [crossings::worse -0.08 0.05 abs] [crossings::worse -0.02 0.07 abs]
+} -result {-0.08 -0.08 0.07}
+
 test worse-no-side {without a side the later sample is kept} -body {
     crossings::worse 0.7 0.2 ""
 } -result 0.2
@@ -158,7 +162,7 @@ test misses-bounds {a figure below a minimum or above a maximum misses} -body {
 test run-sets-worst-case {tone_step runs again at +1.5 dB on the 2:1 circle at eight phases, into its own folder} -body {
     set worst [lindex [crossings::run_sets] end]
     list [lrange $worst 0 1] [lindex $worst 4] [crossings::command $worst 2 {fs_cold sf_hot}]
-} -result {{tone_step_worst tone_step} {m2_margin_v follower_margin_pct} {signoff sim signoff/crossings/crossings.toml tone_step --corner fs_cold,sf_hot --at tone_peak=0.2971 --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 --out build/signoff/crossings.sim.tone_step_worst -j 2}}
+} -result {{tone_step_worst tone_step} {m2_margin_v follower_margin_pct gain_vs_ac_db} {signoff sim signoff/crossings/crossings.toml tone_step --corner fs_cold,sf_hot --at tone_peak=0.2971 --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 --out build/signoff/crossings.sim.tone_step_worst -j 2}}
 
 test run-sets-benches {each bench once, mismatch on isense_dc alone} -body {
     lmap set [lrange [crossings::run_sets] 0 end-1] {list [lindex $set 0] [lindex $set 5]}
@@ -180,7 +184,7 @@ test read-runs-worst-late {the lowest margins of eight phases, taken where they 
         lappend runs $phase "tone_rise_mv = 50\nm2_margin_v = $margin\nfollower_margin_pct = $percent\n"
     }
     crossings::read_runs [write_worst_runs $scratch/late ff_slowpass_hot $runs] ff_slowpass_hot {}
-} -result {tone_step_worst.m2_margin_v -0.09 tone_step_worst.follower_margin_pct 5}
+} -result {tone_step_worst.m2_margin_v -0.09 tone_step_worst.follower_margin_pct 5 tone_step_worst.m2_margin_v_phase 315.0 tone_step_worst.follower_margin_pct_phase 315.0}
 
 test read-runs-worst-early {the lowest margins of eight phases, taken where they fall early} -body {
     set runs {}
@@ -188,13 +192,28 @@ test read-runs-worst-early {the lowest margins of eight phases, taken where they
         lappend runs $phase "m2_margin_v = $margin\nfollower_margin_pct = $percent\n"
     }
     crossings::read_runs [write_worst_runs $scratch/early ff_slowpass_hot $runs] ff_slowpass_hot {}
-} -result {tone_step_worst.m2_margin_v -0.09 tone_step_worst.follower_margin_pct 5}
+} -result {tone_step_worst.m2_margin_v -0.09 tone_step_worst.follower_margin_pct 5 tone_step_worst.m2_margin_v_phase 0.0 tone_step_worst.follower_margin_pct_phase 0.0}
+
+test read-runs-worst-apart {each margin names the phase where it is least, apart from the other} -body {
+    set runs {}
+    foreach phase {0.0 90.0 135.0 270.0} margin {0.20 0.05 0.10 0.15} percent {40 30 20 35} {
+        lappend runs $phase "m2_margin_v = $margin\nfollower_margin_pct = $percent\n"
+    }
+    crossings::read_runs [write_worst_runs $scratch/apart fs_cold $runs] fs_cold {}
+} -result {tone_step_worst.m2_margin_v 0.05 tone_step_worst.follower_margin_pct 20 tone_step_worst.m2_margin_v_phase 90.0 tone_step_worst.follower_margin_pct_phase 135.0}
+
+test read-runs-gain-check {the gain check keeps its largest magnitude with its sign, in either order} -body {
+    set set [list tone_step_worst tone_step $scratch/gains {_tone_peak_*} {gain_vs_ac_db}]
+    write_worst_runs $scratch/gains sf_hot {0.0 "gain_vs_ac_db = 0.030\n" 45.0 "gain_vs_ac_db = -0.120\n" 90.0 "gain_vs_ac_db = 0.050\n"}
+    write_worst_runs $scratch/gains fs_hot {0.0 "gain_vs_ac_db = -0.030\n" 45.0 "gain_vs_ac_db = 0.120\n" 90.0 "gain_vs_ac_db = -0.050\n"}
+    list [crossings::read_runs $set sf_hot {}] [crossings::read_runs $set fs_hot {}]
+} -result {{tone_step_worst.gain_vs_ac_db -0.12} {tone_step_worst.gain_vs_ac_db 0.12}}
 
 test read-runs-other-corner {runs of another corner are not read} -body {
     set set [write_worst_runs $scratch/corners fs_hot {0.0 "m2_margin_v = 0.1\nfollower_margin_pct = 30\n"}]
     write_worst_runs $scratch/corners fs_cold {0.0 "m2_margin_v = -0.3\nfollower_margin_pct = 1\n"}
     crossings::read_runs $set fs_hot {}
-} -result {tone_step_worst.m2_margin_v 0.1 tone_step_worst.follower_margin_pct 30}
+} -result {tone_step_worst.m2_margin_v 0.1 tone_step_worst.follower_margin_pct 30 tone_step_worst.m2_margin_v_phase 0.0 tone_step_worst.follower_margin_pct_phase 0.0}
 
 test read-runs-none {a corner without runs reads no run} -body {
     crossings::read_runs [list tone_step_worst tone_step $scratch/nowhere {_tone_peak_*} {m2_margin_v}] fs_hot {}
@@ -230,14 +249,14 @@ test table-worst-case {the worst case's margins stand beside the nominal run's s
     write_file build/signoff/crossings.sim.tone_step/spec/tone_step/fs_hot/post.log \
         "settle_vcs_mv = 0.210\nsettle_ved_mv = 0.045\nm2_margin_v = 0.1200\n"
     write_worst_runs build/signoff/crossings.sim.tone_step_worst fs_hot \
-        {0.0 "m2_margin_v = 0.0500\nfollower_margin_pct = 12.0\n" 135.0 "m2_margin_v = -0.0400\nfollower_margin_pct = 0.8\n"}
+        {0.0 "m2_margin_v = 0.0500\nfollower_margin_pct = 12.0\ngain_vs_ac_db = -0.02\n" 135.0 "m2_margin_v = -0.0400\nfollower_margin_pct = 0.8\ngain_vs_ac_db = -0.01\n"}
     set failures [crossings::write_table table.md {} {} {{fs_hot fs 1.2 125 typical}}]
     set channel [open table.md]
     set lines [split [read $channel] "\n"]
     close $channel
     cd $here
     list $failures [lsearch -all -inline -glob $lines {| tone_step*}] [lsearch -inline -glob $lines {| lna_ac.run*}]
-} -result {4 {{| tone_step.settle_vcs_mv | 0.210 |} {| tone_step.settle_ved_mv | 0.045 |} {| tone_step.m2_margin_v | 0.1200 |} {| tone_step_worst.m2_margin_v | -0.04 |} {| tone_step_worst.follower_margin_pct | 0.8 |}} {| lna_ac.run | no run |}}
+} -result {4 {{| tone_step.settle_vcs_mv | 0.210 |} {| tone_step.settle_ved_mv | 0.045 |} {| tone_step.m2_margin_v | 0.1200 |} {| tone_step_worst.m2_margin_v | -0.04 |} {| tone_step_worst.follower_margin_pct | 0.8 |} {| tone_step_worst.gain_vs_ac_db | -0.02 |} {| tone_step_worst.m2_margin_v_phase | 135.0 |} {| tone_step_worst.follower_margin_pct_phase | 135.0 |}} {| lna_ac.run | no run |}}
 
 file delete -force [tcltest::temporaryDirectory]
 tcltest::cleanupTests

@@ -146,24 +146,29 @@ test deck-tone-step {the tone_step deck runs on the folder's copies, with its op
     list [lindex $lines 1] [lsearch -inline -glob $lines {.include /tmp/run/lna.sp}] \
         [expr {[lsearch $lines {set num_threads=1}] == [lsearch $lines .control] + 1}] \
         [expr {[lsearch $lines {wrdata operating.dat all}] < [lsearch -glob $lines {tran *}]}] \
-        [lsearch -glob $lines {.include spice/*}]
-} -result {{.include /tmp/header.spice} {.include /tmp/run/lna.sp} 1 1 -1}
+        [lsearch -glob $lines {.include spice/*}] [lsearch -all -inline -glob $lines {set adc_settling *}]
+} -result {{.include /tmp/header.spice} {.include /tmp/run/lna.sp} 1 1 -1 {{set adc_settling = 0}}}
+
+test deck-no-settling-switch {a deck without its switch for the ADC's track phases fails} -body {
+    faults::deck "title\n.include spice/crestsense.sp\n.control\nset wr_singlescale\n.endc\n" /tmp/header.spice /tmp/run
+} -returnCodes error -result {the tone_step deck has no line 'set adc_settling = 1'}
 
 test deck-no-include {a deck that does not include the top fails} -body {
     faults::deck "title\n.include spice/other.sp\n.control\nset wr_singlescale\n.endc\n" /tmp/header.spice /tmp/run
 } -returnCodes error -result {the tone_step deck does not include spice/crestsense.sp}
 
-# A tone_step table at 100 ps steps with the tone on from 400 ns, and the follower's current as given.
+# A tone_step table at 10 ps steps with the tone on from 10 ns (a tenth of it until 25 ns), no settling
+# run, and the follower's current as given.
 proc write_tone_table {folder follower} {
     file mkdir $folder
     set w [expr {2 * acos(-1) * 2.44e9}]
-    set text " time v(ved) v(vcs) v(board) i(vsource) v(rfout) v(vdd) m2_vth follower_ids\n"
-    for {set k 0} {$k <= 5500} {incr k} {
-        set t [expr {$k * 100e-12}]
-        set tone [expr {$k > 4000}]
-        set board [expr {$tone ? 0.01 * sin($w * $t) : 0.0}]
-        append text [format " %.9e %.9e %.9e %.9e %.9e %.9e 1.2 0.5 %.9e\n" $t [expr {$tone ? 0.40 : 0.37}] 0.40 \
-            $board [expr {$board / 50.0}] [expr {1.09 - ($tone ? 0.2 * sin($w * $t) : 0.0)}] $follower]
+    set text " time v(ved) v(vcs) v(rfin) v(board) i(vsource) v(rfout) m2_gate m2_vth follower_ids\n"
+    for {set k 0} {$k <= 17500} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set tone [expr {$k <= 1000 ? 0.0 : ($k <= 2500 ? 0.1 : 1.0)}]
+        set board [expr {0.01 * $tone * sin($w * $t)}]
+        append text [format " %.9e %.9e %.9e %.9e %.9e %.9e %.9e 1.14 0.5 %.9e\n" $t [expr {$k > 2500 ? 0.40 : 0.37}] 0.40 \
+            [expr {0.025 * $tone * sin($w * $t)}] $board [expr {$board / 50.0}] [expr {1.09 - 0.2 * $tone * sin($w * $t)}] $follower]
     }
     write_file $folder/tone_step.tran.dat $text
 }
@@ -178,5 +183,15 @@ test read-post-judged {a run without a judged figure is a miss, with post's reas
     file mkdir $scratch/no_table
     faults::read_post $scratch/no_table {tone_rise_mv vcs_off_v ved_off_v}
 } -returnCodes error -match glob -result {no tone_rise_mv (tone_step: no table *)}
+
+test read-post-own-reason {a missing figure names its own reason, not the first one printed} -body {
+    set folder $scratch/no_current
+    write_tone_table $folder 1e-4
+    set channel [open $folder/tone_step.tran.dat]
+    set text [string map {i(vsource) i(other)} [read $channel]]
+    close $channel
+    write_file $folder/tone_step.tran.dat $text
+    faults::read_post $folder {vcs_off_v emission_dbm}
+} -returnCodes error -result {no emission_dbm (emission_dbm: not measured: the table has no column i(vsource))}
 
 tcltest::cleanupTests

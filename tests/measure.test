@@ -328,20 +328,80 @@ proc run_post {bench folder} {
     list $code [string trim $output]
 }
 
-test post-top-tran {gain and power from a whole transient table} -body {
-    set folder $scratch/top_tran
+proc figures_of {output} {
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline {(\w+) = ([-0-9.]+)} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The lines of a bench's output that are no figures, such as the reasons for those not measured.
+proc failures_of {output} {
+    lsearch -all -inline -not -regexp [split $output "\n"] {^\w+ = }
+}
+
+# One AC point at the tone, with RFIN and RFOUT as complex voltages.
+proc write_ac_point {path input output} {
+    write_table $path {frequency v(rfin) v(rfin) v(rfout) v(rfout)} [list [list 2.44e9 {*}$input {*}$output]]
+}
+
+# A 20 ns run at 5 ps steps from 1.2 V at 6.75 mA. RFIN carries 24 mV of tone throughout, and RFOUT
+# swings by swing (V) against it from 5 ns on. The AC run has a purely real gain of ac_gain.
+proc write_top_run {folder swing ac_gain} {
     file mkdir $folder
-    set f 2.44e9
-    set w [expr {2 * acos(-1) * $f}]
+    set w [expr {2 * acos(-1) * 2.44e9}]
     set rows {}
     for {set k 0} {$k <= 4000} {incr k} {
         set t [expr {$k * 5e-12}]
-        lappend rows [list $t [expr {0.6 + 0.024 * sin($w * $t)}] [expr {1.1 - 0.192 * sin($w * $t)}] 1.2 -6.75e-3]
+        set rfout [expr {1.1 - ($k > 1000 ? $swing : 0.0) * sin($w * $t)}]
+        lappend rows [list $t [expr {0.6 + 0.024 * sin($w * $t)}] $rfout 1.2 -6.75e-3]
     }
     write_table $folder/top_tran.tran.dat {time v(rfin) v(rfout) v(vdd) i(vsupply)} $rows
-    run_post top_tran $folder
+    write_ac_point $folder/top_tran.ac.dat {0.5 0.0} [list [expr {-0.5 * $ac_gain}] 0.0]
+}
+
+test post-top-tran {gain, gain against AC and power from a whole transient table} -body {
+    write_top_run $scratch/top_tran 0.192 7.5
+    run_post top_tran $scratch/top_tran
 } -result {0 {gain_db = 18.062
+gain_vs_ac_db = 0.561
 power_mw = 8.1000}}
+
+test post-top-tran-ac-higher {an AC gain above the transient one reads a negative difference} -body {
+    write_top_run $scratch/top_tran_low 0.18 8.0
+    run_post top_tran $scratch/top_tran_low
+} -result {0 {gain_db = 17.501
+gain_vs_ac_db = -0.561
+power_mw = 8.1000}}
+
+test post-top-tran-ac-complex {the AC gain is the ratio of magnitudes, with parts in the imaginary columns} -body {
+    set folder $scratch/top_tran_complex
+    write_top_run $folder 0.192 1.0
+    # 7.5 times the input, turned by 127 degrees; the real parts alone read 3.5
+    write_ac_point $folder/top_tran.ac.dat {0.3 -0.4} {1.05 3.6}
+    lindex [run_post top_tran $folder] 1
+} -result {gain_db = 18.062
+gain_vs_ac_db = 0.561
+power_mw = 8.1000}
+
+test post-top-tran-ac-missing {a run without its AC table fails that figure alone} -body {
+    set folder $scratch/top_tran_no_ac
+    write_top_run $folder 0.192 7.5
+    file delete $folder/top_tran.ac.dat
+    lassign [run_post top_tran $folder] code output
+    set failures [failures_of $output]
+    list $code [dict keys [figures_of $output]] [llength $failures] \
+        [regexp {^gain_vs_ac_db: not measured: no table \S+/top_tran.ac.dat$} [lindex $failures 0]]
+} -result {1 {gain_db power_mw} 1 1}
+
+test post-top-tran-ac-garbled {a garbled AC table fails the gain against AC} -body {
+    set folder $scratch/top_tran_ac_garbled
+    write_top_run $folder 0.192 7.5
+    write_file $folder/top_tran.ac.dat " frequency v(rfin) v(rfin) v(rfout) v(rfout)\n 2.44e9 0.5 0.0 -3.75 0.0j\n"
+    lassign [run_post top_tran $folder] code output
+    list $code [dict keys [figures_of $output]] [regexp {gain_vs_ac_db: not measured: table \S+/top_tran.ac.dat: '0.0j' under v\(rfout\).im is no number} $output]
+} -result {1 {gain_db power_mw} 1}
 
 # Three loop runs whose margins differ: the bench reports the worst, wherever it stands.
 proc write_loop_runs {folder poles} {
@@ -386,50 +446,76 @@ test post-loop-missing {a missing run at 100 % fails} -body {
     lindex [run_post isense_loop $scratch/loop_gap] 0
 } -result 1
 
-# Ved settles at 0.37, 0.38, 0.40 and 0.45 V over a 50 ns segment and three of 150 ns, with 1 mV of
-# ripple at the tone.
-test post-ved-step {rise, peaks and downswing from a stepped run} -body {
-    set folder $scratch/ved_step
+# Ved settles at 0.37, 0.38, 0.40 and 0.45 V over a 20 ns segment and three of 120 ns, with 1 mV of
+# ripple at the tone. RFIN carries 11.25, 25 and 45 mV of tone and RFOUT swings by 90, 160 and 290 mV,
+# a gain of 8 at -35 dBm that compresses above it. M2's gate less its threshold is 0.80 V with the tone
+# off and 0.78 V with it on. The AC run has a purely real gain of 7.5.
+proc write_ved_run {folder} {
     file mkdir $folder
     set w [expr {2 * acos(-1) * 2.44e9}]
     set rows {}
-    for {set k 0} {$k <= 25000} {incr k} {
+    for {set k 0} {$k <= 19000} {incr k} {
         set t [expr {$k * 20e-12}]
-        set segment [expr {min(3, max(0, int(($t + 100e-9 - 1e-12) / 150e-9)))}]
+        set segment [expr {min(3, max(0, int(($t + 100e-9 - 1e-12) / 120e-9)))}]
         set ved [expr {[lindex {0.37 0.38 0.40 0.45} $segment] + 0.001 * sin($w * $t)}]
-        set vcs [expr {$segment >= 2 ? 0.401 : 0.400}]
+        set rfin [expr {[lindex {0.0 0.01125 0.025 0.045} $segment] * sin($w * $t)}]
         set rfout [expr {1.09 - [lindex {0.0 0.09 0.16 0.29} $segment] * sin($w * $t)}]
-        lappend rows [list $t $ved $vcs $rfout 0.8]
+        set edge [expr {$segment == 0 ? 0.80 : 0.78}]
+        lappend rows [list $t $ved $rfin $rfout $edge]
     }
-    write_table $folder/ved_step.tran.dat {time v(ved) v(vcs) v(rfout) gate_less_vth} $rows
-    lassign [run_post ved_step $folder] code output
-    set figures [dict create]
-    foreach {-> name value} [regexp -all -inline {(\w+) = ([-0-9.]+)} $output] {
-        dict set figures $name $value
-    }
-    list $code [near [dict get $figures rise_mv] 70.0 0.01] \
+    write_table $folder/ved_step.tran.dat {time v(ved) v(rfin) v(rfout) gate_less_vth} $rows
+    write_ac_point $folder/ved_step.ac.dat {0.5 0.0} {-3.75 0.0}
+}
+
+test post-ved-step {gain against AC, rise, peaks and downswing from a stepped run} -body {
+    write_ved_run $scratch/ved_step
+    lassign [run_post ved_step $scratch/ved_step] code output
+    set figures [figures_of $output]
+    list $code [lindex [dict keys $figures] 0] [dict get $figures gain_vs_ac_db] [near [dict get $figures rise_mv] 70.0 0.01] \
         [near [dict get $figures rfout_peak_m30_v] 0.16 0.0005] [near [dict get $figures rfout_peak_m25_v] 0.29 0.0005] \
         [near [dict get $figures downswing_m30_v] 0.13 0.0005] [near [dict get $figures downswing_m25_v] 0.0 0.0005]
-} -result {0 1 1 1 1 1}
+} -result {0 gain_vs_ac_db 0.561 1 1 1 1 1}
 
-# A tone_step run at 20 ps steps. Each output starts at its operating point (final), is pulled to VSS
-# at 0 ns and closes in on final + first from 10 mV above it between 20 and 200 ns. It is then pulled
-# to the other channel's level, and closes in on final + second from 5 mV above it between 220 and
-# 380 ns. The tone comes on at 400 ns: Ved steps by rise (V) with 1 mV of ripple, Vcs by
-# 1 mV, RFOUT swings by swing (V) with an extra dip of 50 mV over 1 ns at dip (s), M2's threshold falls
-# from 0.50 to 0.45 V, and the follower swings by 100 uA around 120 uA. 10 mV reaches the board's
-# resistive part (-30 dBm), with a quadrature current in its reactive part.
+test post-ved-step-compression {the gain at -35 dBm less the gain at -25 dBm, positive when it compresses} -body {
+    write_ved_run $scratch/ved_compression
+    lassign [run_post ved_step $scratch/ved_compression] code output
+    # 8 at -35 dBm against 0.29 / 0.045 at -25 dBm
+    list $code [near [dict get [figures_of $output] compression_m25_db] [expr {20 * log10(8 * 0.045 / 0.29)}] 0.005]
+} -result {0 1}
+
+test post-ved-step-ac-missing {a run without its AC table fails the gain against AC alone} -body {
+    set folder $scratch/ved_no_ac
+    write_ved_run $folder
+    file delete $folder/ved_step.ac.dat
+    lassign [run_post ved_step $folder] code output
+    set failures [failures_of $output]
+    list $code [llength $failures] [regexp {^gain_vs_ac_db: not measured: no table \S+/ved_step.ac.dat$} [lindex $failures 0]] \
+        [dict exists [figures_of $output] rise_mv] [dict exists [figures_of $output] downswing_m25_v]
+} -result {1 1 1 1 1}
+
+# A tone_step bench in three tables. ADC run, at 20 ps steps from start to adc_stop (s): each output starts at its operating point
+# (final), is pulled to VSS at 0 ns and closes in on final + first from 10 mV above it between 20 and
+# 200 ns. It is then pulled to the other channel's level and closes in on final + second from 5 mV above
+# it between 220 and 380 ns. Tone run, at 5 ps steps from the operating point: the tone's level is 0
+# until 10 ns, 0.1 until 25 ns and 1 until stop (s). RFIN carries 30 mV times the level. RFOUT swings by gain times RFIN at
+# the tenth and by swing (V) at the full tone, with an extra dip of 50 mV over 1 ns at dip (s). Ved
+# rises by rise (V) times the level squared, with 1 mV of ripple times the level, and Vcs by 1 mV times
+# the level. With the full tone M2's gate falls from 1.15 to 1.14 V and its threshold from 0.50 to
+# 0.45 V, and the follower swings by 100 uA around 120 uA. 10 mV of the full tone reaches the board's
+# resistive part (-30 dBm), with a quadrature current in its reactive part. AC run: a purely real gain
+# of ac_gain.
 proc write_tone_run {folder args} {
-    set options [dict merge {vcs {0.400 -2e-3 0.5e-3} ved {0.370 -0.3e-3 0.8e-3} rise 0.030 swing 0.2
-        dip 410e-9 stop 27500 start 0 sign 1.0} $args]
+    set options [dict merge {vcs {0.400 -2e-3 0.5e-3} ved {0.370 -0.3e-3 0.8e-3} start 0.0
+        adc_stop 400e-9 gain 8.0 ac_gain 7.5 rise 0.030 swing 0.2 dip 35e-9 stop 175e-9 sign 1.0} $args]
     file mkdir $folder
-    set w [expr {2 * acos(-1) * 2.44e9}]
+
+    # ADC track phases
     set rows {}
-    for {set k [dict get $options start]} {$k <= [dict get $options stop]} {incr k} {
-        set t [expr {$k * 20e-12}]
-        set tone [expr {$k > 20000}]
+    set first_step [expr {round([dict get $options start] / 20e-12)}]
+    set last_step [expr {round([dict get $options adc_stop] / 20e-12)}]
+    for {set k $first_step} {$k <= $last_step} {incr k} {
         set levels {}
-        foreach name {vcs ved} other {ved vcs} {
+        foreach name {ved vcs} other {vcs ved} {
             lassign [dict get $options $name] final first second
             set from [lindex [dict get $options $other] 0]
             if {$k == 0} {
@@ -440,47 +526,69 @@ proc write_tone_run {folder args} {
                 set level [expr {$final + $first + 0.01 * (10000 - $k) / 9000.0}]
             } elseif {$k <= 11000} {
                 set level [expr {$from + ($final + $second + 0.005 - $from) * ($k - 10000) / 1000.0}]
-            } elseif {$k <= 20000} {
-                set level [expr {$final + $second + 0.005 * max(0.0, 19000 - $k) / 8000.0}]
             } else {
-                set level [expr {$final + $second}]
+                set level [expr {$final + $second + 0.005 * max(0.0, 19000 - $k) / 8000.0}]
             }
             lappend levels $level
         }
-        lassign $levels vcs ved
-        if {$tone} {
-            set vcs [expr {$vcs + 0.001}]
-            set ved [expr {$ved + [dict get $options rise] + 0.001 * sin($w * $t)}]
-        }
-        set board [expr {$tone ? 0.01 * sin($w * $t + 0.3) : 0.0}]
-        set current [expr {$tone ? [dict get $options sign] * ($board / 50.0 + 0.01 / 40.0 * cos($w * $t + 0.3)) : 0.0}]
-        set rfout [expr {1.09 - ($tone ? [dict get $options swing] * sin($w * $t) : 0.0)}]
+        lappend rows [list [expr {$k * 20e-12}] {*}$levels]
+    }
+    write_table $folder/tone_step.adc.dat {time v(ved) v(vcs)} $rows
+
+    # tone run
+    set w [expr {2 * acos(-1) * 2.44e9}]
+    set rows {}
+    set last_step [expr {round([dict get $options stop] / 5e-12)}]
+    for {set k 0} {$k <= $last_step} {incr k} {
+        set t [expr {$k * 5e-12}]
+        set level [expr {$k <= 2000 ? 0.0 : ($k <= 5000 ? 0.1 : 1.0)}]
+        set sine [expr {sin($w * $t)}]
+        set ved [expr {[lindex [dict get $options ved] 0] + [dict get $options rise] * $level ** 2 + 0.001 * $level * $sine}]
+        set vcs [expr {[lindex [dict get $options vcs] 0] + 0.001 * $level}]
+        set rfin [expr {0.03 * $level * $sine}]
+        set swing [expr {$level == 1.0 ? [dict get $options swing] : 0.03 * $level * [dict get $options gain]}]
+        set rfout [expr {1.09 - $swing * $sine}]
         if {abs($t - [dict get $options dip]) < 0.5e-9} {
             set rfout [expr {$rfout - 0.05}]
         }
-        set threshold [expr {$tone ? 0.45 : 0.50}]
-        set follower [expr {120e-6 + ($tone ? 100e-6 * sin($w * $t) : 0.0)}]
-        lappend rows [list $t $ved $vcs $board $current $rfout 1.2 $threshold $follower]
+        set board [expr {0.01 * $level * sin($w * $t + 0.3)}]
+        set current [expr {[dict get $options sign] * ($board / 50.0 + 0.01 * $level / 40.0 * cos($w * $t + 0.3))}]
+        set gate [expr {$level == 1.0 ? 1.14 : 1.15}]
+        set threshold [expr {$level == 1.0 ? 0.45 : 0.50}]
+        set follower [expr {120e-6 + 100e-6 * $level * $sine}]
+        lappend rows [list $t $ved $vcs $rfin $board $current $rfout $gate $threshold $follower]
     }
-    write_table $folder/tone_step.tran.dat {time v(ved) v(vcs) v(board) i(vsource) v(rfout) v(vdd) m2_vth follower_ids} $rows
+    write_table $folder/tone_step.tran.dat \
+        {time v(ved) v(vcs) v(rfin) v(board) i(vsource) v(rfout) m2_gate m2_vth follower_ids} $rows
+
+    write_ac_point $folder/tone_step.ac.dat {0.5 0.0} [list [expr {-0.5 * [dict get $options ac_gain]}] 0.0]
 }
 
-proc figures_of {output} {
-    set figures [dict create]
-    foreach {-> name value} [regexp -all -inline {(\w+) = ([-0-9.]+)} $output] {
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-test post-tone-step {settling, tone rise, sensor levels and emission from a tone step} -body {
+test post-tone-step {settling, gain against AC, tone rise, sensor levels and emission from a tone step} -body {
     write_tone_run $scratch/tone_step
     lassign [run_post tone_step $scratch/tone_step] code output
     set figures [figures_of $output]
-    list $code [dict get $figures settle_vcs_mv] [dict get $figures settle_ved_mv] \
+    list $code [dict get $figures settle_vcs_mv] [dict get $figures settle_ved_mv] [dict get $figures gain_vs_ac_db] \
         [near [dict get $figures tone_rise_mv] 30.0 0.01] [dict get $figures ved_off_v] \
         [dict get $figures vcs_off_v] [dict get $figures vcs_on_v] [near [dict get $figures emission_dbm] -30.0 0.05]
-} -result {0 2.000 0.800 1 0.37080 0.40050 0.40150 1}
+} -result {0 2.000 0.800 0.561 1 0.37000 0.40000 0.40100 1}
+
+test post-tone-step-ac-higher {an AC gain above the transient one reads a negative difference} -body {
+    write_tone_run $scratch/tone_ac_higher gain 7.5 ac_gain 8.0
+    lassign [run_post tone_step $scratch/tone_ac_higher] code output
+    list $code [dict get [figures_of $output] gain_vs_ac_db]
+} -result {0 -0.561}
+
+test post-tone-step-ac-missing {a run without its AC table fails the gain against AC alone} -body {
+    set folder $scratch/tone_no_ac
+    write_tone_run $folder
+    file delete $folder/tone_step.ac.dat
+    lassign [run_post tone_step $folder] code output
+    set failures [failures_of $output]
+    set figures [figures_of $output]
+    list $code [llength $failures] [regexp {^gain_vs_ac_db: not measured: no table \S+/tone_step.ac.dat$} [lindex $failures 0]] \
+        [dict exists $figures settle_ved_mv] [dict exists $figures tone_rise_mv] [dict exists $figures follower_margin_pct]
+} -result {1 1 1 1 1 1}
 
 test post-tone-step-settle-order {the worse track phase is taken, whichever comes first and whatever its sign} -body {
     write_tone_run $scratch/tone_settle vcs {0.400 0.6e-3 -1.5e-3} ved {0.370 1.2e-3 0.2e-3}
@@ -488,25 +596,26 @@ test post-tone-step-settle-order {the worse track phase is taken, whichever come
     list [dict get $figures settle_vcs_mv] [dict get $figures settle_ved_mv]
 } -result {1.500 1.200}
 
-test post-tone-step-settle-start {a run that does not start at its operating point reads no settling} -body {
-    write_tone_run $scratch/tone_late start 1
+test post-tone-step-settle-start {an ADC run that does not start at its operating point reads no settling} -body {
+    write_tone_run $scratch/tone_late start 20e-12
     lassign [run_post tone_step $scratch/tone_late] code output
-    list $code [regexp {settle_vcs_mv =} $output] [regexp {settle_vcs_mv: not measured: the run starts at 2.0+e-11 s} $output]
-} -result {1 0 1}
+    list $code [regexp {settle_vcs_mv =} $output] [regexp {settle_vcs_mv: not measured: the run starts at 2.0+e-11 s} $output] \
+        [regexp {gain_vs_ac_db =} $output]
+} -result {1 0 1 1}
 
-test post-tone-step-margins {M2's margin against its tone-off threshold, the follower's least current} -body {
+test post-tone-step-margins {M2's margin against its tone-off gate and threshold, the follower's least current} -body {
     write_tone_run $scratch/tone_margins
     set figures [figures_of [lindex [run_post tone_step $scratch/tone_margins] 1]]
-    list [near [dict get $figures m2_margin_v] 0.14 0.0005] [near [dict get $figures follower_margin_pct] [expr {100 / 6.0}] 0.05]
+    list [near [dict get $figures m2_margin_v] 0.19 0.0005] [near [dict get $figures follower_margin_pct] [expr {100 / 6.0}] 0.05]
 } -result {1 1}
 
 test post-tone-step-trough-late {a trough late in the tone counts as one early} -body {
-    write_tone_run $scratch/tone_late_dip dip 540e-9
-    near [dict get [figures_of [lindex [run_post tone_step $scratch/tone_late_dip] 1]] m2_margin_v] 0.14 0.0005
+    write_tone_run $scratch/tone_late_dip dip 165e-9
+    near [dict get [figures_of [lindex [run_post tone_step $scratch/tone_late_dip] 1]] m2_margin_v] 0.19 0.0005
 } -result 1
 
 test post-tone-step-overdriven {RFOUT below M2's edge reads a negative margin} -body {
-    write_tone_run $scratch/tone_overdriven swing 0.4 dip 0
+    write_tone_run $scratch/tone_overdriven swing 0.45 dip 0
     near [dict get [figures_of [lindex [run_post tone_step $scratch/tone_overdriven] 1]] m2_margin_v] -0.01 0.0005
 } -result 1
 
@@ -522,11 +631,19 @@ test post-tone-step-reversed-current {power flowing into the circuit from the bo
     list $code [regexp {emission_dbm =} $output] [regexp {m2_margin_v =} $output]
 } -result {1 0 1}
 
-test post-tone-step-short {a run that stops before the tone segment ends fails} -body {
-    write_tone_run $scratch/tone_short stop 25000
+test post-tone-step-short {a tone run that stops before the tone segment ends fails} -body {
+    write_tone_run $scratch/tone_short stop 170e-9
     lassign [run_post tone_step $scratch/tone_short] code output
-    list $code [regexp {tone_rise_mv =} $output] [regexp {m2_margin_v =} $output] [regexp {settle_ved_mv =} $output]
-} -result {1 0 0 1}
+    list $code [regexp {tone_rise_mv =} $output] [regexp {m2_margin_v =} $output] [regexp {gain_vs_ac_db =} $output] \
+        [regexp {settle_ved_mv =} $output]
+} -result {1 0 0 1 1}
+
+test post-tone-step-short-adc {an ADC run that stops before its second track phase ends fails the settling} -body {
+    write_tone_run $scratch/tone_short_adc adc_stop 390e-9
+    lassign [run_post tone_step $scratch/tone_short_adc] code output
+    list $code [regexp {settle_ved_mv =} $output] [regexp {settle_ved_mv: not measured: the run does not reach 400e-9 s} $output] \
+        [regexp {tone_rise_mv =} $output]
+} -result {1 0 1 1}
 
 test post-tone-step-no-probe {a run without the device probes fails those margins} -body {
     set folder $scratch/tone_no_probe
@@ -539,15 +656,25 @@ test post-tone-step-no-probe {a run without the device probes fails those margin
     list $code [regexp {m2_margin_v =} $output] [regexp {follower_margin_pct =} $output] [regexp {tone_rise_mv =} $output]
 } -result {1 0 0 1}
 
-test post-tone-step-garbled {a garbled table fails every figure} -body {
+test post-tone-step-garbled {a garbled tone run fails every figure read from it} -body {
     set folder $scratch/tone_garbled
     write_tone_run $folder
     set channel [open $folder/tone_step.tran.dat a]
-    puts $channel " 5.5001e-07 0.4 0.4x 0 0 1.09 1.2 0.5 1e-4"
+    puts $channel " 1.7501e-07 0.4 0.4x 0.6 0 0 1.09 1.15 0.5 1e-4"
     close $channel
     lassign [run_post tone_step $folder] code output
-    list $code [regexp { = } $output]
-} -result {1 0}
+    list $code [dict keys [figures_of $output]] [regexp {tone_step: table \S+: '0.4x' under v\(vcs\) is no number} $output]
+} -result {1 {settle_vcs_mv settle_ved_mv} 1}
+
+test post-tone-step-adc-garbled {a garbled ADC run fails the settling} -body {
+    set folder $scratch/tone_adc_garbled
+    write_tone_run $folder
+    set channel [open $folder/tone_step.adc.dat a]
+    puts $channel " 4.0001e-07 0.37x 0.4"
+    close $channel
+    lassign [run_post tone_step $folder] code output
+    list $code [regexp {settle_v\w+_mv =} $output] [regexp {'0.37x' under v\(ved\) is no number} $output]
+} -result {1 0 1}
 
 # Vcs over 21 even steps of the LNA current from 3 to 9 mA, with a bow of c at the ends: the error is
 # c (1 - 7.7 / 21) over the line's span of 0.4 V, as in line-bowed.

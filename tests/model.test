@@ -198,6 +198,85 @@ test worst-ragged {lists of unequal length fail} -body {
     model::worst_error {-40 -30} {1 1} {1} -30
 } -returnCodes error -match glob -result {*levels against*}
 
+# FITTED AND JUDGED LEVELS
+
+set nine {-40 -35 -30 -27 -24 -21 -18 -15 -12}
+
+test parts-known {alternate levels from the first are fitted, those between judged, none above the limit} -body {
+    model::level_parts $nine -16.2
+} -result {fit judged fit judged fit judged fit above above}
+
+test parts-on-limit {a level on the limit counts} -body {
+    list [model::level_parts $nine -15] [model::level_parts $nine -12]
+} -result {{fit judged fit judged fit judged fit judged above} {fit judged fit judged fit judged fit judged fit}}
+
+test parts-few {three alternate levels below the limit are too few for the law} -body {
+    model::level_parts $nine -19
+} -returnCodes error -result {3 alternate levels at or below -19 dBm, too few for the compression law}
+
+test parts-none {a limit below every level fails} -body {
+    model::level_parts $nine -50
+} -returnCodes error -match glob -result {0 alternate levels*}
+
+test pick-known {the values of one part, in order} -body {
+    set parts {fit judged fit judged fit above}
+    list [model::pick $parts fit {1 2 3 4 5 6}] [model::pick $parts judged {1 2 3 4 5 6}] [model::pick $parts none {1 2 3 4 5 6}]
+} -result {{1 3 5} {2 4} {}}
+
+test pick-ragged {parts and values of unequal length fail} -body {
+    model::pick {fit judged} fit {1 2 3}
+} -returnCodes error -result {2 parts against 3 values}
+
+# WORST SIGNED
+
+test signed-known {the largest magnitude keeps its sign, in either order} -body {
+    list [model::worst_signed {0.2 -0.5 0.3}] [model::worst_signed {0.3 -0.5 0.2}] \
+        [model::worst_signed {-0.2 0.5 -0.3}] [model::worst_signed {-0.3 0.5 -0.2}]
+} -result {-0.5 -0.5 0.5 0.5}
+
+test signed-ends {the worst first or last} -body {
+    list [model::worst_signed {-0.9 0.1 0.4}] [model::worst_signed {0.1 0.4 -0.9}]
+} -result {-0.9 -0.9}
+
+test signed-empty {no value fails} -body {
+    model::worst_signed {}
+} -returnCodes error -result {no value to take the worst of}
+
+test signed-garbled {a value that is no number fails} -body {
+    list [catch {model::worst_signed {0.1 nan? 0.2}} first] $first [catch {model::worst_signed {0.1 nan 0.2}} second] $second
+} -result {1 {'nan?' is no number} 1 {'nan' is no number}}
+
+test finite-known {NaN and Inf are no finite numbers} -body {
+    lmap value {0.25 -1e-300 nan -nan Inf -inf 1e400 x {}} {model::finite $value}
+} -result {1 1 0 0 0 0 0 0 0}
+
+test pct-known {the worst error in % of the reference, with its sign} -body {
+    set reference {tone_rise_mv 20.0 vcs_off_v 0.400 vcs_on_v 0.410}
+    set high {tone_rise_mv 22.0 vcs_off_v 0.404 vcs_on_v 0.410}
+    set low {tone_rise_mv 19.0 vcs_off_v 0.360 vcs_on_v 0.410}
+    list [near [model::worst_pct $high $reference {tone_rise_mv vcs_off_v vcs_on_v}] 10.0 1e-9] \
+        [near [model::worst_pct $low $reference {tone_rise_mv vcs_off_v vcs_on_v}] -10.0 1e-9]
+} -result {1 1}
+
+test pct-order {the worst read alike in either order of the names} -body {
+    set reference {a 0.5 b 20.0}
+    set candidate {a 0.6 b 19.0}
+    list [near [model::worst_pct $candidate $reference {a b}] 20.0 1e-9] [near [model::worst_pct $candidate $reference {b a}] 20.0 1e-9]
+} -result {1 1}
+
+test pct-negative-reference {a negative reference gives the sign of the candidate's offset} -body {
+    near [model::worst_pct {a -0.3} {a -0.2} {a}] -50.0 1e-9
+} -result 1
+
+test pct-zero {a reference of zero fails} -body {
+    model::worst_pct {a 0.1} {a 0.0} {a}
+} -returnCodes error -result {the reference's a is 0, no base for a percentage}
+
+test pct-missing {a figure missing on either side fails} -body {
+    list [catch {model::worst_pct {a 0.1} {a 0.1 b 0.2} {a b}} first] $first \
+        [catch {model::worst_pct {a 0.1 b 0.2} {b 0.2} {a b}} second] $second
+} -result {1 {no b to compare} 1 {no a to compare}}
+
 # TWO TONES
 
 # The envelope 2A cos through a law given as a lambda of x that returns {in-phase quadrature}.
@@ -297,7 +376,7 @@ test am-pm-no-tone {a zero tone amplitude fails} -body {
 
 # TRANSISTOR TWO-TONE
 
-# RFOUT with two tones at 2.43 and 2.45 GHz and products at 2.41 and 2.47 GHz, from 100 to 300 ns
+# RFOUT with two tones at 2.43 and 2.45 GHz and products at 2.41 and 2.47 GHz, from 115 to 315 ns
 # at 20 ps. The products may change halfway through.
 proc write_pair_run {path tones products {late_products ""}} {
     if {$late_products eq ""} {
@@ -305,9 +384,9 @@ proc write_pair_run {path tones products {late_products ""}} {
     }
     lassign $tones low high
     set rows {}
-    for {set k 5000} {$k <= 15000} {incr k} {
+    for {set k 5750} {$k <= 15750} {incr k} {
         set t [expr {$k * 20e-12}]
-        lassign [expr {$t < 200e-9 ? $products : $late_products}] lower upper
+        lassign [expr {$t < 215e-9 ? $products : $late_products}] lower upper
         set value [expr {1.09 + $low * sin(2 * acos(-1) * 2.43e9 * $t) + $high * cos(2 * acos(-1) * 2.45e9 * $t + 0.3) \
             + $lower * sin(2 * acos(-1) * 2.41e9 * $t + 1.1) + $upper * cos(2 * acos(-1) * 2.47e9 * $t)}]
         lappend rows [list $t $value]
@@ -317,20 +396,20 @@ proc write_pair_run {path tones products {late_products ""}} {
 
 test pair-lines {the four lines of a synthetic two-tone} -body {
     write_pair_run $scratch/pair.dat {0.3 0.29} {0.009 0.0087}
-    lmap line [model::tone_lines [measure::read_table $scratch/pair.dat] 100e-9 300e-9] {format %.5f $line}
+    lmap line [model::tone_lines [measure::read_table $scratch/pair.dat] 115e-9 315e-9] {format %.5f $line}
 } -result {0.00900 0.30000 0.29000 0.00870}
 
 # 31 dB between tone and product at -25 dBm per tone puts the intercept at -9.5 dBm.
 test pair-intercept {the intercept of a known two-tone} -body {
     set product [expr {0.3 / 10 ** (31.0 / 20.0)}]
     write_pair_run $scratch/pair.dat {0.3 0.3} [list $product $product]
-    near [model::tone_intercept_dbm -25.0 [model::tone_lines [measure::read_table $scratch/pair.dat] 100e-9 300e-9]] -9.5 1e-3
+    near [model::tone_intercept_dbm -25.0 [model::tone_lines [measure::read_table $scratch/pair.dat] 115e-9 315e-9]] -9.5 1e-3
 } -result 1
 
 test pair-double {a product twice as large lowers the intercept by 3 dB} -body {
     set product [expr {2.0 * 0.3 / 10 ** (31.0 / 20.0)}]
     write_pair_run $scratch/pair.dat {0.3 0.3} [list $product $product]
-    near [model::tone_intercept_dbm -25.0 [model::tone_lines [measure::read_table $scratch/pair.dat] 100e-9 300e-9]] -12.51 0.01
+    near [model::tone_intercept_dbm -25.0 [model::tone_lines [measure::read_table $scratch/pair.dat] 115e-9 315e-9]] -12.51 0.01
 } -result 1
 
 test pair-worst-side {the worse side counts, whichever it is} -body {
@@ -374,7 +453,7 @@ test pair-garbled {a bad line in the run fails} -body {
     file mkdir $scratch/garbled
     write_pair_run $scratch/garbled/two_tone.tran.dat {0.3 0.3} {0.009 0.009}
     set channel [open $scratch/garbled/two_tone.tran.dat a]
-    puts $channel " 3.0002e-07 1.1e+00x"
+    puts $channel " 3.1502e-07 1.1e+00x"
     close $channel
     model::transistor_iip3 $scratch/garbled
 } -returnCodes error -match glob -result {*is no number}
@@ -487,6 +566,70 @@ test level-short {a run that stopped early fails} -body {
     model::level_figures [measure::read_table $scratch/short.dat] [expr {40 / 2.44e9}]
 } -returnCodes error -match glob -result {*does not cover*}
 
+# TRANSIENT AGAINST AC
+
+# One AC point at 2.44 GHz with RFOUT the given dB above RFIN, turned by a phase.
+proc write_ac_point {path gain_db} {
+    set magnitude [expr {0.3 * 10 ** ($gain_db / 20.0)}]
+    write_table $path {frequency v(rfin) v(rfin) v(rfout) v(rfout)} \
+        [list [list 2.44e9 0.3 0.0 [expr {$magnitude * cos(2.1)}] [expr {$magnitude * sin(2.1)}]]]
+}
+
+# The two-tone run from 0 at 20 ps: one tone with RFOUT five times RFIN up to 15 ns, then twice that.
+proc write_small_signal_run {path} {
+    set w [expr {2 * acos(-1) * 2.44e9}]
+    set rows {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 20e-12}]
+        set ratio [expr {$t <= 15e-9 ? 5.0 : 10.0}]
+        lappend rows [list $t [expr {0.6 + 0.01 * sin($w * $t)}] [expr {1.1 + $ratio * 0.01 * sin($w * $t + 0.4)}]]
+    }
+    write_table $path {time v(rfin) v(rfout)} $rows
+}
+
+proc against_ac_runs {name level_db pair_db} {
+    global scratch
+    file mkdir $scratch/$name/level $scratch/$name/pair
+    write_level_run $scratch/$name/level/model_level.tran.dat
+    write_ac_point $scratch/$name/level/model_level.ac.dat $level_db
+    write_small_signal_run $scratch/$name/pair/two_tone.tran.dat
+    write_ac_point $scratch/$name/pair/two_tone.ac.dat $pair_db
+    list $scratch/$name/level [expr {40 / 2.44e9}] $scratch/$name/pair
+}
+
+# The level run's gain is 20 log 7 = 16.902 dB, the two-tone's small-signal segment's 20 log 5 = 13.979 dB.
+test against-ac-known {each transient gain less its own AC gain, and the worst with its sign} -body {
+    set figures [model::gains_vs_ac {*}[against_ac_runs known 16.5 14.5] 0.3]
+    list [near [dict get $figures level_gain_vs_ac_db] [expr {20 * log10(7) - 16.5}] 2e-3] \
+        [near [dict get $figures two_tone_gain_vs_ac_db] [expr {20 * log10(5) - 14.5}] 2e-3] \
+        [dict get $figures tone_gain_vs_ac_db] \
+        [expr {[dict get $figures gain_vs_ac_db] == [dict get $figures two_tone_gain_vs_ac_db]}]
+} -result {1 1 0.3 1}
+
+test against-ac-worst {the worst is taken over all three, whichever it is} -body {
+    set runs [against_ac_runs worst 17.3 14.0]
+    list [format %.3f [dict get [model::gains_vs_ac {*}$runs 0.1] gain_vs_ac_db]] \
+        [dict get [model::gains_vs_ac {*}$runs -0.9] gain_vs_ac_db] [dict get [model::gains_vs_ac {*}$runs 0.9] gain_vs_ac_db]
+} -result {-0.398 -0.9 0.9}
+
+test against-ac-missing {a run without its AC table fails} -body {
+    set runs [against_ac_runs missing 16.5 14.5]
+    file delete $scratch/missing/pair/two_tone.ac.dat
+    model::gains_vs_ac {*}$runs 0.3
+} -returnCodes error -match glob -result {no table */two_tone.ac.dat}
+
+test against-ac-garbled {a garbled AC table fails} -body {
+    set runs [against_ac_runs garbled 16.5 14.5]
+    write_file $scratch/garbled/level/model_level.ac.dat " frequency v(rfin) v(rfin) v(rfout) v(rfout)\n 2.44e9 0.3 0.0 1.2 x\n"
+    model::gains_vs_ac {*}$runs 0.3
+} -returnCodes error -match glob -result {*'x' under v(rfout).im is no number}
+
+test against-ac-no-point {an AC table without 2.44 GHz fails} -body {
+    set runs [against_ac_runs off_tone 16.5 14.5]
+    write_table $scratch/off_tone/pair/two_tone.ac.dat {frequency v(rfin) v(rfin) v(rfout) v(rfout)} {{2.4e9 0.3 0.0 1.2 0.0}}
+    model::gains_vs_ac {*}$runs 0.3
+} -returnCodes error -match glob -result {the sweep has no point at*}
+
 test log-errors {a stopped transient voids the run, a clean log does not} -body {
     list [llength [model::log_errors "Note: ok\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-09\n"]] \
         [llength [model::log_errors "Note: No compatibility mode selected!\nNo. of Data Rows : 3279\n"]]
@@ -535,11 +678,24 @@ test tone-figures-twice {a figure printed twice fails} -body {
     model::tone_figures "tone_rise_mv = 20\ntone_rise_mv = 21\n" {tone_rise_mv}
 } -returnCodes error -result {tone_rise_mv is printed twice}
 
+test tone-figures-bench {the bench asks tone_step for its AC gain and Vcs as well} -body {
+    set printed ""
+    foreach name $model::tone_figures {
+        append printed "$name = 0.1\n"
+    }
+    list [dict size [model::tone_figures $printed $model::tone_figures]] \
+        [catch {model::tone_figures [string map {"gain_vs_ac_db = 0.1\n" ""} $printed] $model::tone_figures} message] $message
+} -result {8 1 {tone_step printed no gain_vs_ac_db}}
+
 test tone-least {the least of each margin, in either order of the runs} -body {
     set first {m2_margin_v 0.120 follower_margin_pct 8.0}
     set second {m2_margin_v -0.015 follower_margin_pct 30.0}
     list [model::least_margins [list $first $second]] [model::least_margins [list $second $first]]
 } -result {{m2_margin_v -0.015 follower_margin_pct 8.0} {m2_margin_v -0.015 follower_margin_pct 8.0}}
+
+test tone-least-one {one run gives its own margins} -body {
+    model::least_margins {{settle_vcs_mv 0.1 m2_margin_v 0.031 follower_margin_pct 12.5}}
+} -result {m2_margin_v 0.031 follower_margin_pct 12.5}
 
 test tone-least-none {no worst-case run fails} -body {
     model::least_margins {}
@@ -548,6 +704,11 @@ test tone-least-none {no worst-case run fails} -body {
 test fill-unset {a deck with a value left unset fails} -body {
     model::fill ".param a=\$SOURCE_EMF b=\$TONE_EMF\n" {SOURCE_EMF 0.02}
 } -returnCodes error -result {the deck leaves $TONE_EMF unset}
+
+test fill-control {the control language's own variables stay, a capital one left unset fails} -body {
+    list [model::fill "if \$adc_settling\n.param a=\$SOURCE_EMF\n" {SOURCE_EMF 0.02}] \
+        [catch {model::fill "if \$adc_settling\n.param a=\$SOURCE_EMF b=\$TONE_EMF2\n" {SOURCE_EMF 0.02}} message] $message
+} -result [list "if \$adc_settling\n.param a=0.02\n" 1 {the deck leaves $TONE_EMF2 unset}]
 
 test fill-set {every value is filled in} -body {
     model::fill ".include \$SIGNOFF_HEADER\n.param a=\$SOURCE_EMF\n" {SIGNOFF_HEADER /h.spice SOURCE_EMF 0.02}
@@ -562,7 +723,7 @@ test icarus-sweep {the model's gain and envelope agree with the law in Tcl} -con
         I_PER_IREF 8.77 I_OFFSET 7.8e-4 I_RF 0.0089 VCS_SLOPE 66.6 VCS_OFFSET 0.002 TAU_CS_NS 50 \
         VED_ZERO 0.375 VED_SLOPE 0.48 VED_KNEE 0.16 TAU_ED_NS 23]
     model::write_parameters $folder $parameters
-    lassign [model::run_model $folder {-40 -15} 0.046] gains envelope
+    lassign [model::run_model $folder {-40 -15} 0.046 0.25] gains envelope
     set expected [lmap power {-40 -15} {
         set rfin [expr {1.31 * [model::source_emf $power]}]
         expr {20 * log10([model::rapp $rfin 16.8 1.09 2.2] / $rfin)}
@@ -573,6 +734,51 @@ test icarus-sweep {the model's gain and envelope agree with the law in Tcl} -con
         [near $fundamental $tcl_fundamental 1e-9] [near $product $tcl_product 1e-9] \
         [llength [split [string trim [runs::read_file $folder/params.txt]] \n]]
 } -result {1 1 1 1 16}
+
+test icarus-tone {the model's tone step agrees with the laws in Tcl} -constraints iverilog -body {
+    set folder $scratch/icarus_tone
+    file mkdir $folder
+    model::write_parameters $folder [dict create H_SOURCE 1.31 H_TONE 0.082 GAIN_DB 16.8 OUT_SAT 1.09 SHARPNESS 2.2 \
+        AM_PM 12.0 I_PER_IREF 8.77 I_OFFSET 7.8e-4 I_RF 0.5 VCS_SLOPE 66.6 VCS_OFFSET 0.002 TAU_CS_NS 50 \
+        VED_ZERO 0.375 VED_SLOPE 0.48 VED_KNEE 0.16 TAU_ED_NS 23]
+    set step [lindex [model::run_model $folder {-40 -15} 0.046 0.25] 2]
+    set rfin [expr {0.082 * 0.25}]
+    set vcs_off [expr {66.6 * (8.77 * 600e-6 + 7.8e-4) + 0.002}]
+    set vcs_on [expr {66.6 * (8.77 * 600e-6 + 7.8e-4 + 0.5 * $rfin * $rfin) + 0.002}]
+    set rise [expr {1e3 * ([model::detector [model::rapp $rfin 16.8 1.09 2.2] 0.375 0.48 0.16] - 0.375)}]
+    list [near [dict get $step vcs_off_v] $vcs_off 1e-8] [near [dict get $step vcs_on_v] $vcs_on 1e-8] \
+        [near [dict get $step ved_off_v] 0.375 1e-8] [near [dict get $step tone_rise_mv] $rise 1e-5] [expr {$rise > 20.0}]
+} -result {1 1 1 1 1}
+
+test model-tone-known {the tone step's states and the rise of Ved} -body {
+    write_file $scratch/model_tone.txt "tone_emf vcs ved\n0.000000000e+00 0.4044 0.3750\n2.500000000e-01 0.4047 0.4008\n"
+    set step [model::model_tone $scratch/model_tone.txt 0.25]
+    list [dict get $step vcs_off_v] [dict get $step vcs_on_v] [dict get $step ved_off_v] [near [dict get $step tone_rise_mv] 25.8 1e-9]
+} -result {0.4044 0.4047 0.3750 1}
+
+test model-tone-missing {a missing tone step fails} -body {
+    model::model_tone $scratch/none/model_tone.txt 0.25
+} -returnCodes error -match glob -result {no table *}
+
+test model-tone-garbled {a garbled tone step fails} -body {
+    write_file $scratch/model_tone.txt "tone_emf vcs ved\n0.0 0.4044 0.3750\n0.25 0.4047 0.40x\n"
+    model::model_tone $scratch/model_tone.txt 0.25
+} -returnCodes error -match glob -result {*'0.40x' under ved is no number}
+
+test model-tone-nan {a state that is no finite number fails} -body {
+    write_file $scratch/model_tone.txt "tone_emf vcs ved\n0.0 0.4044 0.3750\n0.25 -nan 0.4008\n"
+    model::model_tone $scratch/model_tone.txt 0.25
+} -returnCodes error -match glob -result {the model's tone step in * holds '-nan'}
+
+test model-tone-short {a tone step without its tone-on state fails} -body {
+    write_file $scratch/model_tone.txt "tone_emf vcs ved\n0.0 0.4044 0.3750\n"
+    model::model_tone $scratch/model_tone.txt 0.25
+} -returnCodes error -match glob -result {the model's tone step in * is not one from 0 to 0.25 V}
+
+test model-tone-other {a tone step to another EMF fails} -body {
+    write_file $scratch/model_tone.txt "tone_emf vcs ved\n0.0 0.4044 0.3750\n0.125 0.4047 0.3900\n"
+    model::model_tone $scratch/model_tone.txt 0.25
+} -returnCodes error -match glob -result {the model's tone step in * is not one from 0 to 0.25 V}
 
 file delete -force $scratch
 file delete -force [tcltest::temporaryDirectory]
