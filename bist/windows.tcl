@@ -295,7 +295,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$step eq "all"} {
         set commands [windows::run $run_sets $cores]
     } else {
-        set commands [lmap set $run_sets {join [windows::command $set ""]}]
+        # the folders read are those that these commands write
+        set commands [lmap set $run_sets {join [windows::command $set $cores]}]
     }
     if {[catch {
         set sets [dict create]

@@ -261,23 +261,30 @@ proc model::input_p1db {powers gains} {
 }
 
 # Each level's part in the amplitude law: up to the limit, alternate levels from the first are
-# fitted and those between judged; the levels above the limit are neither.
+# fitted and those between judged, and the highest level at or below the limit is always fitted,
+# so that every judged level lies between two fitted ones and none is judged on the law's
+# extrapolation. The levels above the limit are neither.
 proc model::level_parts {powers limit} {
     set parts {}
     set index 0
+    set highest -1
     foreach power $powers {
         if {$power > $limit} {
             lappend parts above
-        } elseif {$index % 2 == 0} {
-            lappend parts fit
         } else {
-            lappend parts judged
+            lappend parts [expr {$index % 2 == 0 ? "fit" : "judged"}]
+            if {$highest < 0 || $power > [lindex $powers $highest]} {
+                set highest $index
+            }
         }
         incr index
     }
+    if {$highest >= 0} {
+        lset parts $highest fit
+    }
     set fitted [llength [lsearch -all -exact $parts fit]]
     if {$fitted < 4} {
-        error "$fitted alternate levels at or below $limit dBm, too few for the compression law"
+        error "$fitted fitted levels at or below $limit dBm, too few for the compression law"
     }
     return $parts
 }

@@ -3,7 +3,7 @@ namespace eval bist_tb {
     variable sources {model/crestsense_model.sv rtl/bist_ctrl.sv rtl/bist_tb.sv}
     variable end_line "bist_tb: end of run"
     # cases that fail and stay in as listed misses, with the reason
-    variable detuned_reason "the tone is cut to 30 fF of Cinj so that its worst case keeps M2 saturated, and the windows hold every healthy part with the worst tone level, the 2:1 board at eight phases and mismatch stacked on the worst crossing, so the least tone rise is 6.4 mV, one code after the guard band; 10 dB less gain leaves more than that at every corner"
+    variable detuned_reason "the tone is cut to 30 fF of Cinj so that its worst case keeps M2 saturated, and the windows hold every healthy part with the worst tone level, the 2:1 board at eight phases and mismatch stacked on the worst crossing, so the least tone rise is 7.2 mV, two codes after the guard band; 10 dB less gain leaves more than that at every corner"
     variable listed [dict create]
     foreach corner {tt slow_cold slow_hot fast_cold ss_fastpass_hot ss_fastpass_cold ff_lowsupply_hot ff_slowpass_hot fs_cold fs_hot sf_cold sf_hot} {
         dict set listed $corner/detuned $detuned_reason

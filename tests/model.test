@@ -206,17 +206,25 @@ test parts-known {alternate levels from the first are fitted, those between judg
     model::level_parts $nine -16.2
 } -result {fit judged fit judged fit judged fit above above}
 
-test parts-on-limit {a level on the limit counts} -body {
+test parts-on-limit {a level on the limit counts, and the highest level in range is fitted} -body {
     list [model::level_parts $nine -15] [model::level_parts $nine -12]
-} -result {{fit judged fit judged fit judged fit judged above} {fit judged fit judged fit judged fit judged fit}}
+} -result {{fit judged fit judged fit judged fit fit above} {fit judged fit judged fit judged fit judged fit}}
 
-test parts-few {three alternate levels below the limit are too few for the law} -body {
-    model::level_parts $nine -19
-} -returnCodes error -result {3 alternate levels at or below -19 dBm, too few for the compression law}
+test parts-top-fitted {with an even count in range the two highest are both fitted, so no level is judged above the fit} -body {
+    model::level_parts $nine -20
+} -result {fit judged fit judged fit fit above above above}
+
+test parts-unordered {the highest level is found by power, not by place} -body {
+    model::level_parts {-15 -40 -35 -30 -27 -24 -21 -18} -15
+} -result {fit judged fit judged fit judged fit judged}
+
+test parts-few {three fitted levels below the limit are too few for the law} -body {
+    model::level_parts $nine -26
+} -returnCodes error -result {3 fitted levels at or below -26 dBm, too few for the compression law}
 
 test parts-none {a limit below every level fails} -body {
     model::level_parts $nine -50
-} -returnCodes error -match glob -result {0 alternate levels*}
+} -returnCodes error -match glob -result {0 fitted levels*}
 
 test pick-known {the values of one part, in order} -body {
     set parts {fit judged fit judged fit above}

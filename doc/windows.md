@@ -14,30 +14,30 @@ the corners and crossings, and each ratio of the rise is applied to its smallest
 
 | Run | Vcs off (V) | Vcs on (V) | Tone rise (mV) | Ved off (V) |
 |---|---|---|---|---|
-| fast_cold | 0.3866 | 0.3872 | 24.22 | 0.3571 |
-| ff_lowsupply_hot | 0.4066 | 0.4069 | 19.42 | 0.3632 |
-| ff_slowpass_hot | 0.4828 | 0.4835 | 24.34 | 0.4287 |
-| fs_cold | 0.4000 | 0.4008 | 28.62 | 0.3697 |
-| fs_hot | 0.4411 | 0.4417 | 23.83 | 0.3937 |
-| sf_cold | 0.3827 | 0.3836 | 29.43 | 0.3650 |
-| sf_hot | 0.4167 | 0.4173 | 24.05 | 0.3883 |
-| slow_cold | 0.3921 | 0.3931 | 32.70 | 0.3713 |
-| slow_hot | 0.4219 | 0.4227 | 24.27 | 0.3989 |
-| ss_fastpass_cold | 0.3316 | 0.3322 | 23.57 | 0.3139 |
-| ss_fastpass_hot | 0.3555 | 0.3559 | 19.22 | 0.3377 |
-| tt | 0.4028 | 0.4035 | 28.23 | 0.3754 |
-| tt_tone_peak_0.2104 | 0.4028 | 0.4033 | 20.60 | 0.3754 |
-| tt_tone_peak_0.2971 | 0.4028 | 0.4038 | 38.15 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_0.0 | 0.4028 | 0.4032 | 15.91 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_135.0 | 0.4028 | 0.4042 | 48.63 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_180.0 | 0.4028 | 0.4041 | 45.58 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_225.0 | 0.4028 | 0.4037 | 34.25 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_270.0 | 0.4028 | 0.4033 | 20.93 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_315.0 | 0.4028 | 0.4031 | 13.31 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_45.0 | 0.4028 | 0.4035 | 27.37 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_90.0 | 0.4028 | 0.4039 | 41.02 | 0.3754 |
-| tt, schematic | 0.4028 | 0.4033 | 21.95 | 0.3754 |
-| tt, schematic, 30 mismatch samples | 0.38491 to 0.43207 | 0.38552 to 0.43259 | 21.352 to 22.995 | 0.35785 to 0.39360 |
+| fast_cold | 0.3786 | 0.3794 | 27.78 | 0.3571 |
+| ff_lowsupply_hot | 0.3969 | 0.3975 | 23.36 | 0.3632 |
+| ff_slowpass_hot | 0.4693 | 0.4701 | 30.68 | 0.4286 |
+| fs_cold | 0.3905 | 0.3915 | 34.23 | 0.3697 |
+| fs_hot | 0.4299 | 0.4309 | 30.02 | 0.3936 |
+| sf_cold | 0.3737 | 0.3747 | 35.12 | 0.3650 |
+| sf_hot | 0.4060 | 0.4067 | 29.12 | 0.3883 |
+| slow_cold | 0.3817 | 0.3829 | 39.53 | 0.3713 |
+| slow_hot | 0.4099 | 0.4107 | 29.80 | 0.3989 |
+| ss_fastpass_cold | 0.3242 | 0.3249 | 26.53 | 0.3139 |
+| ss_fastpass_hot | 0.3469 | 0.3474 | 21.84 | 0.3377 |
+| tt | 0.3927 | 0.3936 | 34.22 | 0.3754 |
+| tt_tone_peak_0.2104 | 0.3927 | 0.3934 | 25.36 | 0.3754 |
+| tt_tone_peak_0.2971 | 0.3927 | 0.3939 | 45.84 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_0.0 | 0.3927 | 0.3933 | 21.44 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_135.0 | 0.3927 | 0.3944 | 59.53 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_180.0 | 0.3927 | 0.3942 | 53.47 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_225.0 | 0.3927 | 0.3937 | 37.56 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_270.0 | 0.3927 | 0.3933 | 21.87 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_315.0 | 0.3927 | 0.3931 | 15.60 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_45.0 | 0.3927 | 0.3937 | 36.70 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_90.0 | 0.3927 | 0.3942 | 52.79 | 0.3754 |
+| tt, schematic | 0.3927 | 0.3934 | 26.78 | 0.3754 |
+| tt, schematic, 31 mismatch samples | 0.37552 to 0.42107 | 0.37626 to 0.42172 | 26.102 to 28.011 | 0.35784 to 0.39359 |
 
 ## Windows
 
@@ -47,9 +47,9 @@ its threshold carries the INL twice and one step of rounding.
 
 | Quantity | Spread | Reset code |
 |---|---|---|
-| Vcs, low (dead below) | 0.3137 V | 315 |
-| Vcs, high (overcurrent above) | 0.5157 V | 536 |
-| tone rise, least (detuned below) | 6.43 mV | 1 |
+| Vcs, low (dead below) | 0.3070 V | 308 |
+| Vcs, high (overcurrent above) | 0.5021 V | 522 |
+| tone rise, least (detuned below) | 7.19 mV | 2 |
 | Ved with the tone off, most (a received signal above) | 0.4469 V | 465 |
 | tone-off readings agree within | | 4 |
 
@@ -60,9 +60,9 @@ are written to model/cases.svh, which gives bist_tb its healthy parts.
 
 Made by bist/windows.tcl (`make windows`) from these runs:
 
-    signoff sim signoff/crossings/crossings.toml tone_step --corner tt,slow_cold,slow_hot,fast_cold,ss_fastpass_hot,ss_fastpass_cold,ff_lowsupply_hot,ff_slowpass_hot,fs_cold,fs_hot,sf_cold,sf_hot --samples 0 -j 6 --out build/windows/corners
-    signoff sim signoff/crestsense.toml tone_step --corner tt --at tone_peak=0.2104,0.2971 --samples 0 -j 6 --out build/windows/tone
-    signoff sim signoff/crestsense.toml tone_step --corner tt --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 -j 6 --out build/windows/vswr
-    signoff sim signoff/crestsense.toml tone_step --corner tt --schematic --samples 0 -j 6 --out build/windows/schematic
-    signoff sim signoff/crestsense.toml tone_step --corner tt --schematic --samples 30 -j 6 --out build/windows/mismatch
-    signoff sim signoff/crossings/crossings.toml model --corner tt,slow_cold,slow_hot,fast_cold,ss_fastpass_hot,ss_fastpass_cold,ff_lowsupply_hot,ff_slowpass_hot,fs_cold,fs_hot,sf_cold,sf_hot --samples 0 -j 6 --out build/windows/model
+    signoff sim signoff/crossings/crossings.toml tone_step --corner tt,slow_cold,slow_hot,fast_cold,ss_fastpass_hot,ss_fastpass_cold,ff_lowsupply_hot,ff_slowpass_hot,fs_cold,fs_hot,sf_cold,sf_hot --samples 0 -j 4 --out build/windows/corners
+    signoff sim signoff/crestsense.toml tone_step --corner tt --at tone_peak=0.2104,0.2971 --samples 0 -j 4 --out build/windows/tone
+    signoff sim signoff/crestsense.toml tone_step --corner tt --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 -j 4 --out build/windows/vswr
+    signoff sim signoff/crestsense.toml tone_step --corner tt --schematic --samples 0 -j 4 --out build/windows/schematic
+    signoff sim signoff/crestsense.toml tone_step --corner tt --schematic --samples 30 -j 4 --out build/windows/mismatch
+    signoff sim signoff/crossings/crossings.toml model --corner tt,slow_cold,slow_hot,fast_cold,ss_fastpass_hot,ss_fastpass_cold,ff_lowsupply_hot,ff_slowpass_hot,fs_cold,fs_hot,sf_cold,sf_hot --samples 0 -j 4 --out build/windows/model
