@@ -10,6 +10,9 @@ namespace eval crossings {
     variable vswr_worst_phase 135                         ;# the one that CI runs
     variable worst_case [list --at tone_peak=$tone_worst_peak --at vswr=$vswr --at vswr_phase=[join $vswr_phases ,]]
     variable worst_figures {m2_margin_v follower_margin_pct gain_vs_ac_db}
+    # the rows that judge the worst case's figures: CI holds them on the model bench's worst-phase run
+    variable worst_rows {m2_margin_v model.m2_margin_worst_v follower_margin_pct model.follower_margin_worst_pct
+        gain_vs_ac_db tone_step.gain_vs_ac_db}
 
     # the worse side of figures that no row bounds
     variable worst_of {m2_margin_v min follower_margin_pct min settle_vcs_mv max settle_ved_mv max
@@ -70,6 +73,22 @@ proc crossings::row_limits {text} {
     return $limits
 }
 
+# The rows of several files (the locked limits and the project's own rows), as one dict, with the
+# worst case's figures under the rows that judge them.
+proc crossings::all_limits {texts} {
+    variable worst_rows
+    set limits [dict create]
+    foreach text $texts {
+        set limits [dict merge $limits [row_limits $text]]
+    }
+    foreach {name row} $worst_rows {
+        if {[dict exists $limits $row]} {
+            dict set limits tone_step_worst.$name [dict get $limits $row]
+        }
+    }
+    return $limits
+}
+
 # The figures that a post script printed, as a dict; a line of another form fails.
 proc crossings::read_figures {path} {
     if {![file readable $path]} {
@@ -101,6 +120,12 @@ proc crossings::direction {key limits} {
     variable worst_of
     if {[dict exists $limits $key]} {
         lassign [dict get $limits $key] low high
+        if {$low ne "" && $high ne ""} {
+            if {$low != -$high} {
+                error "the row on $key is two-sided off zero, so no side is worse"
+            }
+            return abs
+        }
         if {$low ne ""} {
             return min
         }
@@ -272,7 +297,7 @@ proc crossings::write_table {output commands limits rows} {
         }
         puts $channel "| $key | [join $cells { | }] |"
     }
-    puts $channel "\nMade by `make crossings`, which ran:\n"
+    puts $channel "\nMade by bist/crossings.tcl (`make crossings`) from these runs:\n"
     foreach command $commands {
         puts $channel "    $command"
     }
@@ -283,9 +308,9 @@ proc crossings::write_table {output commands limits rows} {
 # MAIN
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv output cores
-    if {$output eq ""} {
-        puts stderr "usage: tclsh bist/crossings.tcl OUTPUT.md \[CORES\]"
+    lassign $argv output cores step
+    if {$output eq "" || $step ni {"" read}} {
+        puts stderr "usage: tclsh bist/crossings.tcl OUTPUT.md \[CORES\] \[read\]"
         exit 2
     }
     if {$cores eq ""} {
@@ -295,12 +320,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set channel [open signoff/crestsense.limits.toml]
     set text [read $channel]
     close $channel
-    set limits [crossings::row_limits $text]
+    set channel [open signoff/crestsense.toml]
+    set own [read $channel]
+    close $channel
+    set limits [crossings::all_limits [list $text $own]]
     set rows [crossings::read_corners $text]
     set channel [open $crossings::config]
     lappend rows {*}[crossings::read_corners [read $channel]]
     close $channel
-    set commands [crossings::run $cores [lmap row $rows {lindex $row 0}]]
+    set names [lmap row $rows {lindex $row 0}]
+    if {$step eq "read"} {
+        # the folders read are those that these commands write
+        set commands [lmap set [crossings::run_sets] {join [crossings::command $set $cores $names]}]
+    } else {
+        set commands [crossings::run $cores $names]
+    }
     set failures [crossings::write_table $output $commands $limits $rows]
     puts "crossings: $failures figures missed or failed; table in $output"
 }

@@ -86,6 +86,31 @@ test limits-rows {binding rows with their bounds, the stretch row left out} -bod
     crossings::row_limits $limits_text
 } -result {lna_ac.gain_db {15 {}} lna_ac.nf_db {{} 4.5}}
 
+set own_text {include = "signoff/crestsense.toml"
+
+[[spec]]
+name = "tone_step_tank"
+figure = "tone_step.gain_vs_ac_db"
+min = -0.1
+max = 0.1
+
+[[spec]]
+name = "tone_worst_m2"
+figure = "model.m2_margin_worst_v"
+min = 0
+}
+
+test limits-merged {the project's own rows join the locked ones, and judge the worst case's figures} -body {
+    set limits [crossings::all_limits [list $limits_text $own_text]]
+    list [dict get $limits lna_ac.gain_db] [dict get $limits tone_step.gain_vs_ac_db] \
+        [dict get $limits tone_step_worst.m2_margin_v] [dict get $limits tone_step_worst.gain_vs_ac_db] \
+        [dict exists $limits tone_step_worst.follower_margin_pct]
+} -result {{15 {}} {-0.1 0.1} {0 {}} {-0.1 0.1} 0}
+
+test limits-merged-garbled {a file with no row fails the merge} -body {
+    crossings::all_limits [list $limits_text {kind = "models"}]
+} -returnCodes error -result {no row judges a bench figure}
+
 test limits-none {a file with no row fails} -body {
     crossings::row_limits {kind = "models"}
 } -returnCodes error -result {no row judges a bench figure}
@@ -146,6 +171,11 @@ test direction-rows {a row's bound sets the side, before the figure's own} -body
     list [crossings::direction lna_ac.gain_db $limits] [crossings::direction lna_ac.nf_db $limits] \
         [crossings::direction tone_step.settle_vcs_mv $limits]
 } -result {min max min}
+
+test direction-two-sided {a row bounded on both sides about zero is worst by magnitude; off zero it has no side} -body {
+    list [crossings::direction tone_step.gain_vs_ac_db {tone_step.gain_vs_ac_db {-0.1 0.1}}] \
+        [catch {crossings::direction tone_step.gain_vs_ac_db {tone_step.gain_vs_ac_db {-0.1 0.3}}} message] $message
+} -result {abs 1 {the row on tone_step.gain_vs_ac_db is two-sided off zero, so no side is worse}}
 
 test direction-unbounded {margins are worst low and settling errors high; other figures have no side} -body {
     lmap key {tone_step_worst.m2_margin_v tone_step.follower_margin_pct tone_step.settle_vcs_mv tone_step.settle_ved_mv tone_step.vcs_on_v} {
@@ -257,6 +287,23 @@ test table-worst-case {the worst case's margins stand beside the nominal run's s
     cd $here
     list $failures [lsearch -all -inline -glob $lines {| tone_step*}] [lsearch -inline -glob $lines {| lna_ac.run*}]
 } -result {4 {{| tone_step.settle_vcs_mv | 0.210 |} {| tone_step.settle_ved_mv | 0.045 |} {| tone_step.m2_margin_v | 0.1200 |} {| tone_step_worst.m2_margin_v | -0.04 |} {| tone_step_worst.follower_margin_pct | 0.8 |} {| tone_step_worst.gain_vs_ac_db | -0.02 |} {| tone_step_worst.m2_margin_v_phase | 135.0 |} {| tone_step_worst.follower_margin_pct_phase | 135.0 |}} {| lna_ac.run | no run |}}
+
+test table-worst-case-miss {a worst-case margin under the row that judges it is marked and counted} -body {
+    set folder $scratch/table_miss
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    write_worst_runs build/signoff/crossings.sim.tone_step_worst fs_hot \
+        {0.0 "m2_margin_v = 0.0500\nfollower_margin_pct = 12.0\ngain_vs_ac_db = -0.02\n" 135.0 "m2_margin_v = -0.0400\nfollower_margin_pct = 0.8\ngain_vs_ac_db = -0.01\n"}
+    set limits [crossings::all_limits [list $limits_text $own_text]]
+    set failures [crossings::write_table table.md {} $limits {{fs_hot fs 1.2 125 typical}}]
+    set channel [open table.md]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    cd $here
+    # five benches without a run, and the margin below zero
+    list $failures [lsearch -inline -glob $lines {| tone_step_worst.m2_margin_v |*}] [lsearch -inline -glob $lines {| tone_step_worst.gain_vs_ac_db |*}]
+} -result {6 {| tone_step_worst.m2_margin_v | -0.04 **(miss)** |} {| tone_step_worst.gain_vs_ac_db | -0.02 |}}
 
 file delete -force [tcltest::temporaryDirectory]
 tcltest::cleanupTests
