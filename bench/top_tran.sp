@@ -22,8 +22,10 @@ set wr_vecnames
 set wr_singlescale
 save v(rfin) v(rfout) v(vdd) i(vsupply)
 
-* Gear needs 5 ps steps to hold the tanks (20 ps read 0.7 dB low).
-tran 5p 400n 0 5p
+* Gear needs 5 ps steps to hold the tanks (20 ps read 0.7 dB low). Rb and Cblk settle M1's gate
+* with a time constant of about 66 ns at slow_hot, so the gain and the power are read at 600 ns,
+* after eight of them (at 400 ns the gain read 0.1 dB and the power 1 % low).
+tran 5p 600n 0 5p
 wrdata top_tran.tran.dat v(rfin) v(rfout) v(vdd) i(vsupply)
 
 ac lin 1 2.44e9 2.44e9
