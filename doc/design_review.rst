@@ -5,7 +5,7 @@ The plan was read against the specification before design work began, in passes 
 operation, on limits and mode changes, and on the budgets. Each finding below was worked as a
 concrete failing case. A second reading, after the first circuit had landed, added the cases 12 to 19, and the self-test
 work added 20 to 23. A third reading, after the drawn core and the self-test had landed, added 24
-to 35. The last column
+to 35, and a fourth, after the honest RF figures had landed, added 36 to 44. The last column
 names the bench or test that covers each finding, and whether that check is built yet.
 
 .. list-table::
@@ -171,6 +171,7 @@ names the bench or test that covers each finding, and whether that check is buil
        was 16.9 mV (12 codes), and a part with 10 dB less gain passed at slow_cold. With Cinj cut
        to 30 fF for the tone's worst case (row 33) and the board at eight phases of the 2:1 circle,
        the least rise is 6.4 mV (1 code), and the 10 dB loss passes at every corner and crossing.
+       On the 5 ps runs (row 36) it is 7.2 mV (2 codes), and the 10 dB loss still passes.
      - serious
      - None within the single rise window. The tone level and the board move the rise by more than
        a 10 dB loss does, so a reference for the tone at the part is needed (rows 25 and 32).
@@ -280,6 +281,74 @@ names the bench or test that covers each finding, and whether that check is buil
      - moderate
      - To be built next: no_tone covers a missing tone and a broken refdet, and the other two stay
        safe fails stated in the datasheet.
+     - Not built yet.
+   * - 36
+     - Gear at a 20 ps step damps the Q-10 tanks, so every transient read 0.7 dB low: tone_step at
+       tt read 0.160 V at RFOUT and a 28.1 mV rise against 0.175 V and 34.3 mV at 5 ps, and
+       ved_step at fast_cold lost M2's saturation at -25 dBm (-6.5 mV) once the step was 5 ps.
+     - serious
+     - Every deck that carries a tank runs at 5 ps and prints ``gain_vs_ac_db``, its small-signal
+       transient gain less a one-point AC analysis of the same deck, which reads lna_ac's gain at
+       the same corner. tone_step, ved_step and the model bench were shortened to pay for it, and
+       top_tran runs to 600 ns so that M1's gate has settled. M2's gate moved from VDD to VDDL, so
+       the sense resistor's drop no longer comes off RFOUT's downswing (+47 mV at fast_cold,
+       -25 dBm). At -25 dBm two crossings still dip below the edge (ff_lowsupply_hot -19.5 mV,
+       ff_slowpass_hot -2.8 mV), printed in doc/crossings.md.
+     - Rows ``ved_step_tank``, ``tone_step_tank``, ``top_tran_tank``, ``model_tank``,
+       ``m2_saturated``, ``tone_worst_m2`` and ``tone_worst_follower`` of signoff/crestsense.toml
+       at every corner; doc/crossings.md at every corner and crossing.
+   * - 37
+     - Field mode cannot reach its aim, because refdet sits ahead of Cinj and cannot see the board:
+       around the 2:1 circle the tone at RFOUT spans 6.3 dB.
+     - serious
+     - To be built next: the field reading is stored with the part's own antenna fitted, and the
+       field windows hold temperature, supply and tone level only.
+     - Not built yet.
+   * - 38
+     - A steady in-band signal within 8 MHz of the tone beats with it on Ved while both tone-off
+       readings agree, so the off-on-off check accepts a wrong rise.
+     - serious
+     - To be built next: several tone-on conversions, judged by their mean, inconclusive when
+       they spread beyond the guard band; the model gives the interferer an amplitude and a beat.
+     - Not built yet.
+   * - 39
+     - The model's gain row was judged on the levels it was fitted on, and its sensor outputs on
+       nothing.
+     - moderate
+     - The fit takes alternate level runs and ``gain_err_db`` is judged on the others; the highest
+       level up to the 1 dB point is always fitted, so no level is judged on the law's
+       extrapolation. The model bench runs the model's own tone step in Icarus and prints
+       ``model_rise_err_pct``, its tone rise and Vcs against tone_step at the same corner.
+     - Row ``model_rise`` (5 % or less) of signoff/crestsense.toml at every corner;
+       tests/model.test.
+   * - 40
+     - crestsense58: the HBT mirror's base current across Rb halves the LNA current and spreads it
+       by +-22 % over the corners.
+     - serious
+     - To be built with the 5.8 GHz stage: the same drop in Qb's base path or a beta helper.
+     - Not built yet.
+   * - 41
+     - crestsense58: no larger sink lets the detector's follower track 0.30 V at 5.8 GHz.
+     - serious
+     - To be built with the 5.8 GHz stage: shorter sink fingers or a cmim divider ahead of refdet.
+     - Not built yet.
+   * - 42
+     - A slow beat (another oscillator within 100 kHz of the tone) passes the spread check.
+     - serious
+     - To be built next: tone_phase inverts the tone on alternate tone-on conversions, and the
+       mean and spread of the pairs are judged.
+     - Not built yet.
+   * - 43
+     - Field mode cannot resolve 3 dB on the low half of the circle, where the rise is a few codes.
+     - serious
+     - To be built next: a difference stage on both detectors with a gain of about 8.
+     - Not built yet.
+   * - 44
+     - A stored reading that is zero, stale or never judged makes every healthy part detuned, or
+       keeps a board fault as the reference.
+     - serious
+     - To be built next: a valid bit, codes 0 and 1023 reserved, no_reference against the widened
+       production window, and end of line stores only a reading inside it.
      - Not built yet.
 
 Also confirmed: DRC, LVS and extraction run only in a configuration of kind analog, so the drawn

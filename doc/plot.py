@@ -87,7 +87,7 @@ def current_sensor(spec, output):
 def envelope_detector(spec, output):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     # segment ends of ved_step: no signal, -35, -30 and -25 dBm
-    segments = [(None, 50e-9), (-35, 200e-9), (-30, 350e-9), (-25, 500e-9)]
+    segments = [(None, 20e-9), (-35, 140e-9), (-30, 260e-9), (-25, 380e-9)]
     window = 20 / TONE
     for corner in CORNERS:
         header, rows = read_table(os.path.join(spec, "ved_step", corner, "ved_step.tran.dat"))

@@ -22,7 +22,8 @@ pin, so the check works with the antenna connected.
                  A -- Mp -- VCS -- Rout -- VSS            Vcs = I_LNA * Rs * Rout / R1
 ```
 
-M1, M2 and the detector's input follower are the kit's RF transistors. They run the RF model
+M2's gate sits on VDDL, bypassed by a 4 pF cmim, so the sense resistor's drop does not come off
+RFOUT's downswing. M1, M2 and the detector's input follower are the kit's RF transistors. They run the RF model
 (rfmode=1) in every simulation and are drawn as the rfnmos cell, with 3 um fingers. Every bias comes
 from the reference currents IREF (the LNA) or IBIAS (both sensors), so no block is self-biased and no
 block needs a start-up circuit.
@@ -47,7 +48,7 @@ the pad node. Its level still depends on the board, because the board and Lg set
 RFIN: across the 2:1 VSWR circle the tone at RFOUT moves by about 6 dB. Cinj is sized for the tone's
 worst case (+1.5 dB of level and the worst phase of the circle), which must leave M2 saturated and
 the detector's follower inside its slew at every corner and crossing. With a 50 ohm board the tone
-puts about 0.16 V peak on RFOUT at tt, the level of -32 dBm from the board (tone_step). With the
+puts about 0.175 V peak on RFOUT at tt, the level of -32 dBm from the board (tone_step, rejoined extraction). With the
 tone off, Cinj and the driver's 50 ohm are part of the pad load, and every LNA bench carries them.
 
 Vcs and Ved are read by the chip's housekeeping ADC: 10 bits, referred to the bandgap with a 1.0 V
@@ -62,10 +63,10 @@ settle_ved_mv). Both settle within 1 LSB.
 
 | Block | File | Contents |
 |---|---|---|
-| lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate on VDD with a cmim bypass, mirror Mb (six interdigitated fingers, 1:12) and Rb from IREF, Cblk at the pad, Cinj from TONE, a shunt of rsil and rppd whose temperature slope holds the gain flat, and a cmim trim on RFOUT, both returned to VDDL |
+| lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate (VCASC) on VDDL with a cmim bypass, mirror Mb (six interdigitated fingers, 1:12) and Rb from IREF, Cblk at the pad, Cinj from TONE, a shunt of rsil and rppd whose temperature slope holds the gain flat, and a cmim trim on RFOUT, both returned to VDDL |
 | isense | spice/isense.sp | Rs (nine rppd segments), Cdec, two-stage Miller amplifier with a folded NMOS input pair, RC low-passes on both inputs, copy PMOS Mp, R1 and Rout (5.4 kohm, low enough to settle into the ADC) from one rppd unit |
 | envdet | spice/envdet.sp | RF source follower (9.7 fF on RFOUT as drawn) with a 280 uA sink for slew, coupled NMOS rectifier, 20 ns RC low-pass |
-| coil | spice/coil.sp | lumped L in series with R = 2 pi 2.44 GHz L / Q |
+| coil | spice/coil.sp | lumped L in series with R = 2 pi f L / Q, so its Q holds at f (2.44 GHz unless set) |
 | crestsense | spice/crestsense.sp | the three blocks with Ls = 1.1 nH and Ld = 5 nH; the wiring of each block comes from its extraction |
 
 The top is written as `crestsense_core`, which keeps the amplifier output (AOUT) and Mp's gate (PG)
@@ -129,75 +130,95 @@ mismatch samples, and the worst sample is given. doc/datasheet.md has every figu
 
 | Figure | Bench | Limit | Rejoined, tt | Rejoined, worst of four | Finger-split, worst of four | Schematic, worst of four |
 |---|---|---|---|---|---|---|
-| Gain, pad to RFOUT at 2.44 GHz | lna_ac | 15 dB min | 17.10 dB | 16.60 dB (slow_hot) | 17.45 dB (fast_cold) | 16.31 dB (slow_hot) |
-| Noise figure at 2.44 GHz | lna_ac | 4.5 dB max | 1.72 dB | 2.21 dB (slow_hot) | 1.47 dB (slow_hot) | 2.59 dB (slow_hot) |
-| S11, 2.40 to 2.48 GHz | lna_ac | -7 dB max | -12.7 dB | -11.7 dB (fast_cold) | -17.4 dB (fast_cold) | -20.6 dB (fast_cold) |
-| Vcs linearity, 50 to 150 % | isense_dc | 2 % FS max | 0.003 % | 0.078 % (slow_hot) | | 0.082 % (slow_hot) |
-| Sensor loop phase margin, worst of 50/100/150 % | isense_loop | 60 deg min | 69.8 deg | 66.8 deg (fast_cold) | | 70.7 deg (fast_cold) |
-| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 79.6 mV | 60.7 mV (slow_hot) | | 54.8 mV (slow_hot) |
-| M2's downswing margin at -25 dBm | ved_step | printed | 50 mV | 24 mV (fast_cold) | | 81 mV (fast_cold) |
-| Transient gain from power-up, -30 dBm | top_tran | 15 dB min | 16.38 dB | 15.53 dB (slow_hot) | | 15.23 dB (slow_hot) |
-| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 8.50 mW | | | 8.49 mW (tt) |
-| Model gain against the transistors | model | 0.5 dB max | 0.057 dB | 0.057 dB (tt) | | |
-| IIP3, two-tone of the model (stretch) | model | -12 dBm min | -11.3 dBm | -11.4 dBm (fast_cold) | | |
-| IIP3, two-tone of the transistors, -25 dBm per tone | model | printed | -11.3 dBm | -11.4 dBm (fast_cold) | | |
+| Gain, pad to RFOUT at 2.44 GHz | lna_ac | 15 dB min | 17.05 dB | 16.51 dB (slow_hot) | 17.43 dB (fast_cold) | 16.24 dB (slow_hot) |
+| Noise figure at 2.44 GHz | lna_ac | 4.5 dB max | 1.74 dB | 2.23 dB (slow_hot) | 1.49 dB (slow_hot) | 2.61 dB (slow_hot) |
+| S11, 2.40 to 2.48 GHz | lna_ac | -7 dB max | -12.5 dB | -11.6 dB (fast_cold) | -17.4 dB (fast_cold) | -20.3 dB (fast_cold) |
+| Vcs linearity, 50 to 150 % | isense_dc | 2 % FS max | 0.003 % | 0.079 % (slow_hot) | | 0.084 % (slow_hot) |
+| Sensor loop phase margin, worst of 50/100/150 % | isense_loop | 60 deg min | 69.9 deg | 66.9 deg (fast_cold) | | 70.8 deg (fast_cold) |
+| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 90.9 mV | 72.0 mV (slow_hot) | | 66.2 mV (slow_hot) |
+| M2's downswing margin at -25 dBm | ved_step | 0 min (own row) | 64 mV | 47 mV (fast_cold) | | 108 mV (fast_cold) |
+| Gain lost from -35 to -25 dBm | ved_step | printed | 0.046 dB | 0.062 dB (slow_hot) | | 0.041 dB (slow_hot) |
+| Transient gain from power-up, -30 dBm, at 600 ns | top_tran | 15 dB min | 17.02 dB | 16.45 dB (slow_hot) | | 16.18 dB (slow_hot) |
+| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 8.35 mW | | | 8.35 mW (tt) |
+| Transient gain less the same deck's AC gain, worst of ved_step, tone_step, top_tran and the model's runs | all four | +-0.1 dB (own rows) | -0.035 dB | -0.065 dB (slow_hot, top_tran) | | -0.060 dB (slow_hot, top_tran) |
+| Model gain against the transistors, on the levels it was not fitted to | model | 0.5 dB max | 0.050 dB | 0.071 dB (fast_cold) | | |
+| Model tone rise and Vcs against tone_step | model | 5 % max (own row) | -1.81 % | -2.31 % (fast_cold) | | |
+| IIP3, two-tone of the model (stretch) | model | -12 dBm min | -10.2 dBm | -10.3 dBm (fast_cold) | | |
+| IIP3, two-tone of the transistors, -25 dBm per tone | model | printed | -10.2 dBm | -10.3 dBm (fast_cold) | | |
 | VCS and VED settling at 200 ns into the ADC's 2 pF | model (tone_step) | printed, 1 mV aim | 0.005, 0.042 mV | 0.023, 0.139 mV (slow_hot) | | |
-| M2's margin at the tone's worst case | model (tone_step) | printed | 122 mV | 120 mV (slow_hot) | | |
-| Follower's least current at the tone's worst case | model (tone_step) | printed | 29.9 % | 21.4 % (slow_cold) | | |
-| Faults flagged by the windows (stretch, tt, schematic) | faults | 90 % min | | | | 58.0 % |
+| M2's margin at the tone's worst case (135 deg) | model (tone_step) | 0 min (own row) | 152 mV | 149 mV (slow_hot) | | |
+| Follower's least current at the tone's worst case (135 deg) | model (tone_step) | 0 min (own row) | 25.2 % | 16.6 % (slow_cold) | | |
+| Faults flagged by the windows (stretch, tt, schematic) | faults | 90 % min | | | | 62.3 % |
 | Controller testbench failures, unknowns after reset | bist_tb | 0 | 0, 0 | | | |
-| Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 37.03 ns, 0.075 ns, 0 | | | |
+| Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 37.17 ns, 0.074 ns, 0 | | | |
 
 The run ends SIGNOFF PASS. Every binding row is met, and the IIP3 stretch row is met as well. The
-fault-coverage stretch row gates nothing and is printed as missed (58.0 % against 90 %), and
+fault-coverage stretch row gates nothing and is printed as missed (62.3 % against 90 %), and
 signoff/pending keeps it listed with its misses. bist_tb lists the 10 dB detuned part of every corner
 and crossing as a miss, printed on every run (Self-test, below). The drawn leaves alone, from
 `signoff run signoff/crestsense_drawn.toml` (rejoined extraction, every corner), end SIGNOFF PASS:
-DRC clean and LVS matched for all three, lna_cell gain 16.68 dB (fast_cold), isense_cell line error
-0.019 % (slow_hot) and envdet_cell rise 78.8 mV (slow_hot), each the worst of four corners. CI took
-15.7 minutes on 8 cores (.ci/run on a clean clone).
+DRC clean and LVS matched for all three, lna_cell gain 16.57 dB, isense_cell line error 0.019 % and
+envdet_cell rise 78.8 mV, each the worst of four corners (slow_hot). CI took 18.3 minutes on 8 cores
+and 106.9 core-minutes of CPU time (.ci/run on a clean clone, which prints the CPU time).
+
+The rows marked "own row" are the project's own, in signoff/crestsense.toml after the locked rows;
+the specification names no limit for them. Every deck that carries the Q-10 tanks runs Gear at a
+5 ps step, since 20 ps damped the tanks by about 0.7 dB, and each prints gain_vs_ac_db, its
+small-signal transient gain less a one-point AC analysis of the same deck, which reads lna_ac's
+gain at the same corner (doc/notes/bench-transient-step.md). top_tran reads its gain and power at
+600 ns, after M1's gate has settled through Rb and Cblk (doc/notes/bench-powerup-settling.md).
 
 The two-tone, the tone margins and the settling figures are printed by the model bench, which runs
 bench/two_tone.sp and bench/tone_step.sp at its corner, because signoff runs no bench that no row
-uses. The IIP3 stretch row is the model's own two-tone, whose AM-PM term is fitted to the
-transistors' two-tone, so the two read the same. The specification marks the Ved rise as a
-schematic figure. signoff holds every row to the extraction once the leaves are listed, so
-ved_rise is judged there, and the schematic figure beside it comes from the `--schematic` run.
+uses. The tone's worst case runs there at 135 deg of the 2:1 circle, the worst phase at every corner
+and crossing in `make crossings`. The model's gain law is fitted on alternate level runs, always
+with the highest one up to the 1 dB point, and judged on the levels between. The IIP3 stretch row is
+the model's own two-tone, whose AM-PM term is fitted to the transistors' two-tone, so the two read
+the same. The specification marks the Ved rise as a schematic figure. signoff holds every row to
+the extraction once the leaves are listed, so ved_rise is judged there, and the schematic figure
+beside it comes from the `--schematic` run.
 
 The budget of 0.2 to 0.6 V for Vcs over 50 to 150 % holds at tt (0.202 to 0.602 V) but not at every
 corner. Vcs follows Rs's absolute value, which moves with the passives, so it reads 0.185 V at 3 mA
-at fast_cold and 0.656 V at 9 mA at slow_hot (isense_dc on the extraction).
+at fast_cold and 0.656 V at 9 mA at slow_hot (`signoff sim signoff/crestsense.toml isense_dc
+--corner tt,fast_cold,slow_hot --samples 0`, rejoined extraction).
 
 The crossings (slow transistors against fast passives, fast transistors hot at the low supply, fs
 and sf at both temperature ends) are run by `make crossings` outside CI, and doc/crossings.md holds
-the table with the commands that made it. Every row holds there on the rejoined extraction (gain
-16.19 dB at worst, S11 -10.6 dB, NF 2.26 dB), and so do the tone's worst-case margins (M2 15 mV and
-the follower 27.5 % at worst) and the settling (0.15 mV at worst). At -25 dBm, RFOUT dips below M2's
-saturation edge by up to 38 mV with fast NMOS hot at 1.14 V (ff_lowsupply_hot, ff_slowpass_hot) and
-at fs_hot. At -30 dBm the margin is 103 mV or more at every crossing.
+the table with the commands that made it, at the four corners too. Every binding row holds there on
+the rejoined extraction (gain 16.13 dB at worst, S11 -10.6 dB, NF 2.28 dB), and so do the tank
+checks (0.052 dB at worst), the tone's worst-case margins (M2 50 mV and the follower 16.6 % at
+worst) and the settling (0.15 mV at worst). At -25 dBm, RFOUT dips below M2's saturation edge with
+fast NMOS hot at 1.14 V, by 19.5 mV at ff_lowsupply_hot and 2.8 mV at ff_slowpass_hot, which the
+table marks as misses of the project's m2_saturated row; the four corners keep 47 mV or more. The
+gain lost from -35 to -25 dBm is 0.09 dB or less everywhere, and at -30 dBm M2's margin is 138 mV or
+more at every crossing.
 
 ## Self-test
 
 | Part | Files | Contents |
 |---|---|---|
 | model | model/crestsense_model.sv | real-number model: Rapp compression of the output amplitude with its limit below RFOUT's DC level and an AM-PM lag fitted to the transistors' two-tone, LNA current against IREF and input amplitude, Vcs against current and Ved against output amplitude, each sensor with its first-order lag |
-| model bench | model/model.tcl, model/model_fit.tcl, model/model_sweep.sv, with the decks bench/model_*.sp and bench/two_tone.sp | block runs at the corner, the transistor two-tone, tone_step at the nominal tone and its worst case, the fit, the model in Icarus; gain_err_db, iip3_dbm, iip3_transistor_dbm, the settling and the tone's margins |
+| model bench | model/model.tcl, model/model_fit.tcl, model/model_sweep.sv, with the decks bench/model_*.sp and bench/two_tone.sp | block runs at the corner, the transistor two-tone, tone_step at the nominal tone and at its worst case (135 deg), the fit on alternate level runs, the model in Icarus with its own tone step; gain_err_db on the levels not fitted, iip3_dbm, iip3_transistor_dbm, model_rise_err_pct, gain_vs_ac_db of every transient, the settling and the tone's margins |
+| crossings | bist/crossings.tcl, doc/crossings.md | `make crossings`: each block's shortest benches and the tone's worst case at eight phases, at the four corners and eight crossings, judged by the locked and the project's own rows |
 | windows | bist/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: tone_step spread over corners, crossings, tone level, eight phases of the 2:1 VSWR circle and mismatch, ADC guard band, reset codes; model parameters at every corner and crossing |
 | controller | rtl/bist_ctrl.sv | off, on, off readings through the ADC, settle wait, discarded first conversion, retries, ADC time-out |
 | controller testbench | rtl/bist_tb.sv, rtl/bist_tb.tcl | Icarus, the controller around the model at each corner's and crossing's parameters |
 | controller flow | flow/ | stock OpenROAD flow at the slow and fast corners with a 5 % derate |
 | fault campaign | bist/faults.tcl | 100 Mohm opens and 1 ohm shorts in the LNA's transistors, capacitors and coils, tone_step on each, schematic at tt |
 
-The Vcs window spans codes 315 to 536, narrower than before since Mb's six fingers cut the LNA
-current's mismatch. The rise window has fallen to one code. Cinj is 30 fF so that the tone's worst
-case keeps M2 saturated, the board's eight phases move the tone rise from 47 % to 172 % of its 50 ohm
-value, and the tone level adds 27 %, so the least healthy rise stacked on the least crossing is
-6.4 mV. A part with 10 dB less gain therefore passes at every corner and crossing, and bist_tb keeps
-those cases as listed misses, printed on every run. It also prints one case that it does not count,
-a burst that covers only the tone-on reading. The fault campaign flags 58.0 % of 69 faults.
-doc/design_review.rst (rows 20 to 35), doc/notes/windows-tone-rise.md and doc/datasheet.md give the
+The Vcs window spans codes 308 to 522, set mostly by the LNA current's mismatch (2.2 % sigma on
+the rejoined extraction, 2.9 % on the schematic, 30 samples of isense_dc at tt in the CI run and the
+`--schematic` run). The rise window is two codes. Cinj is 30 fF so that the tone's worst case keeps
+M2 saturated, the board's eight phases move the tone rise from 46 % to 174 % of its 50 ohm value,
+and the tone level takes 26 % off, so the least healthy rise stacked on the least crossing is
+7.2 mV (doc/windows.md). A part with 10 dB less gain therefore passes at every corner and crossing,
+and bist_tb keeps those cases as listed misses, printed on every run. A broken detector reads
+detuned at every corner and crossing. bist_tb also prints one case that it does not count, a burst
+that covers only the tone-on reading. The fault campaign flags 62.3 % of 69 faults.
+doc/design_review.rst (rows 20 to 44), doc/notes/windows-tone-rise.md and doc/datasheet.md give the
 reasons. A detector on the tone itself, with the ratio of the two rises, is the way to tell a
-detuned part.
+detuned part, and it is the next work.
 
 The planted faults are patches in tests/faults/: swapped coils (caught by function_tt), a load coil
 with a Q of 1 (gain), a missing via under M1's source (LVS of the drawn lna) and a reversed Ved rise
@@ -232,12 +253,15 @@ Run the tests and the whole sign-off of every configuration in signoff/ (this is
 
 Both build the drawn leaves and their rejoined netlists first (`make layout rejoin`).
 
-`make windows` reruns the window derivation (about half an hour on 8 cores) and rewrites
-rtl/bist_windows.svh, model/cases.svh and doc/windows.md. `make plots` redraws the datasheet plots from
-the last whole run. `make faults` runs the fault campaign alone. `make layout` draws the three leaves
-into build/layout/. `make lna_ac CORNER=slow_hot` runs one bench
-at one corner. `make crossings` runs the crossings and rewrites doc/crossings.md. Each run leaves its
-deck, log and tables under build/signoff/.
+`make windows` reruns the window derivation and rewrites rtl/bist_windows.svh, model/cases.svh and
+doc/windows.md; with four jobs, beside `make crossings` with four more, it took 41 minutes on 8
+cores. `make crossings` runs the crossings and rewrites doc/crossings.md (81 minutes with four jobs,
+most of them the tone's worst case at eight phases). `tclsh bist/windows.tcl read` and `tclsh
+bist/crossings.tcl doc/crossings.md 4 read` rewrite their tables from the run folders without running
+again. `make plots` redraws the datasheet plots from the last whole run. `make faults` runs the fault
+campaign alone. `make layout` draws the three leaves into build/layout/. `make lna_ac
+CORNER=slow_hot` runs one bench at one corner. Each run leaves its deck, log and tables under
+build/signoff/.
 
 ## Tree
 

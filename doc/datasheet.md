@@ -48,32 +48,44 @@ is the real-number model fitted at each corner from block runs on the rejoined e
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| Gain, pad to RFOUT at 2.44 GHz (dB) | 15 min | rejoined extraction | 17.10 | 16.73 | 16.60 | 16.66 |
-| | | finger-split extraction | 18.07 | 17.66 | 17.70 | 17.45 |
-| | | schematic | 16.83 | 16.44 | 16.31 | 16.46 |
-| Noise figure at 2.44 GHz (dB) | 4.5 max | rejoined extraction | 1.72 | 1.37 | 2.21 | 1.40 |
-| | | finger-split extraction | 1.11 | 0.88 | 1.47 | 0.89 |
-| | | schematic | 2.05 | 1.64 | 2.59 | 1.68 |
-| S11, 2.40 to 2.48 GHz, worst (dB) | -7 max | rejoined extraction | -12.7 | -13.0 | -13.7 | -11.7 |
-| | | finger-split extraction | -18.0 | -18.6 | -18.4 | -17.4 |
-| | | schematic | -23.2 | -22.8 | -25.2 | -20.6 |
-| Vcs line error, 50 to 150 %, worst of 30 samples (% FS) | 2 max | rejoined extraction | 0.003 | 0.001 | 0.078 | 0.002 |
-| | | schematic | 0.003 | 0.001 | 0.082 | 0.002 |
-| Sensor loop phase margin, worst of 50/100/150 % (deg) | 60 min | rejoined extraction | 69.8 | 71.7 | 72.5 | 66.8 |
-| | | schematic | 73.1 | 75.4 | 75.1 | 70.7 |
-| Ved rise, -35 to -25 dBm (mV) | 10 min | rejoined extraction | 79.6 | 77.7 | 60.7 | 82.7 |
-| | | schematic | 71.1 | 69.9 | 54.8 | 72.8 |
-| M2's downswing margin at -25 dBm (V) | | rejoined extraction | 0.050 | 0.131 | 0.084 | 0.024 |
-| | | schematic | 0.107 | 0.184 | 0.133 | 0.081 |
-| Transient gain from power-up, -30 dBm (dB) | 15 min | rejoined extraction | 16.38 | 15.77 | 15.53 | 16.27 |
-| | | schematic | 16.07 | 15.47 | 15.23 | 16.01 |
-| Power with both sensors and references (mW) | 11 max at tt | rejoined extraction | 8.50 | 7.29 | 7.69 | 9.33 |
-| | | schematic | 8.49 | 7.27 | 7.68 | 9.32 |
-| Model against transistors, worst gain error (dB) | 0.5 max | model | 0.057 | 0.039 | 0.045 | 0.042 |
-| Model small-signal gain, RFIN to RFOUT (dB) | | model | 17.06 | 16.67 | 16.53 | 16.65 |
-| Input 1 dB compression (dBm) | | rejoined extraction | -16.5 | -15.9 | -16.8 | -15.3 |
-| IIP3, two-tone at -25 dBm per tone (dBm) | | rejoined extraction | -11.3 | -9.2 | -10.4 | -11.4 |
-| IIP3, two-tone run of the model (dBm) | -12 min, stretch | model | -11.3 | -9.2 | -10.4 | -11.4 |
+| Gain, pad to RFOUT at 2.44 GHz (dB) | 15 min | rejoined extraction | 17.05 | 16.65 | 16.51 | 16.64 |
+| | | finger-split extraction | 18.03 | 17.60 | 17.63 | 17.43 |
+| | | schematic | 16.79 | 16.37 | 16.24 | 16.44 |
+| Noise figure at 2.44 GHz (dB) | 4.5 max | rejoined extraction | 1.74 | 1.38 | 2.23 | 1.40 |
+| | | finger-split extraction | 1.12 | 0.89 | 1.49 | 0.89 |
+| | | schematic | 2.07 | 1.66 | 2.61 | 1.69 |
+| S11, 2.40 to 2.48 GHz, worst (dB) | -7 max | rejoined extraction | -12.5 | -12.9 | -13.4 | -11.6 |
+| | | finger-split extraction | -17.8 | -18.4 | -17.9 | -17.4 |
+| | | schematic | -22.8 | -22.7 | -24.7 | -20.3 |
+| Vcs line error, 50 to 150 %, worst of 30 samples (% FS) | 2 max | rejoined extraction | 0.003 | 0.001 | 0.079 | 0.002 |
+| | | schematic | 0.003 | 0.001 | 0.084 | 0.002 |
+| Sensor loop phase margin, worst of 50/100/150 % (deg) | 60 min | rejoined extraction | 69.9 | 71.8 | 72.6 | 66.9 |
+| | | schematic | 73.2 | 75.4 | 75.2 | 70.8 |
+| Ved rise, -35 to -25 dBm (mV) | 10 min | rejoined extraction | 90.9 | 88.3 | 72.0 | 92.4 |
+| | | schematic | 82.9 | 81.4 | 66.2 | 83.5 |
+| M2's downswing margin at -25 dBm (V) | 0 min, own row | rejoined extraction | 0.064 | 0.143 | 0.097 | 0.047 |
+| | | schematic | 0.128 | 0.203 | 0.154 | 0.108 |
+| Gain lost from -35 to -25 dBm (dB) | | rejoined extraction | 0.046 | 0.049 | 0.062 | 0.035 |
+| | | schematic | 0.031 | 0.032 | 0.041 | 0.025 |
+| Transient gain from power-up, -30 dBm, at 600 ns (dB) | 15 min | rejoined extraction | 17.02 | 16.60 | 16.45 | 16.63 |
+| | | schematic | 16.76 | 16.32 | 16.18 | 16.43 |
+| Power with both sensors and references (mW) | 11 max at tt | rejoined extraction | 8.35 | 7.23 | 7.59 | 9.18 |
+| | | schematic | 8.35 | 7.22 | 7.59 | 9.17 |
+| Transient gain less the same deck's AC gain, worst of ved_step, tone_step, top_tran and the model's runs (dB) | +-0.1, own rows | rejoined extraction | -0.035 | -0.054 | -0.065 | -0.012 |
+| | | schematic (ved_step, tone_step, top_tran) | -0.035 | -0.052 | -0.060 | -0.015 |
+| Model against transistors, worst gain error on the levels not fitted (dB) | 0.5 max | model | 0.050 | 0.049 | 0.045 | 0.071 |
+| Model tone rise and Vcs against tone_step, the worse (%) | 5 max, own row | model | -1.81 | 1.47 | 1.99 | -2.31 |
+| Model small-signal gain, RFIN to RFOUT (dB) | | model | 17.01 | 16.59 | 16.45 | 16.56 |
+| Input 1 dB compression (dBm) | | rejoined extraction | -16.1 | -15.8 | -16.5 | -15.0 |
+| IIP3, two-tone at -25 dBm per tone (dBm) | | rejoined extraction | -10.2 | -7.7 | -9.2 | -10.3 |
+| IIP3, two-tone run of the model (dBm) | -12 min, stretch | model | -10.2 | -7.7 | -9.2 | -10.3 |
+
+Rows marked "own row" are the project's own, in signoff/crestsense.toml after the locked rows; the
+specification names no limit for them. Every deck that carries the Q-10 tanks runs Gear at a 5 ps
+step and checks its transient gain against a one-point AC analysis of the same circuit, which reads
+lna_ac's gain at the same corner; at 20 ps the tanks were damped by about 0.7 dB
+(doc/notes/bench-transient-step.md). The power-up run reads its gain and power at 600 ns, after M1's
+gate has settled through Rb and Cblk (doc/notes/bench-powerup-settling.md).
 
 The finger-split extraction reads about 1 dB more gain, 0.5 to 0.7 dB less NF and about 5 dB better S11
 than the rejoined one. The schematic carries no wiring capacitance, so its match sits elsewhere, and
@@ -82,23 +94,26 @@ rejoined extraction as the figure the product is held to, and its metal resistan
 capacitance-only extraction leaves out, makes even that slightly kind. The specification marks the
 Ved rise as a schematic figure, and signoff judges it on the extraction too.
 
-The gain holds within 1 dB over every corner and crossing (16.19 to 17.15 dB, doc/crossings.md).
+The gain holds within 1 dB over every corner and crossing (16.13 to 17.11 dB, doc/crossings.md).
 The tank's shunt is 350 ohm of rsil in series with 165 ohm of rppd, and the rsil's positive
 temperature slope raises the tank resistance from cold to hot by about as much as gm falls
-(doc/notes/lna-gain-spread.md). The LNA current's mismatch sigma is 2.3 % on the rejoined extraction
+(doc/notes/lna-gain-spread.md). The LNA current's mismatch sigma is 2.2 % on the rejoined extraction
 and 2.9 % on the schematic (30 samples of isense_dc at tt), from Mb's six interdigitated fingers.
 
 The two-tone runs on the transistors at 2.43 and 2.45 GHz and -25 dBm per tone, inside the model
 bench at each corner, since signoff runs no bench that no row uses. The model's amplitude law is
 fitted on the levels up to the 1 dB point with its limit held below RFOUT's DC level, and an AM-PM
 term fitted so that the model's own two-tone gives the transistors' intercept, so both IIP3 rows
-read the same. Over the eight crossings the model meets the gain error at 0.11 dB at worst
-(ff_lowsupply_hot), and the IIP3 lies between -12.5 and -8.8 dBm, below the stretch row's -12 dBm at
-the three hot fast-NMOS crossings.
+read the same. The fit takes alternate level runs up to the 1 dB point, always with the highest of
+them, and the gain error is judged on the levels between. Over the eight crossings the model meets
+the gain error at 0.105 dB at worst (ff_lowsupply_hot), and the IIP3 lies between -11.9 and
+-7.6 dBm (model runs of `make windows`).
 
-At -25 dBm, RFOUT dips below M2's saturation edge by up to 38 mV at three crossings (ff hot at 1.14 V,
-fs hot), while the four corners keep 24 mV or more. At the self-test tone's worst case M2 keeps
-15 mV or more at every crossing (doc/crossings.md).
+M2's gate sits on VDDL, so the sense resistor's drop does not come off RFOUT's downswing. At -25 dBm
+the four corners keep M2 47 mV or more inside saturation (fast_cold), and two crossings with fast
+NMOS hot at 1.14 V dip below the edge, by 19.5 mV (ff_lowsupply_hot) and 2.8 mV (ff_slowpass_hot).
+The gain lost from -35 to -25 dBm is 0.09 dB or less at every corner and crossing. At the self-test
+tone's worst case M2 keeps 50 mV or more at every corner and crossing (doc/crossings.md).
 
 ## Self-test
 
@@ -106,20 +121,27 @@ fs hot), while the four corners keep 24 mV or more. At the self-test tone's wors
 
 The tone enters RFIN through Cinj, a 30 fF cmim (2.2 kohm at 2.44 GHz), so it is a current into the
 pad node. Its level follows the impedance at RFIN, which the board sets through Lg. With a 50 ohm
-board, 250 mV on TONE gives about 0.16 V peak at RFOUT at tt, the level of -32 dBm from the board,
-and a tone rise of 19 to 33 mV over the corners and crossings. Around the 2:1 VSWR circle the rise
-at tt spans 13.3 mV (69 - j37 ohm) to 48.6 mV (28 + j15 ohm). Cinj is sized for the tone's worst
+board, 250 mV on TONE gives about 0.175 V peak at RFOUT at tt, the level of -32 dBm from the board,
+and a tone rise of 21.8 to 39.5 mV over the corners and crossings. Around the 2:1 VSWR circle the
+rise at tt spans 15.6 mV (69.5 - j36.8 ohm) to 59.5 mV (28.1 + j14.9 ohm). Cinj is sized for the tone's worst
 case, 1.5 dB up at the worst phase of the circle, which must keep M2 saturated and the detector's
 follower inside its slew at every corner and crossing (table below and doc/crossings.md). During
-the test the tone leaves through the antenna at -30.8 dBm (tone_step, tt, rejoined extraction, into
+the test the tone leaves through the antenna at -30.6 dBm (tone_step, tt, rejoined extraction, into
 the board's 50 ohm). With settle_cycles of 32 it is on for about 2 us an attempt, so 8 us at most over four
 attempts.
 
 | Tone figure (tone_step in the model bench, rejoined extraction) | tt | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|
-| Tone rise, 50 ohm board (mV) | 28.2 | 32.7 | 24.3 | 24.2 | 19.2 (ss_fastpass_hot) |
-| M2 margin at the tone's worst case (V) | 0.122 | 0.171 | 0.120 | 0.124 | 0.015 (ff_slowpass_hot) |
-| Follower's least current at the worst case (% of idle) | 29.9 | 21.4 | 25.4 | 37.0 | 27.5 (sf_cold) |
+| Tone rise, 50 ohm board (mV) | 34.2 | 39.5 | 29.8 | 27.8 | 21.8 (ss_fastpass_hot) |
+| M2 margin at the tone's worst case, 135 deg (V) | 0.152 | 0.199 | 0.149 | 0.160 | 0.050 (ff_slowpass_hot) |
+| Follower's least current at the worst case, 135 deg (% of idle) | 25.2 | 16.6 | 19.8 | 33.7 | 23.1 (sf_cold) |
+| Transient gain at a tenth of the tone less the AC gain (dB) | -0.021 | -0.038 | -0.044 | -0.002 | -0.046 (ff_slowpass_hot) |
+| The model's tone rise and Vcs against tone_step, worse of the two (%) | -1.81 | 1.47 | 1.99 | -2.31 | -3.39 (ff_lowsupply_hot) |
+
+The worst case is run at eight phases of the circle at every corner and crossing by `make
+crossings`, and 135 deg (28.1 + j14.9 ohm) is the worst for both margins everywhere, so the model
+bench in CI runs that phase alone. The worst crossings come from doc/crossings.md and, for the
+model's rise, from the model runs of `make windows`.
 
 The housekeeping ADC must be referred to the bandgap: 10 bits, 1.0 V full scale (+-1 %), INL within
 +-2 LSB, codes round(V / 1.0 V * 1024). A supply-referred ADC is not supported, because the windows
@@ -129,7 +151,7 @@ the copy PMOS) and VED (the detector's 6.5 kohm and 1 pF low-pass) settle into i
 
 | Settling error at 200 ns, worse of the two starts (tone_step in the model bench, rejoined extraction) | tt | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|
-| VCS (mV) | 0.005 | 0.003 | 0.023 | 0.000 | 0.082 (ff_slowpass_hot) |
+| VCS (mV) | 0.005 | 0.003 | 0.023 | 0.000 | 0.081 (ff_slowpass_hot) |
 | VED (mV) | 0.042 | 0.090 | 0.139 | 0.011 | 0.150 (ff_slowpass_hot) |
 
 ### Controller
@@ -171,18 +193,18 @@ doc/windows.md with every run.
 
 | Quantity | Healthy spread | Reset code |
 |---|---|---|
-| Vcs, tone off or on | 0.314 to 0.516 V | vcs_lo 315, vcs_hi 536 |
-| Ved rise, tone off to on | 6.4 mV or more | ved_rise_min 1 |
+| Vcs, tone off or on | 0.307 to 0.502 V | vcs_lo 308, vcs_hi 522 |
+| Ved rise, tone off to on | 7.2 mV or more | ved_rise_min 2 |
 | Ved, tone off (quiet limit) | 0.447 V or less | 465 |
 | Tone-off readings agree | | within 4 codes |
 
-The Vcs window is narrower than before, because Mb's six fingers cut the LNA current's mismatch to
-2.9 % sigma on the schematic. The rise window, though, can no longer tell a detuned part. The tone
-was cut to 30 fF of Cinj for its worst case, the board's eight phases move the rise from 47 % to
-172 % of its 50 ohm value, and the tone level adds 27 %. Stacked on the least crossing, the healthy
-rise falls to 6.4 mV, and the guard band (INL twice and one step of rounding) leaves one code. A part
-with 10 dB less gain therefore passes at every corner and crossing, and bist_tb keeps those cases as
-listed misses. Telling a detuned part needs a reference for the tone at the part, such as a second
+Mb's six fingers keep the LNA current's mismatch to 2.9 % sigma on the schematic, which sets most of
+the Vcs window. The rise window cannot tell a detuned part. The tone is cut to 30 fF of Cinj for its
+worst case, the board's eight phases move the rise from 46 % to 174 % of its 50 ohm value, and the
+tone level takes 26 % off. Stacked on the least crossing (ss_fastpass_hot, 21.8 mV), the healthy
+rise falls to 7.2 mV, and the guard band (INL twice and one step of rounding) leaves two codes. A
+part with 10 dB less gain therefore passes at every corner and crossing, and bist_tb keeps those
+cases as listed misses. Telling a detuned part needs a reference for the tone at the part, such as a second
 detector on the TONE pin, and the ratio of the two rises.
 
 ### Fault coverage
@@ -193,37 +215,38 @@ capacitors and the two lumped coils, runs tone_step on each at tt on the schemat
 windows with an ideal ADC. Two shorts on Mb join terminals on one net and are listed as untestable.
 A run that fails, or puts a node beyond VDD + 0.5 V, counts as a miss.
 
-Coverage is 58.0 % (40 of 69), against the stretch row's 90 %. With the rise threshold at one code,
-the windows now catch a fault only through Vcs or a rise that all but vanishes. The 29 misses:
+Coverage is 62.3 % (43 of 69), against the stretch row's 90 %. With the rise threshold at two codes,
+the windows catch a fault only through Vcs or a rise that all but vanishes. Since M2's gate moved to
+VDDL, its bypass short and its gate-to-bulk shorts draw overcurrent and are caught. The 26 misses:
 
-- opens at one of the two parallel RF cells of M1 or M2, which the other cell carries (rise 8.6 mV
+- opens at one of the two parallel RF cells of M1 or M2, which the other cell carries (rise 9.9 mV
   or more): 12;
 - opens at Mb's gate and bulk, at the bias and cascode bypass capacitors and at the trim capacitor
-  (rise 9.1 mV), and the cascode bypass short across the ideal supply: 9;
-- 1 ohm from M2's gate to its bulk, across the ideal supply: 2;
-- M2's drain-source shorts (Vcs 0.495 V, rise 2.4 mV, two codes): 2;
-- shorts that raise the rise (the source coil, M1's source to bulk): 3, up to 54.7 mV, which no
+  (rise 9.5 mV): 8;
+- M2's drain-source shorts (Vcs 0.495 V, rise 2.6 mV): 2;
+- shorts that raise the rise (the source coil, M1's source to bulk): 3, up to 64.6 mV, which no
   upper window meets;
-- the Cinj short, whose run stops ngspice and counts as a miss: 1.
+- the Cinj short, which puts the whole tone on RFIN (rise 305 mV) and meets no upper window: 1.
 
 ## Controller implementation
 
 bist_ctrl goes through the kit's stock OpenROAD flow by `tclsh flow/bist_flow.tcl` (flow/config.mk,
-flow/constraint.sdc): 1,157 cells on a 249 by 249 um die, timed after routing at the slow and fast
+flow/constraint.sdc): 1,165 cells on a 249 by 249 um die, timed after routing at the slow and fast
 Liberty corners with a 5 % derate.
 
 | Figure | Value |
 |---|---|
-| Setup slack, worst of slow and fast | 37.03 ns |
-| Hold slack, worst of slow and fast | 0.075 ns |
+| Setup slack, worst of slow and fast | 37.17 ns |
+| Hold slack, worst of slow and fast | 0.074 ns |
 | Violations after detailed routing | 0 |
 
 bist_tb (rtl/bist_tb.sv) runs the controller around the model in Icarus with a healthy part at
 each corner's and crossing's fitted parameters, a dead, an overcurrent and a detuned part (10 dB less
-gain), a silent ADC, steady, starting, stopping and toggling interferers at -20 and -35 dBm, a start
+gain), a broken detector (a Ved that does not follow the output) at every corner and crossing, which
+must read detuned and does, a silent ADC, steady, starting, stopping and toggling interferers at -20 and -35 dBm, a start
 while busy and a reset in mid-test. It reports no failure and no unknown output after reset. The
 detuned part of every corner and crossing, and the detuned part after a strong interferer stops,
-are listed misses printed on every run, since the rise window of one code cannot see 10 dB of lost
+are listed misses printed on every run, since the rise window of two codes cannot see 10 dB of lost
 gain (Windows, above). One case is printed and not counted: a burst that covers only the tone-on
 reading leaves both tone-off readings quiet, so a detuned part reads as a pass.
 
