@@ -270,37 +270,33 @@ test read-runs-every-figure {a set with no figure list keeps every figure, the w
 
 # TABLE
 
-test table-worst-case {the worst case's margins stand beside the nominal run's settling, missing benches count} -body {
-    set folder $scratch/table
+# The table of one crossing, fs_hot, with the worst case at two phases (the margins least at 135 deg)
+# and, when given, tone_step's nominal figures, written in a folder of its own; as {failures lines}.
+proc fs_hot_table {folder limits nominal} {
     file mkdir $folder
     set here [pwd]
     cd $folder
-    file mkdir build/signoff/crossings.sim.tone_step/spec/tone_step/fs_hot
-    write_file build/signoff/crossings.sim.tone_step/spec/tone_step/fs_hot/post.log \
-        "settle_vcs_mv = 0.210\nsettle_ved_mv = 0.045\nm2_margin_v = 0.1200\n"
+    if {$nominal ne ""} {
+        file mkdir build/signoff/crossings.sim.tone_step/spec/tone_step/fs_hot
+        write_file build/signoff/crossings.sim.tone_step/spec/tone_step/fs_hot/post.log $nominal
+    }
     write_worst_runs build/signoff/crossings.sim.tone_step_worst fs_hot \
         {0.0 "m2_margin_v = 0.0500\nfollower_margin_pct = 12.0\ngain_vs_ac_db = -0.02\n" 135.0 "m2_margin_v = -0.0400\nfollower_margin_pct = 0.8\ngain_vs_ac_db = -0.01\n"}
-    set failures [crossings::write_table table.md {} {} {{fs_hot fs 1.2 125 typical}}]
-    set channel [open table.md]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    cd $here
-    list $failures [lsearch -all -inline -glob $lines {| tone_step*}] [lsearch -inline -glob $lines {| lna_ac.run*}]
-} -result {4 {{| tone_step.settle_vcs_mv | 0.210 |} {| tone_step.settle_ved_mv | 0.045 |} {| tone_step.m2_margin_v | 0.1200 |} {| tone_step_worst.m2_margin_v | -0.04 |} {| tone_step_worst.follower_margin_pct | 0.8 |} {| tone_step_worst.gain_vs_ac_db | -0.02 |} {| tone_step_worst.m2_margin_v_phase | 135.0 |} {| tone_step_worst.follower_margin_pct_phase | 135.0 |}} {| lna_ac.run | no run |}}
-
-test table-worst-case-miss {a worst-case margin under the row that judges it is marked and counted} -body {
-    set folder $scratch/table_miss
-    file mkdir $folder
-    set here [pwd]
-    cd $folder
-    write_worst_runs build/signoff/crossings.sim.tone_step_worst fs_hot \
-        {0.0 "m2_margin_v = 0.0500\nfollower_margin_pct = 12.0\ngain_vs_ac_db = -0.02\n" 135.0 "m2_margin_v = -0.0400\nfollower_margin_pct = 0.8\ngain_vs_ac_db = -0.01\n"}
-    set limits [crossings::all_limits [list $limits_text $own_text]]
     set failures [crossings::write_table table.md {} $limits {{fs_hot fs 1.2 125 typical}}]
     set channel [open table.md]
     set lines [split [read $channel] "\n"]
     close $channel
     cd $here
+    list $failures $lines
+}
+
+test table-worst-case {the worst case's margins stand beside the nominal run's settling, missing benches count} -body {
+    lassign [fs_hot_table $scratch/table {} "settle_vcs_mv = 0.210\nsettle_ved_mv = 0.045\nm2_margin_v = 0.1200\n"] failures lines
+    list $failures [lsearch -all -inline -glob $lines {| tone_step*}] [lsearch -inline -glob $lines {| lna_ac.run*}]
+} -result {4 {{| tone_step.settle_vcs_mv | 0.210 |} {| tone_step.settle_ved_mv | 0.045 |} {| tone_step.m2_margin_v | 0.1200 |} {| tone_step_worst.m2_margin_v | -0.04 |} {| tone_step_worst.follower_margin_pct | 0.8 |} {| tone_step_worst.gain_vs_ac_db | -0.02 |} {| tone_step_worst.m2_margin_v_phase | 135.0 |} {| tone_step_worst.follower_margin_pct_phase | 135.0 |}} {| lna_ac.run | no run |}}
+
+test table-worst-case-miss {a worst-case margin under the row that judges it is marked and counted} -body {
+    lassign [fs_hot_table $scratch/table_miss [crossings::all_limits [list $limits_text $own_text]] ""] failures lines
     # five benches without a run, and the margin below zero
     list $failures [lsearch -inline -glob $lines {| tone_step_worst.m2_margin_v |*}] [lsearch -inline -glob $lines {| tone_step_worst.gain_vs_ac_db |*}]
 } -result {6 {| tone_step_worst.m2_margin_v | -0.04 **(miss)** |} {| tone_step_worst.gain_vs_ac_db | -0.02 |}}
