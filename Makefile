@@ -26,9 +26,9 @@ build/layout/%.gds: layout/%.py layout/common.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py $@
 
-# lna and envdet extracted with each RF cell joined back into its schematic device
-RF_LEAVES := lna envdet
-rejoin: $(RF_LEAVES:%=build/rejoined/%.spice)
+# the leaves extracted with each device's fingers joined back into its schematic device
+JOINED_LEAVES := lna isense envdet
+rejoin: $(JOINED_LEAVES:%=build/rejoined/%.spice)
 
 build/rejoined/%.spice: build/layout/%.gds spice/%.sp layout/rejoin.tcl
 	$(SIGNOFF) extract layout/extract.toml $*

@@ -10,11 +10,11 @@ ibias ibiasset 0 10u
 
 vsource emf 0 0
 rsrc emf board 50 dtemp={source_dtemp}
-xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board
+xboard board rfin rfout vcs ved vedref vedraw ed_sample iref ibias irefset ibiasset vdd vrefsupply 0 board
 rtone tone 0 50 ; tone driver off
 
 * loop opened between the amplifier output and the copy transistor's gate
-xdut rfin tone rfout vdd 0 iref ibias vcs ved aout pg crestsense_core
+xdut rfin tone rfout vdd 0 iref ibias vcs ved vedref vedraw ed_sample aout pg crestsense_core
 vprobe pg aout dc 0 ac 1
 iinject 0 pg dc 0 ac 0
 

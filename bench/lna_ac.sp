@@ -10,9 +10,9 @@ ibias ibiasset 0 10u
 
 vsource emf 0 dc 0 ac 1
 rsrc emf board 50 dtemp={source_dtemp}
-xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board
+xboard board rfin rfout vcs ved vedref vedraw ed_sample iref ibias irefset ibiasset vdd vrefsupply 0 board
 rtone tone 0 50 ; tone driver off
-xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
+xdut rfin tone rfout vdd 0 iref ibias vcs ved vedref vedraw ed_sample crestsense
 
 .control
 set wr_vecnames

@@ -21,7 +21,7 @@ cpad rfin 0 150f ; pad and ESD budget
 rtone tone 0 50 ; tone driver off
 
 * CELL AND COILS
-xdut rfin tone gate source rfout vddl vddl 0 iref lna
+xdut rfin tone gate source rfout vddl vddl 0 iref refin lna
 xls source 0 coil l=1.1n q=10
 xld vddl rfout coil l=5n q=10
 

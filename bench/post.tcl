@@ -2,6 +2,9 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval post {
     variable tone 2.44e9
+    variable full_scale 1.0      ;# V, the housekeeping ADC's bandgap full scale
+    variable codes 1024
+    variable difference_lsb 1.5  ;# LSB, error of a difference of two codes under 100 codes apart
     variable periods 20
     variable failed 0
 }
@@ -79,6 +82,46 @@ proc post::settle_mv {times values ends} {
         set worst [expr {max($worst, abs([value_at $times $values $end] - $final))}]
     }
     expr {1e3 * $worst}
+}
+
+# Worse error in mV at the ends of the ADC's track phases, against the same output in a run whose
+# sampling capacitors stay on from the operating point.
+proc post::settle_against_mv {times values held_times held_values ends} {
+    foreach {t v} [list $times $values $held_times $held_values] {
+        if {[llength $t] < 2 || [llength $t] != [llength $v]} {
+            error "a run is empty or ragged"
+        }
+    }
+    set worst 0.0
+    foreach end $ends {
+        set error [expr {[value_at $times $values $end] - [value_at $held_times $held_values $end]}]
+        set worst [expr {max($worst, abs($error))}]
+    }
+    expr {1e3 * $worst}
+}
+
+# A rise in ADC codes, unrounded.
+proc post::rise_codes {times values low_end high_end} {
+    variable full_scale
+    variable codes
+    expr {[rise_mv $times $values $low_end $high_end] * 1e-3 / $full_scale * $codes}
+}
+
+proc post::ratio {rise reference} {
+    if {$reference <= 0.0} {
+        error "the reference rise is [format %.3g $reference] codes"
+    }
+    expr {$rise / $reference}
+}
+
+# Gain in dB that a difference error of lsb on each rise can move their ratio by, the worse sign.
+proc post::adc_share_db {rise reference lsb} {
+    if {$rise <= $lsb || $reference <= $lsb} {
+        error "a rise of [format %.3g $rise] or [format %.3g $reference] codes is within the ADC's difference error"
+    }
+    set up [expr {($rise + $lsb) / $rise * $reference / ($reference - $lsb)}]
+    set down [expr {$rise / ($rise - $lsb) * ($reference + $lsb) / $reference}]
+    measure::db20 [expr {max($up, $down)}]
 }
 
 # A value at one time, interpolated between the samples either side.
@@ -166,7 +209,8 @@ proc post::isense_loop {folder} {
 proc post::ved_step {folder} {
     set run [table $folder ved_step.tran.dat]
     set times [measure::column $run time]
-    set ved [measure::column $run v(ved)]
+    # the specification's Ved is the detector's raw output, VEDRAW, with ED_SAMPLE high
+    set ved [measure::column $run v(vedraw)]
     set rfout [measure::column $run v(rfout)]
     # segment ends: tone off, -35, -30 and -25 dBm
     lassign {20e-9 140e-9 260e-9 380e-9} off m35 m30 m25
@@ -188,34 +232,82 @@ proc post::ved_step {folder} {
 proc post::envdet_cell {folder} {
     set run [table $folder envdet_cell.tran.dat]
     set times [measure::column $run time]
-    set ved [measure::column $run v(ved)]
-    # segment ends: -35 and -25 dBm
-    lassign {150e-9 300e-9} m35 m25
-    figure rise_mv %.3f {rise_mv $times $ved $m35 $m25}
+    set raw [measure::column $run v(vedraw)]
+    # segment ends: -35 and -25 dBm, then 1 dB more with the difference stage holding
+    lassign {150e-9 300e-9 450e-9} m35 m25 step
+    figure rise_mv %.3f {rise_mv $times $raw $m35 $m25}
+    figure ds_gain %.3f {
+        set raw_step [rise_mv $times $raw $m25 $step]
+        if {$raw_step <= 0.0} {
+            error "VEDRAW does not rise on the last step ($raw_step mV)"
+        }
+        expr {[rise_mv $times [measure::column $run v(ved)] $m25 $step] / $raw_step}
+    }
+    figure ds_power_mw %.4f {
+        expr {1e3 * [mean_product $times [measure::column $run v(vddamp)] [lmap i [measure::column $run i(vamp)] {expr {-$i}}] {*}[tail_window $step]]}
+    }
 }
 
 proc post::tone_step {folder} {
-    # ADC track phases: from VSS, then from the other channel
-    foreach name {vcs ved} {
+    variable full_scale
+    variable codes
+    variable difference_lsb
+
+    # ADC track phases: VCS and VEDRAW with the tone off, VED and VEDREF with it on
+    foreach name {vcs vedraw} {
         figure settle_${name}_mv %.3f {
             set settling [table $folder tone_step.adc.dat]
             settle_mv [measure::column $settling time] [measure::column $settling v($name)] {200e-9 400e-9}
         }
     }
+    foreach name {ved vedref} {
+        figure settle_${name}_mv %.3f {
+            set switched [table $folder tone_step.adc_on.dat]
+            set held [table $folder tone_step.adc_held.dat]
+            settle_against_mv [measure::column $switched time] [measure::column $switched v($name)] \
+                [measure::column $held time] [measure::column $held v($name)] {310e-9 510e-9}
+        }
+    }
 
     set run [table $folder tone_step.tran.dat]
     set times [measure::column $run time]
-    set ved [measure::column $run v(ved)]
+    set raw [measure::column $run v(vedraw)]
     set vcs [measure::column $run v(vcs)]
-    # segment ends: tone off, a tenth of the tone, the tone
-    lassign {10e-9 25e-9 175e-9} off small on
+    # segment ends: tone off (ED_SAMPLE low from 2 ns), a tenth of the tone, the tone
+    lassign {40e-9 55e-9 205e-9} off small on
     set tone_on [list $off $on]
 
     figure gain_vs_ac_db %.3f {gain_vs_ac_db $folder tone_step.ac.dat $run $small}
-    figure tone_rise_mv %.3f {rise_mv $times $ved $off $on}
-    figure ved_off_v %.5f {measure::mean $times $ved {*}[tail_window $off]}
+    figure tone_rise_mv %.3f {rise_mv $times $raw $off $on}
+    figure ref_rise_mv %.3f {rise_mv $times [measure::column $run refraw] $off $on}
+    figure ved_off_v %.5f {measure::mean $times $raw {*}[tail_window $off]}
     figure vcs_off_v %.5f {measure::mean $times $vcs {*}[tail_window $off]}
     figure vcs_on_v %.5f {measure::mean $times $vcs {*}[tail_window $on]}
+
+    # difference stages: the pedestal and the amplified rise, each against the sample at the
+    # operating point
+    foreach {prefix output raw_column reference} {"" v(ved) v(vedraw) ref ref_ v(vedref) refraw ref_ref} {
+        set amplified [measure::column $run $output]
+        figure ${prefix}pedestal_v %.5f {measure::mean $times $amplified {*}[tail_window $off]}
+        figure ${prefix}ds_offset_mv %.3f {expr {1e3 * ([lindex $amplified 0] - [lindex [measure::column $run $reference] 0])}}
+        figure ${prefix}ds_injection_mv %.3f {
+            expr {1e3 * [measure::mean $times $amplified {*}[tail_window $off]] - 1e3 * [lindex $amplified 0]}
+        }
+        figure ${prefix}ds_gain %.3f {
+            expr {[rise_mv $times $amplified $off $on] / [rise_mv $times [measure::column $run $raw_column] $off $on]}
+        }
+        figure ${prefix}amp_top_v %.5f {measure::mean $times $amplified {*}[tail_window $on]}
+    }
+    figure amp_rise_codes %.2f {rise_codes $times [measure::column $run v(ved)] $off $on}
+    figure ref_amp_rise_codes %.2f {rise_codes $times [measure::column $run v(vedref)] $off $on}
+    figure rise_ratio %.4f {
+        ratio [rise_codes $times [measure::column $run v(ved)] $off $on] \
+            [rise_codes $times [measure::column $run v(vedref)] $off $on]
+    }
+    figure adc_share_db %.3f {
+        adc_share_db [rise_codes $times [measure::column $run v(ved)] $off $on] \
+            [rise_codes $times [measure::column $run v(vedref)] $off $on] $difference_lsb
+    }
 
     # tone power into the board's real part
     figure emission_dbm %.2f {
@@ -234,13 +326,15 @@ proc post::tone_step {folder} {
         expr {[measure::minimum $times [measure::column $run v(rfout)] {*}$tone_on] -
               [measure::mean $times $edges {*}[tail_window $off]]}
     }
-    figure follower_margin_pct %.2f {
-        set current [measure::column $run follower_ids]
-        set idle [measure::mean $times $current {*}[tail_window $off]]
-        if {$idle <= 0.0} {
-            error "the follower carries [format %.3g $idle] A with the tone off"
+    foreach {name column} {follower_margin_pct follower_ids ref_follower_margin_pct ref_follower_ids} {
+        figure $name %.2f {
+            set current [measure::column $run $column]
+            set idle [measure::mean $times $current {*}[tail_window $off]]
+            if {$idle <= 0.0} {
+                error "the follower carries [format %.3g $idle] A with the tone off"
+            }
+            expr {100.0 * [measure::minimum $times $current {*}$tone_on] / $idle}
         }
-        expr {100.0 * [measure::minimum $times $current {*}$tone_on] / $idle}
     }
 }
 

@@ -21,9 +21,9 @@ bsmall emf lower v=v(gate)*{small_emf}*sin(2*pi*2.44e9*time)
 vlow lower upper dc 0 ac 1 sin(0 {each_emf} 2.43e9 15n)
 vhigh upper 0 dc 0 sin(0 {each_emf} 2.45e9 15n)
 rsrc emf board 50 dtemp={source_dtemp}
-xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board
+xboard board rfin rfout vcs ved vedref vedraw ed_sample iref ibias irefset ibiasset vdd vrefsupply 0 board
 rtone tone 0 50 ; tone driver off
-xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
+xdut rfin tone rfout vdd 0 iref ibias vcs ved vedref vedraw ed_sample crestsense
 
 * The products settle within 100 ns of the two tones' start, so the window is 115 to 315 ns, two
 * periods of the 10 MHz grid that holds every tone and product. linearize puts the samples on an

@@ -18,19 +18,21 @@ vamplitude amplitude 0 pwl(0 0 20n 0 20.02n {emf35} 140n {emf35} 140.02n {emf30}
 bsource drive 0 v=v(amplitude)*sin(2*pi*2.44e9*time)
 vsignal drive emf dc 0 ac 1 ; the AC drive of the gain check
 rsrc emf board 50 dtemp={source_dtemp}
-xboard board rfin rfout vcs ved iref ibias irefset ibiasset vdd vrefsupply 0 board adc_held=1
+xboard board rfin rfout vcs ved vedref vedraw ed_sample iref ibias irefset ibiasset vdd vrefsupply 0 board adc_held=1
++ raw_held=1
 rtone tone 0 50 ; tone driver off
-xdut rfin tone rfout vdd 0 iref ibias vcs ved crestsense
+* ED_SAMPLE stays high, so VEDRAW carries the detector's raw level, the Ved of the rise row.
+xdut rfin tone rfout vdd 0 iref ibias vcs ved vedref vedraw ed_sample crestsense
 
 .control
 set wr_vecnames
 set wr_singlescale
-save v(ved) v(rfin) v(rfout) v(xdut.xcore.vddl) @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth]
+save v(vedraw) v(rfin) v(rfout) v(xdut.xcore.vddl) @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth]
 
 * Gear needs 5 ps steps to hold the tanks (20 ps read 0.7 dB low).
 tran 5p 380n 0 5p
 let gate_less_vth = v(xdut.xcore.vddl) - @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth]
-wrdata ved_step.tran.dat v(ved) v(rfin) v(rfout) gate_less_vth
+wrdata ved_step.tran.dat v(vedraw) v(rfin) v(rfout) gate_less_vth
 
 ac lin 1 2.44e9 2.44e9
 wrdata ved_step.ac.dat v(rfin) v(rfout)

@@ -92,7 +92,7 @@ def envelope_detector(spec, output):
     for corner in CORNERS:
         header, rows = read_table(os.path.join(spec, "ved_step", corner, "ved_step.tran.dat"))
         times = column(header, rows, "time")
-        ved = column(header, rows, "v(ved)")
+        ved = column(header, rows, "v(vedraw)")
         levels = [mean_over(times, ved, stop - window, stop) for _, stop in segments]
         axis.plot([power for power, _ in segments[1:]], [1e3 * (v - levels[0]) for v in levels[1:]], "o-", label=corner)
     finish(figure, axis, "input power (dBm)", "Ved above its no-signal level (mV)", output)

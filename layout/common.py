@@ -114,6 +114,17 @@ def port(cell, metal, x1, y1, x2, y2, name):
     cell.shapes(layer(cell, metal + ".pin")).insert(text)
 
 
+def label(cell, metal, x, y, name):
+    """Text on a metal's text layer, which names the net under it in the extraction and is no port."""
+    cell.shapes(layer(cell, metal + ".text")).insert(db.DText(name, db.DTrans(x, y)))
+
+
+def wire(cell, metal, x1, y1, x2, y2, width=0.3):
+    """Straight wire between two points, ending half its width beyond each."""
+    half = width / 2
+    return rect(cell, metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
 def write(cell, path):
     folder = os.path.dirname(path)
     if folder:

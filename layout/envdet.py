@@ -1,7 +1,7 @@
 import sys
 
 import common
-from common import boxes, device, port, rect, via_stack
+from common import boxes, device, label, port, rect, via_stack, wire
 
 BAR = 0.3  # Metal2 bar over a device row
 
@@ -64,6 +64,239 @@ def odd(instance):
     return list(range(1, len(strips(instance)), 2))
 
 
+# DIFFERENCE STAGE
+# A band above the detector: a row of PMOS current sources on VDDAMP with their own bias diode (4 um
+# fingers of 2 um length), the capacitors above it, and the amplifier in the pocket between C1 and
+# Csample, where X and Y stay short and RFOUT, BUFFER and VEDRAW are far.
+SOURCE_ROW = 33.2
+CAPS_Y = 40.1
+
+
+def difference_stage(top, feed, filter_top):
+    # CURRENT SOURCE ROW: Msource in two halves round Mtail, Mref and the diode, one gate strap
+    source_left = device(top, "pmos", 0.5, SOURCE_ROW, w="48u", l="2u", ng="12")
+    tail_source = device(top, "pmos", 29.98, SOURCE_ROW, w="32u", l="2u", ng="8")
+    reference = device(top, "pmos", 49.94, SOURCE_ROW, w="16u", l="2u", ng="4")
+    diode = device(top, "pmos", 60.38, SOURCE_ROW, w="16u", l="2u", ng="4")
+    source_right = device(top, "pmos", 70.82, SOURCE_ROW, w="48u", l="2u", ng="12")
+    row = [source_left, tail_source, reference, diode, source_right]
+    strap = gate_strap(top, row, "bottom")
+    right = active(source_right).right
+    rect(top, "NWell", 0.19, SOURCE_ROW - 0.31, right + 0.31, SOURCE_ROW + 5.72)
+    rect(top, "pSD", 0.32, SOURCE_ROW - 0.3, right + 0.18, SOURCE_ROW + 4.3)
+    ntap_y = SOURCE_ROW + 4.7
+    device(top, "ntap1", 0.5, ntap_y, w=f"{right - 0.5:.2f}u", l="0.78u")
+    for instance in row:
+        extend_strips(top, instance, even(instance), ntap_y + 0.3)
+    vddamp_y = ntap_y + 0.39
+    rect(top, "Metal2", 0.2, vddamp_y - 0.15, right - 0.3, vddamp_y + 0.15)
+    for x in range(2, int(right), 2):
+        via_stack(top, x, vddamp_y, "Metal1", "Metal2", 1, 1)
+    port(top, "Metal2", 0.2, vddamp_y - 0.15, 1.0, vddamp_y + 0.15, "VDDAMP")
+    drain_y = SOURCE_ROW + 1.0
+    for instance in row:
+        strip_bar(top, instance, odd(instance), drain_y)
+
+    # PGATEAMP: the diode's drains down to the strap, the feed's drain up from the mirror row
+    strap_y = strap.center().y
+    riser_x = strips(diode)[3].center().x
+    rect(top, "Metal2", riser_x - 0.15, strap_y, riser_x + 0.15, drain_y + BAR / 2)
+    via_stack(top, riser_x, strap_y, "Metal1", "Metal2", 1, 1)
+    wire(top, "Metal3", feed[0], feed[1], feed[0], strap_y)
+    via_stack(top, feed[0], strap_y, "Metal1", "Metal3", 1, 1)
+    label(top, "Metal3", feed[0], 20.0, "PGATEAMP")
+
+    # AMP bus on Metal4 along the row, joining both Msource halves
+    bus_y = SOURCE_ROW + 1.9
+    rect(top, "Metal4", 1.5, bus_y - 0.2, right - 1.5, bus_y + 0.2)
+    for instance in (source_left, source_right):
+        for i in odd(instance)[::2]:
+            x = strips(instance)[i].center().x
+            via_stack(top, x, drain_y, "Metal2", "Metal4", 1, 1)
+            wire(top, "Metal4", x, drain_y, x, bus_y)
+    label(top, "Metal4", 10.0, bus_y, "AMP")
+
+    # CAPACITORS: C1, Cf and Cc side by side, Csample over the filter cap
+    c1_x, cf_x, cc_x, sample_x = 1.0, 33.8, 47.1, 60.4
+    device(top, "cmim", c1_x, CAPS_Y, w="31u", l="31u")
+    device(top, "cmim", cf_x, CAPS_Y, w="11.5u", l="11.5u")
+    device(top, "cmim", cc_x, CAPS_Y, w="11.5u", l="11.5u")
+    device(top, "cmim", sample_x, CAPS_Y, w="26u", l="26u")
+    plates_top = CAPS_Y + 11.5 + 0.6  # Cf and Cc bottom plates
+
+    # C1's bottom plate down to the hold cap's, both VSS
+    rect(top, "Metal5", 26.5, 30.6, 31.5, CAPS_Y - 0.5)
+    # Cf's bottom plate down to the AMP bus
+    via_stack(top, 39.0, bus_y, "Metal4", "Metal5", 1, 1)
+    rect(top, "Metal5", 38.5, bus_y - 0.4, 39.5, CAPS_Y - 0.5)
+    # VEDRAW from the filter cap's top plate to Csample's bottom plate
+    vedraw = (64.82, 37.6)
+    rect(top, "TopMetal1", vedraw[0] - 0.82, filter_top - 1.0, vedraw[0] + 0.82, vedraw[1] + 0.82)
+    via_stack(top, *vedraw, "Metal5", "TopMetal1", 1, 1)
+    rect(top, "Metal5", vedraw[0] - 0.5, vedraw[1] - 0.5, vedraw[0] + 0.5, CAPS_Y - 0.5)
+
+    # TAIL, REF and AMP up under the plates, VDDAMP to the pair's well
+    tail_x = 46.2
+    via_stack(top, tail_x, drain_y, "Metal2", "Metal3", 1, 1)
+    ref_x = 57.7
+    rect(top, "Metal2", strips(reference)[3].center().x, drain_y - BAR / 2, ref_x + 0.15, drain_y + BAR / 2)
+    via_stack(top, ref_x, drain_y, "Metal2", "Metal3", 1, 1)
+    amp_x = 53.19
+    via_stack(top, amp_x, bus_y, "Metal3", "Metal4", 1, 1)
+    vddamp_x = 43.0
+    via_stack(top, vddamp_x, vddamp_y, "Metal2", "Metal3", 1, 1)
+
+    # Rref in the column right of the detector, VSS at the tap row, REF along the row in Metal3
+    rref = device(top, "rppd", 87.3, 1.0, w="0.5u", l="28u", b="0")
+    low, high = sorted(boxes(rref, "Metal1"), key=lambda b: b.bottom)
+    rect(top, "Metal1", 85.8, 0.39, low.right, low.top)
+    rref_x = high.center().x
+    via_stack(top, rref_x, high.center().y, "Metal1", "Metal3", 1, 1)
+    ref_y = SOURCE_ROW + 3.2  # between the AMP bus and the tap row
+    wire(top, "Metal3", rref_x, high.center().y, rref_x, ref_y)
+    wire(top, "Metal3", ref_x, ref_y, rref_x, ref_y)
+    label(top, "Metal3", 70.0, ref_y, "REF")
+
+    # POCKET between C1 and Csample, above Cf and Cc
+    # Y: C1 and Cf top plates meet at one via in the pocket's lower left corner
+    y_via = (35.4, 54.2)
+    rect(top, "TopMetal1", c1_x + 30.0, y_via[1] - 0.82, y_via[0] + 0.82, y_via[1] + 0.82)
+    rect(top, "TopMetal1", y_via[0] - 0.82, CAPS_Y + 10.5, y_via[0] + 0.82, y_via[1] + 0.82)
+    via_stack(top, *y_via, "Metal2", "TopMetal1", 1, 1)
+    # FIRST: Cc's top plate
+    first_via = (48.82, 54.2)
+    rect(top, "TopMetal1", first_via[0] - 0.82, CAPS_Y + 10.5, first_via[0] + 0.82, first_via[1] + 0.82)
+    via_stack(top, *first_via, "Metal1", "TopMetal1", 1, 1)
+    # X: Csample's top plate
+    x_via = (57.0, 62.4)
+    rect(top, "TopMetal1", x_via[0] - 0.82, x_via[1] - 0.82, sample_x + 1.0, x_via[1] + 0.82)
+    via_stack(top, *x_via, "Metal2", "TopMetal1", 1, 1)
+    # AMP: Cf's bottom plate
+    amp_via = (40.5, 53.4)
+    rect(top, "Metal5", amp_via[0] - 0.5, plates_top - 0.3, amp_via[0] + 0.5, amp_via[1] + 0.4)
+    via_stack(top, *amp_via, "Metal1", "Metal5", 1, 1)
+
+    # input pair, ABBA: Mplus (X) on the outer fingers, Mminus (Y) on the inner ones
+    pair = device(top, "pmos", 44.0, 57.0, w="16u", l="0.5u", ng="4")
+    area = active(pair)
+    gates = fingers(pair)
+    rect(top, "GatPoly", gates[1].left, area.bottom - 0.48, gates[2].right, area.bottom - 0.10)
+    for gate in gates[1:3]:
+        via_stack(top, gate.center().x, area.bottom - 0.32, "GatPoly", "Metal1", 1, 1)
+    y_strap = rect(top, "Metal1", gates[1].left, area.bottom - 0.42, gates[2].right, area.bottom - 0.22)
+    for gate in (gates[0], gates[3]):
+        rect(top, "GatPoly", gate.left, area.top, gate.right, area.top + 0.78)
+        via_stack(top, gate.center().x, area.top + 0.59, "GatPoly", "Metal1", 1, 1)
+    rect(top, "GatPoly", gates[0].left, area.top + 0.40, gates[3].right, area.top + 0.78)
+    x_strap = rect(top, "Metal1", gates[0].left, area.top + 0.49, gates[3].right, area.top + 0.69)
+    device(top, "ntap1", area.left - 1.4, area.bottom, w="0.78u", l="4u")
+    rect(top, "NWell", area.left - 1.64, area.bottom - 0.31, area.right + 0.31, area.top + 0.31)
+    via_stack(top, vddamp_x, area.bottom + 2.0, "Metal1", "Metal3", 1, 1)
+    wire(top, "Metal3", vddamp_x, vddamp_y, vddamp_x, area.bottom + 2.0)
+    tail_bar = strip_bar(top, pair, [1, 3], area.bottom + 0.8)
+    via_stack(top, tail_x, tail_bar.center().y, "Metal2", "Metal3", 1, 1)
+    wire(top, "Metal3", tail_x, drain_y, tail_x, tail_bar.center().y)
+    first_y = area.bottom + 1.6
+    mirror_y = area.bottom + 2.4
+
+    # mirror and load, one finger each round a shared source
+    load = device(top, "nmos", 50.0, 58.2, w="4u", l="0.5u", ng="2")
+    load_gate = gate_strap(top, [load], "top")
+    load_strips = strips(load)
+    rect(top, "Metal1", load_strips[0].left, load_strips[0].top, load_gate.left + 0.1, load_gate.top)
+    strip_bar(top, pair, [0, 4], first_y, right=load_strips[2].center().x + 0.145)
+    via_stack(top, load_strips[2].center().x, first_y, "Metal1", "Metal2", 1, 1)
+    strip_bar(top, pair, [2], mirror_y, right=load_strips[0].center().x + 0.145)
+    via_stack(top, load_strips[0].center().x, mirror_y, "Metal1", "Metal2", 1, 1)
+    wire(top, "Metal2", first_via[0], first_via[1], first_via[0], first_y)
+
+    # Mdrive below the mirror, one tap row between them
+    drive = device(top, "nmos", 50.4, 53.9, w="12u", l="0.5u", ng="6")
+    drive_gate = gate_strap(top, [drive], "bottom")
+    rect(top, "Metal1", first_via[0] - 0.1, drive_gate.bottom, drive_gate.left, drive_gate.top)
+    wire(top, "Metal1", first_via[0], first_via[1], first_via[0], drive_gate.center().y, 0.2)
+    device(top, "ptap1", 49.8, 56.55, w="6.4u", l="0.78u")
+    extend_strips(top, drive, even(drive), 56.85)
+    extend_strips(top, load, [1], 56.85)
+    amp_bar = strip_bar(top, drive, odd(drive), 54.9)
+    via_stack(top, amp_x, amp_bar.center().y, "Metal2", "Metal3", 1, 1)
+    wire(top, "Metal3", amp_x, bus_y, amp_x, amp_bar.center().y)
+
+    # Rzero from Cc's bottom plate (ZERO) up to AMP
+    rzero = device(top, "rppd", 58.3, 53.7, w="0.5u", l="6u", b="0")
+    zero_head, rzero_top = sorted(boxes(rzero, "Metal1"), key=lambda b: b.bottom)
+    zero = zero_head.center()
+    via_stack(top, zero.x, zero.y, "Metal1", "Metal5", 1, 1)
+    rect(top, "Metal5", zero.x - 0.5, plates_top - 0.3, zero.x + 0.5, zero.y + 0.4)
+    amp_top = rzero_top.center()
+    via_stack(top, amp_top.x, amp_top.y, "Metal1", "Metal2", 1, 1)
+    wire(top, "Metal2", amp_bar.left + 0.15, amp_bar.center().y, amp_top.x, amp_bar.center().y)
+    wire(top, "Metal2", amp_top.x, amp_bar.center().y, amp_top.x, amp_top.y)
+
+    # Sfollow: Y to AMP; Riso: AMP to VED
+    follow = device(top, "nmos", 37.6, 56.2, w="0.5u", l="0.13u", ng="1")
+    follow_gate = gate_strap(top, [follow], "top")
+    y_strip, amp_strip = strips(follow)
+    rect(top, "Metal1", y_strip.left, 55.5, y_strip.right, y_strip.bottom)
+    via_stack(top, y_strip.center().x, 55.65, "Metal1", "Metal2", 1, 1)
+    riso = device(top, "rppd", 40.3, 56.6, w="0.5u", l="4u", b="0")
+    amp_head, ved_head = sorted(boxes(riso, "Metal1"), key=lambda b: b.bottom)
+    rect(top, "Metal1", amp_strip.left, 55.2, amp_head.right, 55.4)
+    rect(top, "Metal1", amp_strip.left, 55.2, amp_strip.right, amp_strip.bottom)
+    rect(top, "Metal1", amp_via[0] - 0.15, amp_via[1], amp_via[0] + 0.15, amp_head.top)
+    ved = ved_head.center()
+    via_stack(top, ved.x, ved.y, "Metal1", "Metal2", 1, 1)
+    top_edge = CAPS_Y + 31.6
+    wire(top, "Metal2", ved.x, ved.y, ved.x, top_edge - 0.15)
+    port(top, "Metal2", ved.x - 0.15, top_edge - 0.8, ved.x + 0.15, top_edge, "VED")
+
+    # Y from its via to Sfollow and to Mminus's strap
+    wire(top, "Metal2", y_via[0], y_via[1], tail_x - 0.3, y_via[1])
+    wire(top, "Metal2", y_strip.center().x, y_via[1], y_strip.center().x, 55.65)
+    via_stack(top, tail_x - 0.3, y_strap.center().y, "Metal1", "Metal2", 1, 1)
+    wire(top, "Metal2", tail_x - 0.3, y_via[1], tail_x - 0.3, y_strap.center().y)
+    label(top, "Metal2", 41.0, y_via[1], "Y")
+
+    # VSS: a tap beside Sfollow under C1's plate edge, and the mirror's tap through Metal4
+    device(top, "ptap1", 33.8, 58.8, w="3u", l="0.78u")
+    vss = (34.3, 59.19)
+    via_stack(top, *vss, "Metal1", "Metal5", 1, 1)
+    rect(top, "Metal5", c1_x + 31.0, vss[1] - 0.31, vss[0] + 0.31, vss[1] + 0.31)
+    tap_y = 56.94
+    via_stack(top, 55.5, tap_y, "Metal1", "Metal4", 1, 1)
+    wire(top, "Metal4", vss[0], tap_y, 55.5, tap_y)
+    wire(top, "Metal4", vss[0], tap_y, vss[0], vss[1])
+
+    # Sreset: X to REF
+    reset = device(top, "nmos", 55.4, 63.6, w="0.5u", l="0.13u", ng="1")
+    reset_gate = gate_strap(top, [reset], "top")
+    x_strip, ref_strip = strips(reset)
+    rect(top, "Metal1", x_strip.left, x_via[1], x_strip.right, x_strip.bottom)
+    via_stack(top, x_strip.center().x, x_via[1], "Metal1", "Metal2", 1, 1)
+    ref_top = ref_strip.center().y
+    via_stack(top, ref_strip.center().x, ref_top, "Metal1", "Metal3", 1, 1)
+    wire(top, "Metal3", ref_x, drain_y, ref_x, ref_top)
+    wire(top, "Metal3", ref_strip.center().x, ref_top, ref_x, ref_top)
+
+    # X from its via to Sreset and to Mplus's strap
+    x_column = gates[3].center().x
+    via_stack(top, x_column, x_strap.center().y, "Metal1", "Metal2", 1, 1)
+    wire(top, "Metal2", x_column, x_strap.center().y, x_column, x_via[1])
+    wire(top, "Metal2", x_column, x_via[1], x_via[0], x_via[1])
+    label(top, "Metal2", 52.0, x_via[1], "X")
+
+    # ED_SAMPLE from the top edge to both switch gates
+    sample_y = 69.0
+    for gate in (follow_gate, reset_gate):
+        x = gate.center().x
+        rect(top, "Metal1", x - 0.1, gate.bottom, x + 0.1, gate.top + 0.5)
+        via_stack(top, x, gate.top + 0.4, "Metal1", "Metal3", 1, 1)
+        wire(top, "Metal3", x, gate.top + 0.4, x, sample_y)
+    wire(top, "Metal3", follow_gate.center().x, sample_y, reset_gate.center().x, sample_y)
+    wire(top, "Metal3", 47.0, sample_y, 47.0, top_edge - 0.15)
+    port(top, "Metal3", 46.85, top_edge - 0.8, 47.15, top_edge, "ED_SAMPLE")
+
+
 def draw(path):
     top = common.new_layout("envdet")
 
@@ -73,14 +306,16 @@ def draw(path):
     sink = device(top, "nmos", 2.0, row, w="56u", l="2u", ng="28")
     hold_sink = device(top, "nmos", sink.dbbox().right + 0.6, row, w="8u", l="2u", ng="4")
     feed = device(top, "nmos", hold_sink.dbbox().right + 0.6, row, w="2u", l="2u", ng="1")
-    mirror = [sink, hold_sink, feed]
+    amp_feed = device(top, "nmos", feed.dbbox().right + 0.6, row, w="2u", l="2u", ng="1")
+    mirror = [sink, hold_sink, feed, amp_feed]
     ibias = gate_strap(top, mirror, "top")
-    device(top, "ptap1", 1.0, 0.0, w="82u", l="0.78u")
+    device(top, "ptap1", 1.0, 0.0, w="85.3u", l="0.78u")
     for instance in mirror:
         extend_strips(top, instance, even(instance), 0.5)
     buffer_bar = strip_bar(top, sink, odd(sink), row + 1.0, left=2.85)
     hold_bar = strip_bar(top, hold_sink, odd(hold_sink), row + 1.0)
     strip_bar(top, feed, odd(feed), row + 1.0)
+    strip_bar(top, amp_feed, odd(amp_feed), row + 1.0)
 
     # PMOS MIRROR
     pmos_row = 4.8
@@ -105,6 +340,11 @@ def draw(path):
     rect(top, "Metal3", riser_x - 0.15, jog_y - 0.15, feed_x + 0.15, jog_y + 0.15)
     via_stack(top, riser_x, jog_y, "Metal2", "Metal3", 1, 1)
     rect(top, "Metal2", riser_x - 0.15, jog_y, riser_x + 0.15, pmos_row + 1.15)
+
+    # the difference stage's feed goes straight up in Metal3 to its own diode
+    amp_feed_x = strips(amp_feed)[1].center().x
+    rect(top, "Metal2", amp_feed_x - 0.15, row + 0.85, amp_feed_x + 0.15, jog_y)
+    via_stack(top, amp_feed_x, jog_y, "Metal2", "Metal3", 1, 1)
     via_stack(top, riser_x, pgate.center().y, "Metal1", "Metal2", 1, 1)
 
     # VDD RAIL
@@ -234,11 +474,11 @@ def draw(path):
     rect(top, "TopMetal1", hold_pad.x - 0.82, hold_pad.y - 0.82, hold_pad.x + 0.82, caps_y + 2.0)
     rect(top, "TopMetal1", hold_x + 18.0 - 1.64, caps_y + 0.36, hold_pad.x + 0.82, caps_y + 2.0)
 
-    # VED at the top of RFILTER
+    # VEDRAW at the top of RFILTER
     ved_pad = filter_heads[1].center()
     via_stack(top, ved_pad.x, ved_pad.y, "Metal1", "TopMetal1", 1, 1)
     rect(top, "TopMetal1", ved_pad.x - 0.82, ved_pad.y - 0.82, filter_x + 2.0, ved_pad.y + 0.82)
-    port(top, "Metal2", ved_pad.x - 0.19, ved_pad.y - 0.19, ved_pad.x + 0.19, ved_pad.y + 0.19, "VED")
+    port(top, "Metal2", ved_pad.x - 0.19, ved_pad.y - 0.19, ved_pad.x + 0.19, ved_pad.y + 0.19, "VEDRAW")
 
     # cap bottom plates to the tap row
     x = hold_x + 1.0
@@ -254,6 +494,8 @@ def draw(path):
     port(top, "Metal1", 0.2, 0.09, 1.5, 0.69, "VSS")
     rect(top, "Metal1", 0.2, ibias.bottom, ibias.left, ibias.top)
     port(top, "Metal1", 0.2, ibias.bottom, 1.0, ibias.top, "IBIAS")
+
+    difference_stage(top, (amp_feed_x, jog_y), low_y + 26.0)
 
     common.write(top, path)
 

@@ -150,9 +150,39 @@ def draw(path):
     # Cinj beside Cblk, bottom plates joined
     device(top, "cmim", -7.1, 20.0, w="4.5u", l="4.5u")
     rect(top, "Metal5", -2.1, 20.0, -0.5, 24.0)
-    rect(top, "TopMetal1", -12.0, 21.0, -6.2, 23.5)
-    port(top, "TopMetal1", -12.0, 21.0, -10.0, 23.5, "TONE")
     port(top, "Metal5", -4.0, 0.0, -0.5, 3.0, "RFIN")
+
+    # REFERENCE DETECTOR INPUT
+    # Cdivide and Cc stand above the TONE strip at the left edge, their top plates joined on REFIN.
+    # Cc's bottom plate comes down to TONE beside Cinj; Cdivide's bottom plate takes VSS from Cbias
+    # along the left edge. Rref runs right along Cblk's top edge to a Metal5 strap from the tank's VDDL.
+    left = -17.0
+    edge = left - 0.6
+    rect(top, "TopMetal1", edge, 21.0, -6.2, 23.5)  # TONE to Cinj's top plate
+    port(top, "TopMetal1", edge, 21.0, edge + 2.0, 23.5, "TONE")
+    divide_bottom = 25.5
+    device(top, "cmim", left, divide_bottom, w="7.8u", l="7.8u")
+    cc_bottom = divide_bottom + 7.8 + 1.9
+    device(top, "cmim", left, cc_bottom, w="13u", l="13u")
+    rect(top, "TopMetal1", left + 1.0, divide_bottom + 6.8, left + 5.0, cc_bottom + 1.0)
+    rect(top, "TopMetal1", edge, cc_bottom + 5.0, left + 1.2, cc_bottom + 7.0)
+    port(top, "TopMetal1", edge, cc_bottom + 5.0, edge + 1.0, cc_bottom + 7.0, "REFIN")
+    # Cc's bottom plate down to Cinj's top plate
+    tone_stack = (-6.0, 26.5)
+    via_stack(top, *tone_stack, "Metal5", "TopMetal1", 1, 1)
+    rect(top, "TopMetal1", tone_stack[0] - 0.82, 23.0, tone_stack[0] + 0.82, tone_stack[1] + 0.82)
+    rect(top, "Metal5", tone_stack[0] - 0.5, tone_stack[1] - 0.5, tone_stack[0] + 0.5, cc_bottom)
+    # VSS from Cbias's bottom plate up to Cdivide's
+    rect(top, "Metal5", edge, -29.4, 1.0, -28.6)
+    rect(top, "Metal5", edge, -29.4, edge + 1.0, divide_bottom)
+
+    rref = device(top, "rppd", 36.53, cc_bottom + 1.3, rotation=90, w="1u", l="38u", b="0")
+    refin_head, vddl_head = sorted(boxes(rref, "Metal1"), key=lambda b: b.left)
+    refin = refin_head.center()
+    via_stack(top, refin.x, refin.y, "Metal1", "TopMetal1", 1, 1)
+    rect(top, "TopMetal1", left + 12.0, refin.y - 0.82, refin.x + 0.82, refin.y + 0.82)
+    vddl = vddl_head.center()
+    via_stack(top, vddl.x, vddl.y, "Metal1", "Metal5", 1, 1)
 
     # BIAS
     # Rb runs down between Cblk and M1, from the GATE strap to the mirror.
@@ -252,6 +282,9 @@ def draw(path):
     trim_top = trim_bottom + trim
     rect(top, "Metal5", middle - 1.5, trim_top, middle + 1.5, trim_top + 1.6)
     port(top, "Metal5", middle - 1.5, trim_top + 0.6, middle + 1.5, trim_top + 1.6, "VDDL")
+    # Rref's strap onto the trim's bottom plate
+    rect(top, "Metal5", vddl.x - 0.35, vddl.y - 0.4, trim_left, vddl.y + 0.4)
+    rect(top, "Metal5", trim_left - 1.0, trim_top - 1.0, trim_left, vddl.y + 0.4)
 
     common.write(top, path)
 

@@ -66,26 +66,28 @@ proc rejoin::is_rf {device} {
     expr {[dict exists $params rfmode] && [dict get $params rfmode] eq "1"}
 }
 
-# Devices that can share fingers: the same model, gate, bulk, channel-terminal pair, length and finger
-# width. Net names are compared without case, as ngspice does.
+# Devices that can share fingers: both RF or both not, the same model, gate, bulk, channel-terminal
+# pair, length and finger width. Net names are compared without case, as ngspice does.
 proc rejoin::group_key {device finger_width} {
     set ends [lsort [list [string tolower [dict get $device d]] [string tolower [dict get $device s]]]]
-    format "%s %s %s %s %s l=%.4g wf=%.4g" [string tolower [dict get $device model]] \
-        [string tolower [dict get $device g]] [string tolower [dict get $device b]] {*}$ends \
-        [number [dict get $device params l]] $finger_width
+    format "%s %s %s %s %s %s l=%.4g wf=%.4g" [expr {[is_rf $device] ? "rf" : "dc"}] \
+        [string tolower [dict get $device model]] [string tolower [dict get $device g]] \
+        [string tolower [dict get $device b]] {*}$ends [number [dict get $device params l]] $finger_width
 }
 
 # REJOINING
 
-# The extracted subcircuit with every RF finger joined back into the schematic device that owns it.
-# Each rejoined device takes the schematic's name, orientation, w and ng, and the sum of its fingers'
-# diffusion areas and perimeters, each counted on the net it touches. Wiring capacitors and every other
-# element stay as extracted. An RF finger or an RF device left unmatched is an error.
+# The extracted subcircuit with every finger joined back into the schematic device that owns it.
+# Each joined device takes the schematic's name, orientation, w and ng, and the sum of its fingers'
+# diffusion areas and perimeters, each counted on the net it touches. An RF finger or an RF device
+# left unmatched is an error. Other fingers are joined where their nets, length and width match a
+# schematic device's and their count is its ng, which only saves simulation time, and are left as
+# extracted otherwise (multiplied_line). Wiring capacitors and every other element stay as extracted.
 proc rejoin::rejoin {schematic_text extracted_text cell} {
     set groups [dict create]
     foreach words [dict get [read_subckt $schematic_text $cell] lines] {
         set device [mos $words]
-        if {$device eq {} || ![is_rf $device]} {
+        if {$device eq {}} {
             continue
         }
         set params [dict get $device params]
@@ -94,7 +96,7 @@ proc rejoin::rejoin {schematic_text extracted_text cell} {
         dict lappend groups [group_key $device $width] [list $device $fingers]
     }
     if {[dict size $groups] == 0} {
-        error "$cell: the schematic has no RF device"
+        error "$cell: the schematic has no MOS device"
     }
 
     set extracted [read_subckt $extracted_text $cell]
@@ -102,19 +104,24 @@ proc rejoin::rejoin {schematic_text extracted_text cell} {
     set found [dict create]
     foreach words [dict get $extracted lines] {
         set device [mos $words]
-        if {$device eq {} || ![is_rf $device]} {
+        if {$device eq {}} {
             lappend kept [join $words]
             continue
         }
         set params [dict get $device params]
-        if {[dict exists $params ng] && [number [dict get $params ng]] != 1} {
+        set one [expr {![dict exists $params ng] || [number [dict get $params ng]] == 1}]
+        if {[is_rf $device] && !$one} {
             error "$cell: extracted RF device [dict get $device name] has more than one finger"
         }
         set key [group_key $device [number [dict get $params w]]]
-        if {![dict exists $groups $key]} {
-            error "$cell: extracted RF finger [dict get $device name] matches no schematic device ($key)"
+        if {!$one || ![dict exists $groups $key]} {
+            if {[is_rf $device]} {
+                error "$cell: extracted RF finger [dict get $device name] matches no schematic device ($key)"
+            }
+            lappend kept [join $words]
+            continue
         }
-        dict lappend found $key $device
+        dict lappend found $key [list $device $words]
     }
 
     set joined {}
@@ -125,17 +132,48 @@ proc rejoin::rejoin {schematic_text extracted_text cell} {
             incr wanted [lindex $owner 1]
         }
         if {[llength $fingers] != $wanted} {
-            error "$cell: [llength $fingers] extracted fingers for $wanted schematic fingers ($key)"
+            if {[string match rf* $key]} {
+                error "$cell: [llength $fingers] extracted fingers for $wanted schematic fingers ($key)"
+            }
+            foreach finger $fingers {
+                lappend kept [join [lindex $finger 1]]
+            }
+            continue
         }
         foreach owner $owners {
             lassign $owner device count
-            set share [lrange $fingers 0 [expr {$count - 1}]]
+            set share [lmap finger [lrange $fingers 0 [expr {$count - 1}]] {lindex $finger 0}]
             set fingers [lrange $fingers $count end]
-            lappend joined [joined_line $device $share $count]
+            if {[is_rf $device]} {
+                lappend joined [joined_line $device $share $count]
+            } else {
+                lappend joined [multiplied_line $device $share $count]
+            }
         }
     }
     set lines [list [join [dict get $extracted header]] {*}$joined {*}$kept ".ends $cell"]
-    return "* $cell, extracted by Magic with each RF cell rejoined into its schematic device by layout/rejoin.tcl\n[join $lines \n]\n"
+    return "* $cell, extracted by Magic with each device's fingers joined into its schematic device by layout/rejoin.tcl\n[join $lines \n]\n"
+}
+
+# One schematic device over plain fingers, as one finger repeated by m with the fingers' mean areas and
+# perimeters. ngspice then sums exactly what the separate fingers give, which ng would not: the model
+# takes ng as one device with shared diffusion and reads about 30 % less drain capacitance. The kit
+# scales the threshold mismatch by the area times m, so the joined device keeps the fingers' spread.
+proc rejoin::multiplied_line {device fingers count} {
+    set line [joined_line $device $fingers $count]
+    set params [dict get $device params]
+    set width [expr {[number [dict get $params w]] / $count}]
+    foreach key {ad as} {
+        regexp "$key=(\\S+)p" $line -> total
+        regsub "$key=\\S+" $line [format "%s=%.6gp" $key [expr {$total / $count}]] line
+    }
+    foreach key {pd ps} {
+        regexp "$key=(\\S+)u" $line -> total
+        regsub "$key=\\S+" $line [format "%s=%.6gu" $key [expr {$total / $count}]] line
+    }
+    regsub { w=\S+} $line [format " w=%.6gu" [expr {$width * 1e6}]] line
+    regsub { ng=\S+} $line " ng=1 m=$count" line
+    return $line
 }
 
 # One schematic device over its fingers: areas and perimeters summed on the net each belongs to.
@@ -159,11 +197,11 @@ proc rejoin::joined_line {device fingers count} {
     }
     set params [dict get $device params]
     set nets [lmap end {d g s b} {dict get $spelled [string tolower [dict get $device $end]]}]
-    format "%s %s %s ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu w=%s l=%s ng=%s pre_layout=0 rfmode=1" \
+    format "%s %s %s ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu w=%s l=%s ng=%s pre_layout=0%s" \
         [dict get $device name] [join $nets] [dict get $device model] \
         [expr {[dict get $sums ad] * 1e12}] [expr {[dict get $sums pd] * 1e6}] \
         [expr {[dict get $sums as] * 1e12}] [expr {[dict get $sums ps] * 1e6}] \
-        [dict get $params w] [dict get $params l] $count
+        [dict get $params w] [dict get $params l] $count [expr {[is_rf $device] ? " rfmode=1" : ""}]
 }
 
 # MAIN

@@ -1,4 +1,4 @@
-.subckt envdet RFOUT VDD VSS IBIAS VED
+.subckt envdet RFOUT VDD VDDAMP VSS IBIAS ED_SAMPLE VEDRAW VED
 
 * BIAS
 xmfeed PGATE IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ; 10 uA
@@ -29,6 +29,38 @@ xmholdsink HOLD IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=4 ; 40 uA
 xchold HOLD VSS cap_cmim w=18u l=18u ; 0.49 pF
 
 * LOW-PASS
-xrfilter HOLD VED VSS rppd w=1u l=25u b=0 ; 6.5k
-xcfilter VED VSS cap_cmim w=26u l=26u ; 1 pF, 20 ns with the 2 pF ADC load
+xrfilter HOLD VEDRAW VSS rppd w=1u l=25u b=0 ; 6.5k
+xcfilter VEDRAW VSS cap_cmim w=26u l=26u ; 1 pF, 20 ns with the 2 pF ADC load
+
+* DIFFERENCE STAGE
+* While ED_SAMPLE is high, X is held at REF and the amplifier follows it, so the coupling cap stores the
+* tone-off level and C1 the amplifier's offset. Once ED_SAMPLE falls, VED is REF plus the offset plus
+* eight times any change of VEDRAW. Read VEDRAW only while ED_SAMPLE is high: its ADC kick couples to X.
+* VDDAMP is VDD at the top, a pin of its own so that the stage's current can be read.
+* The stage has a bias diode of its own, so the output's swing cannot reach the detector's idle level
+* through PGATE. Only REF shares it, and X leaves REF before the output moves.
+xmfeedamp PGATEAMP IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ; 10 uA
+xmdiodeamp PGATEAMP PGATEAMP VDDAMP VDDAMP sg13_lv_pmos w=16u l=2u ng=4
+xmref REF PGATEAMP VDDAMP VDDAMP sg13_lv_pmos w=16u l=2u ng=4 ; 10 uA
+xrref REF VSS VSS rppd w=0.5u l=28u b=0 ; 15k, pedestal near 0.15 V, flat
+xcsample X VEDRAW cap_cmim w=26u l=26u ; 1 pF, 64 uV of reset noise
+xsreset X ED_SAMPLE REF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xc1 Y VSS cap_cmim w=31u l=31u ; 1.44 pF, sets the gain of eight with Cf
+xcf Y AMP cap_cmim w=11.5u l=11.5u ; 0.2 pF
+xsfollow Y ED_SAMPLE AMP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* first stage, PMOS pair for inputs near 0.15 V
+xmtail TAIL PGATEAMP VDDAMP VDDAMP sg13_lv_pmos w=32u l=2u ng=8 ; 20 uA
+xmplus FIRST X TAIL VDDAMP sg13_lv_pmos w=8u l=0.5u ng=2
+xmminus MIRROR Y TAIL VDDAMP sg13_lv_pmos w=8u l=0.5u ng=2
+xmmirror MIRROR MIRROR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xmload FIRST MIRROR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+
+* second stage
+* Riso keeps the ADC's 2 pF out of the loop, so the stage is stable as a follower while it samples.
+xmdrive AMP FIRST VSS VSS sg13_lv_nmos w=12u l=0.5u ng=6 ; 60 uA at the mirror's gate voltage
+xmsource AMP PGATEAMP VDDAMP VDDAMP sg13_lv_pmos w=96u l=2u ng=24 ; 60 uA, slews 2 pF by 1 V in 35 ns
+xcc FIRST ZERO cap_cmim w=11.5u l=11.5u ; 0.2 pF, 1 LSB in 200 ns into the ADC
+xrzero ZERO AMP VSS rppd w=0.5u l=6u b=0 ; 3.3k
+xriso AMP VED VSS rppd w=0.5u l=4u b=0 ; 2.2k
 .ends envdet

@@ -1,9 +1,15 @@
-.subckt lna RFIN TONE GATE SOURCE RFOUT VCASC VDDL VSS IREF
+.subckt lna RFIN TONE GATE SOURCE RFOUT VCASC VDDL VSS IREF REFIN
 
 * INPUT AND BIAS
 * Cblk's top plate is GATE, so that the bottom plate's substrate capacitance loads the pad side.
 xcblk GATE RFIN cap_cmim w=58u l=58u ; 5 pF, small against Cgs
 xcinj TONE RFIN cap_cmim w=4.5u l=4.5u ; 30 fF, 2.2 kohm at 2.44 GHz, small enough for the tone's worst case
+
+* REFERENCE DETECTOR INPUT
+* REFIN sits at VDDL, within the Ld drop of RFOUT's DC, so both followers work at one point.
+xcc REFIN TONE cap_cmim w=13u l=13u ; 0.25 pF
+xcdivide REFIN VSS cap_cmim w=7.8u l=7.8u ; 91 fF, with the follower's 16 fF puts 70 % of the tone on REFIN, near RFOUT's level
+xrref VDDL REFIN VSS rppd w=1u l=38u b=0 ; 10 kohm, no DC current
 xmb IREF IREF VSS VSS sg13_lv_nmos w=19.8u l=0.13u ng=6 ; 1:12 for 1:10 with the DC drop of Ls, six fingers for sigma under 3 %
 xcbias IREF VSS cap_cmim w=37u l=37u ; 2 pF shorts Mb noise
 xrb IREF GATE VSS rppd w=1u l=38u b=0 ; 10 kohm keeps its noise off the input

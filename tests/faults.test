@@ -157,18 +157,22 @@ test deck-no-include {a deck that does not include the top fails} -body {
     faults::deck "title\n.include spice/other.sp\n.control\nset wr_singlescale\n.endc\n" /tmp/header.spice /tmp/run
 } -returnCodes error -result {the tone_step deck does not include spice/crestsense.sp}
 
-# A tone_step table at 10 ps steps with the tone on from 10 ns (a tenth of it until 25 ns), no settling
-# run, and the follower's current as given.
+# A tone_step table at 10 ps steps with the tone on from 40 ns (a tenth of it until 55 ns), no settling
+# run, VEDRAW rising by 30 mV and both followers' current as given.
 proc write_tone_table {folder follower} {
     file mkdir $folder
     set w [expr {2 * acos(-1) * 2.44e9}]
-    set text " time v(ved) v(vcs) v(rfin) v(board) i(vsource) v(rfout) m2_gate m2_vth follower_ids\n"
-    for {set k 0} {$k <= 17500} {incr k} {
+    set text " time v(ved) v(vedref) v(vedraw) refraw ref ref_ref v(vcs) v(rfin) v(board) i(vsource) v(rfout)"
+    append text " m2_gate m2_vth follower_ids ref_follower_ids\n"
+    for {set k 0} {$k <= 20500} {incr k} {
         set t [expr {$k * 10e-12}]
-        set tone [expr {$k <= 1000 ? 0.0 : ($k <= 2500 ? 0.1 : 1.0)}]
+        set tone [expr {$k <= 4000 ? 0.0 : ($k <= 5500 ? 0.1 : 1.0)}]
         set board [expr {0.01 * $tone * sin($w * $t)}]
-        append text [format " %.9e %.9e %.9e %.9e %.9e %.9e %.9e 1.14 0.5 %.9e\n" $t [expr {$k > 2500 ? 0.40 : 0.37}] 0.40 \
-            [expr {0.025 * $tone * sin($w * $t)}] $board [expr {$board / 50.0}] [expr {1.09 - 0.2 * $tone * sin($w * $t)}] $follower]
+        set raw [expr {$k > 5500 ? 0.40 : 0.37}]
+        set amplified [expr {0.15 + 8.0 * ($raw - 0.37)}]
+        append text [format " %.9e %.9e %.9e %.9e %.9e 0.149 0.149 %.9e %.9e %.9e %.9e %.9e 1.14 0.5 %.9e %.9e\n" $t \
+            $amplified $amplified $raw $raw 0.40 [expr {0.025 * $tone * sin($w * $t)}] $board [expr {$board / 50.0}] \
+            [expr {1.09 - 0.2 * $tone * sin($w * $t)}] $follower $follower]
     }
     write_file $folder/tone_step.tran.dat $text
 }

@@ -463,7 +463,7 @@ proc write_ved_run {folder} {
         set edge [expr {$segment == 0 ? 0.80 : 0.78}]
         lappend rows [list $t $ved $rfin $rfout $edge]
     }
-    write_table $folder/ved_step.tran.dat {time v(ved) v(rfin) v(rfout) gate_less_vth} $rows
+    write_table $folder/ved_step.tran.dat {time v(vedraw) v(rfin) v(rfout) gate_less_vth} $rows
     write_ac_point $folder/ved_step.ac.dat {0.5 0.0} {-3.75 0.0}
 }
 
@@ -493,29 +493,38 @@ test post-ved-step-ac-missing {a run without its AC table fails the gain against
         [dict exists [figures_of $output] rise_mv] [dict exists [figures_of $output] downswing_m25_v]
 } -result {1 1 1 1 1}
 
-# A tone_step bench in three tables. ADC run, at 20 ps steps from start to adc_stop (s): each output starts at its operating point
-# (final), is pulled to VSS at 0 ns and closes in on final + first from 10 mV above it between 20 and
-# 200 ns. It is then pulled to the other channel's level and closes in on final + second from 5 mV above
-# it between 220 and 380 ns. Tone run, at 5 ps steps from the operating point: the tone's level is 0
-# until 10 ns, 0.1 until 25 ns and 1 until stop (s). RFIN carries 30 mV times the level. RFOUT swings by gain times RFIN at
-# the tenth and by swing (V) at the full tone, with an extra dip of 50 mV over 1 ns at dip (s). Ved
-# rises by rise (V) times the level squared, with 1 mV of ripple times the level, and Vcs by 1 mV times
-# the level. With the full tone M2's gate falls from 1.15 to 1.14 V and its threshold from 0.50 to
-# 0.45 V, and the follower swings by 100 uA around 120 uA. 10 mV of the full tone reaches the board's
+# A tone_step bench in four tables.
+# ADC run with the tone off, at 20 ps steps from start to adc_stop (s): VCS and VEDRAW start at their
+# operating point (final), are pulled to VSS at 0 ns and close in on final + first from 10 mV above it
+# between 20 and 200 ns. Each is then pulled to the other's level and closes in on final + second from
+# 5 mV above it between 220 and 380 ns.
+# ADC runs with the tone on, 0 to 510 ns at 20 ps: in the held run VED and VEDREF creep up by 20 mV
+# from 0.3 V. The switched run is the held one until 110 ns, then pulled 0.3 V low and back to held +
+# first by 300 ns, then kicked 0.2 V high at 310 ns and back to held + second by 500 ns.
+# Tone run, at 5 ps steps from the operating point to stop (s): the tone's level is 0 until 40 ns, 0.1
+# until 55 ns and 1 after. RFIN carries 30 mV times the level. RFOUT swings by gain times RFIN at the
+# tenth and by swing (V) at the full tone, with an extra dip of 50 mV over 1 ns at dip (s). VEDRAW
+# rises by rise (V) times the level squared, with 1 mV of ripple times the level, refdet's raw level by
+# ref_rise, and Vcs by 1 mV times the level. Each difference stage reads its REF node (0.149 V) plus
+# 1 mV at the operating point, and from 2 ns on that less injection plus its gain times the change of
+# its raw level. With the full tone M2's gate falls from 1.15 to 1.14 V and its threshold from 0.50 to
+# 0.45 V, and each follower swings by 100 uA around 120 uA. 10 mV of the full tone reaches the board's
 # resistive part (-30 dBm), with a quadrature current in its reactive part. AC run: a purely real gain
 # of ac_gain.
 proc write_tone_run {folder args} {
-    set options [dict merge {vcs {0.400 -2e-3 0.5e-3} ved {0.370 -0.3e-3 0.8e-3} start 0.0
-        adc_stop 400e-9 gain 8.0 ac_gain 7.5 rise 0.030 swing 0.2 dip 35e-9 stop 175e-9 sign 1.0} $args]
+    set options [dict merge {vcs {0.400 -2e-3 0.5e-3} vedraw {0.370 -0.3e-3 0.8e-3} start 0.0
+        adc_stop 400e-9 ved {0.6e-3 -0.4e-3} vedref {-0.2e-3 0.9e-3} held_stop 510e-9
+        gain 8.0 ac_gain 7.5 rise 0.030 ref_rise 0.040 ds_gain 8.0 ref_ds_gain 7.5 injection 2e-3
+        swing 0.2 dip 100e-9 stop 205e-9 sign 1.0} $args]
     file mkdir $folder
 
-    # ADC track phases
+    # ADC track phases, tone off
     set rows {}
     set first_step [expr {round([dict get $options start] / 20e-12)}]
     set last_step [expr {round([dict get $options adc_stop] / 20e-12)}]
     for {set k $first_step} {$k <= $last_step} {incr k} {
         set levels {}
-        foreach name {ved vcs} other {vcs ved} {
+        foreach name {vcs vedraw} other {vedraw vcs} {
             lassign [dict get $options $name] final first second
             set from [lindex [dict get $options $other] 0]
             if {$k == 0} {
@@ -533,17 +542,55 @@ proc write_tone_run {folder args} {
         }
         lappend rows [list [expr {$k * 20e-12}] {*}$levels]
     }
-    write_table $folder/tone_step.adc.dat {time v(ved) v(vcs)} $rows
+    write_table $folder/tone_step.adc.dat {time v(vcs) v(vedraw)} $rows
+
+    # ADC track phases, tone on
+    set held {}
+    set switched {}
+    set last_step [expr {round([dict get $options held_stop] / 20e-12)}]
+    for {set k 0} {$k <= $last_step} {incr k} {
+        set t [expr {$k * 20e-12}]
+        set creep [expr {0.3 + 0.02 * $t / 510e-9}]
+        set levels {}
+        foreach name {ved vedref} {
+            lassign [dict get $options $name] first second
+            if {$k <= 5500} {
+                set error 0.0
+            } elseif {$k <= 15000} {
+                set error [expr {-0.3 + (0.3 + $first) * ($k - 5500) / 9500.0}]
+            } elseif {$k <= 15500} {
+                set error $first
+            } elseif {$k <= 25000} {
+                set error [expr {0.2 + ($second - 0.2) * ($k - 15500) / 9500.0}]
+            } else {
+                set error $second
+            }
+            lappend levels [expr {$creep + $error}]
+        }
+        lappend held [list $t $creep $creep]
+        lappend switched [list $t {*}$levels]
+    }
+    write_table $folder/tone_step.adc_held.dat {time v(ved) v(vedref)} $held
+    write_table $folder/tone_step.adc_on.dat {time v(ved) v(vedref)} $switched
 
     # tone run
     set w [expr {2 * acos(-1) * 2.44e9}]
     set rows {}
     set last_step [expr {round([dict get $options stop] / 5e-12)}]
+    set raw_off [lindex [dict get $options vedraw] 0]
     for {set k 0} {$k <= $last_step} {incr k} {
         set t [expr {$k * 5e-12}]
-        set level [expr {$k <= 2000 ? 0.0 : ($k <= 5000 ? 0.1 : 1.0)}]
+        set level [expr {$k <= 8000 ? 0.0 : ($k <= 11000 ? 0.1 : 1.0)}]
         set sine [expr {sin($w * $t)}]
-        set ved [expr {[lindex [dict get $options ved] 0] + [dict get $options rise] * $level ** 2 + 0.001 * $level * $sine}]
+        set raw [expr {$raw_off + [dict get $options rise] * $level ** 2 + 0.001 * $level * $sine}]
+        set refraw [expr {0.36 + [dict get $options ref_rise] * $level ** 2}]
+        if {$k == 0} {
+            set ved 0.150
+            set vedref 0.150
+        } else {
+            set ved [expr {0.150 - [dict get $options injection] + [dict get $options ds_gain] * ($raw - $raw_off)}]
+            set vedref [expr {0.150 - [dict get $options injection] + [dict get $options ref_ds_gain] * ($refraw - 0.36)}]
+        }
         set vcs [expr {[lindex [dict get $options vcs] 0] + 0.001 * $level}]
         set rfin [expr {0.03 * $level * $sine}]
         set swing [expr {$level == 1.0 ? [dict get $options swing] : 0.03 * $level * [dict get $options gain]}]
@@ -556,22 +603,67 @@ proc write_tone_run {folder args} {
         set gate [expr {$level == 1.0 ? 1.14 : 1.15}]
         set threshold [expr {$level == 1.0 ? 0.45 : 0.50}]
         set follower [expr {120e-6 + 100e-6 * $level * $sine}]
-        lappend rows [list $t $ved $vcs $rfin $board $current $rfout $gate $threshold $follower]
+        lappend rows [list $t $ved $vedref $raw $refraw 0.149 0.149 $vcs $rfin $board $current $rfout \
+            $gate $threshold $follower $follower]
     }
-    write_table $folder/tone_step.tran.dat \
-        {time v(ved) v(vcs) v(rfin) v(board) i(vsource) v(rfout) m2_gate m2_vth follower_ids} $rows
+    write_table $folder/tone_step.tran.dat {time v(ved) v(vedref) v(vedraw) refraw ref ref_ref v(vcs) v(rfin)
+        v(board) i(vsource) v(rfout) m2_gate m2_vth follower_ids ref_follower_ids} $rows
 
     write_ac_point $folder/tone_step.ac.dat {0.5 0.0} [list [expr {-0.5 * [dict get $options ac_gain]}] 0.0]
 }
 
-test post-tone-step {settling, gain against AC, tone rise, sensor levels and emission from a tone step} -body {
+test post-tone-step {settling, gain against AC, both rises, sensor levels and emission from a tone step} -body {
     write_tone_run $scratch/tone_step
     lassign [run_post tone_step $scratch/tone_step] code output
     set figures [figures_of $output]
-    list $code [dict get $figures settle_vcs_mv] [dict get $figures settle_ved_mv] [dict get $figures gain_vs_ac_db] \
-        [near [dict get $figures tone_rise_mv] 30.0 0.01] [dict get $figures ved_off_v] \
-        [dict get $figures vcs_off_v] [dict get $figures vcs_on_v] [near [dict get $figures emission_dbm] -30.0 0.05]
-} -result {0 2.000 0.800 0.561 1 0.37000 0.40000 0.40100 1}
+    list $code [dict get $figures settle_vcs_mv] [dict get $figures settle_vedraw_mv] [dict get $figures settle_ved_mv] \
+        [dict get $figures settle_vedref_mv] [dict get $figures gain_vs_ac_db] \
+        [near [dict get $figures tone_rise_mv] 30.0 0.01] [near [dict get $figures ref_rise_mv] 40.0 0.01] \
+        [dict get $figures ved_off_v] [dict get $figures vcs_off_v] [dict get $figures vcs_on_v] \
+        [near [dict get $figures emission_dbm] -30.0 0.05]
+} -result {0 2.000 0.800 0.600 0.900 0.561 1 1 0.37000 0.40000 0.40100 1}
+
+test post-tone-step-difference {pedestal, offset, injection, gain and top of each difference stage} -body {
+    write_tone_run $scratch/tone_difference
+    set figures [figures_of [lindex [run_post tone_step $scratch/tone_difference] 1]]
+    lmap name {pedestal_v ds_offset_mv ds_injection_mv ds_gain amp_top_v
+               ref_pedestal_v ref_ds_offset_mv ref_ds_injection_mv ref_ds_gain ref_amp_top_v} {dict get $figures $name}
+} -result {0.14800 1.000 -2.000 8.000 0.38800 0.14800 1.000 -2.000 7.500 0.44800}
+
+test post-tone-step-codes {amplified rises in codes, their ratio and the ADC's share} -body {
+    write_tone_run $scratch/tone_codes
+    set figures [figures_of [lindex [run_post tone_step $scratch/tone_codes] 1]]
+    # 8 x 30 mV and 7.5 x 40 mV of a 1.0 V, 1024-code full scale
+    list [near [dict get $figures amp_rise_codes] 245.76 0.01] [near [dict get $figures ref_amp_rise_codes] 307.2 0.01] \
+        [near [dict get $figures rise_ratio] 0.8 0.0002] \
+        [near [dict get $figures adc_share_db] [expr {20 * log10(245.76 / 244.26 * 308.7 / 307.2)}] 0.001]
+} -result {1 1 1 1}
+
+test post-tone-step-swapped-rises {a reference rise below the output's reads a ratio above one} -body {
+    write_tone_run $scratch/tone_swapped rise 0.040 ref_rise 0.030 ds_gain 7.5 ref_ds_gain 8.0
+    set figures [figures_of [lindex [run_post tone_step $scratch/tone_swapped] 1]]
+    near [dict get $figures rise_ratio] 1.25 0.0003
+} -result 1
+
+test adc-share-known {equal rises of 100 codes lose 20 log(101.5 / 98.5) dB} -body {
+    near [post::adc_share_db 100.0 100.0 1.5] [expr {20 * log10(101.5 / 98.5)}] 1e-9
+} -result 1
+
+test adc-share-orders {unequal rises give the worse sign's share in either order} -body {
+    set worse [expr {20 * log10(50.0 / 48.5 * 201.5 / 200.0)}]
+    list [near [post::adc_share_db 50.0 200.0 1.5] $worse 1e-9] [near [post::adc_share_db 200.0 50.0 1.5] $worse 1e-9]
+} -result {1 1}
+
+test adc-share-lost {a rise within the difference error reads no share} -body {
+    post::adc_share_db 1.2 200.0 1.5
+} -returnCodes error -match glob -result {*within the ADC's difference error}
+
+test post-tone-step-no-reference {a reference detector that does not rise reads no ratio} -body {
+    write_tone_run $scratch/tone_no_reference ref_rise 0.0
+    lassign [run_post tone_step $scratch/tone_no_reference] code output
+    list $code [regexp {rise_ratio =} $output] [regexp {rise_ratio: not measured: the reference rise is \S+ codes} $output] \
+        [regexp {adc_share_db =} $output] [regexp {amp_rise_codes =} $output]
+} -result {1 0 1 0 1}
 
 test post-tone-step-ac-higher {an AC gain above the transient one reads a negative difference} -body {
     write_tone_run $scratch/tone_ac_higher gain 7.5 ac_gain 8.0
@@ -591,26 +683,43 @@ test post-tone-step-ac-missing {a run without its AC table fails the gain agains
 } -result {1 1 1 1 1 1}
 
 test post-tone-step-settle-order {the worse track phase is taken, whichever comes first and whatever its sign} -body {
-    write_tone_run $scratch/tone_settle vcs {0.400 0.6e-3 -1.5e-3} ved {0.370 1.2e-3 0.2e-3}
+    write_tone_run $scratch/tone_settle vcs {0.400 0.6e-3 -1.5e-3} vedraw {0.370 1.2e-3 0.2e-3} \
+        ved {-0.3e-3 1.1e-3} vedref {0.7e-3 -0.2e-3}
     set figures [figures_of [lindex [run_post tone_step $scratch/tone_settle] 1]]
-    list [dict get $figures settle_vcs_mv] [dict get $figures settle_ved_mv]
-} -result {1.500 1.200}
+    lmap name {settle_vcs_mv settle_vedraw_mv settle_ved_mv settle_vedref_mv} {dict get $figures $name}
+} -result {1.500 1.200 1.100 0.700}
 
 test post-tone-step-settle-start {an ADC run that does not start at its operating point reads no settling} -body {
     write_tone_run $scratch/tone_late start 20e-12
     lassign [run_post tone_step $scratch/tone_late] code output
     list $code [regexp {settle_vcs_mv =} $output] [regexp {settle_vcs_mv: not measured: the run starts at 2.0+e-11 s} $output] \
-        [regexp {gain_vs_ac_db =} $output]
-} -result {1 0 1 1}
+        [regexp {gain_vs_ac_db =} $output] [regexp {settle_ved_mv =} $output]
+} -result {1 0 1 1 1}
 
-test post-tone-step-margins {M2's margin against its tone-off gate and threshold, the follower's least current} -body {
+test post-tone-step-held-missing {a tone-on ADC run without its held twin fails that settling alone} -body {
+    set folder $scratch/tone_no_held
+    write_tone_run $folder
+    file delete $folder/tone_step.adc_held.dat
+    lassign [run_post tone_step $folder] code output
+    list $code [regexp {settle_ved_mv =} $output] [regexp {settle_vedref_mv: not measured: no table} $output] \
+        [regexp {settle_vcs_mv =} $output] [regexp {rise_ratio =} $output]
+} -result {1 0 1 1 1}
+
+test post-tone-step-held-short {a held run that stops before the second track phase ends fails} -body {
+    write_tone_run $scratch/tone_held_short held_stop 500e-9
+    lassign [run_post tone_step $scratch/tone_held_short] code output
+    list $code [regexp {settle_ved_mv =} $output] [regexp {settle_ved_mv: not measured: the run does not reach 510e-9 s} $output]
+} -result {1 0 1}
+
+test post-tone-step-margins {M2's margin against its tone-off gate and threshold, each follower's least current} -body {
     write_tone_run $scratch/tone_margins
     set figures [figures_of [lindex [run_post tone_step $scratch/tone_margins] 1]]
-    list [near [dict get $figures m2_margin_v] 0.19 0.0005] [near [dict get $figures follower_margin_pct] [expr {100 / 6.0}] 0.05]
-} -result {1 1}
+    list [near [dict get $figures m2_margin_v] 0.19 0.0005] [near [dict get $figures follower_margin_pct] [expr {100 / 6.0}] 0.05] \
+        [near [dict get $figures ref_follower_margin_pct] [expr {100 / 6.0}] 0.05]
+} -result {1 1 1}
 
 test post-tone-step-trough-late {a trough late in the tone counts as one early} -body {
-    write_tone_run $scratch/tone_late_dip dip 165e-9
+    write_tone_run $scratch/tone_late_dip dip 195e-9
     near [dict get [figures_of [lindex [run_post tone_step $scratch/tone_late_dip] 1]] m2_margin_v] 0.19 0.0005
 } -result 1
 
@@ -622,8 +731,10 @@ test post-tone-step-overdriven {RFOUT below M2's edge reads a negative margin} -
 test post-tone-step-fall {a Ved that falls with the tone on reads a negative rise} -body {
     write_tone_run $scratch/tone_fall rise -0.030
     lassign [run_post tone_step $scratch/tone_fall] code output
-    list $code [near [dict get [figures_of $output] tone_rise_mv] -30.0 0.01]
-} -result {0 1}
+    set figures [figures_of $output]
+    list $code [near [dict get $figures tone_rise_mv] -30.0 0.01] [near [dict get $figures amp_rise_codes] -245.76 0.01] \
+        [regexp {adc_share_db: not measured} $output]
+} -result {1 1 1 1}
 
 test post-tone-step-reversed-current {power flowing into the circuit from the board reads no emission} -body {
     write_tone_run $scratch/tone_reversed sign -1.0
@@ -632,18 +743,18 @@ test post-tone-step-reversed-current {power flowing into the circuit from the bo
 } -result {1 0 1}
 
 test post-tone-step-short {a tone run that stops before the tone segment ends fails} -body {
-    write_tone_run $scratch/tone_short stop 170e-9
+    write_tone_run $scratch/tone_short stop 200e-9
     lassign [run_post tone_step $scratch/tone_short] code output
     list $code [regexp {tone_rise_mv =} $output] [regexp {m2_margin_v =} $output] [regexp {gain_vs_ac_db =} $output] \
-        [regexp {settle_ved_mv =} $output]
-} -result {1 0 0 1 1}
+        [regexp {settle_ved_mv =} $output] [regexp {pedestal_v =} $output] [regexp {rise_ratio =} $output]
+} -result {1 0 0 1 1 1 0}
 
 test post-tone-step-short-adc {an ADC run that stops before its second track phase ends fails the settling} -body {
     write_tone_run $scratch/tone_short_adc adc_stop 390e-9
     lassign [run_post tone_step $scratch/tone_short_adc] code output
-    list $code [regexp {settle_ved_mv =} $output] [regexp {settle_ved_mv: not measured: the run does not reach 400e-9 s} $output] \
-        [regexp {tone_rise_mv =} $output]
-} -result {1 0 1 1}
+    list $code [regexp {settle_vedraw_mv =} $output] [regexp {settle_vedraw_mv: not measured: the run does not reach 400e-9 s} $output] \
+        [regexp {tone_rise_mv =} $output] [regexp {settle_ved_mv =} $output]
+} -result {1 0 1 1 1}
 
 test post-tone-step-no-probe {a run without the device probes fails those margins} -body {
     set folder $scratch/tone_no_probe
@@ -651,7 +762,7 @@ test post-tone-step-no-probe {a run without the device probes fails those margin
     set channel [open $folder/tone_step.tran.dat]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    write_file $folder/tone_step.tran.dat [join [lmap line $lines {lrange $line 0 end-2}] "\n"]
+    write_file $folder/tone_step.tran.dat [join [lmap line $lines {lrange $line 0 end-3}] "\n"]
     lassign [run_post tone_step $folder] code output
     list $code [regexp {m2_margin_v =} $output] [regexp {follower_margin_pct =} $output] [regexp {tone_rise_mv =} $output]
 } -result {1 0 0 1}
@@ -660,21 +771,21 @@ test post-tone-step-garbled {a garbled tone run fails every figure read from it}
     set folder $scratch/tone_garbled
     write_tone_run $folder
     set channel [open $folder/tone_step.tran.dat a]
-    puts $channel " 1.7501e-07 0.4 0.4x 0.6 0 0 1.09 1.15 0.5 1e-4"
+    puts $channel " 2.0501e-07 0.4 0.4 0.4 0.4 0.149 0.149 0.4x 0.6 0 0 1.09 1.15 0.5 1e-4 1e-4"
     close $channel
     lassign [run_post tone_step $folder] code output
     list $code [dict keys [figures_of $output]] [regexp {tone_step: table \S+: '0.4x' under v\(vcs\) is no number} $output]
-} -result {1 {settle_vcs_mv settle_ved_mv} 1}
+} -result {1 {settle_vcs_mv settle_vedraw_mv settle_ved_mv settle_vedref_mv} 1}
 
 test post-tone-step-adc-garbled {a garbled ADC run fails the settling} -body {
     set folder $scratch/tone_adc_garbled
     write_tone_run $folder
     set channel [open $folder/tone_step.adc.dat a]
-    puts $channel " 4.0001e-07 0.37x 0.4"
+    puts $channel " 4.0001e-07 0.4 0.37x"
     close $channel
     lassign [run_post tone_step $folder] code output
-    list $code [regexp {settle_v\w+_mv =} $output] [regexp {'0.37x' under v\(ved\) is no number} $output]
-} -result {1 0 1}
+    list $code [regexp {settle_v\w+_mv =} $output] [regexp {'0.37x' under v\(vedraw\) is no number} $output]
+} -result {1 1 1}
 
 # Vcs over 21 even steps of the LNA current from 3 to 9 mA, with a bow of c at the ends: the error is
 # c (1 - 7.7 / 21) over the line's span of 0.4 V, as in line-bowed.
@@ -704,30 +815,36 @@ test post-cell-missing {a run without its table fails} -body {
     lindex [run_post isense_cell $scratch/cell_empty] 0
 } -result 1
 
-# Ved settles at one level through the -35 dBm segment and another through the -25 dBm one, with 1 mV
-# of ripple at the tone.
-proc write_envdet_run {folder low high} {
+# VEDRAW settles at one level through the -35 dBm segment, another through the -25 dBm one and 10 mV
+# above that through the last, with 1 mV of ripple at the tone. VED sits at 0.15 V until 300 ns and
+# rises by gain times 10 mV after. The difference stage draws 90 uA from 1.2 V.
+proc write_envdet_run {folder low high {gain 8.0}} {
     file mkdir $folder
     set w [expr {2 * acos(-1) * 2.44e9}]
     set rows {}
-    for {set k 0} {$k <= 15000} {incr k} {
+    for {set k 0} {$k <= 22500} {incr k} {
         set t [expr {$k * 20e-12}]
-        lappend rows [list $t [expr {($t > 150e-9 ? $high : $low) + 0.001 * sin($w * $t)}]]
+        set raw [expr {($t > 150e-9 ? $high : $low) + ($t > 300e-9 ? 0.01 : 0.0) + 0.001 * sin($w * $t)}]
+        set ved [expr {0.15 + ($t > 300e-9 ? $gain * 0.01 : 0.0)}]
+        lappend rows [list $t $raw $ved 1.2 -90e-6]
     }
-    write_table $folder/envdet_cell.tran.dat {time v(ved)} $rows
+    write_table $folder/envdet_cell.tran.dat {time v(vedraw) v(ved) v(vddamp) i(vamp)} $rows
 }
 
-test post-envdet-rise {a Ved step of 70 mV reads its rise} -body {
+test post-envdet-rise {a VEDRAW step of 70 mV reads its rise, and the difference stage its gain and power} -body {
     write_envdet_run $scratch/envdet_rise 0.38 0.45
     lassign [run_post envdet_cell $scratch/envdet_rise] code output
-    list $code [near [dict get [figures_of $output] rise_mv] 70.0 0.01]
-} -result {0 1}
+    set figures [figures_of $output]
+    list $code [near [dict get $figures rise_mv] 70.0 0.01] [near [dict get $figures ds_gain] 8.0 0.01] \
+        [dict get $figures ds_power_mw]
+} -result {0 1 1 0.1080}
 
-test post-envdet-swapped {segments in the other order read a negative rise} -body {
-    write_envdet_run $scratch/envdet_swapped 0.45 0.38
+test post-envdet-swapped {segments in the other order read a negative rise, an inverting stage a negative gain} -body {
+    write_envdet_run $scratch/envdet_swapped 0.45 0.38 -8.0
     lassign [run_post envdet_cell $scratch/envdet_swapped] code output
-    list $code [near [dict get [figures_of $output] rise_mv] -70.0 0.01]
-} -result {0 1}
+    set figures [figures_of $output]
+    list $code [near [dict get $figures rise_mv] -70.0 0.01] [near [dict get $figures ds_gain] -8.0 0.01]
+} -result {0 1 1}
 
 test post-envdet-missing {a run without its table fails} -body {
     file mkdir $scratch/envdet_empty

@@ -71,6 +71,28 @@ test rejoin-kept {wiring capacitors and other devices stay, no single RF finger 
         [llength [regexp -all -inline -line {^X[0-5] } $netlist]] [lindex [split [string trim $netlist] "\n"] end]
 } -result {2 1 0 {.ends amp}}
 
+test rejoin-plain-fingers {plain fingers that match a schematic device join it as one finger times m, with mean areas and no rfmode} -body {
+    set plain [string map {"xmbias BUF BIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1" "xmbias buf BIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=2"} $schematic]
+    set fingers [string map {"X6 buf net_7 VSS" "X6 buf BIAS VSS"} $extracted]
+    # X7 is the second finger, drawn the other way round
+    set fingers [string map {"Cw0 IN" "X7 VSS BIAS buf VSS sg13_lv_nmos ad=5p pd=5u as=7p ps=7u w=2u l=2u pre_layout=0\nCw0 IN"} $fingers]
+    set line [device_line [rejoin::rejoin $plain $fingers amp] xmbias]
+    list [lrange $line 1 5] [parameter $line w] [parameter $line ng] [parameter $line m] \
+        [format %.4g [expr {[parameter $line ad] * 1e12}]] [format %.4g [expr {[parameter $line as] * 1e12}]] \
+        [format %.4g [expr {[parameter $line pd] * 1e6}]] [string match *rfmode* $line]
+} -result {{buf BIAS VSS VSS sg13_lv_nmos} 2e-6 1.0 2.0 4 3 4 0}
+
+test rejoin-plain-count {plain fingers fewer than the schematic's ng stay as extracted} -body {
+    set plain [string map {"xmbias BUF BIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1" "xmbias buf BIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=2"} $schematic]
+    set netlist [rejoin::rejoin $plain [string map {"X6 buf net_7 VSS" "X6 buf BIAS VSS"} $extracted] amp]
+    list [llength [regexp -all -inline -line {^X6 buf BIAS} $netlist]] [llength [regexp -all -inline -line {^xmbias } $netlist]]
+} -result {1 0}
+
+test rejoin-rf-apart {a plain finger never joins an RF device on the same nets} -body {
+    set netlist [rejoin::rejoin $schematic [string map {"X5 buf OUT VDD VSS sg13_lv_nmos ad=2p pd=2u as=3p ps=3u w=2u l=0.13u pre_layout=0 rfmode=1" "X5 buf OUT VDD VSS sg13_lv_nmos ad=2p pd=2u as=3p ps=3u w=2u l=0.13u pre_layout=0\nX8 buf OUT VDD VSS sg13_lv_nmos ad=2p pd=2u as=3p ps=3u w=2u l=0.13u pre_layout=0 rfmode=1"} $extracted] amp]
+    list [llength [regexp -all -inline -line {^X5 buf OUT VDD} $netlist]] [parameter [device_line $netlist xmf] ng]
+} -result {1 2.0}
+
 test rejoin-stray-finger {a finger on nets no schematic device has fails} -body {
     rejoin::rejoin $schematic [string map {"X5 buf OUT VDD" "X5 buf OUT2 VDD"} $extracted] amp
 } -returnCodes error -match glob -result {amp: extracted RF finger X5 matches no schematic device*}
@@ -95,9 +117,9 @@ test rejoin-garbled {a garbled number fails} -body {
     rejoin::rejoin $schematic [string map {"ad=4p" "ad=four"} $extracted] amp
 } -returnCodes error -result {'four' is no number}
 
-test rejoin-no-rf {a schematic with no RF device fails} -body {
-    rejoin::rejoin [string map {rfmode=1 rfmode=0} $schematic] $extracted amp
-} -returnCodes error -result {amp: the schematic has no RF device}
+test rejoin-no-mos {a schematic with no MOS device fails} -body {
+    rejoin::rejoin ".subckt amp IN OUT VDD VSS\nr1 IN OUT 1k\n.ends amp\n" $extracted amp
+} -returnCodes error -result {amp: the schematic has no MOS device}
 
 # GENERATED NETLISTS
 # make rejoin runs before the tests in make check.
