@@ -1,4 +1,4 @@
-// Real-number model of the crestsense LNA with its current sensor and envelope detector.
+// Real-number model of the crestsense LNA with its current sensor, envelope detector and reference detector.
 `timescale 1ns/1ps
 
 // LNA LAW
@@ -41,6 +41,7 @@ module crestsense_model #(
   // input network
   parameter real H_SOURCE = 1.0,       // RFIN amplitude per volt of board source EMF
   parameter real H_TONE = 0.085,       // RFIN amplitude per volt of TONE EMF
+  parameter real H_REF = 0.7,          // REFIN amplitude per volt of TONE EMF
 
   // amplifier
   parameter real GAIN_DB = 17.0,       // small-signal gain, RFIN to RFOUT
@@ -59,24 +60,37 @@ module crestsense_model #(
   parameter real VED_ZERO = 0.3,       // V with no signal
   parameter real VED_SLOPE = 0.5,      // V per V of RFOUT amplitude above the knee
   parameter real VED_KNEE = 0.05,      // V of RFOUT amplitude
-  parameter real TAU_ED_NS = 20.0,
+  parameter real TAU_ED_NS = 20.0,     // lag of the amplified outputs, shared by the raw levels
+
+  // reference detector, idle at VED_ZERO
+  parameter real REF_SLOPE = VED_SLOPE,
+  parameter real REF_KNEE = VED_KNEE,
+
+  // difference stages, one in each detector
+  parameter real DS_GAIN = 7.7,        // V of output per V of raw change since the sample
+  parameter real PEDESTAL = 0.15,      // V of output with no change
 
   parameter real STEP_NS = 1.0
 ) (
-  input  real source_emf,              // board signal, V peak EMF from 50 ohm
-  input  real tone_emf,                // TONE drive, V peak EMF from 50 ohm
-  input  real iref,                    // A
-  output real rfin,
-  output real rfout,
-  output real gain_db,
-  output real supply_current,
-  output real vcs,
-  output real ved
+  input  real  source_emf,             // board signal, V peak EMF from 50 ohm
+  input  real  tone_emf,               // TONE drive, V peak EMF from 50 ohm
+  input  real  iref,                   // A
+  input  logic ed_sample = 1'b1,       // difference stages sample while high
+  output real  rfin,
+  output real  rfout,
+  output real  gain_db,
+  output real  supply_current,
+  output real  vcs,
+  output real  ved,                    // raw detector level, the VEDRAW pin
+  output real  refraw,                 // refdet's raw level
+  output real  ved_amplified,          // the VED pin
+  output real  vedref                  // the VEDREF pin
 );
   import crestsense_law::*;
 
   real board_part, tone_part;
-  real vcs_final, ved_final;
+  real vcs_final, ved_final, refraw_final;
+  real ved_held, refraw_held;
 
   // STATIC PART
   // The tone and a received signal differ in frequency, so they add by power.
@@ -89,17 +103,42 @@ module crestsense_model #(
     supply_current = I_PER_IREF * iref + I_OFFSET + I_RF * rfin * rfin;
     vcs_final = VCS_SLOPE * supply_current + VCS_OFFSET;
     ved_final = VED_ZERO + detect(rfout, VED_SLOPE, VED_KNEE);
+    // refdet sees the tone alone, through its divider. Its law is its own, because at the tone
+    // the two followers kick the shared IBIAS in nearly opposite phase.
+    refraw_final = VED_ZERO + detect(H_REF * tone_emf, REF_SLOPE, REF_KNEE);
   end
 
   // SETTLING
   initial begin
     vcs = 0.0;
     ved = 0.0;
+    refraw = 0.0;
+    ved_held = 0.0;
+    refraw_held = 0.0;
   end
 
   always #(STEP_NS) begin
     vcs = vcs + (vcs_final - vcs) * (1.0 - $exp(-STEP_NS / TAU_CS_NS));
     ved = ved + (ved_final - ved) * (1.0 - $exp(-STEP_NS / TAU_ED_NS));
+    refraw = refraw + (refraw_final - refraw) * (1.0 - $exp(-STEP_NS / TAU_ED_NS));
+  end
+
+  // DIFFERENCE STAGES
+  // The outputs follow the settled raw levels, so they settle with TAU_ED_NS. An undriven
+  // ed_sample counts as high, as an unconnected port does.
+  always @(negedge ed_sample) begin
+    ved_held = ved;
+    refraw_held = refraw;
+  end
+
+  always @* begin
+    if (ed_sample !== 1'b0) begin
+      ved_amplified = PEDESTAL;
+      vedref = PEDESTAL;
+    end else begin
+      ved_amplified = PEDESTAL + DS_GAIN * (ved - ved_held);
+      vedref = PEDESTAL + DS_GAIN * (refraw - refraw_held);
+    end
   end
 
 endmodule

@@ -14,14 +14,17 @@ namespace eval model {
     variable small_signal_stop 15e-9                      ;# s, end of the two-tone run's single -40 dBm tone
     variable samples 256
     variable order {H_SOURCE H_TONE GAIN_DB OUT_SAT SHARPNESS AM_PM I_PER_IREF I_OFFSET I_RF VCS_SLOPE VCS_OFFSET
-                    TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS}
+                    TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS H_REF DS_GAIN PEDESTAL REF_SLOPE REF_KNEE}
     # tone_step's figures, at the nominal tone and at its worst case
-    variable tone_figures {settle_vcs_mv settle_ved_mv tone_rise_mv m2_margin_v follower_margin_pct gain_vs_ac_db
-                           vcs_off_v vcs_on_v}
+    variable tone_figures {tone_rise_mv ref_rise_mv vcs_off_v vcs_on_v amp_rise_codes ref_amp_rise_codes rise_ratio
+                           amp_top_v ref_amp_top_v m2_margin_v follower_margin_pct ref_follower_margin_pct gain_vs_ac_db}
+    # tone_step's ADC track phases, which the model's runs leave out
+    variable track_figures {settle_vcs_mv settle_vedraw_mv settle_ved_mv settle_vedref_mv}
     # the model's tone step against tone_step's
-    variable step_figures {tone_rise_mv vcs_off_v vcs_on_v}
-    # envelope-detector segments: EMF peak, end of its 150 ns
-    variable segments {{0.0 150e-9} {0.2 300e-9} {0.05 450e-9} {0.1 600e-9} {0.15 750e-9} {0.3 900e-9}}
+    variable step_figures {tone_rise_mv ref_rise_mv vcs_off_v vcs_on_v amp_rise_codes ref_amp_rise_codes rise_ratio}
+    # envelope-detector segments: EMF peak and end, the first two read as tone_step reads the tone
+    variable segments {{0.0 40e-9} {0.2 190e-9} {0.05 290e-9} {0.1 390e-9} {0.15 490e-9} {0.3 590e-9}}
+    variable creep_window 30e-9                           ;# s, a level's drift is read over this
 }
 
 # ONE FOLDER A RUN
@@ -54,17 +57,20 @@ proc model::table {folder name} {
 }
 
 # SELF-TEST TONE
-# tone_step itself runs here, at the nominal tone and at its worst case, because signoff runs no bench
-# that no row uses, so the tone's settling and margins would not be printed at every corner in CI.
-# The worst case runs at the worst phase on the circle only; make crossings runs all eight.
+# tone_step itself runs here, at the nominal tone and at its worst case. The nominal run gives the tone
+# step that the model is judged against, and the worst case the margins and the amplified level that
+# CI holds at every corner. The worst case runs at the worst phase on the circle only; make crossings
+# runs all eight.
 
 # tone_step's deck for a folder of its own, with the tone's peak and the board's point on the circle.
+# The ADC track phases are switched off, since tone_step itself prints their figures at every corner.
 proc model::tone_deck {text peak vswr phase} {
     set includes [list ".include spice/crestsense.sp" ".include \$SIGNOFF_HEADER\n.include \$SIGNOFF_NETLIST\n.include \$ROOT/spice/crestsense.sp" \
         ".include bench/board.sp" ".include \$ROOT/bench/board.sp"]
     foreach {pattern replacement} [list {^\.param tone_peak=\S+$} ".param tone_peak=$peak" \
             {^\.param vswr=\S+ vswr_phase=\S+$} ".param vswr=$vswr vswr_phase=$phase" \
-            {^\.control$} ".control\nset num_threads=1"] {
+            {^\.control$} ".control\nset num_threads=1" \
+            {^set adc_settling = 1$} "set adc_settling = 0"] {
         if {[regsub -line -all $pattern $text $replacement text] != 1} {
             error "the tone_step deck has no single line '$pattern'"
         }
@@ -106,7 +112,7 @@ proc model::least_margins {runs} {
     }
     set least [dict create]
     foreach figures $runs {
-        foreach name {m2_margin_v follower_margin_pct} {
+        foreach name {m2_margin_v follower_margin_pct ref_follower_margin_pct} {
             set value [dict get $figures $name]
             if {![dict exists $least $name] || $value < [dict get $least $name]} {
                 dict set least $name $value
@@ -116,10 +122,54 @@ proc model::least_margins {runs} {
     return $least
 }
 
+# The higher of the two amplified outputs with the tone on, over the worst-case runs.
+proc model::amp_top {runs} {
+    if {[llength $runs] == 0} {
+        error "no worst-case tone run"
+    }
+    set top ""
+    foreach figures $runs {
+        foreach name {amp_top_v ref_amp_top_v} {
+            set value [dict get $figures $name]
+            if {$top eq "" || $value > $top} {
+                set top $value
+            }
+        }
+    }
+    return $top
+}
+
+# The names of the figures that post.tcl reported as not measured. Any other line on its error
+# output fails.
+proc model::unmeasured {text} {
+    set names {}
+    foreach line [split [string trim $text] "\n"] {
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+): not measured: } $line -> name]} {
+            error "tone_step's post: $line"
+        }
+        lappend names $name
+    }
+    return $names
+}
+
+# post.tcl fails each ADC settling figure, since those runs are off, and exits 1 for them. Any other
+# figure that it could not measure fails the run.
 proc model::tone_post {folder} {
     variable root
     variable tone_figures
-    if {[catch {exec [info nameofexecutable] [file join $root bench post.tcl] tone_step $folder} printed]} {
+    variable track_figures
+    set errors [file join $folder post.err]
+    set failed [catch {exec [info nameofexecutable] [file join $root bench post.tcl] tone_step $folder 2> $errors} printed]
+    set names [unmeasured [runs::read_file $errors]]
+    foreach name $names {
+        if {$name ni $track_figures} {
+            error "tone_step did not measure $name in $folder (see $errors)"
+        }
+    }
+    if {$failed && [llength $names] == 0} {
         error "tone_step's figures in $folder: $printed"
     }
     tone_figures $printed $tone_figures
@@ -144,7 +194,8 @@ proc model::dc_fit {folder} {
     lassign [fit_line $currents $vcs] slope vcs_offset
     set index [measure::point_at $settings $iref_set]
     dict create I_PER_IREF $per_iref I_OFFSET $offset VCS_SLOPE $slope VCS_OFFSET $vcs_offset \
-        rfout_dc [lindex [measure::column $sweep v(rfout)] $index] iref_pin [lindex [measure::column $sweep ipin] $index]
+        rfout_dc [lindex [measure::column $sweep v(rfout)] $index] refin_dc [lindex [measure::column $sweep refin] $index] \
+        iref_pin [lindex [measure::column $sweep ipin] $index]
 }
 
 # Vcs after the load step at 400 to 401 ns, timed from the middle of the ramp. Vcs must have
@@ -166,28 +217,120 @@ proc model::isense_tau_ns {folder} {
     expr {1e9 * [settling_time $times $vcs 400.5e-9 $before $after]}
 }
 
-# Ved against the 2.44 GHz amplitude at the detector's pin, each at the end of its segment.
-proc model::envdet_fit {folder} {
+# Each segment's 2.44 GHz amplitude at a detector's input and its raw level, both over the last
+# periods. A level that still drifts by more than 1 % of its rise, or 0.2 mV, over the creep window
+# fails.
+proc model::segment_levels {times input raw} {
     variable segments
     variable tone
-    variable periods
-    set run [table $folder model_envdet.tran.dat]
-    set times [measure::column $run time]
-    set rfout [measure::column $run v(rfout)]
-    set ved [measure::column $run v(ved)]
+    variable creep_window
     set amplitudes {}
     set levels {}
     foreach segment $segments {
         set stop [lindex $segment 1]
-        set start [expr {$stop - $periods / $tone}]
-        lappend amplitudes [measure::fourier_amplitude $times $rfout $tone $start $stop]
-        lappend levels [measure::mean $times $ved $start $stop]
+        lappend amplitudes [measure::fourier_amplitude $times $input $tone {*}[tail $stop]]
+        set level [measure::mean $times $raw {*}[tail $stop]]
+        set earlier [measure::mean $times $raw {*}[tail [expr {$stop - $creep_window}]]]
+        if {[llength $levels] > 0} {
+            set allowed [expr {max(2e-4, 0.01 * abs($level - [lindex $levels 0]))}]
+            if {abs($level - $earlier) > $allowed} {
+                error [format "the raw level at %g V still drifts by %.3g mV at %g ns" [lindex $segment 0] \
+                    [expr {1e3 * ($level - $earlier)}] [expr {1e9 * $stop}]]
+            }
+        }
+        lappend levels $level
     }
-    lassign [fit_detector $amplitudes $levels] zero slope knee
-    set step [lindex $segments 0 1]
-    set tau [settling_time $times $ved $step [lindex $levels 0] [lindex $levels 1]]
-    dict create VED_ZERO $zero VED_SLOPE $slope VED_KNEE $knee TAU_ED_NS [expr {1e9 * $tau}] \
-        amplitudes $amplitudes veds $levels
+    list $amplitudes $levels
+}
+
+# The detector law of each detector against the amplitude at its own input, the lag of VED on the
+# step to 0.2 V and the difference stage on the same step. Both leaves idle at one level, so refdet
+# takes VED_ZERO, and its own zero is left out.
+proc model::envdet_fit {folder} {
+    variable segments
+    set run [table $folder model_envdet.tran.dat]
+    set times [measure::column $run time]
+    set fit [dict create]
+    foreach {prefix input raw} {VED v(rfout) v(vedraw) REF v(refin) v(refraw)} {
+        lassign [segment_levels $times [measure::column $run $input] [measure::column $run $raw]] amplitudes levels
+        lassign [fit_detector $amplitudes $levels] zero slope knee
+        if {$prefix eq "VED"} {
+            dict set fit VED_ZERO $zero
+        }
+        dict set fit ${prefix}_SLOPE $slope
+        dict set fit ${prefix}_KNEE $knee
+    }
+    set off [lindex $segments 0 1]
+    set on [lindex $segments 1 1]
+    set amplified [measure::column $run v(ved)]
+    set tau [settling_time $times $amplified $off [measure::mean $times $amplified {*}[tail $off]] \
+        [measure::mean $times $amplified {*}[tail $on]]]
+    dict set fit TAU_ED_NS [expr {1e9 * $tau}]
+    dict merge $fit [difference_fit $times [measure::column $run v(vedraw)] $amplified $off $on]
+}
+
+# The last periods before a time.
+proc model::tail {stop} {
+    variable tone
+    variable periods
+    list [expr {$stop - $periods / $tone}] $stop
+}
+
+# DS_GAIN, VED's rise over VEDRAW's from the end of the tone-off segment to the end of the step, and
+# PEDESTAL, VED at the end of the tone-off segment, each the mean of the last periods.
+proc model::difference_fit {times raw amplified off on} {
+    variable tone
+    variable periods
+    if {$on - $off < $periods / $tone} {
+        error "the difference stage's step does not follow its tone-off segment"
+    }
+    set raw_rise [expr {[measure::mean $times $raw {*}[tail $on]] - [measure::mean $times $raw {*}[tail $off]]}]
+    set pedestal [measure::mean $times $amplified {*}[tail $off]]
+    set rise [expr {[measure::mean $times $amplified {*}[tail $on]] - $pedestal}]
+    if {$raw_rise <= 0.0} {
+        error [format "VEDRAW does not rise on the difference stage's step (%.3g V)" $raw_rise]
+    }
+    set gain [expr {$rise / $raw_rise}]
+    if {$gain <= 1.0} {
+        error [format "the difference stage does not amplify (a gain of %.3g)" $gain]
+    }
+    dict create DS_GAIN $gain PEDESTAL $pedestal
+}
+
+# A tone's phasor over a window, as {real imaginary}: A sin(wt + phi) gives A cos(phi), A sin(phi).
+proc model::phasor {times values frequency start stop} {
+    lassign [measure::clip $times $values $start $stop] times values
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set sine [lmap t $times x $values {expr {$x * sin($omega * $t)}}]
+    set cosine [lmap t $times x $values {expr {$x * cos($omega * $t)}}]
+    set scale [expr {2.0 / ($stop - $start)}]
+    list [expr {$scale * [measure::integral $times $sine]}] [expr {$scale * [measure::integral $times $cosine]}]
+}
+
+# REFIN against RFOUT over a run's last periods: the ratio of their amplitudes and the phase in
+# degrees by which REFIN leads, within +-180. An RFOUT under 1 mV fails.
+proc model::reference_drive {table stop} {
+    variable tone
+    set times [measure::column $table time]
+    set rfout [measure::column $table v(rfout)]
+    set refin [measure::column $table refin]
+    lassign [phasor $times $rfout $tone {*}[tail $stop]] rfout_real rfout_imaginary
+    lassign [phasor $times $refin $tone {*}[tail $stop]] refin_real refin_imaginary
+    set magnitude [expr {hypot($rfout_real, $rfout_imaginary)}]
+    if {$magnitude < 1e-3} {
+        error "RFOUT carries no tone"
+    }
+    set phase [expr {atan2($refin_imaginary, $refin_real) - atan2($rfout_imaginary, $rfout_real)}]
+    set phase [expr {atan2(sin($phase), cos($phase)) * 180.0 / acos(-1)}]
+    list [expr {hypot($refin_real, $refin_imaginary) / $magnitude}] $phase
+}
+
+# refdet's input amplitude over a run's last periods.
+proc model::refin_amplitude {table stop} {
+    variable tone
+    variable periods
+    measure::fourier_amplitude [measure::column $table time] [measure::column $table refin] $tone \
+        [expr {$stop - $periods / $tone}] $stop
 }
 
 # ICARUS
@@ -205,24 +348,38 @@ proc model::write_parameters {folder parameters} {
     runs::write_file [file join $folder model_params.svh] $include
 }
 
-# The model's tone step from its file: Vcs and Ved with the tone off and on, and Ved's rise in mV.
+# The model's tone step from its file: Vcs and the raw levels with the tone off and on, the raw rises
+# in mV, and the amplified outputs' tone-off levels and rises in ADC codes with the rises' ratio, as
+# tone_step gives them.
 proc model::model_tone {path emf} {
     set step [measure::read_table $path]
     set emfs [measure::column $step tone_emf]
-    set vcs [measure::column $step vcs]
-    set ved [measure::column $step ved]
     if {[llength $emfs] != 2 || [lindex $emfs 0] != 0.0 || abs([lindex $emfs 1] - $emf) > 1e-6 * abs($emf)} {
         error "the model's tone step in $path is not one from 0 to $emf V"
     }
-    foreach value [concat $vcs $ved] {
-        if {![finite $value]} {
-            error "the model's tone step in $path holds '$value'"
+    set states [dict create]
+    foreach name {vcs ved refraw ved_amplified vedref} {
+        set values [measure::column $step $name]
+        foreach value $values {
+            if {![finite $value]} {
+                error "the model's tone step in $path holds '$value'"
+            }
         }
+        dict set states $name $values
     }
-    lassign $vcs vcs_off vcs_on
-    lassign $ved ved_off ved_on
-    dict create vcs_off_v $vcs_off vcs_on_v $vcs_on ved_off_v $ved_off ved_on_v $ved_on \
-        tone_rise_mv [expr {1e3 * ($ved_on - $ved_off)}]
+    lassign [dict get $states vcs] vcs_off vcs_on
+    lassign [dict get $states ved] ved_off ved_on
+    set figures [dict create vcs_off_v $vcs_off vcs_on_v $vcs_on ved_off_v $ved_off ved_on_v $ved_on \
+        tone_rise_mv [expr {1e3 * ($ved_on - $ved_off)}]]
+    lassign [dict get $states refraw] off on
+    dict set figures ref_rise_mv [expr {1e3 * ($on - $off)}]
+    foreach {prefix output} {"" ved_amplified ref_ vedref} {
+        lassign [dict get $states $output] off on
+        dict set figures ${prefix}pedestal_v $off
+        dict set figures ${prefix}amp_rise_codes [expr {($on - $off) / $post::full_scale * $post::codes}]
+    }
+    dict set figures rise_ratio [post::ratio [dict get $figures amp_rise_codes] [dict get $figures ref_amp_rise_codes]]
+    return $figures
 }
 
 # The model's sweep over the given levels, its two-tone envelope at one per-tone amplitude and its
@@ -318,25 +475,29 @@ proc model::main {} {
         }
     }
 
-    # bias and sensor
+    # bias, sensor and tone
+    # The detectors' run drives REFIN as the tone run finds it against RFOUT, so the tone goes first.
     set dc [prepare $folder/dc model_dc.sp $given]
     set isense [prepare $folder/isense model_isense.sp $given]
-    run_decks [list $dc $isense]
+    set toned [prepare $folder/tone model_level.sp [dict merge $given [dict create SOURCE_EMF 0 TONE_EMF $tone_peak]]]
+    run_decks [list $toned $dc $isense]
     set parameters [dc_fit $dc]
     dict set parameters TAU_CS_NS [isense_tau_ns $isense]
+    set stop [expr {40.0 / $tone}]
+    lassign [reference_drive [table $toned model_level.tran.dat] $stop] ref_ratio ref_phase
 
-    # two tones, power sweep, tone and detector
+    # two tones, power sweep and detectors
     # The two-tone is the longest run, so it goes first.
     set pair [prepare $folder/two_tone two_tone.sp [dict merge $given [dict create EACH_EMF [source_emf $two_tone_dbm]]]]
-    set envdet [prepare $folder/envdet model_envdet.sp [dict merge $given [dict create RFOUT_DC [dict get $parameters rfout_dc]]]]
+    set envdet [prepare $folder/envdet model_envdet.sp [dict merge $given [dict create \
+        RFOUT_DC [dict get $parameters rfout_dc] REFIN_DC [dict get $parameters refin_dc] \
+        REF_RATIO [format %.6f $ref_ratio] REF_PHASE [format %.3f $ref_phase]]]]
     set runs [list $pair $envdet]
     foreach power $levels {
         set emf [source_emf $power]
         lappend runs [prepare $folder/level[string map {- m} $power] model_level.sp \
             [dict merge $given [dict create SOURCE_EMF $emf TONE_EMF 0]]]
     }
-    set toned [prepare $folder/tone model_level.sp [dict merge $given [dict create SOURCE_EMF 0 TONE_EMF $tone_peak]]]
-    lappend runs $toned
 
     # self-test tone, nominal and worst case
     set template [runs::read_file [file join $root bench tone_step.sp]]
@@ -353,8 +514,8 @@ proc model::main {} {
     set tone_nominal [tone_post $nominal]
     set tone_worst_figures [tone_post $worst]
     set tone_worst [least_margins [list $tone_worst_figures]]
+    set amp_top_worst [amp_top [list $tone_worst_figures]]
 
-    set stop [expr {40.0 / $tone}]
     set rfins {}
     set gains {}
     set currents {}
@@ -396,6 +557,7 @@ proc model::main {} {
 
     lassign [select $levels [lmap drive $drives {expr {$drive * $drive}}] $currents -1e9 $p1db] squares below
     dict set parameters I_RF [lindex [fit_line $squares $below] 0]
+    dict set parameters H_REF [expr {[refin_amplitude [table $toned model_level.tran.dat] $stop] / $tone_peak}]
     set parameters [dict merge $parameters [envdet_fit $envdet]]
     write_parameters $folder $parameters
 
@@ -419,19 +581,23 @@ proc model::main {} {
     puts [format "iip3_transistor_dbm = %.3f" $iip3_transistor]
     puts [format "p1db_dbm = %.3f" $p1db]
     puts [format "iref_pin_ua = %.3f" [expr {1e6 * [dict get $parameters iref_pin]}]]
-    foreach name {settle_vcs_mv settle_ved_mv tone_rise_mv vcs_off_v vcs_on_v m2_margin_v follower_margin_pct} {
+    foreach name [concat $step_figures m2_margin_v follower_margin_pct ref_follower_margin_pct] {
         puts "$name = [dict get $tone_nominal $name]"
     }
     puts [format "model_rise_err_pct = %.3f" $rise_err]
-    puts [format "model_tone_rise_mv = %.3f" [dict get $model_step tone_rise_mv]]
-    puts [format "model_vcs_off_v = %.5f" [dict get $model_step vcs_off_v]]
-    puts [format "model_vcs_on_v = %.5f" [dict get $model_step vcs_on_v]]
+    foreach name $step_figures {
+        puts [format "model_%s = %.5g" $name [dict get $model_step $name]]
+    }
     foreach name {gain_vs_ac_db level_gain_vs_ac_db two_tone_gain_vs_ac_db tone_gain_vs_ac_db} {
         puts [format "%s = %.3f" $name [dict get $against_ac $name]]
     }
     puts "m2_margin_worst_v = [dict get $tone_worst m2_margin_v]"
     puts "follower_margin_worst_pct = [dict get $tone_worst follower_margin_pct]"
+    puts "ref_follower_margin_worst_pct = [dict get $tone_worst ref_follower_margin_pct]"
+    puts "amp_top_worst_v = $amp_top_worst"
     puts "tone_worst_gain_vs_ac_db = [dict get $tone_worst_figures gain_vs_ac_db]"
+    puts [format "ref_drive_ratio = %.4f" $ref_ratio]
+    puts [format "ref_drive_phase_deg = %.2f" $ref_phase]
     foreach name $order {
         puts [format "%s = %.6g" [string tolower $name] [dict get $parameters $name]]
     }

@@ -7,18 +7,21 @@ module model_sweep;
   `include "model_params.svh"
 
   real source_emf, tone_emf, iref;
-  real rfin, rfout, gain_db, supply_current, vcs, ved;
+  logic ed_sample;
+  real rfin, rfout, gain_db, supply_current, vcs, ved, refraw, ved_amplified, vedref;
 
   crestsense_model #(
-    .H_SOURCE(H_SOURCE), .H_TONE(H_TONE),
+    .H_SOURCE(H_SOURCE), .H_TONE(H_TONE), .H_REF(H_REF),
     .GAIN_DB(GAIN_DB), .OUT_SAT(OUT_SAT), .SHARPNESS(SHARPNESS),
     .I_PER_IREF(I_PER_IREF), .I_OFFSET(I_OFFSET), .I_RF(I_RF),
     .VCS_SLOPE(VCS_SLOPE), .VCS_OFFSET(VCS_OFFSET), .TAU_CS_NS(TAU_CS_NS),
-    .VED_ZERO(VED_ZERO), .VED_SLOPE(VED_SLOPE), .VED_KNEE(VED_KNEE), .TAU_ED_NS(TAU_ED_NS)
+    .VED_ZERO(VED_ZERO), .VED_SLOPE(VED_SLOPE), .VED_KNEE(VED_KNEE), .TAU_ED_NS(TAU_ED_NS),
+    .DS_GAIN(DS_GAIN), .PEDESTAL(PEDESTAL), .REF_SLOPE(REF_SLOPE), .REF_KNEE(REF_KNEE)
   ) model (
-    .source_emf(source_emf), .tone_emf(tone_emf), .iref(iref),
+    .source_emf(source_emf), .tone_emf(tone_emf), .iref(iref), .ed_sample(ed_sample),
     .rfin(rfin), .rfout(rfout), .gain_db(gain_db),
-    .supply_current(supply_current), .vcs(vcs), .ved(ved)
+    .supply_current(supply_current), .vcs(vcs), .ved(ved),
+    .refraw(refraw), .ved_amplified(ved_amplified), .vedref(vedref)
   );
 
   string levels_path, sweep_path, envelope_path, step_path;
@@ -38,6 +41,7 @@ module model_sweep;
     source_emf = 0.0;
     tone_emf = 0.0;
     iref = 600e-6;
+    ed_sample = 1'b1;
 
     // POWER SWEEP
     levels = $fopen(levels_path, "r");
@@ -74,22 +78,24 @@ module model_sweep;
     $fclose(envelope);
 
     // TONE STEP
-    // The board source off, the tone from 0 to its EMF. Each state is read after 20 time constants
-    // of the slower lag.
+    // The board source off, the tone from 0 to its EMF, with ED_SAMPLE dropped before the tone as
+    // the controller does. Each state is read after 20 time constants of the slower lag.
     step = $fopen(step_path, "w");
     if (step == 0) begin
       $display("model_sweep: cannot open %s", step_path);
       $fatal(1);
     end
     settle_ns = 20.0 * (TAU_CS_NS > TAU_ED_NS ? TAU_CS_NS : TAU_ED_NS);
-    $fdisplay(step, "tone_emf vcs ved");
+    $fdisplay(step, "tone_emf vcs ved refraw ved_amplified vedref");
     source_emf = 0.0;
     tone_emf = 0.0;
     #(settle_ns);
-    $fdisplay(step, "%.9e %.12e %.12e", tone_emf, vcs, ved);
+    ed_sample = 1'b0;
+    #1;
+    $fdisplay(step, "%.9e %.12e %.12e %.12e %.12e %.12e", tone_emf, vcs, ved, refraw, ved_amplified, vedref);
     tone_emf = tone_on_emf;
     #(settle_ns);
-    $fdisplay(step, "%.9e %.12e %.12e", tone_emf, vcs, ved);
+    $fdisplay(step, "%.9e %.12e %.12e %.12e %.12e %.12e", tone_emf, vcs, ved, refraw, ved_amplified, vedref);
     $fclose(step);
     $finish;
   end

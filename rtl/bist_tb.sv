@@ -200,7 +200,7 @@ module bist_harness
   int overlaps;
 
   // PART
-  `define BIST_CASE(index, name, h_source, h_tone, gain, out_sat, sharpness, i_per_iref, i_offset, i_rf, vcs_slope, vcs_offset, tau_cs, ved_zero, ved_slope, ved_knee, tau_ed) \
+  `define BIST_CASE(index, name, h_source, h_tone, gain, out_sat, sharpness, i_per_iref, i_offset, i_rf, vcs_slope, vcs_offset, tau_cs, ved_zero, ved_slope, ved_knee, tau_ed, h_ref, ds_gain, pedestal, ref_slope, ref_knee) \
     if (CASE_INDEX == index) begin \
       crestsense_model #( \
         .H_SOURCE(h_source), .H_TONE(h_tone), \
@@ -208,7 +208,8 @@ module bist_harness
         .OUT_SAT(out_sat), .SHARPNESS(sharpness), \
         .I_PER_IREF(i_per_iref * CURRENT_SCALE), .I_OFFSET(i_offset * OFFSET_SCALE), .I_RF(i_rf), \
         .VCS_SLOPE(vcs_slope), .VCS_OFFSET(vcs_offset), .TAU_CS_NS(tau_cs), \
-        .VED_ZERO(ved_zero), .VED_SLOPE(ved_slope * DETECTOR_SCALE), .VED_KNEE(ved_knee), .TAU_ED_NS(tau_ed) \
+        .VED_ZERO(ved_zero), .VED_SLOPE(ved_slope * DETECTOR_SCALE), .VED_KNEE(ved_knee), .TAU_ED_NS(tau_ed), \
+        .H_REF(h_ref), .DS_GAIN(ds_gain), .PEDESTAL(pedestal), .REF_SLOPE(ref_slope), .REF_KNEE(ref_knee) \
       ) model ( \
         .source_emf(source_emf), .tone_emf(tone_emf), .iref(600e-6), \
         .rfin(rfin), .rfout(rfout), .gain_db(gain_db), .supply_current(supply_current), \
