@@ -13,7 +13,7 @@ namespace eval windows {
     variable inl 2
 
     variable model_names {H_SOURCE H_TONE GAIN_DB OUT_SAT SHARPNESS I_PER_IREF I_OFFSET I_RF VCS_SLOPE VCS_OFFSET
-        TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS}
+        TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS H_REF DS_GAIN PEDESTAL REF_SLOPE REF_KNEE}
 }
 
 # RUNS
@@ -66,7 +66,7 @@ proc windows::read_set {name} {
     set figures [dict create]
     foreach run $runs {
         set values [crossings::read_figures [file join $run post.log]]
-        foreach key {tone_rise_mv vcs_off_v vcs_on_v ved_off_v} {
+        foreach key {tone_rise_mv vcs_off_v vcs_on_v ved_off_v amp_rise_codes ref_amp_rise_codes pedestal_v ref_pedestal_v} {
             if {![dict exists $values $key]} {
                 error "[file tail $run] has no $key"
             }
@@ -175,6 +175,26 @@ proc windows::spread {corners tone vswr nominal mismatch} {
         ved_off_high $ved_high shifts $shifts
 }
 
+# The least and most of a rise over the corners and crossings, each end scaled by the worst ratio that
+# the tone level, the board and mismatch give at typical, as for the tone rise.
+proc windows::rise_span {corners tone vswr nominal mismatch key} {
+    set reference [dict get $nominal [lindex [dict keys $nominal] 0]]
+    set typical [dict get $corners tt]
+    lassign [extremes $corners $key] low high
+    foreach {set against} [list $tone $typical $vswr $typical $mismatch $reference] {
+        set fall 1.0
+        set grow 1.0
+        foreach {name figures} $set {
+            set ratio [expr {double([dict get $figures $key]) / [dict get $against $key]}]
+            set fall [expr {min($fall, $ratio)}]
+            set grow [expr {max($grow, $ratio)}]
+        }
+        set low [expr {$low * $fall}]
+        set high [expr {$high * $grow}]
+    }
+    list $low $high
+}
+
 # CODES
 
 # The codes a reading of volts can give, as {low high}: full-scale error, INL and rounding.
@@ -233,7 +253,8 @@ proc windows::write_record {path commands sets span codes} {
     set channel [open $path w]
     puts $channel "# Pass windows\n"
     puts $channel "The controller's reset codes come from tone_step, the bench that measures what the controller"
-    puts $channel "reads: Vcs with the tone off and on, Ved with the tone off, and the tone rise of Ved. This file and"
+    puts $channel "reads: Vcs with the tone off and on, Ved with the tone off, the tone rise of Ved and the amplified"
+    puts $channel "rises of VED and VEDREF. This file and"
     puts $channel "rtl/bist_windows.svh are written by `make windows` (bist/windows.tcl).\n"
     puts $channel "## Runs\n"
     puts $channel "The corners and crossings run on the extraction of each drawn leaf. The tone level (+-1.5 dB) and"
@@ -263,6 +284,18 @@ proc windows::write_record {path commands sets span codes} {
     puts $channel [format "| tone rise, least (detuned below) | %.2f mV | %d |" [dict get $span rise_low_mv] [dict get $codes VED_RISE_MIN_RESET]]
     puts $channel [format "| Ved with the tone off, most (a received signal above) | %.4f V | %d |" [dict get $span ved_off_high] [dict get $codes VED_QUIET_MAX]]
     puts $channel [format "| tone-off readings agree within | | %d |" [dict get $codes AGREE_CODES]]
+    puts $channel "\n## Amplified rises\n"
+    puts $channel "The difference stages put about eight times each detector's rise on a pedestal near 0.15 V. The rises"
+    puts $channel "are spread as the tone rise is, and the highest level is the highest pedestal plus the largest rise,"
+    puts $channel "which must stay below 0.99 V, the ADC's full scale less its 1 % error.\n"
+    puts $channel "| Output | Least rise (codes) | Largest rise (codes) | Highest pedestal (V) | Highest level (V) |"
+    puts $channel "|---|---|---|---|---|"
+    foreach {label key pedestal} {VED amp_rise_codes pedestal_v VEDREF ref_amp_rise_codes ref_pedestal_v} {
+        lassign [rise_span [dict get $sets corners] [dict get $sets tone] [dict get $sets vswr] \
+            [dict get $sets schematic] [dict get $sets mismatch] $key] least most
+        set top [lindex [extremes [dict get $sets corners] $pedestal] 1]
+        puts $channel [format "| %s | %.1f | %.1f | %.4f | %.4f |" $label $least $most $top [expr {$top + $most / 1024.0}]]
+    }
     puts $channel "\n## Model parameters\n"
     puts $channel "The model bench runs at every corner and crossing on the extraction as well. Its fitted parameters"
     puts $channel "are written to model/cases.svh, which gives bist_tb its healthy parts."

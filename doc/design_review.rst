@@ -246,8 +246,11 @@ names the bench or test that covers each finding, and whether that check is buil
    * - 30
      - A broken detector or tone path reads as a detuned amplifier.
      - moderate
-     - To be built next: the reference rise proves the tone and gives no_tone.
-     - Not built yet.
+     - The reference detector is built (refdet, a second envdet on TONE through Cc and Cdivide), so
+       the tone's own rise is measured beside RFOUT's. The controller's no_tone decision on it is
+       the next work.
+     - tone_step ``ref_rise_mv`` and ``ref_amp_rise_codes`` at every corner; no_tone in bist_tb is
+       not built yet.
    * - 31
      - 16 dB at every crossing and M2 saturated at -25 dBm cannot both hold with a 1.7 dB gain
        spread and 105 mV of supply drop.
@@ -279,9 +282,12 @@ names the bench or test that covers each finding, and whether that check is buil
      - no_tone cannot cover a missing Cinj or an open in the RFOUT detector, since refdet takes the
        tone ahead of Cinj.
      - moderate
-     - To be built next: no_tone covers a missing tone and a broken refdet, and the other two stay
-       safe fails stated in the datasheet.
-     - Not built yet.
+     - refdet's input REFIN is biased from VDDL through Rref (10 kohm, no DC current), so its gate
+       sits at VDDL, within Ld's drop of RFOUT's DC. The datasheet states that a missing Cinj or an
+       open RFOUT detector leaves the reference rise normal and reads as a fault of the LNA. no_tone
+       itself comes with the controller's ratio work.
+     - tone_step ``ref_follower_margin_pct`` at every corner and row ``tone_worst_ref_follower``;
+       the bist_tb and parametric cases are not built yet.
    * - 36
      - Gear at a 20 ps step damps the Q-10 tanks, so every transient read 0.7 dB low: tone_step at
        tt read 0.160 V at RFOUT and a 28.1 mV rise against 0.175 V and 34.3 mV at 5 ps, and
@@ -301,9 +307,10 @@ names the bench or test that covers each finding, and whether that check is buil
      - Field mode cannot reach its aim, because refdet sits ahead of Cinj and cannot see the board:
        around the 2:1 circle the tone at RFOUT spans 6.3 dB.
      - serious
-     - To be built next: the field reading is stored with the part's own antenna fitted, and the
-       field windows hold temperature, supply and tone level only.
-     - Not built yet.
+     - In part: refdet and the ratio of the two amplified rises are built, which cancel the tone's
+       level and the detector's spread but not the board. The stored field reading and the field
+       windows that hold temperature, supply and tone level are the next work.
+     - tone_step ``rise_ratio`` at every corner; the field windows are not built yet.
    * - 38
      - A steady in-band signal within 8 MHz of the tone beats with it on Ved while both tone-off
        readings agree, so the off-on-off check accepts a wrong rise.
@@ -341,8 +348,14 @@ names the bench or test that covers each finding, and whether that check is buil
    * - 43
      - Field mode cannot resolve 3 dB on the low half of the circle, where the rise is a few codes.
      - serious
-     - To be built next: a difference stage on both detectors with a gain of about 8.
-     - Not built yet.
+     - Each detector leaf ends in a difference stage: a switched-capacitor amplifier of gain 7.8
+       that samples the tone-off level on 1 pF while ED_SAMPLE is high and then puts the change on
+       a pedestal near 0.15 V. It settles within 0.04 mV into the ADC's switched 2 pF in 200 ns and
+       draws 0.13 mW or less from its own supply pin. Its offset and charge injection are printed.
+     - Rows ``settle_ved``, ``settle_vedref``, ``adc_share`` (0.5 dB) and ``full_scale`` of
+       signoff/crestsense.toml at every corner, ``difference_stage_power`` of
+       signoff/crestsense_drawn.toml; tone_step ``amp_rise_codes``, ``rise_ratio``,
+       ``ds_offset_mv`` and ``ds_injection_mv``; doc/windows.md for the least healthy rise.
    * - 44
      - A stored reading that is zero, stale or never judged makes every healthy part detuned, or
        keeps a board fault as the reference.

@@ -52,6 +52,30 @@ test spread-vswr-circle {the worst of eight phases widens the rise, whether it c
         [near [dict get $forward rise_high_mv] [expr {50 * 1.2 * 70 / 50.0 * 50 / 48.0}] 1e-9] [expr {$forward eq $backward}]
 } -result {1 1 1}
 
+proc reverse_pairs {pairs} {
+    set reversed {}
+    foreach {value name} [lreverse $pairs] {
+        lappend reversed $name $value
+    }
+    return $reversed
+}
+
+test rise-span-known {each end of an amplified rise scales by the worst ratio of each set} -body {
+    set amplified {}
+    foreach {name value} {tt 250.0 slow_hot 200.0} {
+        lappend amplified $name [dict create amp_rise_codes $value]
+    }
+    set levels [list low [dict create amp_rise_codes 200.0] high [dict create amp_rise_codes 300.0]]
+    set circle [list a [dict create amp_rise_codes 225.0] b [dict create amp_rise_codes 375.0]]
+    set schematic [list tt [dict create amp_rise_codes 240.0]]
+    set samples [list one [dict create amp_rise_codes 216.0] two [dict create amp_rise_codes 264.0]]
+    set forward [windows::rise_span $amplified $levels $circle $schematic $samples amp_rise_codes]
+    set backward [windows::rise_span [reverse_pairs $amplified] [reverse_pairs $levels] [reverse_pairs $circle] \
+        $schematic [reverse_pairs $samples] amp_rise_codes]
+    list [near [lindex $forward 0] [expr {200 * 0.8 * 0.9 * 0.9}] 1e-9] [near [lindex $forward 1] [expr {250 * 1.2 * 1.5 * 1.1}] 1e-9] \
+        [expr {$forward eq $backward}]
+} -result {1 1 1}
+
 # RUN SETS
 
 test run-sets-vswr {the board runs on the 2:1 circle at eight phases, 45 deg apart, at the nominal tone} -body {
@@ -90,7 +114,7 @@ test read-set-missing {a set without runs fails} -body {
     windows::read_set corners
 } -returnCodes error -match glob -result {no tone_step run*}
 
-test read-set-figure-missing {a run without one of the four figures fails} -body {
+test read-set-figure-missing {a run without one of its figures fails} -body {
     set windows::folder [file join [exec mktemp -d] sets]
     set run [file join $windows::folder corners spec tone_step tt]
     file mkdir $run
@@ -99,6 +123,17 @@ test read-set-figure-missing {a run without one of the four figures fails} -body
     close $channel
     windows::read_set corners
 } -returnCodes error -result {tt has no ved_off_v}
+
+test read-set-amplified-missing {a run without an amplified rise fails} -body {
+    set windows::folder [file join [exec mktemp -d] sets]
+    set run [file join $windows::folder corners spec tone_step tt]
+    file mkdir $run
+    set channel [open [file join $run post.log] w]
+    puts $channel "tone_rise_mv = 50.0\nvcs_off_v = 0.40\nvcs_on_v = 0.41\nved_off_v = 0.37\nref_amp_rise_codes = 300.0"
+    puts $channel "pedestal_v = 0.15\nref_pedestal_v = 0.15"
+    close $channel
+    windows::read_set corners
+} -returnCodes error -result {tt has no amp_rise_codes}
 
 # MODEL PARAMETERS
 
@@ -118,7 +153,7 @@ test read-models-order {parameters are taken in the harness's order, whatever th
     }
     write_parameters tt [join $text "\n"]
     windows::read_models tt
-} -result {tt {0.5 1.5 2.5 3.5 4.5 5.5 6.5 7.5 8.5 9.5 10.5 11.5 12.5 13.5 14.5}}
+} -result {tt {0.5 1.5 2.5 3.5 4.5 5.5 6.5 7.5 8.5 9.5 10.5 11.5 12.5 13.5 14.5 15.5 16.5 17.5 18.5 19.5}}
 
 test read-models-missing {a corner without parameters, or with one missing, fails} -body {
     set windows::folder [file join [exec mktemp -d] models]
@@ -134,7 +169,7 @@ test read-models-garbled {a garbled line fails} -body {
 
 test write-cases {one macro line a corner, with its index and name} -body {
     set path [file join [exec mktemp -d] cases.svh]
-    windows::write_cases $path [list tt [lrepeat 15 1.0] slow_hot [lrepeat 15 2.0]]
+    windows::write_cases $path [list tt [lrepeat 20 1.0] slow_hot [lrepeat 20 2.0]]
     set channel [open $path]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel

@@ -7,21 +7,25 @@ tester. Vcs comes from a high-side current sensor on the LNA supply, and Ved com
 detector on the output. Both are low-frequency voltages for the chip's housekeeping ADC. Vcs flags a
 dead or overcurrent amplifier, and the tone rise of Ved is meant to flag a detuned one, which the
 present windows cannot yet do (Self-test, below). The self-test tone comes from the radio itself through the TONE
-pin, so the check works with the antenna connected.
+pin, so the check works with the antenna connected. A reference detector (refdet) reads the tone's
+own envelope at TONE, and each detector ends in a difference stage that puts about eight times its
+change since the tone was off on a 0.15 V pedestal. The ratio of the two amplified rises is the
+transfer from TONE to RFOUT, with the tone's level and the detector's spread cancelled, for the
+controller to judge next.
 
 ```
  board                          | crestsense
  50 ohm -- Lg (off-chip, Q 20) -- RFIN --Cblk--+-- M1 --- M2 --+-- RFOUT --> mixer (100 fF || 1 kohm)
-                                pad  |         |   |      |    |      \--> envdet --> VED
-                        TONE --Cinj--+  Rb -- Mb  Ls (Q 10)  Ld (Q 10) to VDDL
-                                               |   to VSS
-                                             IREF
+                                pad  |         |   |      |    |      \--> envdet --+--> VEDRAW
+                        TONE --Cinj--+  Rb -- Mb  Ls (Q 10)  Ld (Q 10)    ED_SAMPLE --> +--> difference stage --> VED
+                          |                    |   to VSS      to VDDL
+                          |                  IREF
+                          +--Cc--+-- REFIN (Rref from VDDL, Cdivide to VSS) --> refdet (envdet) --> VEDREF
  VDD --+-- Rs (rppd, 10 ohm) -- VDDL --+-- Cdec (cmim, 59 pF) -- VSS
        |                               +-- RC -- amp(+)
        +-- R1 -- A -- RC -- amp(-)        amp out -- gate of Mp
                  A -- Mp -- VCS -- Rout -- VSS            Vcs = I_LNA * Rs * Rout / R1
 ```
-
 M2's gate sits on VDDL, bypassed by a 4 pF cmim, so the sense resistor's drop does not come off
 RFOUT's downswing. M1, M2 and the detector's input follower are the kit's RF transistors. They run the RF model
 (rfmode=1) in every simulation and are drawn as the rfnmos cell, with 3 um fingers. Every bias comes
@@ -39,7 +43,10 @@ block needs a start-up circuit.
 | IREF | input | LNA bias reference, 600 uA sunk |
 | IBIAS | input | sensor bias reference, 10 uA sunk |
 | VCS | output | current-sensor voltage, 0.2 to 0.6 V over 50 to 150 % of the 6 mA LNA current at tt, into the ADC's 2 pF |
-| VED | output | envelope-detector voltage, into the ADC's 2 pF |
+| VED | output | RFOUT detector's difference stage: its pedestal (about 0.15 V) plus about 7.7 times the change of VEDRAW since ED_SAMPLE fell, into the ADC's 2 pF |
+| VEDREF | output | the reference detector's difference stage, the same law for the tone's own envelope, into the ADC's 2 pF |
+| VEDRAW | output | RFOUT detector's raw output (the specification's Ved), read only while ED_SAMPLE is high, into the ADC's 2 pF |
+| ED_SAMPLE | input | digital, 1.2 V CMOS: high while the difference stages sample the tone-off level, low before the tone comes on; high when no self-test runs |
 
 ## Test tone and ADC
 
@@ -56,18 +63,22 @@ full scale (+-1 %), INL within +-2 LSB, codes round(V / 1.0 V * 1024). A supply-
 supported. The ADC samples onto 2 pF, which starts each track phase at the voltage of the channel
 sampled last, or at VSS after its reset, and tracks for 200 ns. Every bench switches that capacitor
 (bench/adc.sp) rather than hanging a fixed 2 pF on the outputs, and tone_step prints each output's
-error at the end of a track phase from VSS and from the other channel (settle_vcs_mv,
-settle_ved_mv). Both settle within 1 LSB.
+error at the end of a track phase from VSS and from another channel. VCS and VEDRAW are tracked with
+the tone off (settle_vcs_mv, settle_vedraw_mv). VED and VEDREF are tracked with the tone on, once with
+the capacitor switched and once with it held on the output from the operating point, and the
+difference between the two runs is the settling error (settle_ved_mv, settle_vedref_mv), so the
+detector's own settling drops out (doc/notes/bench-detector-creep.md). All four settle within 1 LSB,
+and VED's and VEDREF's are rows of their own.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate (VCASC) on VDDL with a cmim bypass, mirror Mb (six interdigitated fingers, 1:12) and Rb from IREF, Cblk at the pad, Cinj from TONE, a shunt of rsil and rppd whose temperature slope holds the gain flat, and a cmim trim on RFOUT, both returned to VDDL |
+| lna | spice/lna.sp | M1 and the cascode M2 as two RF cells of 40 fingers each (6 mA), M2's gate (VCASC) on VDDL with a cmim bypass, mirror Mb (six interdigitated fingers, 1:12) and Rb from IREF, Cblk at the pad, Cinj from TONE, the reference detector's input (Cc and Cdivide from TONE, Rref from VDDL), a shunt of rsil and rppd whose temperature slope holds the gain flat, and a cmim trim on RFOUT, both returned to VDDL |
 | isense | spice/isense.sp | Rs (nine rppd segments), Cdec, two-stage Miller amplifier with a folded NMOS input pair, RC low-passes on both inputs, copy PMOS Mp, R1 and Rout (5.4 kohm, low enough to settle into the ADC) from one rppd unit |
-| envdet | spice/envdet.sp | RF source follower (9.7 fF on RFOUT as drawn) with a 280 uA sink for slew, coupled NMOS rectifier, 20 ns RC low-pass |
+| envdet | spice/envdet.sp | RF source follower (9.7 fF on RFOUT as drawn) with a 280 uA sink for slew, coupled NMOS rectifier, 20 ns RC low-pass to VEDRAW, and the difference stage: a switched-capacitor amplifier of gain 8 with its own bias diode and supply pin (VDDAMP) |
 | coil | spice/coil.sp | lumped L in series with R = 2 pi f L / Q, so its Q holds at f (2.44 GHz unless set) |
-| crestsense | spice/crestsense.sp | the three blocks with Ls = 1.1 nH and Ld = 5 nH; the wiring of each block comes from its extraction |
+| crestsense | spice/crestsense.sp | lna, isense and two envdet (the RFOUT detector and refdet) with Ls = 1.1 nH and Ld = 5 nH; the wiring of each block comes from its extraction |
 
 The top is written as `crestsense_core`, which keeps the amplifier output (AOUT) and Mp's gate (PG)
 apart, and `crestsense`, which ties them. Only the loop-gain bench uses the core.
@@ -81,9 +92,9 @@ and the top is not drawn.
 
 | Leaf | Area | Matching and placement |
 |---|---|---|
-| lna | 18,823 um2 | M1 and M2 as four rfnmos cells, each in the ptap ring the cell draws, no shared diffusion; M1's source plates run straight to the SOURCE port; Mb's six fingers side by side under one poly strap; the shunt's rsil runs from the RFOUT bar over Cvdd; tank parts return to VDDL |
+| lna | 21,476 um2 | M1 and M2 as four rfnmos cells, each in the ptap ring the cell draws, no shared diffusion; M1's source plates run straight to the SOURCE port; Mb's six fingers side by side under one poly strap; the shunt's rsil runs from the RFOUT bar over Cvdd; tank parts return to VDDL; Cc and Cdivide at the left edge above TONE, Rref along Cblk to VDDL |
 | isense | 57,978 um2 | input pair in common centroid (gates A L L A A L L A), R1 and Rout from one 25-unit rppd array with a shorted dummy at each end, PMOS sources interleaved, the NMOS load mirror (one long gate each) side by side, Rs's nine segments side by side |
-| envdet | 2,620 um2 | follower as an rfnmos cell, IBIAS mirrors with equal 2 um fingers in one orientation |
+| envdet | 7,159 um2 | follower as an rfnmos cell, IBIAS mirrors with equal 2 um fingers in one orientation; the difference stage in a band above, its PMOS sources in one row of the bias diode's unit, the input pair in common centroid (ABBA), X and Y one via each from their capacitor plates |
 
 ![lna](doc/plots/lna.png)
 ![isense](doc/plots/isense.png)
@@ -106,11 +117,17 @@ one device of ng fingers.
 the cells' `extracted` key. It takes Magic's extraction (`signoff extract layout/extract.toml`, a
 configuration that names no netlist of its own) and joins each RF cell's fingers back into the
 device that the schematic names, with the schematic's w and ng, rfmode=1 and the fingers' diffusion
-areas summed (layout/rejoin.tcl, tests/rejoin.test). Every wiring capacitor stays. A finger that no
-schematic device owns stops the build. signoff checks that the result is the schematic's circuit and
-holds Magic's capacitance, and every row, the crossings, the model and the windows run on it. isense
-has no RF cell and keeps signoff's own extraction. The rejoined netlist keeps the schematic's device
-names, so tone_step probes M2 and the follower directly.
+areas summed (layout/rejoin.tcl, tests/rejoin.test). Every wiring capacitor stays. An RF finger that
+no schematic device owns stops the build. The plain fingers of each other schematic device are joined
+as one finger repeated by m, with their mean diffusion areas, which simulates exactly what the
+separate fingers do at a third of the cost. They are not joined with ng, because the model then takes
+shared diffusions and reads about 30 % less drain capacitance: the detector's rise at -25 dBm came
+out 12 % high that way (envdet_cell at tt, 101.3 against 90.6 mV). The kit scales the threshold
+mismatch by m times the area, so a joined device keeps the spread of its fingers. signoff checks that the result is the schematic's circuit and
+holds Magic's capacitance, and every row, the crossings, the model and the windows run on it. The
+one envdet netlist serves both detectors, so the RF follower is rejoined in each. isense has no RF
+cell and keeps signoff's own extraction. The rejoined netlist keeps the schematic's device names, so
+tone_step probes M2 and both followers directly.
 
 A capacitance-only extraction leaves out the metal resistance of the gate rings, the source plates
 and the wiring, so the rejoined figures are still slightly kind. `-D rf_netlists=build/extracted`
@@ -207,18 +224,24 @@ more at every crossing.
 | controller flow | flow/ | stock OpenROAD flow at the slow and fast corners with a 5 % derate |
 | fault campaign | bist/faults.tcl | 100 Mohm opens and 1 ohm shorts in the LNA's transistors, capacitors and coils, tone_step on each, schematic at tt |
 
-The Vcs window spans codes 308 to 522, set mostly by the LNA current's mismatch (2.2 % sigma on
-the rejoined extraction, 2.9 % on the schematic, 30 samples of isense_dc at tt in the CI run and the
-`--schematic` run). The rise window is two codes. Cinj is 30 fF so that the tone's worst case keeps
-M2 saturated, the board's eight phases move the tone rise from 46 % to 174 % of its 50 ohm value,
-and the tone level takes 26 % off, so the least healthy rise stacked on the least crossing is
-7.2 mV (doc/windows.md). A part with 10 dB less gain therefore passes at every corner and crossing,
-and bist_tb keeps those cases as listed misses, printed on every run. A broken detector reads
-detuned at every corner and crossing. bist_tb also prints one case that it does not count, a burst
-that covers only the tone-on reading. The fault campaign flags 62.3 % of 69 faults.
-doc/design_review.rst (rows 20 to 44), doc/notes/windows-tone-rise.md and doc/datasheet.md give the
-reasons. A detector on the tone itself, with the ratio of the two rises, is the way to tell a
-detuned part, and it is the next work.
+The Vcs window spans codes 303 to 514, set mostly by the LNA current's mismatch (2.2 % sigma on
+the rejoined extraction, 2.9 % on the schematic, 30 samples of isense_dc at tt). The rise window is
+one code (a least healthy raw rise of 6.75 mV), and the controller still judges the raw rise against it: a part with 10 dB less gain
+passes at every corner and crossing, and bist_tb keeps those cases as listed misses, printed on every
+run. A broken detector reads detuned at every corner and crossing. bist_tb also prints one case that
+it does not count, a burst that covers only the tone-on reading. The fault campaign's coverage is in
+signoff/pending. doc/design_review.rst (rows 20 to 44), doc/notes/windows-tone-rise.md and
+doc/datasheet.md give the reasons. The reset codes and model/cases.svh come from the last `make
+windows` (doc/windows.md).
+
+The measurement that replaces the raw rise is built. refdet and the difference stages give, in
+`make windows` on the rejoined extraction, a least healthy amplified rise of 51 codes (the smallest
+corner or crossing, scaled by the worst tone level, board phase and mismatch) and a largest of 779
+codes on a pedestal of at most 0.171 V, 0.93 V in all, inside the ADC's full scale. The ratio of the
+two rises moves by 0.4 % over the tone's +-1.5 dB at tt (0.982 and 0.978 against 0.979), while the
+board's 2:1 circle moves it from 0.43 to 1.72, which only a stored reading can take out. The
+controller's use of the ratio (production and field windows, tone_phase pairs, no_tone) is the next
+work.
 
 The planted faults are patches in tests/faults/: swapped coils (caught by function_tt), a load coil
 with a Q of 1 (gain), a missing via under M1's source (LVS of the drawn lna) and a reversed Ved rise

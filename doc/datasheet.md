@@ -8,7 +8,13 @@ a high-side sensor, and Ved follows the output envelope. A small controller turn
 overcurrent amplifier, with the antenna connected. Its rise window cannot yet tell a detuned
 amplifier from a healthy one over every corner, tone level and board (Windows, below).
 
-M1, M2 and the detector's input follower are the kit's RF transistors (rfnmos, rfmode=1). The gate
+A reference detector (refdet), a second copy of the detector, reads the tone's own envelope at TONE,
+and each detector ends in a difference stage that puts about eight times its change since the tone
+was off on a small pedestal. The ratio of the two amplified rises is the transfer from TONE to RFOUT,
+with the tone's level and the detector's spread cancelled. The controller does not judge that ratio
+yet, so the detuned check still rests on the raw rise window.
+
+M1, M2 and both detectors' input followers are the kit's RF transistors (rfnmos, rfmode=1). The gate
 coil Lg (7.8 nH, Q 20) is off-chip. The source and load coils (1.1 nH and 5 nH, Q 10) are lumped and
 not drawn. The drawn part is three leaf cells, lna, isense and envdet.
 
@@ -23,7 +29,10 @@ not drawn. The drawn part is three leaf cells, lna, isense and envdet.
 | IREF | input | LNA bias reference, 600 uA sunk (the LNA mirror is 1:10 after the DC drop of Ls) |
 | IBIAS | input | sensor bias reference, 10 uA sunk |
 | VCS | output | current-sensor voltage, about 66 mV/mA, into the ADC's switched 2 pF |
-| VED | output | envelope-detector voltage, into the ADC's switched 2 pF |
+| VED | output | RFOUT detector's difference stage: the pedestal plus about 7.7 times the change of VEDRAW since ED_SAMPLE fell, into the ADC's switched 2 pF |
+| VEDREF | output | the reference detector's difference stage, the same for the tone's own envelope, into the ADC's switched 2 pF |
+| VEDRAW | output | RFOUT detector's raw output (the specification's Ved), into the ADC's switched 2 pF; read only while ED_SAMPLE is high |
+| ED_SAMPLE | input | digital, 1.2 V CMOS, from the controller: high while the tone is off and when no test runs, low before the tone comes on |
 
 ## Operating conditions
 
@@ -154,6 +163,42 @@ the copy PMOS) and VED (the detector's 6.5 kohm and 1 pF low-pass) settle into i
 | VCS (mV) | 0.005 | 0.003 | 0.023 | 0.000 | 0.081 (ff_slowpass_hot) |
 | VED (mV) | 0.042 | 0.090 | 0.139 | 0.011 | 0.150 (ff_slowpass_hot) |
 
+### Reference detector and difference stages
+
+refdet is a second copy of the detector leaf. Its input REFIN takes the tone from TONE through Cc
+(0.25 pF) and Cdivide (91 fF to VSS), which put about 70 % of the tone on REFIN, near RFOUT's level
+during the tone, so both detectors work at the same point of their law. Rref (10 kohm, rppd) holds
+REFIN at VDDL, within Ld's drop of RFOUT's DC level. The ratio of the two rises then cancels the
+tone's level and the detectors' spread, and leaves the transfer from TONE to RFOUT, that is the
+injection through Cinj times the LNA's gain. It cannot see the board, which sets the tone's level at
+RFIN.
+
+Each detector ends in a difference stage. While ED_SAMPLE is high, the stage holds the input side of
+its 1 pF sampling capacitor at its pedestal reference and follows it, so the capacitor stores the
+tone-off level. Once ED_SAMPLE falls, VED (or VEDREF) is the pedestal, about 0.15 V, plus about
+7.8 times the change of the raw level since then. The stage is a two-stage amplifier with a gain of
+eight set by two cmim, a bias diode of its own and its own supply pin (VDDAMP, tied to VDD in the
+top), and drives its pin through 2.2 kohm so that the ADC's 2 pF stays out of its loop.
+
+The controller must drive ED_SAMPLE as follows:
+
+- high whenever no test runs, and through the tone-off readings, so that no node floats;
+- VEDRAW, the raw tone-off level for the loud check, is read only while ED_SAMPLE is high, because
+  its conversion kicks the sampling capacitor, and at least 400 ns before ED_SAMPLE falls. After a
+  conversion from VSS it recovers with a time constant of about 45 ns at slow_hot: 1.3 mV short at
+  the end of the 200 ns track phase, 0.2 mV at 300 ns and 0.03 mV at 400 ns. VED would carry eight
+  times what is left when ED_SAMPLE falls;
+- low before the tone comes on. tone_step drops it 38 ns ahead, by which time the pedestal has
+  settled from the switches' charge injection (about -2 mV);
+- VED and VEDREF are read 150 ns or more after the tone comes on, as tone_step reads them.
+
+A missing tone at TONE, or a broken refdet, leaves both rises near zero. A missing Cinj, or an open
+in RFOUT's detector, leaves the reference rise normal and RFOUT's rise missing, so the ratio falls
+and the part reads as a fault of the LNA, a safe fail that blames the amplifier. The controller
+does not yet judge the ratio, so neither case has its own flag today.
+
+DIFFERENCE_TABLE_PLACEHOLDER
+
 ### Controller
 
 bist_ctrl (rtl/bist_ctrl.sv) runs on the 20 MHz housekeeping clock. One attempt reads Vcs and Ved
@@ -193,19 +238,21 @@ doc/windows.md with every run.
 
 | Quantity | Healthy spread | Reset code |
 |---|---|---|
-| Vcs, tone off or on | 0.307 to 0.502 V | vcs_lo 308, vcs_hi 522 |
-| Ved rise, tone off to on | 7.2 mV or more | ved_rise_min 2 |
-| Ved, tone off (quiet limit) | 0.447 V or less | 465 |
+| Vcs, tone off or on | 0.302 to 0.494 V | vcs_lo 303, vcs_hi 514 |
+| Ved rise (VEDRAW), tone off to on | 6.75 mV or more | ved_rise_min 1 |
+| Ved (VEDRAW), tone off (quiet limit) | 0.442 V or less | 460 |
 | Tone-off readings agree | | within 4 codes |
 
 Mb's six fingers keep the LNA current's mismatch to 2.9 % sigma on the schematic, which sets most of
 the Vcs window. The rise window cannot tell a detuned part. The tone is cut to 30 fF of Cinj for its
 worst case, the board's eight phases move the rise from 46 % to 174 % of its 50 ohm value, and the
-tone level takes 26 % off. Stacked on the least crossing (ss_fastpass_hot, 21.8 mV), the healthy
-rise falls to 7.2 mV, and the guard band (INL twice and one step of rounding) leaves two codes. A
-part with 10 dB less gain therefore passes at every corner and crossing, and bist_tb keeps those
-cases as listed misses. Telling a detuned part needs a reference for the tone at the part, such as a second
-detector on the TONE pin, and the ratio of the two rises.
+tone level takes about a quarter off. Stacked on the least crossing (ss_fastpass_hot, 20.9 mV), the
+healthy rise falls to 6.75 mV, and the guard band (INL twice and one step of rounding) leaves one
+code. A part with 10 dB less gain therefore passes at every corner and crossing, and bist_tb keeps
+those cases as listed misses. The measurement that can tell a detuned part is now in the circuit:
+refdet and the difference stages give a least healthy amplified rise of 51 codes and a ratio of the
+two rises that the tone's level hardly moves (doc/windows.md). Judging that ratio is the
+controller's next work.
 
 ### Fault coverage
 
@@ -246,7 +293,7 @@ gain), a broken detector (a Ved that does not follow the output) at every corner
 must read detuned and does, a silent ADC, steady, starting, stopping and toggling interferers at -20 and -35 dBm, a start
 while busy and a reset in mid-test. It reports no failure and no unknown output after reset. The
 detuned part of every corner and crossing, and the detuned part after a strong interferer stops,
-are listed misses printed on every run, since the rise window of two codes cannot see 10 dB of lost
+are listed misses printed on every run, since the rise window of one code cannot see 10 dB of lost
 gain (Windows, above). One case is printed and not counted: a burst that covers only the tone-on
 reading leaves both tone-off readings quiet, so a detuned part reads as a pass.
 

@@ -1,7 +1,8 @@
 # Pass windows
 
 The controller's reset codes come from tone_step, the bench that measures what the controller
-reads: Vcs with the tone off and on, Ved with the tone off, and the tone rise of Ved. This file and
+reads: Vcs with the tone off and on, Ved with the tone off, the tone rise of Ved and the amplified
+rises of VED and VEDREF. This file and
 rtl/bist_windows.svh are written by `make windows` (bist/windows.tcl).
 
 ## Runs
@@ -14,30 +15,30 @@ the corners and crossings, and each ratio of the rise is applied to its smallest
 
 | Run | Vcs off (V) | Vcs on (V) | Tone rise (mV) | Ved off (V) |
 |---|---|---|---|---|
-| fast_cold | 0.3786 | 0.3794 | 27.78 | 0.3571 |
-| ff_lowsupply_hot | 0.3969 | 0.3975 | 23.36 | 0.3632 |
-| ff_slowpass_hot | 0.4693 | 0.4701 | 30.68 | 0.4286 |
-| fs_cold | 0.3905 | 0.3915 | 34.23 | 0.3697 |
-| fs_hot | 0.4299 | 0.4309 | 30.02 | 0.3936 |
-| sf_cold | 0.3737 | 0.3747 | 35.12 | 0.3650 |
-| sf_hot | 0.4060 | 0.4067 | 29.12 | 0.3883 |
-| slow_cold | 0.3817 | 0.3829 | 39.53 | 0.3713 |
-| slow_hot | 0.4099 | 0.4107 | 29.80 | 0.3989 |
-| ss_fastpass_cold | 0.3242 | 0.3249 | 26.53 | 0.3139 |
-| ss_fastpass_hot | 0.3469 | 0.3474 | 21.84 | 0.3377 |
-| tt | 0.3927 | 0.3936 | 34.22 | 0.3754 |
-| tt_tone_peak_0.2104 | 0.3927 | 0.3934 | 25.36 | 0.3754 |
-| tt_tone_peak_0.2971 | 0.3927 | 0.3939 | 45.84 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_0.0 | 0.3927 | 0.3933 | 21.44 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_135.0 | 0.3927 | 0.3944 | 59.53 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_180.0 | 0.3927 | 0.3942 | 53.47 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_225.0 | 0.3927 | 0.3937 | 37.56 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_270.0 | 0.3927 | 0.3933 | 21.87 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_315.0 | 0.3927 | 0.3931 | 15.60 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_45.0 | 0.3927 | 0.3937 | 36.70 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_90.0 | 0.3927 | 0.3942 | 52.79 | 0.3754 |
-| tt, schematic | 0.3927 | 0.3934 | 26.78 | 0.3754 |
-| tt, schematic, 31 mismatch samples | 0.37552 to 0.42107 | 0.37626 to 0.42172 | 26.102 to 28.011 | 0.35784 to 0.39359 |
+| fast_cold | 0.3786 | 0.3793 | 27.74 | 0.3571 |
+| ff_lowsupply_hot | 0.3969 | 0.3974 | 22.24 | 0.3631 |
+| ff_slowpass_hot | 0.4693 | 0.4700 | 30.44 | 0.4286 |
+| fs_cold | 0.3905 | 0.3914 | 33.91 | 0.3697 |
+| fs_hot | 0.4299 | 0.4305 | 28.50 | 0.3936 |
+| sf_cold | 0.3738 | 0.3746 | 34.46 | 0.3650 |
+| sf_hot | 0.4060 | 0.4066 | 28.38 | 0.3883 |
+| slow_cold | 0.3818 | 0.3828 | 39.39 | 0.3713 |
+| slow_hot | 0.4099 | 0.4106 | 28.98 | 0.3989 |
+| ss_fastpass_cold | 0.3242 | 0.3249 | 25.97 | 0.3139 |
+| ss_fastpass_hot | 0.3469 | 0.3474 | 20.87 | 0.3377 |
+| tt | 0.3927 | 0.3935 | 33.25 | 0.3754 |
+| tt_tone_peak_0.2104 | 0.3927 | 0.3933 | 24.70 | 0.3754 |
+| tt_tone_peak_0.2971 | 0.3927 | 0.3938 | 44.37 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_0.0 | 0.3927 | 0.3932 | 21.16 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_135.0 | 0.3927 | 0.3942 | 58.48 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_180.0 | 0.3927 | 0.3941 | 52.11 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_225.0 | 0.3927 | 0.3936 | 36.31 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_270.0 | 0.3927 | 0.3932 | 21.05 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_315.0 | 0.3927 | 0.3930 | 14.85 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_45.0 | 0.3927 | 0.3935 | 36.38 | 0.3754 |
+| tt_vswr_2.0_vswr_phase_90.0 | 0.3927 | 0.3940 | 51.87 | 0.3754 |
+| tt, schematic | 0.3927 | 0.3933 | 26.30 | 0.3754 |
+| tt, schematic, 31 mismatch samples | 0.37032 to 0.41360 | 0.37095 to 0.41419 | 25.631 to 27.047 | 0.35060 to 0.38851 |
 
 ## Windows
 
@@ -47,11 +48,22 @@ its threshold carries the INL twice and one step of rounding.
 
 | Quantity | Spread | Reset code |
 |---|---|---|
-| Vcs, low (dead below) | 0.3070 V | 308 |
-| Vcs, high (overcurrent above) | 0.5021 V | 522 |
-| tone rise, least (detuned below) | 7.19 mV | 2 |
-| Ved with the tone off, most (a received signal above) | 0.4469 V | 465 |
+| Vcs, low (dead below) | 0.3018 V | 303 |
+| Vcs, high (overcurrent above) | 0.4941 V | 514 |
+| tone rise, least (detuned below) | 6.75 mV | 1 |
+| Ved with the tone off, most (a received signal above) | 0.4417 V | 460 |
 | tone-off readings agree within | | 4 |
+
+## Amplified rises
+
+The difference stages put about eight times each detector's rise on a pedestal near 0.15 V. The rises
+are spread as the tone rise is, and the highest level is the highest pedestal plus the largest rise,
+which must stay below 0.99 V, the ADC's full scale less its 1 % error.
+
+| Output | Least rise (codes) | Largest rise (codes) | Highest pedestal (V) | Highest level (V) |
+|---|---|---|---|---|
+| VED | 50.9 | 778.7 | 0.1714 | 0.9319 |
+| VEDREF | 158.2 | 423.0 | 0.1714 | 0.5845 |
 
 ## Model parameters
 
