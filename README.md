@@ -175,8 +175,8 @@ signoff/pending keeps it listed with its misses. bist_tb lists the 10 dB detuned
 and crossing as a miss, printed on every run (Self-test, below). The drawn leaves alone, from
 `signoff run signoff/crestsense_drawn.toml` (rejoined extraction, every corner), end SIGNOFF PASS:
 DRC clean and LVS matched for all three, lna_cell gain 16.57 dB, isense_cell line error 0.019 % and
-envdet_cell rise 78.8 mV, each the worst of four corners (slow_hot). CI took 18.9 minutes on 8 cores
-and 110.7 core-minutes of CPU time (.ci/run on a clean clone, which prints the CPU time).
+envdet_cell rise 78.8 mV, each the worst of four corners (slow_hot). CI took 29.7 minutes on 8 cores
+and 159.1 core-minutes of CPU time (.ci/run on a clean clone, which prints the CPU time).
 
 The rows marked "own row" are the project's own, in signoff/crestsense.toml after the locked rows;
 the specification names no limit for them. Every deck that carries the Q-10 tanks runs Gear at a

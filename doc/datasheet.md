@@ -197,7 +197,22 @@ in RFOUT's detector, leaves the reference rise normal and RFOUT's rise missing, 
 and the part reads as a fault of the LNA, a safe fail that blames the amplifier. The controller
 does not yet judge the ratio, so neither case has its own flag today.
 
-DIFFERENCE_TABLE_PLACEHOLDER
+| Figure (tone_step, rejoined extraction, clean-clone CI of 9302b98) | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| Raw rise, RFOUT detector / refdet (mV) | 33.25 / 33.96 | 39.39 / 37.73 | 28.98 / 29.81 | 27.74 / 34.89 |
+| Amplified rise, VED / VEDREF (codes) | 267.7 / 273.5 | 320.3 / 306.7 | 229.4 / 236.1 | 223.7 / 281.8 |
+| Ratio of the amplified rises | 0.979 | 1.044 | 0.972 | 0.794 |
+| Gain the ADC's +-1.5 LSB costs on the ratio (dB, 0.5 max) | 0.096 | 0.083 | 0.112 | 0.105 |
+| Pedestal (V) | 0.152 | 0.160 | 0.165 | 0.141 |
+| Offset / charge injection (mV) | 1.14 / -1.98 | 1.10 / -1.59 | 1.55 / -1.36 | 0.94 / -2.62 |
+| Stage gain | 7.86 | 7.94 | 7.73 | 7.88 |
+| VED and VEDREF settling at 200 ns (mV, 0.977 max) | 0.026 | 0.008 | 0.011 | 0.054 |
+| VEDRAW settling at 200 ns (mV) | 0.54 | 0.98 | 1.29 | 0.20 |
+| Highest VED or VEDREF at the tone's worst case (V, 0.99 max, model bench) | 0.746 | 0.830 | 0.667 | 0.661 |
+| Stage power, drawn leaf alone (mW, 0.15 max) | 0.126 | 0.116 | 0.116 | 0.139 |
+
+VEDRAW misses 1 LSB at 200 ns at slow_hot (1.29 mV), a shortfall of the raw channel only, which the
+loud check's window carries. Power at tt is 9.01 mW with everything in place (top_tran).
 
 ### Controller
 
