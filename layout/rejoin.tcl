@@ -77,12 +77,11 @@ proc rejoin::group_key {device finger_width} {
 
 # REJOINING
 
-# The extracted subcircuit with every finger joined back into the schematic device that owns it.
-# Each joined device takes the schematic's name, orientation, w and ng, and the sum of its fingers'
-# diffusion areas and perimeters, each counted on the net it touches. An RF finger or an RF device
-# left unmatched is an error. Other fingers are joined where their nets, length and width match a
+# The extracted subcircuit with every finger joined back into the schematic device that owns it,
+# under the schematic's name and orientation (joined_line). An RF finger or an RF device left
+# unmatched is an error. Other fingers are joined where their nets, length and width match a
 # schematic device's and their count is its ng, which only saves simulation time, and are left as
-# extracted otherwise (multiplied_line). Wiring capacitors and every other element stay as extracted.
+# extracted otherwise. Wiring capacitors and every other element stay as extracted.
 proc rejoin::rejoin {schematic_text extracted_text cell} {
     set groups [dict create]
     foreach words [dict get [read_subckt $schematic_text $cell] lines] {
@@ -144,39 +143,19 @@ proc rejoin::rejoin {schematic_text extracted_text cell} {
             lassign $owner device count
             set share [lmap finger [lrange $fingers 0 [expr {$count - 1}]] {lindex $finger 0}]
             set fingers [lrange $fingers $count end]
-            if {[is_rf $device]} {
-                lappend joined [joined_line $device $share $count]
-            } else {
-                lappend joined [multiplied_line $device $share $count]
-            }
+            lappend joined [joined_line $device $share $count]
         }
     }
     set lines [list [join [dict get $extracted header]] {*}$joined {*}$kept ".ends $cell"]
     return "* $cell, extracted by Magic with each device's fingers joined into its schematic device by layout/rejoin.tcl\n[join $lines \n]\n"
 }
 
-# One schematic device over plain fingers, as one finger repeated by m with the fingers' mean areas and
-# perimeters. ngspice then sums exactly what the separate fingers give, which ng would not: the model
-# takes ng as one device with shared diffusion and reads about 30 % less drain capacitance. The kit
-# scales the threshold mismatch by the area times m, so the joined device keeps the fingers' spread.
-proc rejoin::multiplied_line {device fingers count} {
-    set line [joined_line $device $fingers $count]
-    set params [dict get $device params]
-    set width [expr {[number [dict get $params w]] / $count}]
-    foreach key {ad as} {
-        regexp "$key=(\\S+)p" $line -> total
-        regsub "$key=\\S+" $line [format "%s=%.6gp" $key [expr {$total / $count}]] line
-    }
-    foreach key {pd ps} {
-        regexp "$key=(\\S+)u" $line -> total
-        regsub "$key=\\S+" $line [format "%s=%.6gu" $key [expr {$total / $count}]] line
-    }
-    regsub { w=\S+} $line [format " w=%.6gu" [expr {$width * 1e6}]] line
-    regsub { ng=\S+} $line " ng=1 m=$count" line
-    return $line
-}
-
 # One schematic device over its fingers: areas and perimeters summed on the net each belongs to.
+# An RF device takes the schematic's w and ng. Plain fingers become one finger repeated by m with the
+# fingers' mean areas and perimeters, so ngspice sums exactly what the separate fingers give, which ng
+# would not: the model takes ng as one device with shared diffusion and reads about 30 % less drain
+# capacitance. The kit scales the threshold mismatch by the area times m, so the joined device keeps
+# the fingers' spread.
 proc rejoin::joined_line {device fingers count} {
     set drain [string tolower [dict get $device d]]
     set source [string tolower [dict get $device s]]
@@ -197,11 +176,18 @@ proc rejoin::joined_line {device fingers count} {
     }
     set params [dict get $device params]
     set nets [lmap end {d g s b} {dict get $spelled [string tolower [dict get $device $end]]}]
-    format "%s %s %s ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu w=%s l=%s ng=%s pre_layout=0%s" \
+    if {[is_rf $device]} {
+        set share 1
+        set size "w=[dict get $params w] l=[dict get $params l] ng=$count pre_layout=0 rfmode=1"
+    } else {
+        set share $count
+        set size [format "w=%.6gu l=%s ng=1 m=%d pre_layout=0" \
+            [expr {[number [dict get $params w]] / $count * 1e6}] [dict get $params l] $count]
+    }
+    format "%s %s %s ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu %s" \
         [dict get $device name] [join $nets] [dict get $device model] \
-        [expr {[dict get $sums ad] * 1e12}] [expr {[dict get $sums pd] * 1e6}] \
-        [expr {[dict get $sums as] * 1e12}] [expr {[dict get $sums ps] * 1e6}] \
-        [dict get $params w] [dict get $params l] $count [expr {[is_rf $device] ? " rfmode=1" : ""}]
+        [expr {[dict get $sums ad] / $share * 1e12}] [expr {[dict get $sums pd] / $share * 1e6}] \
+        [expr {[dict get $sums as] / $share * 1e12}] [expr {[dict get $sums ps] / $share * 1e6}] $size
 }
 
 # MAIN
