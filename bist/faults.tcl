@@ -1,5 +1,6 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench measure.tcl]
 source [file join [file dirname [info script]] crossings.tcl]
+source [file join [file dirname [info script]] judge.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench runs.tcl]
 
 namespace eval faults {
@@ -10,6 +11,7 @@ namespace eval faults {
     variable post [file join [file dirname [file dirname [file normalize [info script]]]] bench post.tcl]
     # devices under test, by the subcircuit that holds them
     variable targets {lna spice/lna.sp crestsense_core spice/crestsense.sp}
+    variable drawn build/rejoined/lna.spice
     variable terminals {sg13_lv_nmos {d g s b} cap_cmim {top bottom} coil {a b}}
 }
 
@@ -101,22 +103,71 @@ proc faults::inject {text fault} {
     join $lines "\n"
 }
 
+# DRAWN LEAF
+
+# The rejoined extraction of a drawn leaf with each capacitor under its schematic name and node order,
+# so that a fault lands on the device that the schematic names. Transistors keep their names through
+# the rejoin. A capacitor is found by its two nets, and every device of the fault list must be found
+# exactly once.
+proc faults::drawn_leaf {schematic drawn subckt} {
+    set wanted [dict create]
+    foreach device [devices $schematic $subckt] {
+        lassign $device instance nodes model
+        if {$model eq "cap_cmim"} {
+            set key [lsort $nodes]
+            if {[dict exists $wanted $key]} {
+                error "two capacitors of $subckt between [join $key { and }]"
+            }
+            dict set wanted $key [list $instance $nodes]
+        }
+    }
+    set found [dict create]
+    set lines {}
+    foreach line [split $drawn "\n"] {
+        set words [regexp -inline -all {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] && [lindex $words 3] eq "cap_cmim"} {
+            set key [lsort [lrange $words 1 2]]
+            if {[dict exists $wanted $key]} {
+                lassign [dict get $wanted $key] instance nodes
+                dict incr found $instance
+                set line [join [list $instance {*}$nodes {*}[lrange $words 3 end]]]
+            }
+        }
+        lappend lines $line
+    }
+    set text [join $lines "\n"]
+    foreach device [devices $schematic $subckt] {
+        set instance [lindex $device 0]
+        if {[lindex $device 2] ne "cap_cmim"} {
+            set count [llength [lsearch -all -regexp $lines "^$instance\\s"]]
+        } elseif {[dict exists $found $instance]} {
+            set count [dict get $found $instance]
+        } else {
+            set count 0
+        }
+        if {$count != 1} {
+            error "$instance of the schematic is found $count times in the drawn $subckt"
+        }
+    }
+    return $text
+}
+
 # RUN DECKS
 
-# tone_step's own deck on a folder of leaf copies. The operating point is written whole, so that any
-# node beyond the supply shows.
-proc faults::deck {bench header folder} {
+# A bench's own deck (tone_step unless named) on a folder of leaf copies. The operating point is
+# written whole, so that any node beyond the supply shows.
+proc faults::deck {bench header folder {name tone_step}} {
     set text [string map [list ".include spice/crestsense.sp" ".include $folder/crestsense.sp\n.include $folder/lna.sp\n.include $folder/isense.sp\n.include $folder/envdet.sp"] $bench]
     if {[string first "$folder/lna.sp" $text] < 0} {
-        error "the tone_step deck does not include spice/crestsense.sp"
+        error "the $name deck does not include spice/crestsense.sp"
     }
     set text [regsub {\.control\n} $text ".control\nset num_threads=1\n"]
     set text [regsub {(set wr_singlescale\n)} $text "\\1op\nwrdata operating.dat all\n"]
     if {[string first "wrdata operating.dat" $text] < 0} {
-        error "the tone_step deck has no wr_singlescale line to follow"
+        error "the $name deck has no wr_singlescale line to follow"
     }
     # The windows read no settling, so the ADC's track phases are left out.
-    if {[regsub -line {^set adc_settling = 1$} $text "set adc_settling = 0" text] != 1} {
+    if {$name eq "tone_step" && [regsub -line {^set adc_settling = 1$} $text "set adc_settling = 0" text] != 1} {
         error "the tone_step deck has no line 'set adc_settling = 1'"
     }
     set lines [split $text "\n"]
@@ -197,7 +248,7 @@ proc faults::outcome {folder code vdd} {
     if {$highest > $vdd + $headroom} {
         error [format "a node at %.2f V" $highest]
     }
-    set figures [read_post $folder {tone_rise_mv vcs_off_v ved_off_v}]
+    set figures [read_post $folder {vcs_off_v ved_off_v amp_rise_codes ref_amp_rise_codes}]
     set highest [expr {max($highest, [dict get $figures vcs_off_v], [dict get $figures ved_off_v])}]
     if {$highest > $vdd + $headroom} {
         error [format "a node at %.2f V" $highest]
@@ -205,45 +256,7 @@ proc faults::outcome {folder code vdd} {
     return $figures
 }
 
-# WINDOWS
-
-# The reset codes from the generated header, as a dict.
-proc faults::read_windows {text} {
-    set codes [dict create]
-    foreach {-> name value} [regexp -all -inline {localparam logic \[9:0\] (\w+) = 10'd(\d+);} $text] {
-        dict set codes $name $value
-    }
-    foreach name {VCS_LO_RESET VCS_HI_RESET VED_RISE_MIN_RESET VED_QUIET_MAX} {
-        if {![dict exists $codes $name]} {
-            error "the windows have no $name"
-        }
-    }
-    return $codes
-}
-
-proc faults::code {volts} {
-    expr {max(0, min(1023, round($volts * 1024)))}
-}
-
-# The controller's flags for one part, read by an ideal ADC: empty for a pass.
-proc faults::judge {figures codes} {
-    set vcs [code [dict get $figures vcs_off_v]]
-    set off [code [dict get $figures ved_off_v]]
-    set on [code [expr {[dict get $figures ved_off_v] + 1e-3 * [dict get $figures tone_rise_mv]}]]
-    set flags {}
-    if {$vcs < [dict get $codes VCS_LO_RESET]} {
-        lappend flags dead
-    }
-    if {$vcs > [dict get $codes VCS_HI_RESET]} {
-        lappend flags overcurrent
-    }
-    if {$off > [dict get $codes VED_QUIET_MAX]} {
-        lappend flags inconclusive
-    } elseif {$on - $off < [dict get $codes VED_RISE_MIN_RESET]} {
-        lappend flags detuned
-    }
-    return $flags
-}
+# COVERAGE
 
 # Percent of injected faults that the windows flag; a run that failed is a miss.
 proc faults::coverage {results} {
@@ -277,8 +290,15 @@ proc faults::main {} {
     foreach name {lna isense envdet coil crestsense} {
         dict set sources $name [runs::read_file spice/$name.sp]
     }
+    # The LNA runs as drawn, because the windows come from the drawn circuit and the schematic lacks
+    # the input's layout capacitance that Lg is centred on. The sensors stay schematic.
+    variable drawn
+    if {![file readable $drawn]} {
+        error "no $drawn (make rejoin)"
+    }
+    dict set sources lna [drawn_leaf [dict get $sources lna] [runs::read_file $drawn] lna]
     set bench [runs::read_file bench/tone_step.sp]
-    set codes [read_windows [runs::read_file rtl/bist_windows.svh]]
+    set codes [judge::read_windows [runs::read_file rtl/bist_windows.svh]]
 
     set faults {}
     set untestable {}
@@ -299,7 +319,7 @@ proc faults::main {} {
 
     # a healthy part outside the windows makes every verdict meaningless
     set healthy [outcome [file join $root healthy] [dict get $status [file join $root healthy]] $env(SIGNOFF_VDD)]
-    set flags [judge $healthy $codes]
+    set flags [judge::verdict [judge::reading $healthy] $codes production]
     if {[llength $flags] > 0} {
         error "the healthy circuit reads $flags"
     }
@@ -312,12 +332,14 @@ proc faults::main {} {
             lappend results $name [list miss "run failed: $figures"]
             continue
         }
-        set flags [judge $figures $codes]
-        set reading [format "Vcs %.3f V, Ved %.3f V, rise %.1f mV" [dict get $figures vcs_off_v]             [dict get $figures ved_off_v] [dict get $figures tone_rise_mv]]
+        set reading [judge::reading $figures]
+        set flags [judge::verdict $reading $codes production]
+        set text [format "Vcs %.3f V, Ved %.3f V, rises %.1f and %.1f codes, ratio %d" [dict get $figures vcs_off_v] \
+            [dict get $figures ved_off_v] [dict get $reading rise] [dict get $reading reference] [dict get $reading ratio]]
         if {[llength $flags] > 0} {
-            lappend results $name [list caught "[join $flags ,]: $reading"]
+            lappend results $name [list caught "[join $flags ,]: $text"]
         } else {
-            lappend results $name [list miss "passes: $reading"]
+            lappend results $name [list miss "passes: $text"]
         }
     }
 

@@ -73,7 +73,10 @@ module crestsense_model #(
   parameter real STEP_NS = 1.0
 ) (
   input  real  source_emf,             // board signal, V peak EMF from 50 ohm
+  input  real  source_offset_hz = 0.0, // board signal's frequency less the tone's
+  input  real  source_phase = 0.0,     // board signal's phase against the tone at time 0, rad
   input  real  tone_emf,               // TONE drive, V peak EMF from 50 ohm
+  input  logic tone_phase = 1'b0,      // the tone inverted while high
   input  real  iref,                   // A
   input  logic ed_sample = 1'b1,       // difference stages sample while high
   output real  rfin,
@@ -88,16 +91,19 @@ module crestsense_model #(
 );
   import crestsense_law::*;
 
-  real board_part, tone_part;
+  localparam real TWO_PI = 6.283185307179586;
+
+  real board_part, tone_part, beat;
   real vcs_final, ved_final, refraw_final;
   real ved_held, refraw_held;
 
   // STATIC PART
-  // The tone and a received signal differ in frequency, so they add by power.
+  // RFIN's amplitude is the length of the tone's phasor plus the board signal's, which turns
+  // against the tone by its offset frequency.
   always @* begin
     board_part = H_SOURCE * source_emf;
-    tone_part = H_TONE * tone_emf;
-    rfin = (board_part * board_part + tone_part * tone_part) ** 0.5;
+    tone_part = (tone_phase === 1'b1 ? -1.0 : 1.0) * H_TONE * tone_emf;
+    rfin = ((tone_part + board_part * $cos(beat)) ** 2 + (board_part * $sin(beat)) ** 2) ** 0.5;
     rfout = amplify(rfin, GAIN_DB, OUT_SAT, SHARPNESS);
     gain_db = rfin > 0.0 ? 20.0 * $log10(rfout / rfin) : GAIN_DB;
     supply_current = I_PER_IREF * iref + I_OFFSET + I_RF * rfin * rfin;
@@ -106,6 +112,17 @@ module crestsense_model #(
     // refdet sees the tone alone, through its divider. Its law is its own, because at the tone
     // the two followers kick the shared IBIAS in nearly opposite phase.
     refraw_final = VED_ZERO + detect(H_REF * tone_emf, REF_SLOPE, REF_KNEE);
+  end
+
+  // BEAT
+  // The phase advances with the sensors' step. A board signal that is absent or at the tone's own
+  // frequency leaves it standing, and it is written again only when the signal changes.
+  always begin
+    beat = TWO_PI * source_offset_hz * 1.0e-9 * $realtime + source_phase;
+    if (source_offset_hz == 0.0 || source_emf == 0.0)
+      @(source_emf or source_offset_hz or source_phase);
+    else
+      #(STEP_NS);
   end
 
   // SETTLING

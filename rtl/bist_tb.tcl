@@ -1,14 +1,122 @@
 namespace eval bist_tb {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable sources {model/crestsense_model.sv rtl/bist_ctrl.sv rtl/bist_tb.sv}
+    variable cases_file model/cases.svh
+    variable parts_file bist_parts.svh
     variable end_line "bist_tb: end of run"
-    # cases that fail and stay in as listed misses, with the reason
-    variable detuned_reason "the tone is cut to 30 fF of Cinj so that its worst case keeps M2 saturated, and the windows hold every healthy part with the worst tone level, the 2:1 board at eight phases and mismatch stacked on the worst crossing, so the least tone rise is 7.2 mV, two codes after the guard band; 10 dB less gain leaves more than that at every corner"
-    variable listed [dict create]
-    foreach corner {tt slow_cold slow_hot fast_cold ss_fastpass_hot ss_fastpass_cold ff_lowsupply_hot ff_slowpass_hot fs_cold fs_hot sf_cold sf_hot} {
-        dict set listed $corner/detuned $detuned_reason
+
+    # Each corner and crossing takes its own reading at its process and passives, at 27 C and 1.2 V.
+    variable references {
+        tt tt
+        slow_cold ss_typical
+        slow_hot ss_typical
+        fast_cold ff_typical
+        ss_fastpass_hot ss_fastpass_typical
+        ss_fastpass_cold ss_fastpass_typical
+        ff_lowsupply_hot ff_typical
+        ff_slowpass_hot ff_slowpass_typical
+        fs_cold fs_typical
+        fs_hot fs_typical
+        sf_cold sf_typical
+        sf_hot sf_typical
     }
-    dict set listed sf_cold/detuned_strong_stops $detuned_reason
+
+    # cases that fail and stay in as listed misses, with the reason
+    variable listed [dict create \
+        slow_hot/healthy_40_dbm_0_hz_in_phase "a steady -40 dBm signal on the tone's own frequency and in phase with it: the RFOUT detector is past its knee at a healthy tone level, so the mean of a pair (tone plus and less the signal) less the tone-off level, which holds the signal's own detection, reads about 12 % under the quiet rise, and the pair means agree, so the reading is accepted" \
+        ff_lowsupply_hot/healthy_40_dbm_1_mhz "the tone-on conversions are 39 clocks (1.95 us) apart, so a 1 MHz beat turns only -18 degrees from one conversion to the next and the pairs see it nearly standing, as at 0 Hz in phase, with the same shortfall of the pair mean"]
+}
+
+# CASE LIST
+
+# The cases of model/cases.svh as a list of {index name}, in index order. The count must match
+# the list, and the indices must run from 0.
+proc bist_tb::read_cases {text} {
+    if {![regexp {`define BIST_CASE_COUNT (\d+)} $text -> count]} {
+        error "the case list has no BIST_CASE_COUNT"
+    }
+    set cases {}
+    foreach {-> index name} [regexp -all -inline -line {^`BIST_CASE\((\d+), "([^"]+)",} $text] {
+        if {$index != [llength $cases]} {
+            error "case $name has index $index, expected [llength $cases]"
+        }
+        if {[lsearch -exact -index 1 $cases $name] >= 0} {
+            error "case $name is listed twice"
+        }
+        lappend cases [list $index $name]
+    }
+    if {[llength $cases] != $count} {
+        error "BIST_CASE_COUNT is $count, but the list holds [llength $cases] cases"
+    }
+    if {$count == 0} {
+        error "the case list is empty"
+    }
+    return $cases
+}
+
+# The parts that the bench runs, each {case reference} by index, and the notes on references that
+# are missing. A case named only as a reference is no part of its own. A part whose reference is
+# not in the list takes its own case instead.
+proc bist_tb::parts {cases references} {
+    set names [lmap entry $cases {lindex $entry 1}]
+    set reference_only {}
+    foreach name [dict values $references] {
+        if {![dict exists $references $name]} {
+            lappend reference_only $name
+        }
+    }
+    set parts {}
+    set notes {}
+    foreach entry $cases {
+        lassign $entry index name
+        if {$name in $reference_only} {
+            continue
+        }
+        if {![dict exists $references $name]} {
+            lappend notes "$name names no reference, so its field cases take their own reading"
+            lappend parts [list $index $index]
+            continue
+        }
+        set reference [dict get $references $name]
+        set found [lsearch -exact $names $reference]
+        if {$found < 0} {
+            lappend notes "$name: no case $reference, so its field cases take their own reading"
+            lappend parts [list $index $index]
+        } else {
+            lappend parts [list $index $found]
+        }
+    }
+    if {![llength $parts]} {
+        error "the case list holds no corner"
+    }
+    list $parts $notes
+}
+
+# The bench's header: the parts' cases, each part's slot among the references, and each slot's case.
+proc bist_tb::parts_header {parts} {
+    set slots {}
+    foreach part $parts {
+        set reference [lindex $part 1]
+        if {$reference ni $slots} {
+            lappend slots $reference
+        }
+    }
+    set text "// Written by rtl/bist_tb.tcl from model/cases.svh.\n"
+    append text "`define BIST_PART_COUNT [llength $parts]\n"
+    append text "`define BIST_REFERENCE_COUNT [llength $slots]\n"
+    foreach {function values} [list \
+            part_case [lmap part $parts {lindex $part 0}] \
+            part_reference [lmap part $parts {lsearch -exact $slots [lindex $part 1]}] \
+            reference_case $slots] {
+        append text "\nfunction automatic int $function\(input int number);\n  case (number)\n"
+        set number 0
+        foreach value $values {
+            append text "    $number: return $value;\n"
+            incr number
+        }
+        append text "    default: return 0;\n  endcase\nendfunction\n"
+    }
+    return $text
 }
 
 # LOG
@@ -63,6 +171,35 @@ proc bist_tb::read_log {text} {
     return $counts
 }
 
+# The figure of one case line: {gain ratio low high}, the gain change in dB (empty where it was
+# forced) and the ratio against the bounds that applied.
+proc bist_tb::case_figure {line} {
+    set number {-?[0-9]+(?:\.[0-9]+)?}
+    if {![regexp "^case \[^:\]+: \[^(\]*\\((?:gain ($number) dB|gain forced to $number dB), ratio (\[0-9\]+) against ($number)\\.\\.($number)\[;)\]" \
+            $line -> gain ratio low high]} {
+        error "'$line' has no ratio figure"
+    }
+    list $gain $ratio $low $high
+}
+
+# The ratio of a listed case against the bound it missed, from its case line.
+proc bist_tb::miss_figure {counts name} {
+    set line [lsearch -inline -glob [dict get $counts lines] "case $name: *"]
+    if {$line eq ""} {
+        error "no case line for $name"
+    }
+    lassign [case_figure $line] gain ratio low high
+    set shift [expr {$gain eq "" ? "" : ", gain $gain dB"}]
+    if {$ratio < $low} {
+        return "ratio $ratio below the bound $low$shift"
+    } elseif {$ratio > $high} {
+        return "ratio $ratio above the bound $high$shift"
+    } elseif {$ratio - $low <= $high - $ratio} {
+        return "ratio $ratio inside the bound $low$shift"
+    }
+    return "ratio $ratio inside the bound $high$shift"
+}
+
 # The FAIL lines of listed cases, split off the count: {failures misses}, each miss as {case reason}.
 proc bist_tb::split_listed {counts listed} {
     set failures [dict get $counts failures]
@@ -81,6 +218,27 @@ proc bist_tb::split_listed {counts listed} {
 
 # RUN
 
+proc bist_tb::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Writes the parts header into a folder and returns the notes on missing references.
+proc bist_tb::prepare {folder} {
+    variable root
+    variable cases_file
+    variable parts_file
+    variable references
+    lassign [parts [read_cases [read_text [file join $root $cases_file]]] $references] found notes
+    file mkdir $folder
+    set channel [open [file join $folder $parts_file] w]
+    puts -nonewline $channel [parts_header $found]
+    close $channel
+    return $notes
+}
+
 # Compiles and simulates the bench in a folder and returns the log text.
 proc bist_tb::simulate {folder} {
     variable root
@@ -91,36 +249,40 @@ proc bist_tb::simulate {folder} {
     file delete -force $image $log
 
     cd $root
-    if {[catch {exec iverilog -g2012 -I rtl -I model -o $image {*}$sources >& [file join $folder compile.log]} message]} {
+    if {[catch {exec iverilog -g2012 -I rtl -I model -I $folder -o $image {*}$sources >& [file join $folder compile.log]} message]} {
         error "iverilog failed ($message), see [file join $folder compile.log]"
     }
     if {[catch {exec vvp -n $image >& $log} message]} {
         error "vvp failed ($message), see $log"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_text $log]
 }
 
 proc bist_tb::main {} {
     variable root
+    variable listed
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set folder [file normalize $::env(SIGNOFF_DIR)]
     } else {
         set folder [file join $root build bist_tb]
     }
-    if {[catch {read_log [simulate $folder]} counts]} {
-        puts stderr "bist_tb: $counts"
+    if {[catch {
+        set notes [prepare $folder]
+        set counts [read_log [simulate $folder]]
+        lassign [split_listed $counts $listed] failures misses
+        set figures [lmap miss $misses {miss_figure $counts [lindex $miss 0]}]
+    } message]} {
+        puts stderr "bist_tb: $message"
         exit 1
     }
-    variable listed
+    foreach note $notes {
+        puts "note: $note"
+    }
     foreach line [dict get $counts lines] {
         puts $line
     }
-    lassign [split_listed $counts $listed] failures misses
-    foreach miss $misses {
-        puts "listed miss [lindex $miss 0]: [lindex $miss 1]"
+    foreach miss $misses figure $figures {
+        puts "listed miss [lindex $miss 0]: $figure; [lindex $miss 1]"
     }
     dict for {name reason} $listed {
         if {[lsearch -exact -index 0 $misses $name] < 0} {

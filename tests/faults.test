@@ -28,12 +28,6 @@ xl A B coil l=1n q=10
 .ends top
 }
 
-set codes {VCS_LO_RESET 300 VCS_HI_RESET 500 VED_RISE_MIN_RESET 20 VED_QUIET_MAX 420 AGREE_CODES 4}
-
-proc part {vcs ved rise} {
-    dict create vcs_off_v $vcs ved_off_v $ved tone_rise_mv $rise
-}
-
 # FAULT LIST
 
 test devices-of-one-subckt {transistors and capacitors of the named subcircuit only, resistors left out} -body {
@@ -72,32 +66,28 @@ test inject-missing {a fault on an instance that is not there fails} -body {
     faults::inject $text [list xgone.open_d open amp xgone 0]
 } -returnCodes error -match glob -result {*found 0 times}
 
-# WINDOWS
+# DRAWN LEAF
 
-test judge-pass {a part inside every window passes} -body {
-    faults::judge [part 0.40 0.37 50] $codes
-} -result {}
+set drawn {.subckt amp IN OUT BIAS VDD VSS
+xmdiode BIAS BIAS VSS VSS sg13_lv_nmos ad=1p w=1u l=0.13u ng=1 m=1
+xmain OUT IN VSS VSS sg13_lv_nmos ad=2p w=10u l=0.13u ng=4
+X7 BIAS IN cap_cmim l=10u w=10u
+Cw1 IN VSS 1e-15
+.ends amp
+}
 
-test judge-dead-and-overcurrent {Vcs below and above its window, in both orders of the edges} -body {
-    list [faults::judge [part 0.25 0.37 50] $codes] [faults::judge [part 0.55 0.37 50] $codes] \
-        [faults::judge [part [expr {300 / 1024.0}] 0.37 50] $codes] [faults::judge [part [expr {299 / 1024.0}] 0.37 50] $codes]
-} -result {dead overcurrent {} dead}
+test drawn-leaf-names {a drawn capacitor takes the schematic's name and node order, wiring stays} -body {
+    set text [faults::drawn_leaf $text $drawn amp]
+    list [lsearch -inline -glob [split $text "\n"] xcin*] [lsearch -inline -glob [split $text "\n"] Cw1*]
+} -result {{xcin IN BIAS cap_cmim l=10u w=10u} {Cw1 IN VSS 1e-15}}
 
-test judge-detuned {a rise of 19 codes is detuned, 20 passes} -body {
-    list [faults::judge [part 0.40 [expr {360 / 1024.0}] [expr {19e3 / 1024}]] $codes] \
-        [faults::judge [part 0.40 [expr {360 / 1024.0}] [expr {20e3 / 1024}]] $codes] \
-        [faults::judge [part 0.40 0.37 -50] $codes]
-} -result {detuned {} detuned}
+test drawn-leaf-missing {a schematic device that the drawn leaf lacks fails} -body {
+    faults::drawn_leaf $text [string map {xmain xother} $drawn] amp
+} -returnCodes error -result {xmain of the schematic is found 0 times in the drawn amp}
 
-test judge-quiet {a tone-off Ved above the quiet limit is inconclusive, never detuned} -body {
-    faults::judge [part 0.40 0.45 0] $codes
-} -result {inconclusive}
-
-test read-windows {the reset codes are read from the generated header; a missing one fails} -body {
-    set header "// x\nlocalparam logic \[9:0\] VCS_LO_RESET = 10'd301;\nlocalparam logic \[9:0\] VCS_HI_RESET = 10'd502;\n"
-    list [catch {faults::read_windows $header} message] $message \
-        [dict get [faults::read_windows "$header[string map {VCS_LO_RESET VED_RISE_MIN_RESET 301 17} $header]localparam logic \[9:0\] VED_QUIET_MAX = 10'd420;"] VED_RISE_MIN_RESET]
-} -result {1 {the windows have no VED_RISE_MIN_RESET} 17}
+test drawn-leaf-twice {a capacitor drawn twice between the same nets fails} -body {
+    faults::drawn_leaf $text [string map {"Cw1 IN VSS 1e-15" "X8 IN BIAS cap_cmim l=1u w=1u"} $drawn] amp
+} -returnCodes error -result {xcin of the schematic is found 2 times in the drawn amp}
 
 # RESULTS
 
