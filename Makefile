@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 BLOCKS := lna isense envdet
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all tt test signoff check lock clean layout rejoin crossings windows plots $(BENCHES)
+.PHONY: all tt test signoff check lock clean layout rejoin crossings windows detune plots $(BENCHES)
 
 all: tt
 
@@ -42,6 +42,11 @@ crossings: layout rejoin
 windows: layout rejoin
 	tclsh bist/windows.tcl all 4
 
+# parametric faults at the four corners and the field references, outside CI
+detune: layout rejoin
+	$(SIGNOFF) sim signoff/field/field.toml detune --corner tt,slow_cold,slow_hot,fast_cold,ss_typical,ff_typical -j 1 --out build/detune
+	tclsh bist/detune.tcl read build/detune doc/detune.md
+
 # datasheet plots from the last whole run (needs matplotlib)
 plots:
 	$(PLOT_PYTHON) doc/plot.py build/signoff/crestsense doc/plots
@@ -53,6 +58,9 @@ test:
 signoff:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*$$' signoff/pending | sed 's/^/  /'
+	@echo "Listed misses of the parametric faults (doc/detune.md, make detune):"
+	@grep -q '^## Misses' doc/detune.md || { echo "doc/detune.md has no Misses section" >&2; exit 1; }
+	@sed -n '/^## Misses/,/^## /p' doc/detune.md | grep '^- ' | sed 's/^/  /' || echo "  none"
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: layout rejoin test signoff

@@ -12,6 +12,8 @@ namespace eval faults {
     # devices under test, by the subcircuit that holds them
     variable targets {lna spice/lna.sp crestsense_core spice/crestsense.sp}
     variable drawn build/rejoined/lna.spice
+    # passive models and the place of the model's name in an instance line
+    variable passives {cap_cmim 3 rppd 4 rsil 4}
     variable terminals {sg13_lv_nmos {d g s b} cap_cmim {top bottom} coil {a b}}
 }
 
@@ -105,51 +107,68 @@ proc faults::inject {text fault} {
 
 # DRAWN LEAF
 
-# The rejoined extraction of a drawn leaf with each capacitor under its schematic name and node order,
-# so that a fault lands on the device that the schematic names. Transistors keep their names through
-# the rejoin. A capacitor is found by its two nets, and every device of the fault list must be found
-# exactly once.
+# The rejoined extraction of a drawn leaf with each capacitor and resistor written as its schematic
+# line, so that a fault lands on the device that the schematic names. Transistors keep their drawn
+# lines, whose names survive the rejoin and whose diffusion areas come from the layout. A passive is
+# found by its model and its two nets, and every schematic transistor and passive must be found
+# exactly once. The wiring capacitance stays.
 proc faults::drawn_leaf {schematic drawn subckt} {
+    variable passives
     set wanted [dict create]
-    foreach device [devices $schematic $subckt] {
-        lassign $device instance nodes model
-        if {$model eq "cap_cmim"} {
-            set key [lsort $nodes]
-            if {[dict exists $wanted $key]} {
-                error "two capacitors of $subckt between [join $key { and }]"
+    set transistors {}
+    set inside 0
+    foreach line [split $schematic "\n"] {
+        set words [regexp -inline -all {\S+} [lindex [split $line ";"] 0]]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+            continue
+        }
+        if {!$inside || ![string match -nocase x* [lindex $words 0]]} {
+            continue
+        }
+        if {[lindex $words 5] eq "sg13_lv_nmos" || [lindex $words 5] eq "sg13_lv_pmos"} {
+            lappend transistors [lindex $words 0]
+            continue
+        }
+        foreach {model at} $passives {
+            if {[lindex $words $at] eq $model} {
+                set key [list $model {*}[lsort [string tolower [lrange $words 1 2]]]]
+                if {[dict exists $wanted $key]} {
+                    error "two $model devices of $subckt between [join [lrange $key 1 2] { and }]"
+                }
+                dict set wanted $key [list [lindex $words 0] [join $words]]
             }
-            dict set wanted $key [list $instance $nodes]
         }
     }
     set found [dict create]
     set lines {}
     foreach line [split $drawn "\n"] {
         set words [regexp -inline -all {\S+} $line]
-        if {[string match -nocase x* [lindex $words 0]] && [lindex $words 3] eq "cap_cmim"} {
-            set key [lsort [lrange $words 1 2]]
-            if {[dict exists $wanted $key]} {
-                lassign [dict get $wanted $key] instance nodes
-                dict incr found $instance
-                set line [join [list $instance {*}$nodes {*}[lrange $words 3 end]]]
+        if {[string match -nocase x* [lindex $words 0]]} {
+            foreach {model at} $passives {
+                if {[lindex $words $at] ne $model} {
+                    continue
+                }
+                set key [list $model {*}[lsort [string tolower [lrange $words 1 2]]]]
+                if {[dict exists $wanted $key]} {
+                    lassign [dict get $wanted $key] instance text
+                    dict incr found $instance
+                    set line $text
+                }
             }
         }
         lappend lines $line
     }
-    set text [join $lines "\n"]
-    foreach device [devices $schematic $subckt] {
-        set instance [lindex $device 0]
-        if {[lindex $device 2] ne "cap_cmim"} {
-            set count [llength [lsearch -all -regexp $lines "^$instance\\s"]]
-        } elseif {[dict exists $found $instance]} {
-            set count [dict get $found $instance]
-        } else {
-            set count 0
-        }
+    foreach instance $transistors {
+        dict set found $instance [llength [lsearch -all -regexp $lines "^$instance\\s"]]
+    }
+    foreach instance [list {*}$transistors {*}[lmap entry [dict values $wanted] {lindex $entry 0}]] {
+        set count [expr {[dict exists $found $instance] ? [dict get $found $instance] : 0}]
         if {$count != 1} {
             error "$instance of the schematic is found $count times in the drawn $subckt"
         }
     }
-    return $text
+    join $lines "\n"
 }
 
 # RUN DECKS

@@ -72,14 +72,23 @@ set drawn {.subckt amp IN OUT BIAS VDD VSS
 xmdiode BIAS BIAS VSS VSS sg13_lv_nmos ad=1p w=1u l=0.13u ng=1 m=1
 xmain OUT IN VSS VSS sg13_lv_nmos ad=2p w=10u l=0.13u ng=4
 X7 BIAS IN cap_cmim l=10u w=10u
+X9 vdd OUT VSS rppd l=5u w=1u b=0
 Cw1 IN VSS 1e-15
 .ends amp
 }
 
-test drawn-leaf-names {a drawn capacitor takes the schematic's name and node order, wiring stays} -body {
+test drawn-leaf-names {a drawn capacitor is written as its schematic line, wiring stays} -body {
     set text [faults::drawn_leaf $text $drawn amp]
     list [lsearch -inline -glob [split $text "\n"] xcin*] [lsearch -inline -glob [split $text "\n"] Cw1*]
-} -result {{xcin IN BIAS cap_cmim l=10u w=10u} {Cw1 IN VSS 1e-15}}
+} -result {{xcin IN BIAS cap_cmim w=10u l=10u} {Cw1 IN VSS 1e-15}}
+
+test drawn-leaf-resistor {a drawn resistor is found by its nets in either order and either case} -body {
+    lsearch -inline -glob [split [faults::drawn_leaf $text $drawn amp] "\n"] xrload*
+} -result {xrload OUT VDD VSS rppd w=1u l=5u b=0}
+
+test drawn-leaf-transistor {a transistor keeps its drawn line} -body {
+    lsearch -inline -glob [split [faults::drawn_leaf $text $drawn amp] "\n"] xmain*
+} -result {xmain OUT IN VSS VSS sg13_lv_nmos ad=2p w=10u l=0.13u ng=4}
 
 test drawn-leaf-missing {a schematic device that the drawn leaf lacks fails} -body {
     faults::drawn_leaf $text [string map {xmain xother} $drawn] amp
