@@ -38,9 +38,9 @@ build/rejoined/%.spice: build/layout/%.gds spice/%.sp layout/rejoin.tcl
 crossings: layout rejoin
 	tclsh bist/crossings.tcl doc/crossings.md 6
 
-# tone_step spread, reset codes and the model at every corner and crossing, outside CI
+# tone_step spread, reset codes and the model at every corner, crossing and field reference, outside CI
 windows: layout rejoin
-	tclsh bist/windows.tcl all 4
+	tclsh bist/windows.tcl all 3
 
 # parametric faults at the four corners and the field references, outside CI
 detune: layout rejoin

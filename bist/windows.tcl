@@ -1,36 +1,89 @@
 source [file join [file dirname [info script]] crossings.tcl]
+source [file join [file dirname [info script]] judge.tcl]
 
 namespace eval windows {
     variable folder build/windows
     # tone level tolerance, and the board on the 2:1 VSWR circle
     variable tone_peaks [list 0.2104 $crossings::tone_worst_peak]
     variable samples 30
+    variable sigmas 4.5
 
     # housekeeping ADC
     variable bits 10
     variable full_scale 1.0
     variable scale_error 0.01
     variable inl 2
+    variable difference_lsb 1.5                           ;# two codes less than 100 apart
+    variable ratio_one $judge::ratio_one
 
+    # field references at 27 C and 1.2 V, each with the spread corners of its process
+    variable field_config signoff/field/field.toml
+    variable field {
+        tt {tt_cold_low tt_cold_high tt_hot_low tt_hot_high}
+        ss_typical {slow_cold slow_hot ss_cold_high ss_hot_high}
+        ff_typical {fast_cold ff_cold_low ff_lowsupply_hot ff_hot_high}
+        ss_fastpass_typical {ss_fastpass_hot ss_fastpass_cold}
+        ff_slowpass_typical {ff_slowpass_hot}
+        fs_typical {fs_cold fs_hot}
+        sf_typical {sf_cold sf_hot}
+    }
+
+    variable figure_names {vcs_off_v vcs_on_v ved_off_v amp_rise_codes ref_amp_rise_codes rise_ratio
+        pedestal_v ref_pedestal_v}
     variable model_names {H_SOURCE H_TONE GAIN_DB OUT_SAT SHARPNESS I_PER_IREF I_OFFSET I_RF VCS_SLOPE VCS_OFFSET
         TAU_CS_NS VED_ZERO VED_SLOPE VED_KNEE TAU_ED_NS H_REF DS_GAIN PEDESTAL REF_SLOPE REF_KNEE}
+    variable header_names {VCS_LO_RESET VCS_HI_RESET VED_QUIET_MAX AGREE_CODES GUARD_CODES REF_RISE_MIN_RESET
+        RATIO_LO_RESET RATIO_HI_RESET FIELD_LO_RESET FIELD_HI_RESET NOREF_LO_RESET NOREF_HI_RESET}
 }
 
 # RUNS
+
+# The field runs that the corners and crossings do not hold, references first.
+proc windows::field_corners {corners} {
+    variable field
+    set names {}
+    foreach reference [dict keys $field] {
+        if {$reference ni $corners} {
+            lappend names $reference
+        }
+    }
+    foreach reference [dict keys $field] {
+        foreach corner [dict get $field $reference] {
+            if {$corner ni $corners && $corner ni $names} {
+                lappend names $corner
+            }
+        }
+    }
+    return $names
+}
+
+# The corners at which the model bench runs: the corners and crossings, then the field references.
+proc windows::model_corners {corners} {
+    variable field
+    set names $corners
+    foreach reference [dict keys $field] {
+        if {$reference ni $names} {
+            lappend names $reference
+        }
+    }
+    return $names
+}
 
 # Each run set as {name config bench arguments}.
 proc windows::run_sets {corners} {
     variable tone_peaks
     variable samples
+    variable field_config
     set vswr $crossings::vswr
     set vswr_phases $crossings::vswr_phases
     list \
         [list corners signoff/crossings/crossings.toml tone_step [list --corner [join $corners ,] --samples 0]] \
         [list tone signoff/crestsense.toml tone_step [list --corner tt --at tone_peak=[join $tone_peaks ,] --samples 0]] \
         [list vswr signoff/crestsense.toml tone_step [list --corner tt --at vswr=$vswr --at vswr_phase=[join $vswr_phases ,] --samples 0]] \
+        [list field $field_config tone_step [list --corner [join [field_corners $corners] ,] --samples 0]] \
         [list schematic signoff/crestsense.toml tone_step [list --corner tt --schematic --samples 0]] \
         [list mismatch signoff/crestsense.toml tone_step [list --corner tt --schematic --samples $samples]] \
-        [list model signoff/crossings/crossings.toml model [list --corner [join $corners ,] --samples 0]]
+        [list model $field_config model [list --corner [join [model_corners $corners] ,] --samples 0]]
 }
 
 proc windows::command {set cores} {
@@ -56,17 +109,18 @@ proc windows::run {sets cores} {
 }
 
 # The figures of every run of one set, as run name to figures; a set with no run, or a run without
-# figures, fails.
+# one of the figures, fails.
 proc windows::read_set {name} {
     variable folder
-    set runs [lsort [glob -nocomplain -directory [file join $folder $name spec tone_step] -type d *]]
+    variable figure_names
+    set runs [lsort -dictionary [glob -nocomplain -directory [file join $folder $name spec tone_step] -type d *]]
     if {[llength $runs] == 0} {
         error "no tone_step run in the set '$name'"
     }
     set figures [dict create]
     foreach run $runs {
         set values [crossings::read_figures [file join $run post.log]]
-        foreach key {tone_rise_mv vcs_off_v vcs_on_v ved_off_v amp_rise_codes ref_amp_rise_codes pedestal_v ref_pedestal_v} {
+        foreach key $figure_names {
             if {![dict exists $values $key]} {
                 error "[file tail $run] has no $key"
             }
@@ -74,6 +128,15 @@ proc windows::read_set {name} {
         dict set figures [file tail $run] $values
     }
     return $figures
+}
+
+# The mismatch samples of a set, without its nominal run; any other count than the one asked for fails.
+proc windows::sample_runs {runs count} {
+    set found [dict filter $runs key *_sample_*]
+    if {[dict size $found] != $count} {
+        error "the mismatch set holds [dict size $found] samples, not $count"
+    }
+    return $found
 }
 
 # The model's fitted parameters at every corner, in the order of the harness's macro.
@@ -111,7 +174,7 @@ proc windows::read_models {corners} {
 proc windows::write_cases {path models} {
     variable model_names
     set channel [open $path w]
-    puts $channel "// Generated by bist/windows.tcl (make windows) from the model bench at each corner and crossing; do not edit."
+    puts $channel "// Generated by bist/windows.tcl (make windows) from the model bench at each corner, crossing and field reference; do not edit."
     puts $channel "// BIST_CASE(index, name, [join $model_names {, }])"
     puts $channel "`define BIST_CASE_COUNT [expr {[llength $models] / 2}]"
     set index 0
@@ -122,77 +185,142 @@ proc windows::write_cases {path models} {
     close $channel
 }
 
+# STATISTICS
+
+# The mean and standard deviation of a fitted normal, as {mean sigma}.
+proc windows::fit {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a fit needs two values or more, not $count"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is no number"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ 0.0 {*}$values] / $count}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    list $mean [expr {sqrt($sum / ($count - 1))}]
+}
+
+# The ends of the fitted normal, sigmas standard deviations either side of its mean.
+proc windows::tails {values} {
+    variable sigmas
+    lassign [fit $values] mean sigma
+    list [expr {$mean - $sigmas * $sigma}] [expr {$mean + $sigmas * $sigma}]
+}
+
 # SPREAD
 
+proc windows::values {runs key} {
+    if {[llength $runs] == 0} {
+        error "no run holds $key"
+    }
+    lmap {name figures} $runs {
+        if {![dict exists $figures $key]} {
+            error "$name has no $key"
+        }
+        dict get $figures $key
+    }
+}
+
 proc windows::extremes {runs key} {
-    set values [lmap {name figures} $runs {dict get $figures $key}]
+    set values [values $runs $key]
     list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
 }
 
-# The span of Vcs (both tone states), the tone rise and the tone-off Ved over the corners and
-# crossings, widened by the worst shift that the tone level, the board and mismatch cause at typical.
-# Shifts add, and the rise scales by the worst ratio, so the window holds a part at the worst corner
-# with the worst of each other spread at once.
-proc windows::spread {corners tone vswr nominal mismatch} {
-    set reference [dict get $nominal [lindex [dict keys $nominal] 0]]
-    set typical [dict get $corners tt]
-    set span [dict create]
-
-    lassign [extremes $corners vcs_off_v] low high
-    lassign [extremes $corners vcs_on_v] on_low on_high
-    set vcs_low [expr {min($low, $on_low)}]
-    set vcs_high [expr {max($high, $on_high)}]
-    lassign [extremes $corners tone_rise_mv] rise_low rise_high
-    lassign [extremes $corners ved_off_v] ved_low ved_high
-
-    # shifts at typical, against the run that each set varies
-    set shifts {}
-    foreach {set against} [list $tone $typical $vswr $typical $mismatch $reference] {
-        set down 0.0
-        set up 0.0
-        set fall 1.0
-        set grow 1.0
-        set ved_up 0.0
-        foreach {name figures} $set {
-            foreach key {vcs_off_v vcs_on_v} {
-                set shift [expr {[dict get $figures $key] - [dict get $against vcs_off_v]}]
-                set down [expr {min($down, $shift)}]
-                set up [expr {max($up, $shift)}]
-            }
-            set ratio [expr {double([dict get $figures tone_rise_mv]) / [dict get $against tone_rise_mv]}]
-            set fall [expr {min($fall, $ratio)}]
-            set grow [expr {max($grow, $ratio)}]
-            set ved_up [expr {max($ved_up, [dict get $figures ved_off_v] - [dict get $against ved_off_v])}]
-        }
-        set vcs_low [expr {$vcs_low + $down}]
-        set vcs_high [expr {$vcs_high + $up}]
-        set rise_low [expr {$rise_low * $fall}]
-        set rise_high [expr {$rise_high * $grow}]
-        set ved_high [expr {$ved_high + $ved_up}]
-        lappend shifts [list $down $up $fall $grow $ved_up]
+proc windows::typical {runs} {
+    if {![dict exists $runs tt]} {
+        error "no run at tt"
     }
-    dict create vcs_low $vcs_low vcs_high $vcs_high rise_low_mv $rise_low rise_high_mv $rise_high \
-        ved_off_high $ved_high shifts $shifts
+    dict get $runs tt
 }
 
-# The least and most of a rise over the corners and crossings, each end scaled by the worst ratio that
-# the tone level, the board and mismatch give at typical, as for the tone rise.
-proc windows::rise_span {corners tone vswr nominal mismatch key} {
-    set reference [dict get $nominal [lindex [dict keys $nominal] 0]]
-    set typical [dict get $corners tt]
-    lassign [extremes $corners $key] low high
-    foreach {set against} [list $tone $typical $vswr $typical $mismatch $reference] {
-        set fall 1.0
-        set grow 1.0
-        foreach {name figures} $set {
-            set ratio [expr {double([dict get $figures $key]) / [dict get $against $key]}]
-            set fall [expr {min($fall, $ratio)}]
-            set grow [expr {max($grow, $ratio)}]
-        }
-        set low [expr {$low * $fall}]
-        set high [expr {$high * $grow}]
+# The worst shift of a figure over a set against one run, as {down up}; neither end passes zero.
+proc windows::shift {runs against key} {
+    lassign [extremes $runs $key] low high
+    set middle [dict get $against $key]
+    list [expr {min(0.0, $low - $middle)}] [expr {max(0.0, $high - $middle)}]
+}
+
+# The worst ratio of a figure over a set to one run, as {fall grow}; neither end passes one.
+proc windows::scale {runs against key} {
+    lassign [extremes $runs $key] low high
+    set middle [dict get $against $key]
+    if {$middle <= 0.0} {
+        error "$key is $middle at the run that the set is taken against"
     }
-    list $low $high
+    list [expr {min(1.0, double($low) / $middle)}] [expr {max(1.0, double($high) / $middle)}]
+}
+
+# Mismatch as the fitted normal's ends against the nominal run, shifted or scaled.
+proc windows::mismatch_shift {samples nominal key} {
+    lassign [tails [values $samples $key]] low high
+    set middle [dict get $nominal $key]
+    list [expr {min(0.0, $low - $middle)}] [expr {max(0.0, $high - $middle)}]
+}
+
+proc windows::mismatch_scale {samples nominal key} {
+    lassign [tails [values $samples $key]] low high
+    set middle [dict get $nominal $key]
+    if {$middle <= 0.0} {
+        error "$key is $middle at the nominal run"
+    }
+    list [expr {min(1.0, $low / $middle)}] [expr {max(1.0, $high / $middle)}]
+}
+
+# The ratio's change over the tone's range, from one end to the other, as {fall grow}. The stored and
+# the present reading can each see the tone anywhere within its tolerance.
+proc windows::level_change {tone typical key} {
+    set values [list [dict get $typical $key] {*}[values $tone $key]]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$low <= 0.0} {
+        error "$key falls to $low over the tone's range"
+    }
+    list [expr {double($low) / $high}] [expr {double($high) / $low}]
+}
+
+# The worst change of the ratio from each process's reference to its own spread corners, as
+# {low high low_corner high_corner}.
+proc windows::field_change {runs field} {
+    set low 1.0
+    set high 1.0
+    set low_at ""
+    set high_at ""
+    if {[dict size $field] == 0} {
+        error "no field reference"
+    }
+    foreach {reference corners} $field {
+        if {![dict exists $runs $reference]} {
+            error "no run at the field reference $reference"
+        }
+        set own [dict get $runs $reference rise_ratio]
+        if {$own <= 0.0} {
+            error "the ratio at $reference is $own"
+        }
+        if {[llength $corners] == 0} {
+            error "the field reference $reference has no spread corner"
+        }
+        foreach corner $corners {
+            if {![dict exists $runs $corner]} {
+                error "no run at the field corner $corner"
+            }
+            set change [expr {[dict get $runs $corner rise_ratio] / $own}]
+            if {$change < $low} {
+                set low $change
+                set low_at $corner
+            }
+            if {$change > $high} {
+                set high $change
+                set high_at $corner
+            }
+        }
+    }
+    list $low $high $low_at $high_at
 }
 
 # CODES
@@ -209,97 +337,534 @@ proc windows::code_span {volts} {
     list [expr {max(0, $low)}] [expr {min($counts - 1, $high)}]
 }
 
-# Reset codes: a healthy part's reading never falls outside them. The rise is a difference of two
-# readings, so it carries the INL twice and the rounding once.
-proc windows::codes {span} {
+# The least voltage that never reads below a code, and the most that never reads above one.
+proc windows::code_floor_volts {code} {
     variable bits
     variable full_scale
     variable scale_error
     variable inl
-    if {[dict get $span rise_low_mv] <= 0} {
-        error "the smallest tone rise is [dict get $span rise_low_mv] mV, so no window can judge it"
+    expr {($code + $inl - 0.5) * $full_scale * (1 + $scale_error) / 2 ** $bits}
+}
+
+proc windows::code_ceiling_volts {code} {
+    variable bits
+    variable full_scale
+    variable scale_error
+    variable inl
+    expr {($code - $inl + 0.5) * $full_scale * (1 - $scale_error) / 2 ** $bits}
+}
+
+# The least a rise of ideal codes can read, with the full-scale error and the difference error.
+proc windows::least_reading {codes} {
+    variable scale_error
+    variable difference_lsb
+    expr {$codes / (1 + $scale_error) - $difference_lsb}
+}
+
+# The factors by which the difference error on both rises can move their ratio, as {down up}.
+proc windows::guard {rise reference} {
+    variable difference_lsb
+    variable scale_error
+    foreach value [list $rise $reference] {
+        if {$value / (1 + $scale_error) <= $difference_lsb} {
+            error "a rise of $value codes is inside the ADC's difference error"
+        }
     }
-    set counts [expr {2 ** $bits}]
-    set vcs_lo [lindex [code_span [dict get $span vcs_low]] 0]
-    set vcs_hi [lindex [code_span [dict get $span vcs_high]] 1]
-    set rise [expr {int(floor(1e-3 * [dict get $span rise_low_mv] * $counts / ($full_scale * (1 + $scale_error)) - 2 * $inl - 1))}]
-    if {$rise < 1} {
-        error "the tone rise of [dict get $span rise_low_mv] mV is inside the ADC's guard band"
+    set rise [expr {$rise / (1 + $scale_error)}]
+    set reference [expr {$reference / (1 + $scale_error)}]
+    list [expr {(1 - $difference_lsb / $rise) / (1 + $difference_lsb / $reference)}] \
+        [expr {(1 + $difference_lsb / $rise) / (1 - $difference_lsb / $reference)}]
+}
+
+# The factors by which rounding both ratio codes can move their quotient, at the least ratio.
+proc windows::rounding {ratio} {
+    variable ratio_one
+    set half [expr {0.5 / ($ratio_one * $ratio)}]
+    if {$half >= 1.0} {
+        error "a ratio of $ratio has no code"
     }
-    set quiet [lindex [code_span [dict get $span ved_off_high]] 1]
-    dict create VCS_LO_RESET $vcs_lo VCS_HI_RESET $vcs_hi VED_RISE_MIN_RESET $rise VED_QUIET_MAX $quiet \
-        AGREE_CODES [expr {2 * $inl}]
+    list [expr {(1 - $half) / (1 + $half)}] [expr {(1 + $half) / (1 - $half)}]
+}
+
+# Codes rounded outward: the low end down, the high end up.
+proc windows::outward {low high} {
+    variable bits
+    set low [expr {int(floor($low))}]
+    set high [expr {int(ceil($high))}]
+    if {$low < 0 || $high > 2 ** $bits - 1 || $low > $high} {
+        error "the window $low to $high has no codes"
+    }
+    list $low $high
+}
+
+# A window on the ratio code: the span widened by the difference error at the least rises.
+proc windows::ratio_window {low high rise reference} {
+    variable ratio_one
+    lassign [guard $rise $reference] down up
+    outward [expr {$ratio_one * $low * $down}] [expr {$ratio_one * $high * $up}]
+}
+
+# The field window in 1/256 of the stored ratio. The stored and the present reading each carry the
+# difference error, and both ratio codes are rounded.
+proc windows::field_window {low high rise reference least_ratio} {
+    variable ratio_one
+    lassign [guard $rise $reference] down up
+    lassign [rounding $least_ratio] round_down round_up
+    outward [expr {$ratio_one * $low * $down / $up * $round_down}] [expr {$ratio_one * $high * $up / $down * $round_up}]
+}
+
+# WINDOWS
+
+# Every window from the run sets: corners, tone, vswr and field on the extraction, schematic and
+# mismatch (the samples alone) on the schematic.
+proc windows::derive {sets} {
+    variable field
+    variable inl
+    variable difference_lsb
+    variable ratio_one
+    variable scale_error
+
+    set corners [dict get $sets corners]
+    set typical [typical $corners]
+    set nominal [typical [dict get $sets schematic]]
+    set samples [dict get $sets mismatch]
+    set tone [dict get $sets tone]
+    set vswr [dict get $sets vswr]
+    # every healthy part, at the corners and crossings and at the field's ends
+    set healthy [dict merge $corners [dict get $sets field]]
+    set result [dict create]
+
+    # production: 50 ohm, corners, tone and mismatch
+    foreach key {rise_ratio amp_rise_codes ref_amp_rise_codes} {
+        lassign [extremes $corners $key] low high
+        lassign [scale $tone $typical $key] tone_fall tone_grow
+        lassign [mismatch_scale $samples $nominal $key] fall grow
+        dict set result production $key [list [expr {$low * $tone_fall * $fall}] [expr {$high * $tone_grow * $grow}]]
+        dict set result tone $key [list $tone_fall $tone_grow]
+        dict set result mismatch $key [list $fall $grow]
+        dict set result vswr $key [scale $vswr $typical $key]
+    }
+    lassign [dict get $result production rise_ratio] low high
+    set rise [lindex [dict get $result production amp_rise_codes] 0]
+    set reference [lindex [dict get $result production ref_amp_rise_codes] 0]
+    dict set result production rises [list $rise $reference]
+    dict set result production guard [guard $rise $reference]
+    lassign [ratio_window $low $high $rise $reference] lo hi
+    dict set result codes RATIO_LO_RESET $lo
+    dict set result codes RATIO_HI_RESET $hi
+
+    # no_reference: production on the 2:1 circle
+    lassign [dict get $result vswr rise_ratio] circle_fall circle_grow
+    set noref_low [expr {$low * $circle_fall}]
+    set noref_high [expr {$high * $circle_grow}]
+    set noref_rise [expr {$rise * [lindex [dict get $result vswr amp_rise_codes] 0]}]
+    set noref_reference [expr {$reference * [lindex [dict get $result vswr ref_amp_rise_codes] 0]}]
+    dict set result no_reference rise_ratio [list $noref_low $noref_high]
+    dict set result no_reference rises [list $noref_rise $noref_reference]
+    dict set result no_reference guard [guard $noref_rise $noref_reference]
+    lassign [ratio_window $noref_low $noref_high $noref_rise $noref_reference] lo hi
+    dict set result codes NOREF_LO_RESET $lo
+    dict set result codes NOREF_HI_RESET $hi
+
+    # field: each process against its own reference, with the tone's whole range
+    lassign [field_change $healthy $field] change_low change_high low_at high_at
+    lassign [level_change $tone $typical rise_ratio] level_fall level_grow
+    set field_low [expr {$change_low * $level_fall}]
+    set field_high [expr {$change_high * $level_grow}]
+    set field_runs [dict filter $healthy script {name figures} {
+        expr {[dict exists $field $name] || $name in [concat {*}[dict values $field]]}
+    }]
+    set least {}
+    foreach key {amp_rise_codes ref_amp_rise_codes} {
+        lappend least [expr {[lindex [extremes $field_runs $key] 0] * [lindex [dict get $result tone $key] 0] \
+            * [lindex [dict get $result vswr $key] 0] * [lindex [dict get $result mismatch $key] 0]}]
+    }
+    lassign $least field_rise field_reference
+    set guard [guard $field_rise $field_reference]
+    set least_ratio [expr {$noref_low * [lindex [dict get $result no_reference guard] 0]}]
+    dict set result field change [list $change_low $change_high $low_at $high_at]
+    dict set result field level [list $level_fall $level_grow]
+    dict set result field rise_ratio [list $field_low $field_high]
+    dict set result field rises $least
+    dict set result field guard [list [expr {[lindex $guard 0] / [lindex $guard 1]}] [expr {[lindex $guard 1] / [lindex $guard 0]}]]
+    dict set result field rounding [rounding $least_ratio]
+    dict set result field least_ratio $least_ratio
+    lassign [field_window $field_low $field_high $field_rise $field_reference $least_ratio] lo hi
+    dict set result codes FIELD_LO_RESET $lo
+    dict set result codes FIELD_HI_RESET $hi
+
+    # levels that every mode reads: Vcs, the tone-off VEDRAW and the reference rise
+    foreach key {vcs_off_v vcs_on_v ved_off_v} {
+        lassign [extremes $healthy $key] low high
+        lassign [shift $tone $typical $key] tone_down tone_up
+        lassign [shift $vswr $typical $key] circle_down circle_up
+        lassign [fit [values $samples $key]] mean sigma
+        lassign [mismatch_shift $samples $nominal $key] down up
+        set offset [expr {$mean - [dict get $nominal $key]}]
+        set base_low [expr {$low + $tone_down + $circle_down}]
+        set base_high [expr {$high + $tone_up + $circle_up}]
+        dict set result levels $key [dict create low [expr {$base_low + $down}] high [expr {$base_high + $up}] \
+            healthy_low [expr {$base_low + $offset}] healthy_high [expr {$base_high + $offset}] sigma $sigma]
+    }
+    set vcs_low [expr {min([dict get $result levels vcs_off_v low], [dict get $result levels vcs_on_v low])}]
+    set vcs_high [expr {max([dict get $result levels vcs_off_v high], [dict get $result levels vcs_on_v high])}]
+    dict set result codes VCS_LO_RESET [lindex [code_span $vcs_low] 0]
+    dict set result codes VCS_HI_RESET [lindex [code_span $vcs_high] 1]
+    dict set result codes VED_QUIET_MAX [lindex [code_span [dict get $result levels ved_off_v high]] 1]
+
+    set key ref_amp_rise_codes
+    set ideal [expr {[lindex [extremes $healthy $key] 0] * [lindex [dict get $result tone $key] 0] \
+        * [lindex [dict get $result vswr $key] 0]}]
+    lassign [fit [values $samples $key]] mean sigma
+    set least_reference [expr {$ideal * [lindex [dict get $result mismatch $key] 0]}]
+    set scaled [expr {$ideal / [dict get $nominal $key]}]
+    dict set result levels $key [dict create low $least_reference healthy_low [expr {$scaled * $mean}] \
+        sigma [expr {$scaled * $sigma}]]
+    set reference_code [expr {int(floor([least_reading $least_reference]))}]
+    if {$reference_code < 1} {
+        error "the least reference rise of $least_reference codes is inside the ADC's difference error"
+    }
+    dict set result codes REF_RISE_MIN_RESET $reference_code
+
+    # field runs that a window without the stored reading would flag
+    foreach {set low high} {production RATIO_LO_RESET RATIO_HI_RESET no_reference NOREF_LO_RESET NOREF_HI_RESET} {
+        set outside {}
+        dict for {name figures} [dict get $sets field] {
+            set code [judge::ratio_code [dict get $figures rise_ratio] 1.0]
+            if {$code < [dict get $result codes $low] || $code > [dict get $result codes $high]} {
+                lappend outside $name
+            }
+        }
+        dict set result $set outside $outside
+    }
+
+    dict set result codes AGREE_CODES [expr {2 * $inl}]
+    dict set result codes GUARD_CODES [expr {int(ceil(2 * $difference_lsb))}]
+
+    # the ratio's healthy ends and spread under mismatch, for the distances
+    lassign [fit [values $samples rise_ratio]] mean sigma
+    set middle [dict get $nominal rise_ratio]
+    lassign [extremes $corners rise_ratio] low high
+    lassign [dict get $result tone rise_ratio] tone_fall tone_grow
+    dict set result levels rise_ratio [dict create \
+        healthy_low [expr {$low * $tone_fall * $mean / $middle}] sigma_low [expr {$low * $tone_fall * $sigma / $middle}] \
+        healthy_high [expr {$high * $tone_grow * $mean / $middle}] sigma_high [expr {$high * $tone_grow * $sigma / $middle}]]
+    dict set result distances [distances $result]
+    return $result
+}
+
+# Each limit that carries mismatch, as its distance in sigma from the nearest healthy extreme to the
+# level where the worst reading first reaches it.
+proc windows::distances {result} {
+    variable ratio_one
+    variable scale_error
+    variable difference_lsb
+    set codes [dict get $result codes]
+    set levels [dict get $result levels]
+    set distances [dict create]
+
+    set floor [code_floor_volts [dict get $codes VCS_LO_RESET]]
+    set ceiling [code_ceiling_volts [dict get $codes VCS_HI_RESET]]
+    set low ""
+    set high ""
+    foreach key {vcs_off_v vcs_on_v} {
+        set level [dict get $levels $key]
+        set down [expr {([dict get $level healthy_low] - $floor) / [dict get $level sigma]}]
+        set up [expr {($ceiling - [dict get $level healthy_high]) / [dict get $level sigma]}]
+        set low [expr {$low eq "" ? $down : min($low, $down)}]
+        set high [expr {$high eq "" ? $up : min($high, $up)}]
+    }
+    dict set distances VCS_LO_RESET $low
+    dict set distances VCS_HI_RESET $high
+
+    set level [dict get $levels ref_amp_rise_codes]
+    set least [expr {([dict get $codes REF_RISE_MIN_RESET] + $difference_lsb) * (1 + $scale_error)}]
+    dict set distances REF_RISE_MIN_RESET [expr {([dict get $level healthy_low] - $least) / [dict get $level sigma]}]
+
+    set level [dict get $levels rise_ratio]
+    lassign [dict get $result production guard] down up
+    set lowest [expr {([dict get $codes RATIO_LO_RESET] - 0.5) / ($ratio_one * $down)}]
+    set highest [expr {([dict get $codes RATIO_HI_RESET] + 0.5) / ($ratio_one * $up)}]
+    dict set distances RATIO_LO_RESET [expr {([dict get $level healthy_low] - $lowest) / [dict get $level sigma_low]}]
+    dict set distances RATIO_HI_RESET [expr {($highest - [dict get $level healthy_high]) / [dict get $level sigma_high]}]
+    return $distances
+}
+
+# FIELD TRIPS
+
+# The VSWR changes that the field window judges: each phase of the circle against a reading stored at
+# 50 ohm and against one stored at the phase of least rise, as rows {phase ratio change_db trips
+# change_db trips}. The readings are those of an ideal ADC.
+proc windows::trips {vswr typical codes} {
+    set runs [dict create 50ohm $typical]
+    set least ""
+    foreach {name figures} $vswr {
+        if {![regexp {_vswr_phase_([0-9.]+)$} $name -> phase]} {
+            error "the run $name has no phase on the circle"
+        }
+        set phase [expr {round($phase)}]
+        dict set runs $phase $figures
+        if {$least eq "" || [dict get $figures amp_rise_codes] < [dict get $runs $least amp_rise_codes]} {
+            set least $phase
+        }
+    }
+    set rows {}
+    set stored [list 50ohm $least]
+    dict for {name figures} $runs {
+        set row [list $name [dict get $figures rise_ratio]]
+        foreach at $stored {
+            set own [judge::ratio_code [dict get $runs $at rise_ratio] 1.0]
+            set code [judge::ratio_code [dict get $figures rise_ratio] 1.0]
+            lassign [judge::bounds $codes field $own] low high
+            set scaled [expr {$judge::ratio_one * $code}]
+            lappend row [expr {20 * log10(double([dict get $figures rise_ratio]) / [dict get $runs $at rise_ratio])}] \
+                [expr {$scaled < $low || $scaled > $high}]
+        }
+        lappend rows $row
+    }
+    list $least $rows
 }
 
 # OUTPUT
 
 proc windows::write_header {path codes} {
+    variable header_names
     set channel [open $path w]
     puts $channel "// Generated by bist/windows.tcl (make windows) from tone_step runs; do not edit."
-    foreach name {VCS_LO_RESET VCS_HI_RESET VED_RISE_MIN_RESET VED_QUIET_MAX AGREE_CODES} {
+    foreach name $header_names {
         puts $channel "localparam logic \[9:0\] $name = 10'd[dict get $codes $name];"
     }
     close $channel
 }
 
-proc windows::table_rows {channel runs label} {
+proc windows::db {value} {
+    format %+.2f [expr {20 * log10($value)}]
+}
+
+proc windows::run_rows {channel runs source} {
     foreach {name figures} $runs {
-        puts $channel [format "| %s%s | %.4f | %.4f | %.2f | %.4f |" $name $label [dict get $figures vcs_off_v] \
-            [dict get $figures vcs_on_v] [dict get $figures tone_rise_mv] [dict get $figures ved_off_v]]
+        puts $channel [format "| %s | %s | %.4f | %.4f | %.4f | %.1f | %.1f | %.4f |" $name $source \
+            [dict get $figures vcs_off_v] [dict get $figures vcs_on_v] [dict get $figures ved_off_v] \
+            [dict get $figures amp_rise_codes] [dict get $figures ref_amp_rise_codes] [dict get $figures rise_ratio]]
     }
 }
 
-proc windows::write_record {path commands sets span codes} {
+proc windows::write_record {path made commands sets result} {
+    variable samples
+    variable sigmas
+    variable field
+    variable ratio_one
+    variable difference_lsb
+    set codes [dict get $result codes]
     set channel [open $path w]
+
     puts $channel "# Pass windows\n"
-    puts $channel "The controller's reset codes come from tone_step, the bench that measures what the controller"
-    puts $channel "reads: Vcs with the tone off and on, Ved with the tone off, the tone rise of Ved and the amplified"
-    puts $channel "rises of VED and VEDREF. This file and"
-    puts $channel "rtl/bist_windows.svh are written by `make windows` (bist/windows.tcl).\n"
-    puts $channel "## Runs\n"
-    puts $channel "The corners and crossings run on the extraction of each drawn leaf. The tone level (+-1.5 dB) and"
-    puts $channel "the board on the 2:1 VSWR circle (eight reflection phases, 45 deg apart) run at tt on the extraction."
-    puts $channel "Mismatch runs 30 fixed-seed samples at tt on the schematic, against the schematic's own nominal run,"
-    puts $channel "because 30 extracted transients would take hours. Each shift seen at tt is added to the extremes of"
-    puts $channel "the corners and crossings, and each ratio of the rise is applied to its smallest value.\n"
-    puts $channel "| Run | Vcs off (V) | Vcs on (V) | Tone rise (mV) | Ved off (V) |"
-    puts $channel "|---|---|---|---|---|"
-    foreach set {corners tone vswr schematic} label {{} {} {} {, schematic}} {
-        table_rows $channel [dict get $sets $set] $label
-    }
-    set mismatch [dict get $sets mismatch]
-    foreach key {vcs_off_v vcs_on_v tone_rise_mv ved_off_v} {
-        lassign [extremes $mismatch $key] low high
-        lappend ranges "$low to $high"
-    }
-    puts $channel "| tt, schematic, [expr {[llength $mismatch] / 2}] mismatch samples | [join $ranges { | }] |"
-    puts $channel "\n## Windows\n"
-    puts $channel "The ADC has 10 bits over a 1.0 V full scale (+-1 %) with INL within +-2 LSB. A code window holds every"
-    puts $channel "code that a voltage inside the spread can give. The tone rise is a difference of two readings, so"
-    puts $channel "its threshold carries the INL twice and one step of rounding.\n"
-    puts $channel "| Quantity | Spread | Reset code |"
+    puts $channel "The controller judges a part by the ratio of VED's amplified rise to VEDREF's, both read in ADC"
+    puts $channel "codes, and by three levels that every mode shares: Vcs, VEDRAW with the tone off and the"
+    puts $channel "reference rise. Its reset codes in rtl/bist_windows.svh are derived here from tone_step, the"
+    puts $channel "bench that measures what the controller reads. This file, the header and model/cases.svh are"
+    puts $channel "written by `make windows` (bist/windows.tcl).\n"
+
+    puts $channel "| Code | Value | Meaning |"
     puts $channel "|---|---|---|"
-    puts $channel [format "| Vcs, low (dead below) | %.4f V | %d |" [dict get $span vcs_low] [dict get $codes VCS_LO_RESET]]
-    puts $channel [format "| Vcs, high (overcurrent above) | %.4f V | %d |" [dict get $span vcs_high] [dict get $codes VCS_HI_RESET]]
-    puts $channel [format "| tone rise, least (detuned below) | %.2f mV | %d |" [dict get $span rise_low_mv] [dict get $codes VED_RISE_MIN_RESET]]
-    puts $channel [format "| Ved with the tone off, most (a received signal above) | %.4f V | %d |" [dict get $span ved_off_high] [dict get $codes VED_QUIET_MAX]]
-    puts $channel [format "| tone-off readings agree within | | %d |" [dict get $codes AGREE_CODES]]
+    foreach {name meaning} {
+        VCS_LO_RESET "Vcs below it reads dead"
+        VCS_HI_RESET "Vcs above it reads overcurrent"
+        VED_QUIET_MAX "VEDRAW with the tone off above it reads inconclusive (a received signal)"
+        AGREE_CODES "the two tone-off readings of Vcs and of VEDRAW agree within it"
+        GUARD_CODES "the pair means of the tone-on VED readings agree within it"
+        REF_RISE_MIN_RESET "VEDREF's amplified rise below it reads no_tone"
+        RATIO_LO_RESET "production window on the ratio code, low end"
+        RATIO_HI_RESET "production window on the ratio code, high end"
+        FIELD_LO_RESET "field window, low end, in 1/256 of the stored ratio"
+        FIELD_HI_RESET "field window, high end, in 1/256 of the stored ratio"
+        NOREF_LO_RESET "no_reference window on the ratio code, low end"
+        NOREF_HI_RESET "no_reference window on the ratio code, high end"
+    } {
+        puts $channel "| $name | [dict get $codes $name] | $meaning |"
+    }
+
+    puts $channel "\n## Runs\n"
+    puts $channel "Every run below is tone_step. The corners and crossings, the tone level (+-1.5 dB at tt), the board"
+    puts $channel "on the 2:1 VSWR circle (eight phases, 45 deg apart, at tt) and the field runs (the references at"
+    puts $channel "27 C and 1.2 V and the spread corners of signoff/field/field.toml) ran on the rejoined extraction."
+    puts $channel "Mismatch ran [dict size [dict get $sets mismatch]] fixed-seed samples at tt on the schematic, against the"
+    puts $channel "schematic's own nominal run, because as many extracted transients would take about three CPU-hours"
+    puts $channel [format "more. The schematic reads another ratio than the extraction (%.4f against %.4f at tt), so" \
+        [dict get [typical [dict get $sets schematic]] rise_ratio] [dict get [typical [dict get $sets corners]] rise_ratio]]
+    puts $channel "mismatch scales a rise or the ratio by its fraction of the nominal run, and shifts a level. Rises"
+    puts $channel "are in ideal ADC codes (1.0 V over 1024), and the ratio is rise_ratio.\n"
+    puts $channel "| Run | Netlist | Vcs off (V) | Vcs on (V) | VEDRAW off (V) | VED rise | VEDREF rise | Ratio |"
+    puts $channel "|---|---|---|---|---|---|---|---|"
+    foreach set {corners field tone vswr} {
+        run_rows $channel [dict get $sets $set] extraction
+    }
+    run_rows $channel [dict get $sets schematic] schematic
+
+    puts $channel "\nThe mismatch samples are fitted with a normal distribution. Each mismatch spread below is"
+    puts $channel "$sigmas sigma of that fit, taken against the nominal run.\n"
+    puts $channel "| Figure | Nominal | Least | Most | Mean | Sigma | Sigma (%) |"
+    puts $channel "|---|---|---|---|---|---|---|"
+    set nominal [typical [dict get $sets schematic]]
+    foreach key {vcs_off_v vcs_on_v ved_off_v amp_rise_codes ref_amp_rise_codes rise_ratio} {
+        lassign [fit [values [dict get $sets mismatch] $key]] mean sigma
+        lassign [extremes [dict get $sets mismatch] $key] least most
+        puts $channel [format "| %s | %.5g | %.5g | %.5g | %.5g | %.3g | %.2f |" $key [dict get $nominal $key] \
+            $least $most $mean $sigma [expr {100 * $sigma / $mean}]]
+    }
+
+    puts $channel "\n## Levels\n"
+    puts $channel "Vcs (both tone states), VEDRAW with the tone off and the reference rise are judged in every"
+    puts $channel "mode, so their spread is taken over every healthy run: the extremes of the corners, crossings and"
+    puts $channel "field runs, shifted by the worst that the tone level and the board do at tt and by $sigmas sigma of"
+    puts $channel "mismatch. A level's code holds every code that the ADC (1.0 V full scale +-1 %, INL +-2 LSB) can"
+    puts $channel "give inside that spread. The reference rise is a difference of two codes and carries the"
+    puts $channel "full-scale error and the difference error of +-$difference_lsb LSB.\n"
+    puts $channel "| Level | Spread | Code |"
+    puts $channel "|---|---|---|"
+    set levels [dict get $result levels]
+    set low [expr {min([dict get $levels vcs_off_v low], [dict get $levels vcs_on_v low])}]
+    set high [expr {max([dict get $levels vcs_off_v high], [dict get $levels vcs_on_v high])}]
+    puts $channel [format "| Vcs, least | %.4f V | VCS_LO_RESET = %d |" $low [dict get $codes VCS_LO_RESET]]
+    puts $channel [format "| Vcs, most | %.4f V | VCS_HI_RESET = %d |" $high [dict get $codes VCS_HI_RESET]]
+    puts $channel [format "| VEDRAW with the tone off, most | %.4f V | VED_QUIET_MAX = %d |" \
+        [dict get $levels ved_off_v high] [dict get $codes VED_QUIET_MAX]]
+    puts $channel [format "| VEDREF rise, least | %.1f codes | REF_RISE_MIN_RESET = %d |" \
+        [dict get $levels ref_amp_rise_codes low] [dict get $codes REF_RISE_MIN_RESET]]
+
+    puts $channel "\n## Ratio windows\n"
+    puts $channel "Each window spans the ratio over its set and is then widened by the ADC's difference error of"
+    puts $channel "+-$difference_lsb LSB on both rises, taken at the least rises that the set holds (and at 1 % full-scale"
+    puts $channel "error, which otherwise cancels in the ratio). Codes are rounded outward."
+    set spans [concat [dict get $result production rises] [dict get $result no_reference rises] [dict get $result field rises]]
+    set wide [lsort -real [lmap span $spans {expr {$span >= 100 ? $span : [continue]}}]]
+    if {[llength $wide] > 0} {
+        puts $channel "Note that the ADC's figure is given for two codes less than 100 apart, and that the least rises"
+        puts $channel [format "of %.1f codes and more below are larger. The figure is used there as it stands." [lindex $wide 0]]
+    }
+    puts $channel ""
+    puts $channel "- Production: the corners and crossings on a 50 ohm board, scaled by the tone level's worst effect"
+    puts $channel "  at tt and by $sigmas sigma of mismatch."
+    puts $channel "- No reference: production scaled by the 2:1 circle's span, each phase's ratio against the"
+    puts $channel "  50 ohm ratio at tt."
+    puts $channel "- Field: each process's spread corners against its own reference at 27 C and 1.2 V, the worst"
+    puts $channel "  over the processes, scaled by the ratio's change from one end of the tone's range to the other,"
+    puts $channel "  since the stored and the present reading can each see any tone level. Mismatch does not enter,"
+    puts $channel "  because the part is its own reference, but the least rises include it and the circle's lowest"
+    puts $channel "  phase, since the part's own board can be anywhere on the circle. The difference error enters"
+    puts $channel "  twice (the stored and the present reading), and the rounding of both ratio codes once each.\n"
+    set production [dict get $result production]
+    set noref [dict get $result no_reference]
+    set fielded [dict get $result field]
+    lassign [dict get $fielded change] change_low change_high low_at high_at
+    puts $channel "| Set | Ratio span | Least VED rise | Least VEDREF rise | Guard | Window | Window (dB) |"
+    puts $channel "|---|---|---|---|---|---|---|"
+    foreach {label set lo hi unit} [list Production $production RATIO_LO_RESET RATIO_HI_RESET $ratio_one \
+            "No reference" $noref NOREF_LO_RESET NOREF_HI_RESET $ratio_one] {
+        lassign [dict get $set rise_ratio] low high
+        lassign [dict get $set rises] rise reference
+        lassign [dict get $set guard] down up
+        set code_low [dict get $codes $lo]
+        set code_high [dict get $codes $hi]
+        set centre [expr {sqrt(double($code_low) * $code_high)}]
+        puts $channel [format "| %s | %.4f to %.4f | %.1f | %.1f | %s / %s dB | %d to %d | +-%.2f about %.4f |" \
+            $label $low $high $rise $reference [db $down] [db $up] $code_low $code_high \
+            [expr {10 * log10(double($code_high) / $code_low)}] [expr {$centre / $ratio_one}]]
+    }
+    lassign [dict get $fielded rise_ratio] low high
+    lassign [dict get $fielded rises] rise reference
+    lassign [dict get $fielded guard] down up
+    puts $channel [format "| Field | %.4f to %.4f of own | %.1f | %.1f | %s / %s dB | %d to %d | %s / %s around own |" \
+        $low $high $rise $reference [db $down] [db $up] [dict get $codes FIELD_LO_RESET] [dict get $codes FIELD_HI_RESET] \
+        [db [expr {[dict get $codes FIELD_LO_RESET] / double($ratio_one)}]] \
+        [db [expr {[dict get $codes FIELD_HI_RESET] / double($ratio_one)}]]]
+    lassign [dict get $fielded level] level_fall level_grow
+    puts $channel [format "\nThe field's worst changes are %s dB at %s and %s dB at %s." \
+        [db $change_low] $low_at [db $change_high] $high_at]
+    puts $channel [format "The tone's range moves the ratio by %s / %s dB, and rounding the ratio codes at the least ratio" \
+        [db $level_fall] [db $level_grow]]
+    puts $channel [format "(%.3f) moves it by %s / %s dB." [dict get $fielded least_ratio] \
+        [db [lindex [dict get $fielded rounding] 0]] [db [lindex [dict get $fielded rounding] 1]]]
+    foreach {set label} {production "the production window" no_reference "the no_reference window"} {
+        set outside [dict get $result $set outside]
+        if {[llength $outside] == 0} {
+            puts $channel "Every field run reads inside $label on ideal codes."
+        } else {
+            puts $channel "The field runs [join $outside {, }] read outside $label on ideal codes."
+        }
+    }
+    puts $channel "\n| Field reference | Ratio | Spread corners (change in dB) |"
+    puts $channel "|---|---|---|"
+    set healthy [dict merge [dict get $sets corners] [dict get $sets field]]
+    foreach {reference corners} $field {
+        set own [dict get $healthy $reference rise_ratio]
+        set cells [lmap corner $corners {
+            format "%s %s" $corner [db [expr {[dict get $healthy $corner rise_ratio] / $own}]]
+        }]
+        puts $channel [format "| %s | %.4f | %s |" $reference $own [join $cells {, }]]
+    }
+
+    puts $channel "\n## Distance from healthy parts\n"
+    puts $channel "For each limit that carries mismatch, the distance in sigma of the mismatch fit from the nearest"
+    puts $channel "healthy extreme without mismatch (the fitted mean's offset included) to the level at which the"
+    puts $channel "ADC's worst reading first reaches the limit.\n"
+    puts $channel "| Limit | Code | Sigma | Distance (sigma) |"
+    puts $channel "|---|---|---|---|"
+    set distances [dict get $result distances]
+    set sigma_vcs [expr {max([dict get $levels vcs_off_v sigma], [dict get $levels vcs_on_v sigma])}]
+    foreach {name sigma} [list VCS_LO_RESET [format "%.2f mV" [expr {1e3 * $sigma_vcs}]] \
+            VCS_HI_RESET [format "%.2f mV" [expr {1e3 * $sigma_vcs}]] \
+            REF_RISE_MIN_RESET [format "%.2f codes" [dict get $levels ref_amp_rise_codes sigma]] \
+            RATIO_LO_RESET [format "%.4f" [dict get $levels rise_ratio sigma_low]] \
+            RATIO_HI_RESET [format "%.4f" [dict get $levels rise_ratio sigma_high]]] {
+        puts $channel [format "| %s | %d | %s | %.2f |" $name [dict get $codes $name] $sigma [dict get $distances $name]]
+    }
+
+    lassign [trips [dict get $sets vswr] [typical [dict get $sets corners]] $codes] least rows
+    puts $channel "\n## VSWR change in field mode\n"
+    puts $channel "A change of the antenna's impedance after the reading was stored moves the ratio. The table gives"
+    puts $channel "each phase of the 2:1 circle at tt on the extraction against a reading stored at 50 ohm, and"
+    puts $channel "against one stored at $least deg, the phase of least rise. The change is 20 log10 of the ratio"
+    puts $channel "over the stored ratio, and a trip is judged as the controller does, on ideal ADC codes.\n"
+    puts $channel "| Board now | Ratio | Against 50 ohm (dB) | Trips | Against $least deg (dB) | Trips |"
+    puts $channel "|---|---|---|---|---|---|"
+    foreach row $rows {
+        lassign $row name ratio first first_trips second second_trips
+        set label [expr {$name eq "50ohm" ? "50 ohm" : "$name deg"}]
+        puts $channel [format "| %s | %.4f | %+.2f | %s | %+.2f | %s |" $label $ratio $first \
+            [expr {$first_trips ? "yes" : "no"}] $second [expr {$second_trips ? "yes" : "no"}]]
+    }
+
     puts $channel "\n## Amplified rises\n"
-    puts $channel "The difference stages put about eight times each detector's rise on a pedestal near 0.15 V. The rises"
-    puts $channel "are spread as the tone rise is, and the highest level is the highest pedestal plus the largest rise,"
-    puts $channel "which must stay below 0.99 V, the ADC's full scale less its 1 % error.\n"
+    puts $channel "The highest level on each difference stage's output is its highest pedestal plus its largest rise"
+    puts $channel "over every healthy run, the tone level, the board and mismatch. It must stay below 0.99 V, the"
+    puts $channel "ADC's full scale less its 1 % error.\n"
     puts $channel "| Output | Least rise (codes) | Largest rise (codes) | Highest pedestal (V) | Highest level (V) |"
     puts $channel "|---|---|---|---|---|"
     foreach {label key pedestal} {VED amp_rise_codes pedestal_v VEDREF ref_amp_rise_codes ref_pedestal_v} {
-        lassign [rise_span [dict get $sets corners] [dict get $sets tone] [dict get $sets vswr] \
-            [dict get $sets schematic] [dict get $sets mismatch] $key] least most
-        set top [lindex [extremes [dict get $sets corners] $pedestal] 1]
-        puts $channel [format "| %s | %.1f | %.1f | %.4f | %.4f |" $label $least $most $top [expr {$top + $most / 1024.0}]]
+        lassign [extremes $healthy $key] low high
+        set fall [expr {[lindex [dict get $result tone $key] 0] * [lindex [dict get $result vswr $key] 0] \
+            * [lindex [dict get $result mismatch $key] 0]}]
+        set grow [expr {[lindex [dict get $result tone $key] 1] * [lindex [dict get $result vswr $key] 1] \
+            * [lindex [dict get $result mismatch $key] 1]}]
+        set top [lindex [extremes $healthy $pedestal] 1]
+        set most [expr {$high * $grow}]
+        set level [expr {$top + $most / 1024.0}]
+        puts $channel [format "| %s | %.1f | %.1f | %.4f | %.4f |" $label [expr {$low * $fall}] $most $top $level]
+        if {$level >= 0.99} {
+            set at [lindex [lsort -real -stride 2 -index 1 [concat {*}[lmap {name figures} $healthy {list $name [dict get $figures $key]}]]] end-1]
+            lappend over [format "%s reaches %.3f V with its largest rise (at %s), the tone at +1.5 dB, the\nboard at the circle's highest phase and %s sigma of mismatch stacked" $label $level $at $sigmas]
+        }
     }
-    puts $channel "\n## Model parameters\n"
-    puts $channel "The model bench runs at every corner and crossing on the extraction as well. Its fitted parameters"
-    puts $channel "are written to model/cases.svh, which gives bist_tb its healthy parts."
-    puts $channel "\nMade by bist/windows.tcl (`make windows`) from these runs:\n"
+    if {[info exists over]} {
+        puts $channel "\n[join $over {, and }].\nSuch a reading would clip at the ADC's top code."
+    }
+
+    puts $channel "\n## Model cases\n"
+    puts $channel "The model bench ran on the extraction at every corner and crossing and at each field reference."
+    puts $channel "Its fitted parameters are written to model/cases.svh, one case a corner by its name, which gives"
+    puts $channel "bist_tb its healthy parts and a part's own reading at its process at 27 C."
+    puts $channel "\nMade by `$made` from these runs:\n"
     foreach command $commands {
         puts $channel "    $command"
     }
@@ -310,12 +875,13 @@ proc windows::write_record {path commands sets span codes} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv step cores
-    if {$step ni {all read}} {
-        puts stderr "usage: tclsh bist/windows.tcl all|read \[CORES\]"
+    set names {all read corners tone vswr field schematic mismatch model}
+    if {$step ni $names} {
+        puts stderr "usage: tclsh bist/windows.tcl [join $names |] \[CORES\]"
         exit 2
     }
     if {$cores eq ""} {
-        set cores 4
+        set cores 3
     }
     cd [file dirname [file dirname [file normalize [info script]]]]
     set corners {}
@@ -325,6 +891,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         close $channel
     }
     set run_sets [windows::run_sets $corners]
+    if {$step ni {all read}} {
+        # one set alone, to be read later
+        windows::run [list [lsearch -inline -index 0 $run_sets $step]] $cores
+        exit 0
+    }
     if {$step eq "all"} {
         set commands [windows::run $run_sets $cores]
     } else {
@@ -336,16 +907,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach set [lrange $run_sets 0 end-1] {
             dict set sets [lindex $set 0] [windows::read_set [lindex $set 0]]
         }
-        set models [windows::read_models $corners]
-        set span [windows::spread [dict get $sets corners] [dict get $sets tone] [dict get $sets vswr] \
-            [dict get $sets schematic] [dict get $sets mismatch]]
-        set codes [windows::codes $span]
+        dict set sets mismatch [windows::sample_runs [dict get $sets mismatch] $windows::samples]
+        set models [windows::read_models [windows::model_corners $corners]]
+        set result [windows::derive $sets]
+        set codes [dict get $result codes]
         windows::write_header rtl/bist_windows.svh $codes
-        windows::write_record doc/windows.md $commands $sets $span $codes
+        windows::write_record doc/windows.md "tclsh bist/windows.tcl $step $cores" $commands $sets $result
         windows::write_cases model/cases.svh $models
     } message]} {
         puts stderr "windows: $message"
         exit 1
     }
-    puts "windows: [join [lmap {name value} $codes {list $name $value}] {, }]"
+    puts "windows: [join [lmap name $windows::header_names {list $name [dict get $codes $name]}] {, }]"
 }

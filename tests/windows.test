@@ -9,48 +9,10 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-proc run {vcs_off vcs_on rise ved} {
-    dict create vcs_off_v $vcs_off vcs_on_v $vcs_on tone_rise_mv $rise ved_off_v $ved
+proc run {vcs ved rise reference} {
+    dict create vcs_off_v $vcs vcs_on_v [expr {$vcs + 0.001}] ved_off_v $ved amp_rise_codes $rise \
+        ref_amp_rise_codes $reference rise_ratio [expr {double($rise) / $reference}] pedestal_v 0.15 ref_pedestal_v 0.15
 }
-
-set corners [list tt [run 0.40 0.41 50 0.37] slow_hot [run 0.35 0.36 40 0.39]]
-set tone [list low [run 0.40 0.405 40 0.37] high [run 0.40 0.40 60 0.37]]
-set vswr [list half [run 0.40 0.41 45 0.372]]
-set nominal [list tt [run 0.39 0.40 48 0.36]]
-set mismatch [list one [run 0.37 0.38 44 0.36] two [run 0.42 0.43 50 0.365]]
-
-# SPREAD
-
-test spread-stacks {every shift at typical widens the corners' extremes} -body {
-    set span [windows::spread $corners $tone $vswr $nominal $mismatch]
-    list [near [dict get $span vcs_low] 0.33 1e-9] [near [dict get $span vcs_high] 0.465 1e-9] \
-        [near [dict get $span rise_low_mv] [expr {40 * 0.8 * 0.9 * 44 / 48.0}] 1e-9] \
-        [near [dict get $span ved_off_high] 0.397 1e-9]
-} -result {1 1 1 1}
-
-test spread-order {the corners' order does not move the spread} -body {
-    set reversed [list slow_hot [dict get $corners slow_hot] tt [dict get $corners tt]]
-    expr {[windows::spread $corners $tone $vswr $nominal $mismatch] eq [windows::spread $reversed $tone $vswr $nominal $mismatch]}
-} -result 1
-
-test spread-no-typical {corners without tt fail} -body {
-    windows::spread [list slow_hot [dict get $corners slow_hot]] $tone $vswr $nominal $mismatch
-} -returnCodes error -match glob -result {*tt*}
-
-test spread-vswr-circle {the worst of eight phases widens the rise, whether it comes first or last} -body {
-    set circle {}
-    foreach phase {0 45 90 135 180 225 270 315} rise {39 42 60 70 65 50 44 40} {
-        lappend circle tt_vswr_2.0_vswr_phase_$phase.0 [run 0.40 0.41 $rise 0.37]
-    }
-    set reversed {}
-    foreach {name figures} [lreverse $circle] {
-        lappend reversed $figures $name
-    }
-    set forward [windows::spread $corners $tone $circle $nominal $mismatch]
-    set backward [windows::spread $corners $tone $reversed $nominal $mismatch]
-    list [near [dict get $forward rise_low_mv] [expr {40 * 0.8 * 39 / 50.0 * 44 / 48.0}] 1e-9] \
-        [near [dict get $forward rise_high_mv] [expr {50 * 1.2 * 70 / 50.0 * 50 / 48.0}] 1e-9] [expr {$forward eq $backward}]
-} -result {1 1 1}
 
 proc reverse_pairs {pairs} {
     set reversed {}
@@ -60,28 +22,131 @@ proc reverse_pairs {pairs} {
     return $reversed
 }
 
-test rise-span-known {each end of an amplified rise scales by the worst ratio of each set} -body {
-    set amplified {}
-    foreach {name value} {tt 250.0 slow_hot 200.0} {
-        lappend amplified $name [dict create amp_rise_codes $value]
+# Samples with a known fit: rises 196 and 204 about 200 give sigma 4 (n-1), ratios 0.78 and 0.82.
+proc samples {} {
+    set runs {}
+    foreach index {1 2 3 4} vcs {0.39 0.41 0.39 0.41} rise {196 204 196 204} {
+        lappend runs tt_sample_$index [run $vcs 0.37 $rise 250.0]
     }
-    set levels [list low [dict create amp_rise_codes 200.0] high [dict create amp_rise_codes 300.0]]
-    set circle [list a [dict create amp_rise_codes 225.0] b [dict create amp_rise_codes 375.0]]
-    set schematic [list tt [dict create amp_rise_codes 240.0]]
-    set samples [list one [dict create amp_rise_codes 216.0] two [dict create amp_rise_codes 264.0]]
-    set forward [windows::rise_span $amplified $levels $circle $schematic $samples amp_rise_codes]
-    set backward [windows::rise_span [reverse_pairs $amplified] [reverse_pairs $levels] [reverse_pairs $circle] \
-        $schematic [reverse_pairs $samples] amp_rise_codes]
-    list [near [lindex $forward 0] [expr {200 * 0.8 * 0.9 * 0.9}] 1e-9] [near [lindex $forward 1] [expr {250 * 1.2 * 1.5 * 1.1}] 1e-9] \
-        [expr {$forward eq $backward}]
+    return $runs
+}
+
+proc sets {} {
+    dict create \
+        corners [list tt [run 0.40 0.37 200.0 250.0] slow_hot [run 0.35 0.39 160.0 240.0] fast_cold [run 0.44 0.36 240.0 250.0]] \
+        tone [list low [run 0.40 0.37 180.0 230.0] high [run 0.40 0.37 220.0 270.0]] \
+        vswr [list tt_vswr_2.0_vswr_phase_0.0 [run 0.40 0.37 100.0 250.0] tt_vswr_2.0_vswr_phase_180.0 [run 0.40 0.37 300.0 250.0]] \
+        field [list tt_hot [run 0.42 0.38 190.0 250.0] tt_cold [run 0.38 0.36 210.0 250.0]] \
+        schematic [list tt [run 0.40 0.37 200.0 250.0]] \
+        mismatch [samples]
+}
+
+set windows::field {tt {tt_hot tt_cold}}
+
+# STATISTICS
+
+test fit-known {1 to 5 fit a mean of 3 and a sigma of sqrt(2.5)} -body {
+    lassign [windows::fit {1 2 3 4 5}] mean sigma
+    list [near $mean 3.0 1e-12] [near $sigma [expr {sqrt(2.5)}] 1e-12]
+} -result {1 1}
+
+test fit-order {the fit does not depend on the samples' order} -body {
+    expr {[windows::fit {5 1 4 2 3}] eq [windows::fit {1 2 3 4 5}]}
+} -result 1
+
+test tails-known {1, 3 and 5 have sigma 2, so 4.5 sigma ends at -6 and 12} -body {
+    windows::tails {1 3 5}
+} -result {-6.0 12.0}
+
+test tails-not-extremes {the ends lie far beyond the samples' extremes} -body {
+    lassign [windows::tails {0.39 0.41 0.39 0.41}] low high
+    list [near $low [expr {0.40 - 4.5 * 0.02 / sqrt(3)}] 1e-12] [near $high [expr {0.40 + 4.5 * 0.02 / sqrt(3)}] 1e-12]
+} -result {1 1}
+
+test fit-one {a single sample has no spread and fails} -body {
+    windows::fit {0.4}
+} -returnCodes error -result {a fit needs two values or more, not 1}
+
+test fit-garbled {a sample that is no number fails} -body {
+    windows::fit {0.4 n/a}
+} -returnCodes error -result {'n/a' is no number}
+
+# SPREAD
+
+test extremes-order {the least and most are found in either order} -body {
+    set runs [list a [dict create x 2.0] b [dict create x 5.0]]
+    list [windows::extremes $runs x] [windows::extremes [reverse_pairs $runs] x]
+} -result {{2.0 5.0} {2.0 5.0}}
+
+test extremes-empty {a set with no run fails} -body {
+    windows::extremes {} x
+} -returnCodes error -result {no run holds x}
+
+test scale-both-orders {the worst fall and growth against a run, either order} -body {
+    set runs [list low [dict create x 80.0] high [dict create x 125.0]]
+    list [windows::scale $runs [dict create x 100.0] x] [windows::scale [reverse_pairs $runs] [dict create x 100.0] x]
+} -result {{0.8 1.25} {0.8 1.25}}
+
+test scale-one-side {a set above its run keeps a fall of one} -body {
+    windows::scale [list a [dict create x 110.0]] [dict create x 100.0] x
+} -result {1.0 1.1}
+
+test shift-both-orders {the worst shift down and up against a run, either order} -body {
+    set runs [list a [dict create x 0.38] b [dict create x 0.43]]
+    set forward [windows::shift $runs [dict create x 0.40] x]
+    set backward [windows::shift [reverse_pairs $runs] [dict create x 0.40] x]
+    list [near [lindex $forward 0] -0.02 1e-12] [near [lindex $forward 1] 0.03 1e-12] [expr {$forward eq $backward}]
 } -result {1 1 1}
 
-# RUN SETS
+test mismatch-scale-known {rises of sigma 4 about 200 scale by 1 -+ 4.5*4/200} -body {
+    lassign [windows::mismatch_scale [samples] [dict create amp_rise_codes 200.0] amp_rise_codes] fall grow
+    set sigma [expr {8 / sqrt(3)}]
+    list [near $fall [expr {1 - 4.5 * $sigma / 200}] 1e-12] [near $grow [expr {1 + 4.5 * $sigma / 200}] 1e-12]
+} -result {1 1}
 
-test run-sets-vswr {the board runs on the 2:1 circle at eight phases, 45 deg apart, at the nominal tone} -body {
-    set sets [windows::run_sets {tt slow_hot}]
-    list [windows::command [lindex $sets 2] 2] [lindex [windows::command [lindex $sets 1] ""] 7]
-} -result {{signoff sim signoff/crestsense.toml tone_step --corner tt --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 -j 2 --out build/windows/vswr} tone_peak=0.2104,0.2971}
+test mismatch-shift-offset {the fitted mean's offset from the nominal run moves both ends} -body {
+    lassign [windows::mismatch_shift [samples] [dict create vcs_off_v 0.39] vcs_off_v] down up
+    set spread [expr {4.5 * 0.02 / sqrt(3)}]
+    list [near $down [expr {0.01 - $spread}] 1e-12] [near $up [expr {0.01 + $spread}] 1e-12]
+} -result {1 1}
+
+test level-change-both-orders {the tone's range moves the ratio end to end, either order} -body {
+    set tone [list low [dict create rise_ratio 0.78] high [dict create rise_ratio 0.82]]
+    set typical [dict create rise_ratio 0.80]
+    list [windows::level_change $tone $typical rise_ratio] [windows::level_change [reverse_pairs $tone] $typical rise_ratio]
+} -result [list [list [expr {0.78 / 0.82}] [expr {0.82 / 0.78}]] [list [expr {0.78 / 0.82}] [expr {0.82 / 0.78}]]]
+
+test level-change-empty {a tone set with no run fails} -body {
+    windows::level_change {} [dict create rise_ratio 0.8] rise_ratio
+} -returnCodes error -result {no run holds rise_ratio}
+
+# FIELD
+
+test field-two-runs {a corner at 0.76 against its reference at 0.80 changes by 0.95} -body {
+    set runs [list ref [dict create rise_ratio 0.80] hot [dict create rise_ratio 0.76]]
+    windows::field_change $runs {ref hot}
+} -result {0.95 1.0 hot {}}
+
+test field-worst-process {the worst change over the processes, in either order} -body {
+    set runs [list a [dict create rise_ratio 0.80] a_hot [dict create rise_ratio 0.76] a_cold [dict create rise_ratio 0.84] \
+        b [dict create rise_ratio 1.00] b_hot [dict create rise_ratio 0.92] b_cold [dict create rise_ratio 1.02]]
+    set forward [windows::field_change $runs {a {a_hot a_cold} b {b_hot b_cold}}]
+    set backward [windows::field_change [reverse_pairs $runs] {b {b_cold b_hot} a {a_cold a_hot}}]
+    lassign $forward low high low_at high_at
+    list [format %.4f $low] [format %.4f $high] $low_at $high_at [expr {$forward eq $backward}]
+} -result {0.9200 1.0500 b_hot a_cold 1}
+
+test field-missing-reference {a process without its reference run fails} -body {
+    windows::field_change [list hot [dict create rise_ratio 0.76]] {ref hot}
+} -returnCodes error -result {no run at the field reference ref}
+
+test field-missing-corner {a spread corner without a run fails} -body {
+    windows::field_change [list ref [dict create rise_ratio 0.80]] {ref {hot cold}}
+} -returnCodes error -result {no run at the field corner hot}
+
+test field-no-reference {a field set with no reference fails} -body {
+    windows::field_change [list ref [dict create rise_ratio 0.80]] {}
+} -returnCodes error -result {no field reference}
 
 # CODES
 
@@ -93,47 +158,221 @@ test code-span-clipped {the span stays inside 0 to 1023} -body {
     list [windows::code_span 0.0] [windows::code_span 1.0]
 } -result {{0 3} {1011 1023}}
 
-test codes-known {a 30 mV rise gives a threshold of 25 codes, the INL twice and one step of rounding} -body {
-    set codes [windows::codes [dict create vcs_low 0.4 vcs_high 0.4 rise_low_mv 30.0 ved_off_high 0.4]]
-    list [dict get $codes VCS_LO_RESET] [dict get $codes VCS_HI_RESET] [dict get $codes VED_RISE_MIN_RESET] \
-        [dict get $codes VED_QUIET_MAX] [dict get $codes AGREE_CODES]
-} -result {403 417 25 417 4}
+test code-floor {403 is never read below from (403 + 1.5) * 1.01 / 1024 V up} -body {
+    list [near [windows::code_floor_volts 403] [expr {404.5 * 1.01 / 1024}] 1e-12] \
+        [near [windows::code_ceiling_volts 417] [expr {415.5 * 0.99 / 1024}] 1e-12]
+} -result {1 1}
 
-test codes-no-rise {a rise inside the guard band fails} -body {
-    windows::codes [dict create vcs_low 0.4 vcs_high 0.4 rise_low_mv 4.0 ved_off_high 0.4]
-} -returnCodes error -match glob -result {*guard band}
+test guard-known {at rises of 100 and 150 true codes, 1.5 LSB moves the ratio by 0.985/1.01 and 1.015/0.99} -body {
+    lassign [windows::guard 101.0 151.5] down up
+    list [near $down [expr {0.985 / 1.01}] 1e-12] [near $up [expr {1.015 / 0.99}] 1e-12]
+} -result {1 1}
 
-test codes-negative-rise {a falling rise fails} -body {
-    windows::codes [dict create vcs_low 0.4 vcs_high 0.4 rise_low_mv -3.0 ved_off_high 0.4]
-} -returnCodes error -match glob -result {*no window can judge it}
+test guard-small-rise {a rise inside the difference error fails} -body {
+    windows::guard 1.5 250.0
+} -returnCodes error -result {a rise of 1.5 codes is inside the ADC's difference error}
+
+test outward {each end is rounded away from the window's middle} -body {
+    list [windows::outward 199.2 262.1] [windows::outward 200.0 263.0] [windows::outward 199.9 262.9]
+} -result {{199 263} {200 263} {199 263}}
+
+test outward-garbled {a window outside the codes, or turned over, fails} -body {
+    list [catch {windows::outward -0.5 100} one] $one [catch {windows::outward 10 1100} two] $two \
+        [catch {windows::outward 300 200} three] $three
+} -result {1 {the window -1 to 100 has no codes} 1 {the window 10 to 1100 has no codes} 1 {the window 300 to 200 has no codes}}
+
+test ratio-window-known {0.8 to 1.0 at rises of 100 and 150 true codes reads 199 to 263} -body {
+    windows::ratio_window 0.8 1.0 101.0 151.5
+} -result {199 263}
+
+test rounding-known {at a ratio of 0.5 the codes 128 +- 0.5 move the quotient by 127.5/128.5} -body {
+    lassign [windows::rounding 0.5] down up
+    list [near $down [expr {127.5 / 128.5}] 1e-12] [near $up [expr {128.5 / 127.5}] 1e-12]
+} -result {1 1}
+
+test field-window-known {the difference error enters twice and rounding once a code} -body {
+    set guard [expr {(0.985 / 1.01) / (1.015 / 0.99)}]
+    list [windows::field_window 0.95 1.05 101.0 151.5 0.5] \
+        [expr {int(floor(256 * 0.95 * $guard * 127.5 / 128.5))}] [expr {int(ceil(256 * 1.05 / $guard * 128.5 / 127.5))}]
+} -result {{229 285} 229 285}
+
+test field-bound-two-runs {a corner at 0.76 against its reference at 0.80 gives a field window of 229 to 263} -body {
+    set runs [list ref [dict create rise_ratio 0.80] hot [dict create rise_ratio 0.76]]
+    lassign [windows::field_change $runs {ref hot}] low high
+    set guard [expr {(0.985 / 1.01) / (1.015 / 0.99)}]
+    list [windows::field_window $low $high 101.0 151.5 0.5] [expr {int(ceil(256 / $guard * 128.5 / 127.5))}]
+} -result {{229 272} 272}
+
+# DISTANCES
+
+proc distance_result {first second} {
+    dict create codes {VCS_LO_RESET 403 VCS_HI_RESET 417 REF_RISE_MIN_RESET 100 RATIO_LO_RESET 200 RATIO_HI_RESET 260} \
+        production {guard {0.98 1.02}} \
+        levels [dict create vcs_off_v $first vcs_on_v $second ref_amp_rise_codes {healthy_low 120.0 sigma 2.0} \
+            rise_ratio {healthy_low 0.85 sigma_low 0.01 healthy_high 0.95 sigma_high 0.01}]
+}
+
+test distances-known {each limit's distance in sigma from the healthy extreme, the nearer tone state first or last} -body {
+    set first {healthy_low 0.45 healthy_high 0.38 sigma 0.01}
+    set second {healthy_low 0.43 healthy_high 0.39 sigma 0.01}
+    set forward [windows::distances [distance_result $first $second]]
+    set backward [windows::distances [distance_result $second $first]]
+    list [lmap {name value} $forward {format %.3f $value}] [expr {$forward eq $backward}]
+} -result [list [list [format %.3f [expr {(0.43 - 404.5 * 1.01 / 1024) / 0.01}]] [format %.3f [expr {(415.5 * 0.99 / 1024 - 0.39) / 0.01}]] \
+    [format %.3f [expr {(120 - 101.5 * 1.01) / 2}]] [format %.3f [expr {(0.85 - 199.5 / (256 * 0.98)) / 0.01}]] \
+    [format %.3f [expr {(260.5 / (256 * 1.02) - 0.95) / 0.01}]]] 1]
+
+# WINDOWS
+
+test derive-production {the production window from the corners, the tone and 4.5 sigma of mismatch} -body {
+    set result [windows::derive [sets]]
+    set sigma [expr {0.032 / sqrt(3)}]
+    set low [expr {160 / 240.0 * (180 / 230.0 / 0.8) * (0.8 - 4.5 * $sigma) / 0.8}]
+    set high [expr {240 / 250.0 * (220 / 270.0 / 0.8) * (0.8 + 4.5 * $sigma) / 0.8}]
+    lassign [dict get $result production rise_ratio] found_low found_high
+    list [near $found_low $low 1e-12] [near $found_high $high 1e-12]
+} -result {1 1}
+
+test derive-order {the corners' order does not move a code} -body {
+    set forward [sets]
+    set backward [sets]
+    dict set backward corners [reverse_pairs [dict get $forward corners]]
+    dict set backward field [reverse_pairs [dict get $forward field]]
+    dict set backward mismatch [reverse_pairs [dict get $forward mismatch]]
+    expr {[dict get [windows::derive $forward] codes] eq [dict get [windows::derive $backward] codes]}
+} -result 1
+
+test derive-codes {every header code, each limit 4.5 sigma or more from the healthy extreme} -body {
+    set result [windows::derive [sets]]
+    set codes [dict get $result codes]
+    set names [lsort [dict keys $codes]]
+    set far [lmap {name distance} [dict get $result distances] {expr {$distance >= 4.5}}]
+    list [expr {$names eq [lsort $windows::header_names]}] $far [dict get $codes GUARD_CODES] [dict get $codes AGREE_CODES]
+} -result {1 {1 1 1 1 1} 3 4}
+
+test derive-no-reference {the no_reference window holds the production window and the circle} -body {
+    set codes [dict get [windows::derive [sets]] codes]
+    list [expr {[dict get $codes NOREF_LO_RESET] < [dict get $codes RATIO_LO_RESET]}] \
+        [expr {[dict get $codes NOREF_HI_RESET] > [dict get $codes RATIO_HI_RESET]}]
+} -result {1 1}
+
+test derive-reference-rise {the least reference rise: 240 codes, the tone's 230/250 and 4.5 sigma, less the ADC} -body {
+    set codes [dict get [windows::derive [sets]] codes]
+    dict get $codes REF_RISE_MIN_RESET
+} -result [expr {int(floor(240 * 230 / 250.0 / 1.01 - 1.5))}]
+
+test derive-outside {a field run below the production window is listed, and held by no_reference} -body {
+    set low [sets]
+    dict set low field tt_hot [run 0.42 0.38 125.0 250.0]
+    set result [windows::derive $low]
+    list [dict get $result production outside] [dict get $result no_reference outside]
+} -result {tt_hot {}}
+
+test derive-empty-tone {a set with no run fails} -body {
+    set broken [sets]
+    dict set broken tone {}
+    windows::derive $broken
+} -returnCodes error -result {no run holds rise_ratio}
+
+test derive-no-field {field runs that miss a spread corner fail} -body {
+    set broken [sets]
+    dict set broken field [list tt_hot [run 0.42 0.38 190.0 250.0]]
+    windows::derive $broken
+} -returnCodes error -result {no run at the field corner tt_cold}
+
+test sample-runs {the nominal run is left out, and another count of samples fails} -body {
+    set runs [list tt [run 0.40 0.37 200.0 250.0] {*}[samples]]
+    list [dict keys [windows::sample_runs $runs 4]] [catch {windows::sample_runs $runs 30} message] $message
+} -result {{tt_sample_1 tt_sample_2 tt_sample_3 tt_sample_4} 1 {the mismatch set holds 4 samples, not 30}}
+
+# FIELD TRIPS
+
+test trips-known {a phase 1.5 dB low trips a 1 dB window, one 0.5 dB high does not} -body {
+    set vswr [list tt_vswr_2.0_vswr_phase_0.0 [dict create rise_ratio [expr {0.8 * 10 ** (-1.5 / 20)}] amp_rise_codes 100.0] \
+        tt_vswr_2.0_vswr_phase_180.0 [dict create rise_ratio [expr {0.8 * 10 ** (0.5 / 20)}] amp_rise_codes 300.0]]
+    set codes [dict create FIELD_LO_RESET [expr {int(256 * 10 ** (-1 / 20.0))}] FIELD_HI_RESET [expr {int(256 * 10 ** (1 / 20.0)) + 1}]]
+    lassign [windows::trips $vswr [dict create rise_ratio 0.8 amp_rise_codes 200.0] $codes] least rows
+    list $least [lmap row $rows {list [lindex $row 0] [format %.1f [lindex $row 2]] [lindex $row 3] [format %.1f [lindex $row 4]] [lindex $row 5]}]
+} -result {0 {{50ohm 0.0 0 1.5 1} {0 -1.5 1 0.0 0} {180 0.5 0 2.0 1}}}
+
+test trips-least-order {the phase of least rise is found in either order} -body {
+    set vswr [list tt_vswr_2.0_vswr_phase_0.0 [dict create rise_ratio 0.8 amp_rise_codes 300.0] \
+        tt_vswr_2.0_vswr_phase_315.0 [dict create rise_ratio 0.7 amp_rise_codes 90.0]]
+    set codes [dict create FIELD_LO_RESET 230 FIELD_HI_RESET 282]
+    set typical [dict create rise_ratio 0.8 amp_rise_codes 200.0]
+    list [lindex [windows::trips $vswr $typical $codes] 0] [lindex [windows::trips [reverse_pairs $vswr] $typical $codes] 0]
+} -result {315 315}
+
+test trips-garbled {a run off the circle fails} -body {
+    windows::trips [list tt [dict create rise_ratio 0.8 amp_rise_codes 300.0]] [dict create rise_ratio 0.8] {}
+} -returnCodes error -result {the run tt has no phase on the circle}
+
+# RUN SETS
+
+test run-sets-vswr {the board runs on the 2:1 circle at eight phases, 45 deg apart, at the nominal tone} -body {
+    set sets [windows::run_sets {tt slow_hot}]
+    list [windows::command [lindex $sets 2] 2] [lindex [windows::command [lindex $sets 1] ""] 7]
+} -result {{signoff sim signoff/crestsense.toml tone_step --corner tt --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 -j 2 --out build/windows/vswr} tone_peak=0.2104,0.2971}
+
+test run-sets-field {the field runs what the corners lack, and the model adds the references} -body {
+    set windows::field {tt {tt_hot slow_hot} ss_typical {slow_hot ss_hot}}
+    set sets [windows::run_sets {tt slow_hot}]
+    set result [list [windows::command [lindex $sets 3] ""] [windows::command [lindex $sets 6] ""]]
+    set windows::field {tt {tt_hot tt_cold}}
+    return $result
+} -result {{signoff sim signoff/field/field.toml tone_step --corner ss_typical,tt_hot,ss_hot --samples 0} {signoff sim signoff/field/field.toml model --corner tt,slow_hot,ss_typical --samples 0}}
 
 # RUNS
+
+proc write_run {set name text} {
+    set run [file join $windows::folder $set spec tone_step $name]
+    file mkdir $run
+    set channel [open [file join $run post.log] w]
+    puts $channel $text
+    close $channel
+}
+
+proc figures_text {figures} {
+    join [lmap {name value} $figures {list $name = $value}] "\n"
+}
 
 test read-set-missing {a set without runs fails} -body {
     set windows::folder [file join [tcltest::temporaryDirectory] nowhere]
     windows::read_set corners
 } -returnCodes error -match glob -result {no tone_step run*}
 
-test read-set-figure-missing {a run without one of its figures fails} -body {
+test read-set-figure-missing {a run without its ratio fails} -body {
     set windows::folder [file join [exec mktemp -d] sets]
-    set run [file join $windows::folder corners spec tone_step tt]
-    file mkdir $run
-    set channel [open [file join $run post.log] w]
-    puts $channel "tone_rise_mv = 50.0\nvcs_off_v = 0.40\nvcs_on_v = 0.41"
-    close $channel
+    write_run corners tt [figures_text [dict remove [run 0.40 0.37 200.0 250.0] rise_ratio]]
     windows::read_set corners
-} -returnCodes error -result {tt has no ved_off_v}
+} -returnCodes error -result {tt has no rise_ratio}
 
-test read-set-amplified-missing {a run without an amplified rise fails} -body {
+test read-set-garbled {a garbled figure fails} -body {
     set windows::folder [file join [exec mktemp -d] sets]
-    set run [file join $windows::folder corners spec tone_step tt]
-    file mkdir $run
-    set channel [open [file join $run post.log] w]
-    puts $channel "tone_rise_mv = 50.0\nvcs_off_v = 0.40\nvcs_on_v = 0.41\nved_off_v = 0.37\nref_amp_rise_codes = 300.0"
-    puts $channel "pedestal_v = 0.15\nref_pedestal_v = 0.15"
-    close $channel
+    write_run corners tt "[figures_text [run 0.40 0.37 200.0 250.0]]\nrise_ratio = nan"
     windows::read_set corners
-} -returnCodes error -result {tt has no amp_rise_codes}
+} -returnCodes error -match glob -result {*'rise_ratio = nan' is no figure}
+
+test read-set-known {every run's figures, by name} -body {
+    set windows::folder [file join [exec mktemp -d] sets]
+    write_run corners tt [figures_text [run 0.40 0.37 200.0 250.0]]
+    write_run corners slow_hot [figures_text [run 0.35 0.39 160.0 240.0]]
+    set runs [windows::read_set corners]
+    list [dict keys $runs] [dict get $runs tt rise_ratio]
+} -result {{slow_hot tt} 0.8}
+
+# HEADER
+
+test write-header {every shared name, read back by the judge} -body {
+    set path [file join [exec mktemp -d] bist_windows.svh]
+    set codes [dict get [windows::derive [sets]] codes]
+    windows::write_header $path $codes
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [string match "// Generated by bist/windows.tcl*" $text] [expr {[lsort -stride 2 [judge::read_windows $text]] eq [lsort -stride 2 $codes]}] \
+        [llength [split [string trim $text] "\n"]]
+} -result {1 1 13}
 
 # MODEL PARAMETERS
 
@@ -169,11 +408,11 @@ test read-models-garbled {a garbled line fails} -body {
 
 test write-cases {one macro line a corner, with its index and name} -body {
     set path [file join [exec mktemp -d] cases.svh]
-    windows::write_cases $path [list tt [lrepeat 20 1.0] slow_hot [lrepeat 20 2.0]]
+    windows::write_cases $path [list tt [lrepeat 20 1.0] ss_typical [lrepeat 20 2.0]]
     set channel [open $path]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    list [lindex $lines 2] [string range [lindex $lines 4] 0 29]
-} -result {{`define BIST_CASE_COUNT 2} {`BIST_CASE(1, "slow_hot", 2.0,}}
+    list [lindex $lines 2] [string range [lindex $lines 4] 0 31]
+} -result {{`define BIST_CASE_COUNT 2} {`BIST_CASE(1, "ss_typical", 2.0,}}
 
 tcltest::cleanupTests

@@ -1,80 +1,206 @@
 # Pass windows
 
-The controller's reset codes come from tone_step, the bench that measures what the controller
-reads: Vcs with the tone off and on, Ved with the tone off, the tone rise of Ved and the amplified
-rises of VED and VEDREF. This file and
-rtl/bist_windows.svh are written by `make windows` (bist/windows.tcl).
+The controller judges a part by the ratio of VED's amplified rise to VEDREF's, both read in ADC
+codes, and by three levels that every mode shares: Vcs, VEDRAW with the tone off and the
+reference rise. Its reset codes in rtl/bist_windows.svh are derived here from tone_step, the
+bench that measures what the controller reads. This file, the header and model/cases.svh are
+written by `make windows` (bist/windows.tcl).
+
+| Code | Value | Meaning |
+|---|---|---|
+| VCS_LO_RESET | 273 | Vcs below it reads dead |
+| VCS_HI_RESET | 542 | Vcs above it reads overcurrent |
+| VED_QUIET_MAX | 493 | VEDRAW with the tone off above it reads inconclusive (a received signal) |
+| AGREE_CODES | 4 | the two tone-off readings of Vcs and of VEDRAW agree within it |
+| GUARD_CODES | 3 | the pair means of the tone-on VED readings agree within it |
+| REF_RISE_MIN_RESET | 153 | VEDREF's amplified rise below it reads no_tone |
+| RATIO_LO_RESET | 169 | production window on the ratio code, low end |
+| RATIO_HI_RESET | 293 | production window on the ratio code, high end |
+| FIELD_LO_RESET | 205 | field window, low end, in 1/256 of the stored ratio |
+| FIELD_HI_RESET | 287 | field window, high end, in 1/256 of the stored ratio |
+| NOREF_LO_RESET | 73 | no_reference window on the ratio code, low end |
+| NOREF_HI_RESET | 525 | no_reference window on the ratio code, high end |
 
 ## Runs
 
-The corners and crossings run on the extraction of each drawn leaf. The tone level (+-1.5 dB) and
-the board on the 2:1 VSWR circle (eight reflection phases, 45 deg apart) run at tt on the extraction.
-Mismatch runs 30 fixed-seed samples at tt on the schematic, against the schematic's own nominal run,
-because 30 extracted transients would take hours. Each shift seen at tt is added to the extremes of
-the corners and crossings, and each ratio of the rise is applied to its smallest value.
+Every run below is tone_step. The corners and crossings, the tone level (+-1.5 dB at tt), the board
+on the 2:1 VSWR circle (eight phases, 45 deg apart, at tt) and the field runs (the references at
+27 C and 1.2 V and the spread corners of signoff/field/field.toml) ran on the rejoined extraction.
+Mismatch ran 30 fixed-seed samples at tt on the schematic, against the
+schematic's own nominal run, because as many extracted transients would take about three CPU-hours
+more. The schematic reads another ratio than the extraction (0.6666 against 0.9789 at tt), so
+mismatch scales a rise or the ratio by its fraction of the nominal run, and shifts a level. Rises
+are in ideal ADC codes (1.0 V over 1024), and the ratio is rise_ratio.
 
-| Run | Vcs off (V) | Vcs on (V) | Tone rise (mV) | Ved off (V) |
-|---|---|---|---|---|
-| fast_cold | 0.3786 | 0.3793 | 27.74 | 0.3571 |
-| ff_lowsupply_hot | 0.3969 | 0.3974 | 22.24 | 0.3631 |
-| ff_slowpass_hot | 0.4693 | 0.4700 | 30.44 | 0.4286 |
-| fs_cold | 0.3905 | 0.3914 | 33.91 | 0.3697 |
-| fs_hot | 0.4299 | 0.4305 | 28.50 | 0.3936 |
-| sf_cold | 0.3738 | 0.3746 | 34.46 | 0.3650 |
-| sf_hot | 0.4060 | 0.4066 | 28.38 | 0.3883 |
-| slow_cold | 0.3818 | 0.3828 | 39.39 | 0.3713 |
-| slow_hot | 0.4099 | 0.4106 | 28.98 | 0.3989 |
-| ss_fastpass_cold | 0.3242 | 0.3249 | 25.97 | 0.3139 |
-| ss_fastpass_hot | 0.3469 | 0.3474 | 20.87 | 0.3377 |
-| tt | 0.3927 | 0.3935 | 33.25 | 0.3754 |
-| tt_tone_peak_0.2104 | 0.3927 | 0.3933 | 24.70 | 0.3754 |
-| tt_tone_peak_0.2971 | 0.3927 | 0.3938 | 44.37 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_0.0 | 0.3927 | 0.3932 | 21.16 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_135.0 | 0.3927 | 0.3942 | 58.48 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_180.0 | 0.3927 | 0.3941 | 52.11 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_225.0 | 0.3927 | 0.3936 | 36.31 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_270.0 | 0.3927 | 0.3932 | 21.05 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_315.0 | 0.3927 | 0.3930 | 14.85 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_45.0 | 0.3927 | 0.3935 | 36.38 | 0.3754 |
-| tt_vswr_2.0_vswr_phase_90.0 | 0.3927 | 0.3940 | 51.87 | 0.3754 |
-| tt, schematic | 0.3927 | 0.3933 | 26.30 | 0.3754 |
-| tt, schematic, 31 mismatch samples | 0.37032 to 0.41360 | 0.37095 to 0.41419 | 25.631 to 27.047 | 0.35060 to 0.38851 |
+| Run | Netlist | Vcs off (V) | Vcs on (V) | VEDRAW off (V) | VED rise | VEDREF rise | Ratio |
+|---|---|---|---|---|---|---|---|
+| fast_cold | extraction | 0.3786 | 0.3793 | 0.3571 | 223.7 | 281.8 | 0.7940 |
+| ff_lowsupply_hot | extraction | 0.3969 | 0.3974 | 0.3631 | 171.1 | 219.4 | 0.7801 |
+| ff_slowpass_hot | extraction | 0.4693 | 0.4700 | 0.4286 | 242.3 | 237.8 | 1.0189 |
+| fs_cold | extraction | 0.3905 | 0.3914 | 0.3697 | 275.2 | 288.9 | 0.9524 |
+| fs_hot | extraction | 0.4299 | 0.4305 | 0.3936 | 225.2 | 235.2 | 0.9575 |
+| sf_cold | extraction | 0.3738 | 0.3746 | 0.3650 | 278.5 | 293.1 | 0.9502 |
+| sf_hot | extraction | 0.4060 | 0.4066 | 0.3883 | 222.2 | 235.3 | 0.9441 |
+| slow_cold | extraction | 0.3818 | 0.3828 | 0.3713 | 320.3 | 306.7 | 1.0443 |
+| slow_hot | extraction | 0.4099 | 0.4106 | 0.3989 | 229.4 | 236.1 | 0.9715 |
+| ss_fastpass_cold | extraction | 0.3242 | 0.3249 | 0.3139 | 208.9 | 285.2 | 0.7324 |
+| ss_fastpass_hot | extraction | 0.3469 | 0.3474 | 0.3377 | 158.9 | 219.8 | 0.7230 |
+| tt | extraction | 0.3927 | 0.3935 | 0.3754 | 267.7 | 273.5 | 0.9789 |
+| ff_cold_low | extraction | 0.3578 | 0.3585 | 0.3405 | 207.0 | 273.7 | 0.7564 |
+| ff_hot_high | extraction | 0.4205 | 0.4210 | 0.3772 | 189.4 | 228.6 | 0.8287 |
+| ff_slowpass_typical | extraction | 0.4484 | 0.4494 | 0.4209 | 312.2 | 282.1 | 1.1064 |
+| ff_typical | extraction | 0.3806 | 0.3813 | 0.3556 | 217.4 | 264.6 | 0.8216 |
+| fs_typical | extraction | 0.4028 | 0.4036 | 0.3774 | 271.8 | 274.3 | 0.9906 |
+| sf_typical | extraction | 0.3835 | 0.3843 | 0.3727 | 273.4 | 277.4 | 0.9855 |
+| ss_cold_high | extraction | 0.4075 | 0.4086 | 0.3933 | 349.9 | 315.4 | 1.1093 |
+| ss_fastpass_typical | extraction | 0.3428 | 0.3435 | 0.3306 | 218.9 | 273.8 | 0.7994 |
+| ss_hot_high | extraction | 0.4403 | 0.4412 | 0.4177 | 271.1 | 255.3 | 1.0619 |
+| ss_typical | extraction | 0.4042 | 0.4052 | 0.3919 | 321.4 | 293.2 | 1.0961 |
+| tt_cold_high | extraction | 0.3927 | 0.3936 | 0.3766 | 282.3 | 292.5 | 0.9651 |
+| tt_cold_low | extraction | 0.3694 | 0.3702 | 0.3578 | 258.7 | 282.7 | 0.9150 |
+| tt_hot_high | extraction | 0.4304 | 0.4311 | 0.3990 | 232.8 | 239.7 | 0.9715 |
+| tt_hot_low | extraction | 0.4037 | 0.4043 | 0.3830 | 205.5 | 226.8 | 0.9064 |
+| tt_tone_peak_0.2104 | extraction | 0.3927 | 0.3933 | 0.3754 | 198.4 | 202.0 | 0.9820 |
+| tt_tone_peak_0.2971 | extraction | 0.3927 | 0.3938 | 0.3754 | 358.1 | 366.2 | 0.9778 |
+| tt_vswr_2.0_vswr_phase_0.0 | extraction | 0.3927 | 0.3932 | 0.3754 | 169.7 | 272.2 | 0.6235 |
+| tt_vswr_2.0_vswr_phase_45.0 | extraction | 0.3927 | 0.3935 | 0.3754 | 293.1 | 270.4 | 1.0837 |
+| tt_vswr_2.0_vswr_phase_90.0 | extraction | 0.3927 | 0.3940 | 0.3754 | 419.1 | 271.2 | 1.5452 |
+| tt_vswr_2.0_vswr_phase_135.0 | extraction | 0.3927 | 0.3942 | 0.3754 | 472.9 | 274.4 | 1.7234 |
+| tt_vswr_2.0_vswr_phase_180.0 | extraction | 0.3927 | 0.3941 | 0.3754 | 421.0 | 278.7 | 1.5105 |
+| tt_vswr_2.0_vswr_phase_225.0 | extraction | 0.3927 | 0.3936 | 0.3754 | 292.5 | 278.8 | 1.0491 |
+| tt_vswr_2.0_vswr_phase_270.0 | extraction | 0.3927 | 0.3932 | 0.3754 | 168.9 | 278.0 | 0.6075 |
+| tt_vswr_2.0_vswr_phase_315.0 | extraction | 0.3927 | 0.3930 | 0.3754 | 118.8 | 275.8 | 0.4308 |
+| tt | schematic | 0.3927 | 0.3933 | 0.3754 | 212.4 | 318.6 | 0.6666 |
 
-## Windows
+The mismatch samples are fitted with a normal distribution. Each mismatch spread below is
+4.5 sigma of that fit, taken against the nominal run.
 
-The ADC has 10 bits over a 1.0 V full scale (+-1 %) with INL within +-2 LSB. A code window holds every
-code that a voltage inside the spread can give. The tone rise is a difference of two readings, so
-its threshold carries the INL twice and one step of rounding.
+| Figure | Nominal | Least | Most | Mean | Sigma | Sigma (%) |
+|---|---|---|---|---|---|---|
+| vcs_off_v | 0.39271 | 0.37032 | 0.4136 | 0.39189 | 0.0114 | 2.90 |
+| vcs_on_v | 0.39332 | 0.37095 | 0.41419 | 0.39251 | 0.0114 | 2.90 |
+| ved_off_v | 0.37537 | 0.3506 | 0.38851 | 0.37468 | 0.0101 | 2.71 |
+| amp_rise_codes | 212.38 | 206.78 | 218.54 | 212.89 | 3.01 | 1.41 |
+| ref_amp_rise_codes | 318.61 | 314.62 | 321.87 | 318.94 | 1.58 | 0.50 |
+| rise_ratio | 0.6666 | 0.6493 | 0.6856 | 0.6675 | 0.00965 | 1.45 |
 
-| Quantity | Spread | Reset code |
+## Levels
+
+Vcs (both tone states), VEDRAW with the tone off and the reference rise are judged in every
+mode, so their spread is taken over every healthy run: the extremes of the corners, crossings and
+field runs, shifted by the worst that the tone level and the board do at tt and by 4.5 sigma of
+mismatch. A level's code holds every code that the ADC (1.0 V full scale +-1 %, INL +-2 LSB) can
+give inside that spread. The reference rise is a difference of two codes and carries the
+full-scale error and the difference error of +-1.5 LSB.
+
+| Level | Spread | Code |
 |---|---|---|
-| Vcs, low (dead below) | 0.3018 V | 303 |
-| Vcs, high (overcurrent above) | 0.4941 V | 514 |
-| tone rise, least (detuned below) | 6.75 mV | 1 |
-| Ved with the tone off, most (a received signal above) | 0.4417 V | 460 |
-| tone-off readings agree within | | 4 |
+| Vcs, least | 0.2722 V | VCS_LO_RESET = 273 |
+| Vcs, most | 0.5215 V | VCS_HI_RESET = 542 |
+| VEDRAW with the tone off, most | 0.4735 V | VED_QUIET_MAX = 493 |
+| VEDREF rise, least | 156.8 codes | REF_RISE_MIN_RESET = 153 |
+
+## Ratio windows
+
+Each window spans the ratio over its set and is then widened by the ADC's difference error of
++-1.5 LSB on both rises, taken at the least rises that the set holds (and at 1 % full-scale
+error, which otherwise cancels in the ratio). Codes are rounded outward.
+Note that the ADC's figure is given for two codes less than 100 apart, and that the least rises
+of 110.5 codes and more below are larger. The figure is used there as it stands.
+
+- Production: the corners and crossings on a 50 ohm board, scaled by the tone level's worst effect
+  at tt and by 4.5 sigma of mismatch.
+- No reference: production scaled by the 2:1 circle's span, each phase's ratio against the
+  50 ohm ratio at tt.
+- Field: each process's spread corners against its own reference at 27 C and 1.2 V, the worst
+  over the processes, scaled by the ratio's change from one end of the tone's range to the other,
+  since the stored and the present reading can each see any tone level. Mismatch does not enter,
+  because the part is its own reference, but the least rises include it and the circle's lowest
+  phase, since the part's own board can be anywhere on the circle. The difference error enters
+  twice (the stored and the present reading), and the rounding of both ratio codes once each.
+
+| Set | Ratio span | Least VED rise | Least VEDREF rise | Guard | Window | Window (dB) |
+|---|---|---|---|---|---|---|
+| Production | 0.6761 to 1.1173 | 110.5 | 158.6 | -0.20 / +0.20 dB | 169 to 293 | +-2.39 about 0.8692 |
+| No reference | 0.2975 to 1.9670 | 49.0 | 156.8 | -0.36 / +0.35 dB | 73 to 525 | +-8.57 about 0.7647 |
+| Field | 0.8825 to 1.0164 of own | 49.0 | 156.8 | -0.70 / +0.70 dB | 205 to 287 | -1.93 / +0.99 around own |
+
+The field's worst changes are -1.05 dB at slow_hot and +0.10 dB at ss_cold_high.
+The tone's range moves the ratio by -0.04 / +0.04 dB, and rounding the ratio codes at the least ratio
+(0.286) moves it by -0.12 / +0.12 dB.
+Every field run reads inside the production window on ideal codes.
+Every field run reads inside the no_reference window on ideal codes.
+
+| Field reference | Ratio | Spread corners (change in dB) |
+|---|---|---|
+| tt | 0.9789 | tt_cold_low -0.59, tt_cold_high -0.12, tt_hot_low -0.67, tt_hot_high -0.07 |
+| ss_typical | 1.0961 | slow_cold -0.42, slow_hot -1.05, ss_cold_high +0.10, ss_hot_high -0.28 |
+| ff_typical | 0.8216 | fast_cold -0.30, ff_cold_low -0.72, ff_lowsupply_hot -0.45, ff_hot_high +0.07 |
+| ss_fastpass_typical | 0.7994 | ss_fastpass_hot -0.87, ss_fastpass_cold -0.76 |
+| ff_slowpass_typical | 1.1064 | ff_slowpass_hot -0.72 |
+| fs_typical | 0.9906 | fs_cold -0.34, fs_hot -0.30 |
+| sf_typical | 0.9855 | sf_cold -0.32, sf_hot -0.37 |
+
+## Distance from healthy parts
+
+For each limit that carries mismatch, the distance in sigma of the mismatch fit from the nearest
+healthy extreme without mismatch (the fitted mean's offset included) to the level at which the
+ADC's worst reading first reaches the limit.
+
+| Limit | Code | Sigma | Distance (sigma) |
+|---|---|---|---|
+| VCS_LO_RESET | 273 | 11.38 mV | 4.62 |
+| VCS_HI_RESET | 542 | 11.38 mV | 4.60 |
+| REF_RISE_MIN_RESET | 153 | 0.79 codes | 5.46 |
+| RATIO_LO_RESET | 169 | 0.0105 | 4.73 |
+| RATIO_HI_RESET | 293 | 0.0152 | 4.69 |
+
+## VSWR change in field mode
+
+A change of the antenna's impedance after the reading was stored moves the ratio. The table gives
+each phase of the 2:1 circle at tt on the extraction against a reading stored at 50 ohm, and
+against one stored at 315 deg, the phase of least rise. The change is 20 log10 of the ratio
+over the stored ratio, and a trip is judged as the controller does, on ideal ADC codes.
+
+| Board now | Ratio | Against 50 ohm (dB) | Trips | Against 315 deg (dB) | Trips |
+|---|---|---|---|---|---|
+| 50 ohm | 0.9789 | +0.00 | no | +7.13 | yes |
+| 0 deg | 0.6235 | -3.92 | yes | +3.21 | yes |
+| 45 deg | 1.0837 | +0.88 | no | +8.01 | yes |
+| 90 deg | 1.5452 | +3.96 | yes | +11.09 | yes |
+| 135 deg | 1.7234 | +4.91 | yes | +12.04 | yes |
+| 180 deg | 1.5105 | +3.77 | yes | +10.90 | yes |
+| 225 deg | 1.0491 | +0.60 | no | +7.73 | yes |
+| 270 deg | 0.6075 | -4.14 | yes | +2.99 | yes |
+| 315 deg | 0.4308 | -7.13 | yes | +0.00 | no |
 
 ## Amplified rises
 
-The difference stages put about eight times each detector's rise on a pedestal near 0.15 V. The rises
-are spread as the tone rise is, and the highest level is the highest pedestal plus the largest rise,
-which must stay below 0.99 V, the ADC's full scale less its 1 % error.
+The highest level on each difference stage's output is its highest pedestal plus its largest rise
+over every healthy run, the tone level, the board and mismatch. It must stay below 0.99 V, the
+ADC's full scale less its 1 % error.
 
 | Output | Least rise (codes) | Largest rise (codes) | Highest pedestal (V) | Highest level (V) |
 |---|---|---|---|---|
-| VED | 50.9 | 778.7 | 0.1714 | 0.9319 |
-| VEDREF | 158.2 | 423.0 | 0.1714 | 0.5845 |
+| VED | 49.0 | 881.5 | 0.1714 | 1.0322 |
+| VEDREF | 156.8 | 440.7 | 0.1714 | 0.6017 |
 
-## Model parameters
+VED reaches 1.032 V with its largest rise (at ss_cold_high), the tone at +1.5 dB, the
+board at the circle's highest phase and 4.5 sigma of mismatch stacked.
+Such a reading would clip at the ADC's top code.
 
-The model bench runs at every corner and crossing on the extraction as well. Its fitted parameters
-are written to model/cases.svh, which gives bist_tb its healthy parts.
+## Model cases
 
-Made by bist/windows.tcl (`make windows`) from these runs:
+The model bench ran on the extraction at every corner and crossing and at each field reference.
+Its fitted parameters are written to model/cases.svh, one case a corner by its name, which gives
+bist_tb its healthy parts and a part's own reading at its process at 27 C.
 
-    signoff sim signoff/crossings/crossings.toml tone_step --corner tt,slow_cold,slow_hot,fast_cold,ss_fastpass_hot,ss_fastpass_cold,ff_lowsupply_hot,ff_slowpass_hot,fs_cold,fs_hot,sf_cold,sf_hot --samples 0 -j 4 --out build/windows/corners
-    signoff sim signoff/crestsense.toml tone_step --corner tt --at tone_peak=0.2104,0.2971 --samples 0 -j 4 --out build/windows/tone
-    signoff sim signoff/crestsense.toml tone_step --corner tt --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 -j 4 --out build/windows/vswr
-    signoff sim signoff/crestsense.toml tone_step --corner tt --schematic --samples 0 -j 4 --out build/windows/schematic
-    signoff sim signoff/crestsense.toml tone_step --corner tt --schematic --samples 30 -j 4 --out build/windows/mismatch
-    signoff sim signoff/crossings/crossings.toml model --corner tt,slow_cold,slow_hot,fast_cold,ss_fastpass_hot,ss_fastpass_cold,ff_lowsupply_hot,ff_slowpass_hot,fs_cold,fs_hot,sf_cold,sf_hot --samples 0 -j 4 --out build/windows/model
+Made by `tclsh bist/windows.tcl read 3` from these runs:
+
+    signoff sim signoff/crossings/crossings.toml tone_step --corner tt,slow_cold,slow_hot,fast_cold,ss_fastpass_hot,ss_fastpass_cold,ff_lowsupply_hot,ff_slowpass_hot,fs_cold,fs_hot,sf_cold,sf_hot --samples 0 -j 3 --out build/windows/corners
+    signoff sim signoff/crestsense.toml tone_step --corner tt --at tone_peak=0.2104,0.2971 --samples 0 -j 3 --out build/windows/tone
+    signoff sim signoff/crestsense.toml tone_step --corner tt --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 -j 3 --out build/windows/vswr
+    signoff sim signoff/field/field.toml tone_step --corner ss_typical,ff_typical,ss_fastpass_typical,ff_slowpass_typical,fs_typical,sf_typical,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_high --samples 0 -j 3 --out build/windows/field
+    signoff sim signoff/crestsense.toml tone_step --corner tt --schematic --samples 0 -j 3 --out build/windows/schematic
+    signoff sim signoff/crestsense.toml tone_step --corner tt --schematic --samples 30 -j 3 --out build/windows/mismatch
+    signoff sim signoff/field/field.toml model --corner tt,slow_cold,slow_hot,fast_cold,ss_fastpass_hot,ss_fastpass_cold,ff_lowsupply_hot,ff_slowpass_hot,fs_cold,fs_hot,sf_cold,sf_hot,ss_typical,ff_typical,ss_fastpass_typical,ff_slowpass_typical,fs_typical,sf_typical --samples 0 -j 3 --out build/windows/model
