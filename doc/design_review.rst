@@ -213,14 +213,19 @@ names the bench or test that covers each finding, and whether that check is buil
      - The self-test passes amplifiers that have lost 3 to 7 dB, because a single rise threshold
        must hold the least healthy part with every stress stacked.
      - serious
-     - To be built next: a reference detector on the tone and lower and upper bounds on the ratio
-       of the two rises, in production and field modes.
-     - Not built yet.
+     - refdet on the tone; the controller judges the ratio of the two amplified rises by a lower and
+       an upper bound, in production mode against population windows and in field mode against the
+       part's own stored reading. Every chip fault of the parametric set that loses 4 dB is flagged in
+       production and every one that loses 3 dB in the field, at the four corners.
+     - ``make detune`` (doc/detune.md) at tt, slow_cold, slow_hot and fast_cold in both modes, with
+       each loss beside its verdict; bist_tb parts 4 dB and 3 dB low at every corner and crossing.
    * - 26
      - The board's 2:1 VSWR was sampled at two real loads, which miss the worst phase.
      - moderate
-     - tone_step takes a reflection phase on the 2:1 circle; the windows run eight phases.
-     - ``make windows``; the field windows are to be built next.
+     - tone_step takes a reflection phase on the 2:1 circle; the windows run eight phases, and the
+       no_reference window spans them.
+     - ``make windows``, whose doc/windows.md prints the VSWR change that trips the field at each
+       phase; bist_tb readings stored at the circle's high and low phases.
    * - 27
      - The ADC was modelled as a fixed 2 pF. A 2 pF switched onto VCS from VSS reads 115 mV low
        after 50 ns.
@@ -234,8 +239,10 @@ names the bench or test that covers each finding, and whether that check is buil
        0.13 um finger at 1:73 (LNA current sigma 5 to 6.5 %).
      - serious
      - Mb is six interdigitated fingers at 1:12 from IREF 600 uA (sigma 2.9 % on the schematic,
-       2.3 % on the extraction). Windows at 4.5 sigma of the fitted spread are to be built next.
-     - 30 samples of isense_dc at tt (doc/notes); the windows are not built yet.
+       2.3 % on the extraction). Every window that carries mismatch takes 4.5 sigma of the 30 samples'
+       fitted normal, never their extremes.
+     - ``make windows``: doc/windows.md prints sigma and each limit's distance from the nearest
+       healthy extreme (4.6 to 5.5 sigma); tests/windows.test.
    * - 29
      - The IIP3 came from a compression law that no transistor follows, holding RFOUT at twice the
        supply.
@@ -262,9 +269,12 @@ names the bench or test that covers each finding, and whether that check is buil
    * - 32
      - Population windows cannot reach a 4 dB threshold, since injection times gain spans 3.5 dB.
      - serious
-     - To be built next: the ADC's difference error as the guard, production windows aiming at
-       5 dB, field windows against the part's stored reading.
-     - Not built yet.
+     - The ADC's difference error of +-1.5 LSB is the guard band; production windows on the ratio of
+       the amplified rises (codes 169 to 293); field windows against the part's stored reading
+       (-1.93 / +0.99 dB). The production threshold is 1.1 to 1.7 dB at the four corners and every
+       chip fault that loses 4 dB is flagged.
+     - ``make detune`` prints the smallest loss each mode flags and the largest it passes at each
+       corner; ``make windows``.
    * - 33
      - The tone overdrives the output at its worst case (+1.5 dB and the worst phase of the 2:1
        circle), 92 mV below M2's edge at ff_slowpass_hot.
@@ -307,17 +317,22 @@ names the bench or test that covers each finding, and whether that check is buil
      - Field mode cannot reach its aim, because refdet sits ahead of Cinj and cannot see the board:
        around the 2:1 circle the tone at RFOUT spans 6.3 dB.
      - serious
-     - In part: refdet and the ratio of the two amplified rises are built, which cancel the tone's
-       level and the detector's spread but not the board. The stored field reading and the field
-       windows that hold temperature, supply and tone level are the next work.
-     - tone_step ``rise_ratio`` at every corner; the field windows are not built yet.
+     - The field reading is stored in the application with the part's own antenna fitted, and the
+       field windows hold temperature, supply and tone level. A later change of the antenna's
+       impedance reads as detuned; the datasheet prints the VSWR change that trips it at eight
+       phases, against a reading stored at 50 ohm and at 315 deg.
+     - ``make windows`` (field set and the VSWR table); ``make detune`` in field mode; bist_tb field
+       cases at every corner and crossing and with readings stored at the circle's high and low
+       phases.
    * - 38
      - A steady in-band signal within 8 MHz of the tone beats with it on Ved while both tone-off
        readings agree, so the off-on-off check accepts a wrong rise.
      - serious
-     - To be built next: several tone-on conversions, judged by their mean, inconclusive when
-       they spread beyond the guard band; the model gives the interferer an amplitude and a beat.
-     - Not built yet.
+     - Four pairs of tone-on VED conversions, the mean judged, inconclusive when the pair means
+       spread beyond the guard band of 3 codes; the model gives the received signal an amplitude and a
+       beat against the tone, with the tone's phase.
+     - bist_tb at 1 and 5 MHz offset at -50 and -40 dBm, each with a healthy and a 6 dB low part: no
+       low part passes, and one healthy part at slow_hot (-40 dBm, 0 Hz in phase) is a listed miss.
    * - 39
      - The model's gain row was judged on the levels it was fitted on, and its sensor outputs on
        nothing.
@@ -342,9 +357,10 @@ names the bench or test that covers each finding, and whether that check is buil
    * - 42
      - A slow beat (another oscillator within 100 kHz of the tone) passes the spread check.
      - serious
-     - To be built next: tone_phase inverts the tone on alternate tone-on conversions, and the
-       mean and spread of the pairs are judged.
-     - Not built yet.
+     - tone_phase inverts the tone on the second conversion of each pair, so the beat's cross term
+       changes sign within a pair; the mean and the spread of the pairs are judged.
+     - bist_tb at 0 Hz (in phase and in quadrature), 20 and 95 kHz at -50 and -40 dBm, with a healthy
+       and a 6 dB low part; tests/bist.test.
    * - 43
      - Field mode cannot resolve 3 dB on the low half of the circle, where the rise is a few codes.
      - serious
@@ -360,9 +376,12 @@ names the bench or test that covers each finding, and whether that check is buil
      - A stored reading that is zero, stale or never judged makes every healthy part detuned, or
        keeps a board fault as the reference.
      - serious
-     - To be built next: a valid bit, codes 0 and 1023 reserved, no_reference against the widened
-       production window, and end of line stores only a reading inside it.
-     - Not built yet.
+     - own_valid marks a stored reading and codes 0 and 1023 are never valid. Without one the
+       controller reports no_reference and judges against the production window widened by the 2:1
+       circle's span, and sets store_ok only on a pass there, so end of line refuses a reading outside
+       it.
+     - bist_tb with own_ratio at 0, at 1023, stale and not valid, and end-of-line readings 12 dB low
+       and 9 dB high, both refused.
 
 Also confirmed: DRC, LVS and extraction run only in a configuration of kind analog, so the drawn
 leaves get their own configuration (crestsense_drawn) with its own locked limits when the layout

@@ -5,13 +5,13 @@ inductively degenerated cascode LNA in sg13_lv MOS at 1.2 V that drives a mixer 
 two sensors that let a radio chip check its receive path at power-up and in the field without an RF
 tester. Vcs comes from a high-side current sensor on the LNA supply, and Ved comes from an envelope
 detector on the output. Both are low-frequency voltages for the chip's housekeeping ADC. Vcs flags a
-dead or overcurrent amplifier, and the tone rise of Ved is meant to flag a detuned one, which the
-present windows cannot yet do (Self-test, below). The self-test tone comes from the radio itself through the TONE
+dead or overcurrent amplifier, and the tone rise of Ved flags a detuned one. The self-test tone comes from the radio itself through the TONE
 pin, so the check works with the antenna connected. A reference detector (refdet) reads the tone's
 own envelope at TONE, and each detector ends in a difference stage that puts about eight times its
 change since the tone was off on a 0.15 V pedestal. The ratio of the two amplified rises is the
-transfer from TONE to RFOUT, with the tone's level and the detector's spread cancelled, for the
-controller to judge next.
+transfer from TONE to RFOUT, with the tone's level and the detector's spread cancelled. The
+controller (bist_ctrl) judges it against population windows on a tester and against the part's own
+reading, stored in the application, in the field.
 
 ```
  board                          | crestsense
@@ -136,8 +136,10 @@ the rejoined figures.
 
 ## Results
 
-The signed-off figures come from `signoff run signoff/crestsense.toml` in .ci/run on a clean clone,
-on the rejoined extraction of the drawn leaves (capacitance only, coils lumped). The finger-split
+The signed-off figures come from `signoff run signoff/crestsense.toml` in .ci/run on a clean clone
+(9302b98, whose circuit and benches are those of this tree; the model rows at tt and the settling come
+from the model and tone_step runs of `make windows` on the same circuit, and the self-test rows from
+the runs named in them), on the rejoined extraction of the drawn leaves (capacitance only, coils lumped). The finger-split
 column is signoff's own extraction of the same layout
 (`signoff sim signoff/crestsense.toml lna_ac --corner tt,slow_cold,slow_hot,fast_cold -D rf_netlists=build/extracted`),
 and the schematic column comes from
@@ -147,35 +149,39 @@ mismatch samples, and the worst sample is given. doc/datasheet.md has every figu
 
 | Figure | Bench | Limit | Rejoined, tt | Rejoined, worst of four | Finger-split, worst of four | Schematic, worst of four |
 |---|---|---|---|---|---|---|
-| Gain, pad to RFOUT at 2.44 GHz | lna_ac | 15 dB min | 17.05 dB | 16.51 dB (slow_hot) | 17.43 dB (fast_cold) | 16.24 dB (slow_hot) |
+| Gain, pad to RFOUT at 2.44 GHz | lna_ac | 15 dB min | 17.05 dB | 16.52 dB (slow_hot) | 17.43 dB (fast_cold) | 16.24 dB (slow_hot) |
 | Noise figure at 2.44 GHz | lna_ac | 4.5 dB max | 1.74 dB | 2.23 dB (slow_hot) | 1.49 dB (slow_hot) | 2.61 dB (slow_hot) |
 | S11, 2.40 to 2.48 GHz | lna_ac | -7 dB max | -12.5 dB | -11.6 dB (fast_cold) | -17.4 dB (fast_cold) | -20.3 dB (fast_cold) |
 | Vcs linearity, 50 to 150 % | isense_dc | 2 % FS max | 0.003 % | 0.079 % (slow_hot) | | 0.084 % (slow_hot) |
 | Sensor loop phase margin, worst of 50/100/150 % | isense_loop | 60 deg min | 69.9 deg | 66.9 deg (fast_cold) | | 70.8 deg (fast_cold) |
-| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 90.9 mV | 72.0 mV (slow_hot) | | 66.2 mV (slow_hot) |
+| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 88.4 mV | 68.6 mV (slow_hot) | | 66.2 mV (slow_hot) |
 | M2's downswing margin at -25 dBm | ved_step | 0 min (own row) | 64 mV | 47 mV (fast_cold) | | 108 mV (fast_cold) |
 | Gain lost from -35 to -25 dBm | ved_step | printed | 0.046 dB | 0.062 dB (slow_hot) | | 0.041 dB (slow_hot) |
 | Transient gain from power-up, -30 dBm, at 600 ns | top_tran | 15 dB min | 17.02 dB | 16.45 dB (slow_hot) | | 16.18 dB (slow_hot) |
-| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 8.35 mW | | | 8.35 mW (tt) |
+| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 9.01 mW | | | |
 | Transient gain less the same deck's AC gain, worst of ved_step, tone_step, top_tran and the model's runs | all four | +-0.1 dB (own rows) | -0.035 dB | -0.065 dB (slow_hot, top_tran) | | -0.060 dB (slow_hot, top_tran) |
 | Model gain against the transistors, on the levels it was not fitted to | model | 0.5 dB max | 0.050 dB | 0.071 dB (fast_cold) | | |
-| Model tone rise and Vcs against tone_step | model | 5 % max (own row) | -1.81 % | -2.31 % (fast_cold) | | |
+| Model tone rise and Vcs against tone_step | model | 5 % max (own row) | 0.33 % | -2.04 % (fast_cold) | | |
 | IIP3, two-tone of the model (stretch) | model | -12 dBm min | -10.2 dBm | -10.3 dBm (fast_cold) | | |
 | IIP3, two-tone of the transistors, -25 dBm per tone | model | printed | -10.2 dBm | -10.3 dBm (fast_cold) | | |
-| VCS and VED settling at 200 ns into the ADC's 2 pF | model (tone_step) | printed, 1 mV aim | 0.005, 0.042 mV | 0.023, 0.139 mV (slow_hot) | | |
-| M2's margin at the tone's worst case (135 deg) | model (tone_step) | 0 min (own row) | 152 mV | 149 mV (slow_hot) | | |
-| Follower's least current at the tone's worst case (135 deg) | model (tone_step) | 0 min (own row) | 25.2 % | 16.6 % (slow_cold) | | |
-| Faults flagged by the windows (stretch, tt, schematic) | faults | 90 % min | | | | 62.3 % |
-| Controller testbench failures, unknowns after reset | bist_tb | 0 | 0, 0 | | | |
-| Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 37.17 ns, 0.074 ns, 0 | | | |
+| VCS, VED and VEDREF settling at 200 ns into the ADC's 2 pF | tone_step | 0.977 mV max for VED and VEDREF (own rows) | 0.006, 0.026, 0.026 mV | 0.024 mV (slow_hot), 0.054, 0.054 mV (fast_cold) | | |
+| VEDRAW settling at 200 ns | tone_step | printed, 1 LSB aim | 0.54 mV | 1.29 mV (slow_hot) | | |
+| Ratio of the amplified rises, 50 ohm board | tone_step | printed | 0.979 | 0.794 (fast_cold) to 1.044 (slow_cold) | | |
+| Gain the ADC's +-1.5 LSB can move the ratio by | tone_step | 0.5 dB max (own row) | 0.096 dB | 0.112 dB (slow_hot) | | |
+| M2's margin at the tone's worst case (135 deg) | model (tone_step) | 0 min (own row) | 151 mV | 149 mV (slow_hot) | | |
+| Follower's least current at the tone's worst case (135 deg), RFOUT detector and refdet | model (tone_step) | 0 min (own rows) | 18.6 %, 37.5 % | 10.6 % (slow_cold), 30.6 % (slow_cold) | | |
+| Highest VED or VEDREF at the tone's worst case | model (tone_step) | 0.99 V max (own row) | 0.746 V | 0.830 V (slow_cold) | | |
+| Faults flagged by the windows (stretch, tt; the LNA as drawn, the sensors as schematic) | faults | 90 % min | 81.3 % | | | |
+| Controller testbench failures, unknowns after reset (180 cases) | bist_tb | 0 | 0, 0 | | | |
+| Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 34.57 ns, 0.058 ns, 0 | | | |
 
 The run ends SIGNOFF PASS. Every binding row is met, and the IIP3 stretch row is met as well. The
-fault-coverage stretch row gates nothing and is printed as missed (62.3 % against 90 %), and
-signoff/pending keeps it listed with its misses. bist_tb lists the 10 dB detuned part of every corner
-and crossing as a miss, printed on every run (Self-test, below). The drawn leaves alone, from
+fault-coverage stretch row gates nothing and is printed as missed (81.3 % against 90 %), and
+signoff/pending keeps it with its three attempts. bist_tb lists one healthy part under a -40 dBm
+interferer as a miss, printed on every run (Self-test, below). The drawn leaves alone, from
 `signoff run signoff/crestsense_drawn.toml` (rejoined extraction, every corner), end SIGNOFF PASS:
 DRC clean and LVS matched for all three, lna_cell gain 16.57 dB, isense_cell line error 0.019 % and
-envdet_cell rise 78.8 mV, each the worst of four corners (slow_hot). CI took 29.7 minutes on 8 cores
+envdet_cell rise 78.8 mV, each the worst of four corners (slow_hot). CI of 9302b98 took 29.7 minutes on 8 cores
 and 159.1 core-minutes of CPU time (.ci/run on a clean clone, which prints the CPU time).
 
 The rows marked "own row" are the project's own, in signoff/crestsense.toml after the locked rows;
@@ -218,30 +224,44 @@ more at every crossing.
 | model | model/crestsense_model.sv | real-number model: Rapp compression of the output amplitude with its limit below RFOUT's DC level and an AM-PM lag fitted to the transistors' two-tone, LNA current against IREF and input amplitude, Vcs against current and Ved against output amplitude, each sensor with its first-order lag |
 | model bench | model/model.tcl, model/model_fit.tcl, model/model_sweep.sv, with the decks bench/model_*.sp and bench/two_tone.sp | block runs at the corner, the transistor two-tone, tone_step at the nominal tone and at its worst case (135 deg), the fit on alternate level runs, the model in Icarus with its own tone step; gain_err_db on the levels not fitted, iip3_dbm, iip3_transistor_dbm, model_rise_err_pct, gain_vs_ac_db of every transient, the settling and the tone's margins |
 | crossings | bist/crossings.tcl, doc/crossings.md | `make crossings`: each block's shortest benches and the tone's worst case at eight phases, at the four corners and eight crossings, judged by the locked and the project's own rows |
-| windows | bist/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: tone_step spread over corners, crossings, tone level, eight phases of the 2:1 VSWR circle and mismatch, ADC guard band, reset codes; model parameters at every corner and crossing |
-| controller | rtl/bist_ctrl.sv | off, on, off readings through the ADC, settle wait, discarded first conversion, retries, ADC time-out |
+| windows | bist/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: the production, field and no_reference windows from tone_step over corners, crossings, field corners, tone level, eight phases of the 2:1 VSWR circle and 4.5 sigma of mismatch, ADC guard band, reset codes; model parameters at every corner, crossing and field reference |
+| controller | rtl/bist_ctrl.sv | Vcs and VEDRAW tone off, both pedestals, four tone-phase pairs of VED and VEDREF tone on, VEDRAW and Vcs tone off again; the ratio of the amplified rises judged in production or field mode, no_tone, no_reference and store_ok; settle wait, discarded first conversion, retries, ADC time-out |
 | controller testbench | rtl/bist_tb.sv, rtl/bist_tb.tcl | Icarus, the controller around the model at each corner's and crossing's parameters |
 | controller flow | flow/ | stock OpenROAD flow at the slow and fast corners with a 5 % derate |
-| fault campaign | bist/faults.tcl | 100 Mohm opens and 1 ohm shorts in the LNA's transistors, capacitors and coils, tone_step on each, schematic at tt |
+| fault campaign | bist/faults.tcl, bist/judge.tcl | 100 Mohm opens and 1 ohm shorts in the LNA's transistors, capacitors and coils, tone_step on each at tt, judged as the controller does with an ideal ADC |
+| parametric faults | bist/detune.tcl, doc/detune.md | `make detune`: 34 faults of our own at the four corners through both window sets, each loss beside its verdicts |
 
-The Vcs window spans codes 303 to 514, set mostly by the LNA current's mismatch (2.2 % sigma on
-the rejoined extraction, 2.9 % on the schematic, 30 samples of isense_dc at tt). The rise window is
-one code (a least healthy raw rise of 6.75 mV), and the controller still judges the raw rise against it: a part with 10 dB less gain
-passes at every corner and crossing, and bist_tb keeps those cases as listed misses, printed on every
-run. A broken detector reads detuned at every corner and crossing. bist_tb also prints one case that
-it does not count, a burst that covers only the tone-on reading. The fault campaign's coverage is in
-signoff/pending. doc/design_review.rst (rows 20 to 44), doc/notes/windows-tone-rise.md and
-doc/datasheet.md give the reasons. The reset codes and model/cases.svh come from the last `make
-windows` (doc/windows.md).
+The windows come from `make windows` on the rejoined extraction (doc/windows.md). Production mode
+judges the ratio against codes 169 to 293 (0.66 to 1.14, 4.5 sigma of mismatch and the tone's
++-1.5 dB over every corner and crossing on a 50 ohm board). Field mode judges it against -1.93 and
++0.99 dB of the part's own reading, stored in the application with its antenna fitted, which holds
+temperature, supply and the tone's level. Without a valid stored reading the controller reports
+no_reference and judges against the production window widened by the 2:1 circle (codes 73 to 525),
+and end of line stores a reading only when store_ok is set, inside that window. The Vcs window spans
+codes 273 to 542, 4.6 sigma of mismatch from the nearest healthy extreme.
 
-The measurement that replaces the raw rise is built. refdet and the difference stages give, in
-`make windows` on the rejoined extraction, a least healthy amplified rise of 51 codes (the smallest
-corner or crossing, scaled by the worst tone level, board phase and mismatch) and a largest of 779
-codes on a pedestal of at most 0.171 V, 0.93 V in all, inside the ADC's full scale. The ratio of the
-two rises moves by 0.4 % over the tone's +-1.5 dB at tt (0.982 and 0.978 against 0.979), while the
-board's 2:1 circle moves it from 0.43 to 1.72, which only a stored reading can take out. The
-controller's use of the ratio (production and field windows, tone_phase pairs, no_tone) is the next
-work.
+A change of the antenna's impedance after the reading was stored reads as detuned. Against a
+reading stored at 50 ohm, the field trips at six of the eight phases of the 2:1 circle (-7.1 to
++4.9 dB of ratio), and stays quiet at 45 and 225 deg (+0.9 and +0.6 dB). Against a reading stored at
+315 deg, the phase of least rise, every other phase and 50 ohm trip (doc/windows.md, tt, rejoined
+extraction).
+
+On the parametric faults (`make detune`, doc/detune.md), every chip fault that loses 4 dB or more is
+flagged in production and every one that loses 3 dB or more in the field, at tt, slow_cold,
+slow_hot and fast_cold. The smallest loss flagged is 1.1 to 1.7 dB in production and 1.1 to 1.3 dB
+in the field. The listed misses are an 18 nH gate coil on the board, which loses about 6 dB from
+the source while it raises the tone at RFIN, at fast_cold in production and at slow_hot in the field.
+No broken sensor or tone path reads as pass. The catastrophic campaign flags 81.3 % of 75 faults
+(signoff/pending has its three attempts), and the fault sets run the LNA leaf as drawn because the
+schematic's healthy ratio falls about 3 dB below the drawn one (doc/notes/faults-schematic-ratio.md).
+
+bist_tb runs 180 cases around the model with each corner's, crossing's and field reference's
+parameters: healthy parts in both modes, parts 4 dB low in production and 3 dB low in the field at
+every corner and crossing (all detuned), raised gain, no tone, the stored reading at 0, 1023, stale
+and not valid, refused end-of-line readings, and steady interferers at 0, 20 and 95 kHz and 1 and
+5 MHz at -50 and -40 dBm, each with a healthy part and a 6 dB low one. No faulty part passes. One
+healthy part is a listed miss: at slow_hot a -40 dBm signal on the tone's frequency and in phase with
+it reads 221 against the field bound of 222.6. doc/datasheet.md gives the whole case list.
 
 The planted faults are patches in tests/faults/: swapped coils (caught by function_tt), a load coil
 with a Q of 1 (gain), a missing via under M1's source (LVS of the drawn lna) and a reversed Ved rise
@@ -277,8 +297,9 @@ Run the tests and the whole sign-off of every configuration in signoff/ (this is
 Both build the drawn leaves and their rejoined netlists first (`make layout rejoin`).
 
 `make windows` reruns the window derivation and rewrites rtl/bist_windows.svh, model/cases.svh and
-doc/windows.md; with four jobs, beside `make crossings` with four more, it took 41 minutes on 8
-cores. `make crossings` runs the crossings and rewrites doc/crossings.md (81 minutes with four jobs,
+doc/windows.md; with three jobs, beside other work, it took 2 hours 35 minutes on 8 cores. `make
+detune` runs the parametric faults and rewrites doc/detune.md (42 minutes), and `tclsh
+bist/detune.tcl read build/detune doc/detune.md` judges its runs again without running them. `make crossings` runs the crossings and rewrites doc/crossings.md (81 minutes with four jobs,
 most of them the tone's worst case at eight phases). `tclsh bist/windows.tcl read` and `tclsh
 bist/crossings.tcl doc/crossings.md 4 read` rewrite their tables from the run folders without running
 again. `make plots` redraws the datasheet plots from the last whole run. `make faults` runs the fault
@@ -292,11 +313,11 @@ build/signoff/.
 |---|---|
 | spice/ | the blocks and the top |
 | bench/ | ngspice decks, the board and ADC fixtures, the measurements in Tcl (measure.tcl, post.tcl) and the deck runner that the model and fault programs share (runs.tcl) |
-| bist/ | the self-test's programs: the window derivation (windows.tcl), the fault campaign (faults.tcl) and the crossings (crossings.tcl) |
+| bist/ | the self-test's programs: the window derivation (windows.tcl), the controller's verdict for the fault sets (judge.tcl), the fault campaign (faults.tcl), the parametric faults (detune.tcl) and the crossings (crossings.tcl) |
 | model/ | the real-number model, its sweep top, its command bench and fit (model.tcl, model_fit.tcl) and the generated corner parameters |
 | rtl/ | the self-test controller, its generated reset codes and its testbench (bist_tb.sv, run by bist_tb.tcl) |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | layout/ | the KLayout scripts that draw lna, isense and envdet, and the step that rejoins the RF cells of their extraction |
-| signoff/ | the configurations, the locked limits, the pending list, and the crossings configuration |
+| signoff/ | the configurations, the locked limits, the pending list, and the crossings and field configurations |
 | tests/ | known-answer tests of the measurements, the RF-model netlist test, test decks in cases/, planted faults in faults/ |
 | doc/ | datasheet, design review, design notes, the crossings and windows tables, plots and the plot script |

@@ -4,15 +4,16 @@ crestsense is a 2.4 GHz low-noise amplifier hard IP for IHP SG13G2 with built-in
 inductively degenerated cascode in sg13_lv MOS at 1.2 V drives a mixer input, and two sensors report
 its health as DC voltages for the chip's housekeeping ADC. Vcs follows the LNA supply current through
 a high-side sensor, and Ved follows the output envelope. A small controller turns the radio's own
-2.44 GHz tone on and off at the TONE pin, reads both voltages through the ADC and flags a dead or an
-overcurrent amplifier, with the antenna connected. Its rise window cannot yet tell a detuned
-amplifier from a healthy one over every corner, tone level and board (Windows, below).
+2.44 GHz tone on and off at the TONE pin, reads the sensors through the ADC and flags a dead, an
+overcurrent or a detuned amplifier, with the antenna connected.
 
 A reference detector (refdet), a second copy of the detector, reads the tone's own envelope at TONE,
 and each detector ends in a difference stage that puts about eight times its change since the tone
 was off on a small pedestal. The ratio of the two amplified rises is the transfer from TONE to RFOUT,
-with the tone's level and the detector's spread cancelled. The controller does not judge that ratio
-yet, so the detuned check still rests on the raw rise window.
+with the tone's level and the detector's spread cancelled. The controller judges it against
+population windows on a tester (production mode) and against the part's own reading stored in the
+application (field mode). On the parametric faults it flags every chip fault that loses 4 dB in
+production and 3 dB in the field, at each of the four corners.
 
 M1, M2 and both detectors' input followers are the kit's RF transistors (rfnmos, rfmode=1). The gate
 coil Lg (7.8 nH, Q 20) is off-chip. The source and load coils (1.1 nH and 5 nH, Q 10) are lumped and
@@ -136,8 +137,8 @@ rise at tt spans 15.6 mV (69.5 - j36.8 ohm) to 59.5 mV (28.1 + j14.9 ohm). Cinj 
 case, 1.5 dB up at the worst phase of the circle, which must keep M2 saturated and the detector's
 follower inside its slew at every corner and crossing (table below and doc/crossings.md). During
 the test the tone leaves through the antenna at -30.6 dBm (tone_step, tt, rejoined extraction, into
-the board's 50 ohm). With settle_cycles of 32 it is on for about 2 us an attempt, so 8 us at most over four
-attempts.
+the board's 50 ohm). With settle_cycles of 32 it is on for about 17 us an attempt (four tone-phase pairs
+of VED and one VEDREF conversion), so about 70 us at most over four attempts.
 
 | Tone figure (tone_step in the model bench, rejoined extraction) | tt | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|
@@ -195,7 +196,7 @@ The controller must drive ED_SAMPLE as follows:
 A missing tone at TONE, or a broken refdet, leaves both rises near zero. A missing Cinj, or an open
 in RFOUT's detector, leaves the reference rise normal and RFOUT's rise missing, so the ratio falls
 and the part reads as a fault of the LNA, a safe fail that blames the amplifier. The controller
-does not yet judge the ratio, so neither case has its own flag today.
+reports the first two as no_tone and the last two as detuned (Controller, below).
 
 | Figure (tone_step, rejoined extraction, clean-clone CI of 9302b98) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -216,101 +217,211 @@ loud check's window carries. Power at tt is 9.01 mW with everything in place (to
 
 ### Controller
 
-bist_ctrl (rtl/bist_ctrl.sv) runs on the 20 MHz housekeeping clock. One attempt reads Vcs and Ved
-with the tone off, Ved with the tone on, then Ved and Vcs with the tone off again. It waits
-settle_cycles after every tone or channel change and throws away the first conversion after each
-channel change, since the ADC's sampling capacitor still holds the other channel. An attempt counts
-only when the two tone-off readings of each channel agree within 4 codes and the tone-off Ved is below
-the quiet limit. Otherwise it is retried, and after `retries` more attempts the result is
-inconclusive, never detuned. An ADC that does not answer within 200 cycles ends the test with
-adc_error.
+bist_ctrl (rtl/bist_ctrl.sv) runs on the 20 MHz housekeeping clock. One attempt reads:
+
+1. Vcs and VEDRAW with the tone off and ED_SAMPLE high (the loud check and the first tone-off pair);
+2. with ED_SAMPLE low, VED and VEDREF with the tone still off (the two pedestals);
+3. with the tone on, four pairs of VED conversions, the tone inverted by tone_phase for the second of
+   each pair, then VEDREF;
+4. with the tone off and ED_SAMPLE high again, VEDRAW and Vcs.
+
+It waits settle_cycles after every tone, tone_phase or channel change and throws away the first
+conversion after each channel change, since the ADC's sampling capacitor still holds the other
+channel. An attempt counts only when the two tone-off readings of Vcs and of VEDRAW agree within 4
+codes, VEDRAW is below the quiet limit and the four pair means of VED agree within the guard band
+of 3 codes. Otherwise it is retried, and after `retries` more attempts the result is inconclusive,
+never detuned. An ADC that does not answer within 200 cycles ends the test with adc_error.
+
+A received signal beats with the tone on VED. Inverting the tone reverses the sign of the beat's
+cross term, so the two readings of a pair cancel it at any offset slow enough to stay put between
+them, 0 Hz included. A faster beat spreads the pair means and reads inconclusive.
+
+The verdict:
+
+- Vcs, the mean of its two tone-off codes, below vcs_lo is dead and above vcs_hi is overcurrent;
+- the VED rise is the mean of the eight tone-on codes less VED's pedestal, the reference rise is
+  VEDREF on less its pedestal, and `ratio` is round(256 * VED rise / reference rise), held to 0 to
+  1023;
+- a reference rise below ref_rise_min is no_tone, a missing tone at TONE or a broken refdet;
+- production mode (mode 0) judges the ratio against ratio_lo to ratio_hi;
+- field mode (mode 1) judges 256 * ratio against own_ratio * field_lo to own_ratio * field_hi, where
+  own_ratio is the part's reading stored in the application with its antenna fitted;
+- in field mode without a valid stored reading (own_valid low, or own_ratio 0 or 1023) the
+  controller sets no_reference and judges against noref_lo to noref_hi, the production window widened
+  by the 2:1 circle's span. A pass there also sets store_ok, and the application stores `ratio` as
+  the part's own only then, so an end-of-line reading outside the widened window (a board fault
+  present then) is refused;
+- a ratio outside its bounds is detuned. Dead and no_tone each suppress detuned, since a dead
+  amplifier has no gain and a missing tone proves nothing about it. pass is set when none of dead,
+  overcurrent, detuned and no_tone is.
+
+A missing Cinj or an open in RFOUT's detector leaves the reference rise normal and takes RFOUT's
+rise away, so the part reads detuned. That is a safe fail, but it blames the LNA for a fault of the
+tone path or the sensor.
 
 | Port | Width | Function |
 |---|---|---|
-| clk, rst_n | 1 | clock, asynchronous active-low reset |
+| clk, rst_n | 1, 1 | clock, asynchronous active-low reset |
 | start | 1 | runs one test; ignored while busy |
+| mode | 1 | 0 production, 1 field; latched at start |
+| own_ratio, own_valid | 10, 1 | the stored reading and its valid bit, used in field mode; codes 0 and 1023 are never valid |
 | adc_code, adc_valid | 10, 1 | conversion result and its strobe |
-| adc_start, adc_sel | 1, 1 | conversion request; 0 selects VCS, 1 selects VED |
-| tone_en | 1 | turns the radio's test tone on |
-| window_load, vcs_lo, vcs_hi, ved_rise_min | 1, 10 each | loads the window registers; ignored while busy |
-| settle_cycles | 8 | wait after a tone or channel change (32 in the testbench) |
+| adc_start, adc_sel | 1, 2 | conversion request; 0 VCS, 1 VED, 2 VEDREF, 3 VEDRAW (read only while ed_sample is high) |
+| tone_en, tone_phase | 1, 1 | turns the test tone on; inverts it on the second VED conversion of each pair |
+| ed_sample | 1 | drives ED_SAMPLE: high when idle and while the tone-off raw levels are read, low from the pedestals until the tone is off; reset 1 |
+| window_load | 1 | loads the window registers below; ignored while busy |
+| vcs_lo, vcs_hi | 10 each | Vcs window |
+| ref_rise_min | 10 | least reference rise, below which no_tone |
+| ratio_lo, ratio_hi | 10 each | production window on the ratio |
+| field_lo, field_hi | 10 each | field bounds in 256ths of own_ratio |
+| noref_lo, noref_hi | 10 each | window without a valid stored reading |
+| settle_cycles | 8 | wait after every tone, tone_phase or channel change (32 in the testbench) |
 | retries | 3 | unusable attempts tolerated before inconclusive |
-| busy, done, pass, dead, overcurrent, detuned, inconclusive, adc_error | 1 each | status; done is a one-cycle pulse |
+| ratio | 10 | the measured ratio, 256 for a rise equal to the reference rise |
+| busy, done | 1 each | test running; done is a one-cycle pulse |
+| pass, dead, overcurrent, detuned, no_tone, inconclusive, adc_error | 1 each | verdict |
+| no_reference | 1 | field mode without a valid stored reading |
+| store_ok | 1 | the application may store `ratio` as the part's own |
 
-The verdict uses the means of the two tone-off readings. Vcs below vcs_lo is dead, above vcs_hi is
-overcurrent, and a Ved rise (tone on less the tone-off mean) below ved_rise_min is detuned. A dead
-part reports dead alone, since it has no gain either.
+With settle_cycles of 32 each conversion takes about 1.9 us, 2.1 us after a channel change, so an
+attempt takes about 28 us, with the tone on for about 17 us of it (read from the sequence, not
+measured).
 
 ### Windows
 
-The windows come from tone_step, the bench that measures what the controller reads, over the four
-corners and the eight crossings on the rejoined extraction. The tone at +-1.5 dB and the board at
-eight phases of the 2:1 VSWR circle were run at tt on the extraction, and 30 mismatch samples at tt
-on the schematic. Each shift seen at tt is added to the extremes of the corners and crossings, each
-ratio of the rise is applied to its smallest value, and the ADC's tolerance is added as a guard
-band. `make windows` writes rtl/bist_windows.svh, which holds the controller's reset codes, and
-doc/windows.md with every run.
+`make windows` derives the reset codes from tone_step, the bench that measures what the controller
+reads, on the rejoined extraction: the four corners and eight crossings, the tone at +-1.5 dB and
+the board at eight phases of the 2:1 VSWR circle at tt, each process at both temperature and supply
+ends against its own reading at 27 C and 1.2 V (the field set), and 30 fixed-seed mismatch samples at
+tt on the schematic. A mismatch spread is taken as 4.5 sigma of the samples' fitted normal. The
+ADC's difference error of +-1.5 LSB on each rise is the guard band, taken at the least rises that each
+set holds, and every code is rounded outward. doc/windows.md has every run.
 
-| Quantity | Healthy spread | Reset code |
+| Window | Healthy spread | Reset codes | Distance from the nearest healthy extreme |
+|---|---|---|---|
+| Vcs | 0.272 to 0.522 V | vcs_lo 273, vcs_hi 542 | 4.62 and 4.60 sigma (sigma 11.4 mV) |
+| VEDRAW with the tone off (quiet limit) | 0.474 V or less | 493 | |
+| Reference rise | 156.8 codes or more | ref_rise_min 153 | 5.46 sigma (sigma 0.79 codes) |
+| Ratio, production (50 ohm board) | 0.676 to 1.117 | ratio_lo 169, ratio_hi 293 (+-2.39 dB about 0.869) | 4.73 and 4.69 sigma |
+| Ratio, field, against own_ratio | 0.883 to 1.016 of own | field_lo 205, field_hi 287 (-1.93 / +0.99 dB) | |
+| Ratio, no_reference | 0.298 to 1.967 | noref_lo 73, noref_hi 525 (+-8.57 dB about 0.765) | |
+| Tone-off readings agree, pair means agree | | 4 codes, 3 codes | |
+
+The field window holds temperature, supply and tone level. Its worst change is -1.05 dB, ss from
+27 C to 125 C at 1.14 V, and the guard band enters twice (the stored reading and the present one)
+at the least rises the part's own board can give, 49 codes of VED at the circle's lowest phase.
+
+A change of the antenna's impedance after the reading was stored moves the ratio and reads
+detuned, a fault of the receive path. Against a reading stored at 50 ohm, field mode trips at
+six of the eight phases of the 2:1 circle (0, 90, 135, 180, 270 and 315 deg, -7.1 to +4.9 dB), and stays quiet at 45 and 225 deg (+0.9 and +0.6 dB). Against a reading stored at 315 deg,
+the phase of least rise, every other phase and 50 ohm trip (+3.0 to +12.0 dB). The field therefore
+tolerates no VSWR change that moves the ratio by more than -1.9 or +1.0 dB (tt, rejoined
+extraction, ideal ADC codes, doc/windows.md).
+
+Stacked together, the largest rise (ss at -40 C and 1.26 V), the tone at +1.5 dB, the circle's
+highest phase and 4.5 sigma of mismatch would put VED at 1.03 V, past the ADC's full scale. Such a
+reading clips at the top code and reads a lower ratio than the part has. The full_scale row holds
+0.99 V at the tone's worst case at the four corners (0.83 V at worst).
+
+### Parametric faults
+
+`make detune` runs 34 parametric faults of our own at tt, slow_cold, slow_hot and fast_cold with
+tone_step and lna_ac, the LNA leaf as drawn (its rejoined extraction with each passive under its
+schematic line) and the sensors as schematic (doc/notes/faults-schematic-ratio.md), and judges each
+through both window sets. Field mode judges against the healthy part's own reading at the same
+process at 27 C. The faults are the output trim up by 20 to 150 % and down by 30 to 80 %, Ld at 3,
+3.8 and 8 nH, Ld at Q 5 and 2, Ls at Q 3 and 1.5, Ls at 0.55, 2.2 and 3.3 nH, a wrong Lg on the
+board (3.3, 12 and 18 nH), Cblk with 80 to 97 % of its plate lost, Mb off its width (M1 at 33, 67
+and 160 % of its current), a bridged shunt, and five that break a sensor or the tone path with the
+LNA good. doc/detune.md has the table with each loss beside its verdicts.
+
+| Corner | Production: smallest loss flagged / largest passed (dB) | Field: smallest flagged / largest passed (dB) |
 |---|---|---|
-| Vcs, tone off or on | 0.302 to 0.494 V | vcs_lo 303, vcs_hi 514 |
-| Ved rise (VEDRAW), tone off to on | 6.75 mV or more | ved_rise_min 1 |
-| Ved (VEDRAW), tone off (quiet limit) | 0.442 V or less | 460 |
-| Tone-off readings agree | | within 4 codes |
+| tt | 1.25 / 3.39 | 1.09 / 1.66 |
+| slow_cold | 1.26 / 3.08 | 1.26 / 1.49 |
+| slow_hot | 1.69 / 3.14 | 1.31 / 6.07 (lg_18n) |
+| fast_cold | 1.13 / 5.98 (lg_18n) | 1.13 / 1.80 |
 
-Mb's six fingers keep the LNA current's mismatch to 2.9 % sigma on the schematic, which sets most of
-the Vcs window. The rise window cannot tell a detuned part. The tone is cut to 30 fF of Cinj for its
-worst case, the board's eight phases move the rise from 46 % to 174 % of its 50 ohm value, and the
-tone level takes about a quarter off. Stacked on the least crossing (ss_fastpass_hot, 20.9 mV), the
-healthy rise falls to 6.75 mV, and the guard band (INL twice and one step of rounding) leaves one
-code. A part with 10 dB less gain therefore passes at every corner and crossing, and bist_tb keeps
-those cases as listed misses. The measurement that can tell a detuned part is now in the circuit:
-refdet and the difference stages give a least healthy amplified rise of 51 codes and a ratio of the
-two rises that the tone's level hardly moves (doc/windows.md). Judging that ratio is the
-controller's next work.
+Every chip fault that loses 4 dB or more is flagged in production, and every one that loses 3 dB or
+more in the field, at all four corners, so both aims are met for faults on the chip. The listed
+misses are the 18 nH gate coil on the board, which loses about 6 dB from the source while it raises
+the tone at RFIN: it passes production at fast_cold (ratio 243) and the field at slow_hot (ratio 307
+against its reference's 281). The broken sensors and tone paths are never read as pass: an open Cc
+reads no_tone, an open copy transistor in the current sensor reads dead, and an open follower in
+RFOUT's detector, a missing Cinj and a missing Cdivide read detuned.
+
+### Interferers
+
+bist_tb runs the controller around the model, whose received signal adds to the tone as a rotating
+phasor with the tone's phase. A steady signal at -50 and -40 dBm from the board, at 0 Hz (in phase
+and in quadrature), 20 kHz, 95 kHz, 1 MHz and 5 MHz from the tone, each with a healthy part and one
+6 dB low, in field mode:
+
+| Offset | Healthy part | 6 dB low |
+|---|---|---|
+| 0 Hz, in quadrature | pass | detuned |
+| 0 Hz, in phase | pass at -50 dBm; detuned at -40 dBm at slow_hot (listed miss) | detuned |
+| 20 kHz | pass at -50 dBm, inconclusive at -40 dBm | detuned |
+| 95 kHz | inconclusive | inconclusive |
+| 1 MHz | pass | detuned |
+| 5 MHz | inconclusive | inconclusive |
+
+No 6 dB low part passes. The one listed miss is a healthy part that reads 221 against its bound of
+222.6: a -40 dBm signal on the tone's own frequency and in phase with it leaves the pair mean about
+12 % under the quiet rise, because the detector is past its knee, and the pair means agree.
+
+### bist_tb cases
+
+At each of the twelve corners and crossings: a healthy part in production and in field mode at
++1 % and -1 % of ADC gain error (pass), the end-of-line reading (pass with no_reference and
+store_ok), a part 4 dB low in production (ratio 84 to 124, detuned), 3 dB low against its own
+reading (ratio 103 to 151, detuned), 10 dB low (detuned), a dead and an overcurrent part, and a
+broken RFOUT detector (detuned). Beside them: a part 3 dB high in both modes (detuned), no tone and a
+broken refdet (no_tone), own_ratio at 0, at 1023 and not valid (pass with no_reference), a reading
+stored at the circle's high and low phases (detuned) and one of another healthy part (pass),
+end-of-line readings 12 dB low and 9 dB high (detuned with no_reference, refused), the interferers
+above, a silent ADC, starting, stopping and toggling received signals, a start while busy, a reset in
+mid-test and a window load while busy. The field cases take their own reading from an end-of-line
+run of the same part at its process at 27 C, stored only when store_ok is set.
 
 ### Fault coverage
 
 The faults bench injects opens (100 Mohm in series) at every terminal and shorts (1 ohm) across every
-terminal pair of the LNA's five transistors (M1 and M2 as two RF cells each, and Mb), its five cmim
-capacitors and the two lumped coils, runs tone_step on each at tt on the schematic and applies the
-windows with an ideal ADC. Two shorts on Mb join terminals on one net and are listed as untestable.
-A run that fails, or puts a node beyond VDD + 0.5 V, counts as a miss.
+terminal pair of the LNA's five transistors (M1 and M2 as two RF cells each, and Mb), its seven cmim
+capacitors and the two lumped coils, runs tone_step on each at tt and applies the production windows
+with an ideal ADC. The LNA leaf runs as drawn and the sensors as schematic, as in the parametric set.
+Two shorts on Mb join terminals on one net and are listed as untestable. A run that fails, or puts a node
+beyond VDD + 0.5 V, counts as a miss.
 
-Coverage is 62.3 % (43 of 69), against the stretch row's 90 %. With the rise threshold at two codes,
-the windows catch a fault only through Vcs or a rise that all but vanishes. Since M2's gate moved to
-VDDL, its bypass short and its gate-to-bulk shorts draw overcurrent and are caught. The 26 misses:
+Coverage is 81.3 % (61 of 75; `signoff sim signoff/crestsense.toml faults --corner tt`), against the
+stretch row's 90 %. The 14 misses leave the ratio within -0.5 and +0.1 dB of the healthy part and
+Vcs within 4 %:
 
-- opens at one of the two parallel RF cells of M1 or M2, which the other cell carries (rise 9.9 mV
-  or more): 12;
-- opens at Mb's gate and bulk, at the bias and cascode bypass capacitors and at the trim capacitor
-  (rise 9.5 mV): 8;
-- M2's drain-source shorts (Vcs 0.495 V, rise 2.6 mV): 2;
-- shorts that raise the rise (the source coil, M1's source to bulk): 3, up to 64.6 mV, which no
-  upper window meets;
-- the Cinj short, which puts the whole tone on RFIN (rise 305 mV) and meets no upper window: 1.
+- the bulk opens of the four RF cells and of Mb: 5;
+- Mb's gate open, Cbias's two opens and Cvdd's two opens, which change noise and nothing a self-test
+  reads: 5;
+- the drain and source opens of one M2 cell, which the other cell carries: 4.
+
+A 5 kohm resistor from VDDL to M2's gate would make Cvdd alone ground the gate, so that Cvdd's opens
+read a ratio of 0.169, but it costs 0.21 dB of gain at tt, and it was not kept. signoff/pending
+records the three attempts.
 
 ## Controller implementation
 
 bist_ctrl goes through the kit's stock OpenROAD flow by `tclsh flow/bist_flow.tcl` (flow/config.mk,
-flow/constraint.sdc): 1,165 cells on a 249 by 249 um die, timed after routing at the slow and fast
-Liberty corners with a 5 % derate.
+flow/constraint.sdc), timed after routing at the slow and fast Liberty corners with a 5 % derate
+(`signoff sim signoff/crestsense.toml bist_flow` on 4051c71). Yosys reads 2,157 generic cells,
+three times the earlier controller, most of them the divider and the field bounds.
 
 | Figure | Value |
 |---|---|
-| Setup slack, worst of slow and fast | 37.17 ns |
-| Hold slack, worst of slow and fast | 0.074 ns |
+| Setup slack, worst of slow and fast | 34.57 ns |
+| Hold slack, worst of slow and fast | 0.058 ns |
 | Violations after detailed routing | 0 |
 
-bist_tb (rtl/bist_tb.sv) runs the controller around the model in Icarus with a healthy part at
-each corner's and crossing's fitted parameters, a dead, an overcurrent and a detuned part (10 dB less
-gain), a broken detector (a Ved that does not follow the output) at every corner and crossing, which
-must read detuned and does, a silent ADC, steady, starting, stopping and toggling interferers at -20 and -35 dBm, a start
-while busy and a reset in mid-test. It reports no failure and no unknown output after reset. The
-detuned part of every corner and crossing, and the detuned part after a strong interferer stops,
-are listed misses printed on every run, since the rise window of one code cannot see 10 dB of lost
-gain (Windows, above). One case is printed and not counted: a burst that covers only the tone-on
-reading leaves both tone-off readings quiet, so a detuned part reads as a pass.
+bist_tb (rtl/bist_tb.sv) runs 180 cases (bist_tb cases, above) and reports no failure and no unknown
+output after reset. Two cases are printed and not counted: settle_cycles of zero, below the sensor
+lags, and a burst that covers only the tone-on readings, which leaves both tone-off readings quiet.
 
 ## Plots
 
@@ -332,5 +443,7 @@ rejoined extraction, at the four corners.
 | LNA current's mismatch | `signoff sim signoff/crestsense.toml isense_dc --corner tt --samples 30`, with and without `--schematic`, the current through Ls at IREF 600 uA |
 | schematic | `signoff sim signoff/crestsense.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic` for lna_ac, isense_dc (30 samples), isense_loop, ved_step, tone_step and top_tran |
 | windows, crossings' model figures | `make windows` (doc/windows.md) |
+| parametric faults | `make detune` (doc/detune.md) |
+| fault coverage, controller testbench | `signoff sim signoff/crestsense.toml faults --corner tt` and `signoff sim signoff/crestsense.toml bist_tb`, before the clean-clone CI run, which repeats both |
 | crossings | `make crossings` (doc/crossings.md) |
 | drawn leaves alone | `signoff run signoff/crestsense_drawn.toml` (SIGNOFF PASS) |
