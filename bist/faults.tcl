@@ -7,7 +7,9 @@ namespace eval faults {
     variable open_ohms 100meg
     variable short_ohms 1
     variable headroom 0.5
-    variable workers 4
+    # one run a core: the campaign is CI's longest bench and outlasts the others, so it takes every
+    # core once they finish
+    variable workers [expr {[catch {exec nproc} cores] ? 4 : $cores}]
     variable post [file join [file dirname [file dirname [file normalize [info script]]]] bench post.tcl]
     # devices under test, by the subcircuit that holds them
     variable targets {lna spice/lna.sp crestsense_core spice/crestsense.sp}
@@ -189,8 +191,18 @@ proc faults::deck {bench header folder {name tone_step}} {
     if {$name eq "tone_step" && [regsub -line {^set adc_settling = 1$} $text "set adc_settling = 0" text] != 1} {
         error "the tone_step deck has no line 'set adc_settling = 1'"
     }
+    # The fault sets run the tone-on transient trapezoidal at 10 ps with KLU, in under half the time.
+    # Gear needs 5 ps to hold the tanks, while the trapezoidal rule does not damp them: the healthy
+    # ratio reads 0.9837 against 0.9879 with Gear at 5 ps (tt, the LNA as drawn).
+    set options {}
+    if {$name eq "tone_step"} {
+        if {[regsub -line {^tran 5p 205n 0 5p$} $text "tran 10p 205n 0 10p" text] != 1} {
+            error "the tone_step deck has no line 'tran 5p 205n 0 5p'"
+        }
+        set options [list ".options klu method=trap"]
+    }
     set lines [split $text "\n"]
-    join [list [lindex $lines 0] ".include $header" {*}[lrange $lines 1 end]] "\n"
+    join [list [lindex $lines 0] ".include $header" {*}$options {*}[lrange $lines 1 end]] "\n"
 }
 
 # One folder a run: the leaves (one of them faulted) and the deck.

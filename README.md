@@ -263,7 +263,7 @@ and not valid, refused end-of-line readings, and steady interferers at 0, 20 and
 healthy part is a listed miss: at slow_hot a -40 dBm signal on the tone's frequency and in phase with
 it reads 221 against the field bound of 222.6. doc/datasheet.md gives the whole case list.
 
-The planted faults are patches in tests/faults/: swapped coils (caught by function_tt), a load coil
+The planted faults are patches in tests/faults/: swapped coils (caught by the gain row), a load coil
 with a Q of 1 (gain), a missing via under M1's source (LVS of the drawn lna) and a reversed Ved rise
 in the controller (bist_bench).
 
