@@ -7,9 +7,9 @@ namespace eval faults {
     variable open_ohms 100meg
     variable short_ohms 1
     variable headroom 0.5
-    # one run a core: the campaign is CI's longest bench and outlasts the others, so it takes every
-    # core once they finish
-    variable workers [expr {[catch {exec nproc} cores] ? 4 : $cores}]
+    # One run a core, because the campaign is CI's longest bench and outlasts the others. nproc would
+    # read the OMP_NUM_THREADS of 1 that signoff sets for its benches, so getconf counts the cores.
+    variable workers [expr {[catch {exec getconf _NPROCESSORS_ONLN} cores] ? 4 : $cores}]
     variable post [file join [file dirname [file dirname [file normalize [info script]]]] bench post.tcl]
     # devices under test, by the subcircuit that holds them
     variable targets {lna spice/lna.sp crestsense_core spice/crestsense.sp}
