@@ -171,18 +171,18 @@ mismatch samples, and the worst sample is given. doc/datasheet.md has every figu
 | M2's margin at the tone's worst case (135 deg) | model (tone_step) | 0 min (own row) | 151 mV | 149 mV (slow_hot) | | |
 | Follower's least current at the tone's worst case (135 deg), RFOUT detector and refdet | model (tone_step) | 0 min (own rows) | 18.6 %, 37.5 % | 10.6 % (slow_cold), 30.6 % (slow_cold) | | |
 | Highest VED or VEDREF at the tone's worst case | model (tone_step) | 0.99 V max (own row) | 0.746 V | 0.830 V (slow_cold) | | |
-| Faults flagged by the windows (stretch, tt; the LNA as drawn, the sensors as schematic) | faults | 90 % min | 81.3 % | | | |
+| Faults flagged by the windows (stretch, tt; the LNA as drawn, the sensors as schematic) | faults | 90 % min | 78.7 % (CI of 95da509; 81.3 % with Gear at 5 ps) | | | |
 | Controller testbench failures, unknowns after reset (180 cases) | bist_tb | 0 | 0, 0 | | | |
 | Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 34.57 ns, 0.058 ns, 0 | | | |
 
 The run ends SIGNOFF PASS. Every binding row is met, and the IIP3 stretch row is met as well. The
-fault-coverage stretch row gates nothing and is printed as missed (81.3 % against 90 %), and
+fault-coverage stretch row gates nothing and is printed as missed (78.7 % against 90 % in the CI of 95da509), and
 signoff/pending keeps it with its three attempts. bist_tb lists one healthy part under a -40 dBm
 interferer as a miss, printed on every run (Self-test, below). The drawn leaves alone, from
 `signoff run signoff/crestsense_drawn.toml` (rejoined extraction, every corner), end SIGNOFF PASS:
 DRC clean and LVS matched for all three, lna_cell gain 16.57 dB, isense_cell line error 0.019 % and
-envdet_cell rise 78.8 mV, each the worst of four corners (slow_hot). CI of 9302b98 took 29.7 minutes on 8 cores
-and 159.1 core-minutes of CPU time (.ci/run on a clean clone, which prints the CPU time).
+envdet_cell rise 78.8 mV, each the worst of four corners (slow_hot). CI of 95da509 took 23.5 minutes on 8 cores
+and 149.3 core-minutes of CPU time (.ci/run on a clean clone, which prints the CPU time).
 
 The rows marked "own row" are the project's own, in signoff/crestsense.toml after the locked rows;
 the specification names no limit for them. Every deck that carries the Q-10 tanks runs Gear at a

@@ -394,7 +394,9 @@ Two shorts on Mb join terminals on one net and are listed as untestable. A run t
 beyond VDD + 0.5 V, counts as a miss.
 
 Coverage is 81.3 % (61 of 75; `signoff sim signoff/crestsense.toml faults --corner tt`), against the
-stretch row's 90 %. The 14 misses leave the ratio within -0.5 and +0.1 dB of the healthy part and
+stretch row's 90 %, with Gear at 5 ps. The clean-clone CI of 95da509, whose campaign runs
+trapezoidal at 10 ps with KLU, reads 78.7 %: three runs (M1's gate-source shorts and M2a's bulk
+open) stop on KLU's singular-matrix warning and count as misses. The 14 misses leave the ratio within -0.5 and +0.1 dB of the healthy part and
 Vcs within 4 %:
 
 - the bulk opens of the four RF cells and of Mb: 5;
