@@ -21,23 +21,26 @@ namespace eval faults {
 
 # FAULT LIST
 
+# The instance lines of one subcircuit, each as its words without the comment.
+proc faults::instances {text subckt} {
+    set inside 0
+    set found {}
+    foreach line [split $text "\n"] {
+        set words [regexp -inline -all {\S+} [lindex [split $line ";"] 0]]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+        } elseif {$inside && [string match -nocase x* [lindex $words 0]]} {
+            lappend found $words
+        }
+    }
+    return $found
+}
+
 # The transistors, capacitors and coils of one subcircuit, as {instance nodes model}.
 proc faults::devices {text subckt} {
     variable terminals
-    set inside 0
     set devices {}
-    foreach line [split $text "\n"] {
-        set words [regexp -inline -all {\S+} [lindex [split $line ";"] 0]]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[string tolower [lindex $words 0]] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $subckt}]
-            continue
-        }
-        if {!$inside || ![string match -nocase x* [lindex $words 0]]} {
-            continue
-        }
+    foreach words [instances $text $subckt] {
         foreach {model names} $terminals {
             set count [llength $names]
             if {[lindex $words [expr {$count + 1}]] eq $model} {
@@ -118,16 +121,7 @@ proc faults::drawn_leaf {schematic drawn subckt} {
     variable passives
     set wanted [dict create]
     set transistors {}
-    set inside 0
-    foreach line [split $schematic "\n"] {
-        set words [regexp -inline -all {\S+} [lindex [split $line ";"] 0]]
-        if {[string tolower [lindex $words 0]] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $subckt}]
-            continue
-        }
-        if {!$inside || ![string match -nocase x* [lindex $words 0]]} {
-            continue
-        }
+    foreach words [instances $schematic $subckt] {
         if {[lindex $words 5] eq "sg13_lv_nmos" || [lindex $words 5] eq "sg13_lv_pmos"} {
             lappend transistors [lindex $words 0]
             continue
@@ -374,6 +368,12 @@ proc faults::main {} {
         }
     }
 
+    # The runs carry the tanks at 10 ps, so the healthy run's small-signal gain is set beside lna_ac's.
+    if {[dict exists $healthy gain_vs_ac_db]} {
+        puts [format "healthy: transient gain less the AC gain %.3f dB" [dict get $healthy gain_vs_ac_db]]
+    } else {
+        puts "healthy: transient gain less the AC gain not measured"
+    }
     foreach entry $untestable {
         puts "untestable [lindex $entry 0]: [lindex $entry 1]"
     }
