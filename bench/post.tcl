@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bist judge.tcl]
 
 namespace eval post {
     variable tone 2.44e9
@@ -6,6 +7,7 @@ namespace eval post {
     variable codes 1024
     variable difference_lsb 1.5  ;# LSB, error of a difference of two codes under 100 codes apart
     variable periods 20
+    variable windows [file join [file dirname [file dirname [file normalize [info script]]]] rtl bist_windows.svh]
     variable failed 0
 }
 
@@ -122,6 +124,42 @@ proc post::adc_share_db {rise reference lsb} {
     set up [expr {($rise + $lsb) / $rise * $reference / ($reference - $lsb)}]
     set down [expr {$rise / ($rise - $lsb) * ($reference + $lsb) / $reference}]
     measure::db20 [expr {max($up, $down)}]
+}
+
+# The controller's reset codes.
+proc post::window_codes {path} {
+    if {![file readable $path]} {
+        error "no windows header $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    judge::read_windows $text
+}
+
+# The headroom of a ratio to the production window in ratio codes, as {low high}: its distance to the
+# ratio at which the ADC's worst reading (a difference error of lsb on each rise) first leaves it.
+proc post::window_headroom {rise reference codes lsb} {
+    if {$rise <= $lsb || $reference <= $lsb} {
+        error "a rise of [format %.3g $rise] or [format %.3g $reference] codes is within the ADC's difference error"
+    }
+    set up [expr {(1 + $lsb / $rise) / (1 - $lsb / $reference)}]
+    set down [expr {(1 - $lsb / $rise) / (1 + $lsb / $reference)}]
+    set ratio [expr {$judge::ratio_one * $rise / $reference}]
+    list [expr {$ratio - ([dict get $codes RATIO_LO_RESET] - 0.5) / $down}] \
+        [expr {([dict get $codes RATIO_HI_RESET] + 0.5) / $up - $ratio}]
+}
+
+# The ADC's track phases run unless the corner or the row sets adc_settling to 0.
+proc post::settling_runs {} {
+    if {![info exists ::env(SIGNOFF_ADC_SETTLING)]} {
+        return 1
+    }
+    set value $::env(SIGNOFF_ADC_SETTLING)
+    if {![string is double -strict $value]} {
+        error "adc_settling is '$value'"
+    }
+    expr {$value != 0}
 }
 
 # A value at one time, interpolated between the samples either side.
@@ -252,20 +290,23 @@ proc post::tone_step {folder} {
     variable full_scale
     variable codes
     variable difference_lsb
+    variable windows
 
     # ADC track phases: VCS and VEDRAW with the tone off, VED and VEDREF with it on
-    foreach name {vcs vedraw} {
-        figure settle_${name}_mv %.3f {
-            set settling [table $folder tone_step.adc.dat]
-            settle_mv [measure::column $settling time] [measure::column $settling v($name)] {200e-9 400e-9}
+    if {[settling_runs]} {
+        foreach name {vcs vedraw} {
+            figure settle_${name}_mv %.3f {
+                set settling [table $folder tone_step.adc.dat]
+                settle_mv [measure::column $settling time] [measure::column $settling v($name)] {200e-9 400e-9}
+            }
         }
-    }
-    foreach name {ved vedref} {
-        figure settle_${name}_mv %.3f {
-            set switched [table $folder tone_step.adc_on.dat]
-            set held [table $folder tone_step.adc_held.dat]
-            settle_against_mv [measure::column $switched time] [measure::column $switched v($name)] \
-                [measure::column $held time] [measure::column $held v($name)] {310e-9 510e-9}
+        foreach name {ved vedref} {
+            figure settle_${name}_mv %.3f {
+                set switched [table $folder tone_step.adc_on.dat]
+                set held [table $folder tone_step.adc_held.dat]
+                settle_against_mv [measure::column $switched time] [measure::column $switched v($name)] \
+                    [measure::column $held time] [measure::column $held v($name)] {310e-9 510e-9}
+            }
         }
     }
 
@@ -307,6 +348,12 @@ proc post::tone_step {folder} {
     figure adc_share_db %.3f {
         adc_share_db [rise_codes $times [measure::column $run v(ved)] $off $on] \
             [rise_codes $times [measure::column $run v(vedref)] $off $on] $difference_lsb
+    }
+    foreach end {low high} index {0 1} {
+        figure ratio_headroom_${end}_codes %.2f {
+            lindex [window_headroom [rise_codes $times [measure::column $run v(ved)] $off $on] \
+                [rise_codes $times [measure::column $run v(vedref)] $off $on] [window_codes $windows] $difference_lsb] $index
+        }
     }
 
     # tone power into the board's real part

@@ -7,6 +7,9 @@ tone_step: self-test tone on the TONE pin, both detectors' difference stages, se
 .param vswr=1 vswr_phase=0
 .param adc_held=1 tone_gate=1 sample_fall=2n tone_shift=0
 .param adc_start=1 adc_swap=2 raw_start=1 raw_swap=2
+* adc_settling=0 leaves out the ADC's track phases, for runs that read the tone step alone
+.param adc_settling=1
+.csparam adc_settling={adc_settling}
 
 vsupply vdd 0 {vdd}
 vrefsupply vrefsupply 0 {vdd}
@@ -39,7 +42,6 @@ xdut rfin tone rfout vdd 0 iref ibias vcs ved vedref vedraw ed_sample crestsense
 .control
 set wr_vecnames
 set wr_singlescale
-set adc_settling = 1
 save v(ved) v(vedref) v(vedraw) v(xdut.xcore.refraw) v(xdut.xcore.xenvdet.ref) v(xdut.xcore.xrefdet.ref)
 save v(vcs) v(rfin) v(board) v(rfout) v(xdut.xcore.vddl) i(vsource)
 save @n.xdut.xcore.xlna.xm2a.nsg13_lv_nmos[vth] @n.xdut.xcore.xenvdet.xmfollower.nsg13_lv_nmos[ids]
@@ -66,7 +68,7 @@ wrdata tone_step.ac.dat v(rfin) v(rfout)
 * ADC TRACK PHASES
 * No run here needs the tank's level, so 20 ps steps serve. These run last because device probes read
 * only their operating point after a reset.
-if $adc_settling
+if adc_settling
   * VCS and VEDRAW with the tone off and ED_SAMPLE high, from VSS, then from each other
   alterparam adc_held=0
   alterparam tone_gate=0

@@ -182,8 +182,8 @@ proc faults::deck {bench header folder {name tone_step}} {
         error "the $name deck has no wr_singlescale line to follow"
     }
     # The windows read no settling, so the ADC's track phases are left out.
-    if {$name eq "tone_step" && [regsub -line {^set adc_settling = 1$} $text "set adc_settling = 0" text] != 1} {
-        error "the tone_step deck has no line 'set adc_settling = 1'"
+    if {$name eq "tone_step" && [regsub -line {^\.param adc_settling=1$} $text ".param adc_settling=0" text] != 1} {
+        error "the tone_step deck has no line '.param adc_settling=1'"
     }
     # The fault sets run the tone-on transient trapezoidal at 10 ps with KLU, in under half the time.
     # Gear needs 5 ps to hold the tanks, while the trapezoidal rule does not damp them: the healthy

@@ -70,7 +70,7 @@ proc model::tone_deck {text peak vswr phase} {
     foreach {pattern replacement} [list {^\.param tone_peak=\S+$} ".param tone_peak=$peak" \
             {^\.param vswr=\S+ vswr_phase=\S+$} ".param vswr=$vswr vswr_phase=$phase" \
             {^\.control$} ".control\nset num_threads=1" \
-            {^set adc_settling = 1$} "set adc_settling = 0"] {
+            {^\.param adc_settling=1$} ".param adc_settling=0"] {
         if {[regsub -line -all $pattern $text $replacement text] != 1} {
             error "the tone_step deck has no single line '$pattern'"
         }

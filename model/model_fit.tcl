@@ -460,7 +460,7 @@ proc model::level_figures {table stop} {
 }
 
 # A deck from its template: every $NAME in capitals must be given. The control language's own
-# variables, such as $adc_settling, are in lower case and stay.
+# variables are in lower case and stay.
 proc model::fill {template values} {
     set pairs {}
     foreach name [lsort -decreasing [dict keys $values]] {

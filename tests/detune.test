@@ -125,7 +125,7 @@ test prepare-decks {both decks run on the folder's copies, tone_step without its
         detune::prepare $folder $texts $deck [runs::read_file [file join $root bench $deck.sp]] /tmp/header.spice
         set text [runs::read_file [file join $folder run.sp]]
         lappend found [regexp "\n.include $folder/board.sp\n" $text] [regexp {bench/board.sp} $text] \
-            [regexp -line {^set adc_settling = 1$} $text] [regexp "\n.include /tmp/header.spice\n" $text]
+            [regexp -line {^\.param adc_settling=1$} $text] [regexp "\n.include /tmp/header.spice\n" $text]
     }
     lappend found [regexp -line "^.include $folder/adc.sp$" [runs::read_file [file join $folder board.sp]]]
 } -result {1 0 0 1 1 0 0 1 1}

@@ -145,9 +145,9 @@ test deck-tone-step {the tone_step deck runs on the folder's copies, with its op
     list [lindex $lines 1] [lsearch -inline -glob $lines {.include /tmp/run/lna.sp}] \
         [expr {[lsearch $lines {set num_threads=1}] == [lsearch $lines .control] + 1}] \
         [expr {[lsearch $lines {wrdata operating.dat all}] < [lsearch -glob $lines {tran *}]}] \
-        [lsearch -glob $lines {.include spice/*}] [lsearch -all -inline -glob $lines {set adc_settling *}] \
+        [lsearch -glob $lines {.include spice/*}] [lsearch -all -inline -glob $lines {.param adc_settling*}] \
         [lindex $lines 2] [lsearch -all -inline -glob $lines {tran *p 205n*}]
-} -result {{.include /tmp/header.spice} {.include /tmp/run/lna.sp} 1 1 -1 {{set adc_settling = 0}} {.options klu method=trap} {{tran 10p 205n 0 10p}}}
+} -result {{.include /tmp/header.spice} {.include /tmp/run/lna.sp} 1 1 -1 {{.param adc_settling=0}} {.options klu method=trap} {{tran 10p 205n 0 10p}}}
 
 test deck-other-bench {a deck other than tone_step keeps its own method and step} -body {
     set lines [split [faults::deck "title\n.include spice/crestsense.sp\n.control\nset wr_singlescale\nac lin 1 1 1\n.endc\n" /tmp/header.spice /tmp/run lna_ac] "\n"]
@@ -156,7 +156,7 @@ test deck-other-bench {a deck other than tone_step keeps its own method and step
 
 test deck-no-settling-switch {a deck without its switch for the ADC's track phases fails} -body {
     faults::deck "title\n.include spice/crestsense.sp\n.control\nset wr_singlescale\n.endc\n" /tmp/header.spice /tmp/run
-} -returnCodes error -result {the tone_step deck has no line 'set adc_settling = 1'}
+} -returnCodes error -result {the tone_step deck has no line '.param adc_settling=1'}
 
 test deck-no-include {a deck that does not include the top fails} -body {
     faults::deck "title\n.include spice/other.sp\n.control\nset wr_singlescale\n.endc\n" /tmp/header.spice /tmp/run

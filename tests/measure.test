@@ -658,6 +658,63 @@ test adc-share-lost {a rise within the difference error reads no share} -body {
     post::adc_share_db 1.2 200.0 1.5
 } -returnCodes error -match glob -result {*within the ADC's difference error}
 
+set window_codes [dict create RATIO_LO_RESET 169 RATIO_HI_RESET 293]
+
+test window-headroom-known {equal rises of 100 codes sit at 256, 1.5 LSB on each read up to 1.015/0.985 off} -body {
+    lassign [post::window_headroom 100.0 100.0 $window_codes 1.5] low high
+    list [near $low [expr {256 - 168.5 * 1.015 / 0.985}] 1e-9] [near $high [expr {293.5 * 0.985 / 1.015 - 256}] 1e-9]
+} -result {1 1}
+
+test window-headroom-orders {the rise over the reference, whichever is larger} -body {
+    lassign [post::window_headroom 150.0 300.0 $window_codes 1.5] low_half high_half
+    lassign [post::window_headroom 300.0 150.0 $window_codes 1.5] low_double high_double
+    set up [expr {(1 + 1.5 / 150) / (1 - 1.5 / 300)}]
+    set down [expr {(1 - 1.5 / 150) / (1 + 1.5 / 300)}]
+    set up_double [expr {(1 + 1.5 / 300) / (1 - 1.5 / 150)}]
+    set down_double [expr {(1 - 1.5 / 300) / (1 + 1.5 / 150)}]
+    list [near $low_half [expr {128 - 168.5 / $down}] 1e-9] [near $high_half [expr {293.5 / $up - 128}] 1e-9] \
+        [near $low_double [expr {512 - 168.5 / $down_double}] 1e-9] [near $high_double [expr {293.5 / $up_double - 512}] 1e-9]
+} -result {1 1 1 1}
+
+test window-headroom-lost {a rise within the difference error reads no headroom} -body {
+    post::window_headroom 200.0 1.4 $window_codes 1.5
+} -returnCodes error -match glob -result {*within the ADC's difference error}
+
+test window-codes-missing {a missing header fails} -body {
+    post::window_codes $scratch/no_windows.svh
+} -returnCodes error -match glob -result {no windows header *}
+
+test window-codes-garbled {a header without the production window fails} -body {
+    write_file $scratch/garbled_windows.svh "localparam logic \[9:0\] RATIO_LO_RESET = 10'd169;\n"
+    post::window_codes $scratch/garbled_windows.svh
+} -returnCodes error -match glob -result {the windows have no *}
+
+test post-tone-step-headroom {the amplified rises' headroom to the shipped production window} -body {
+    write_tone_run $scratch/tone_headroom
+    set figures [figures_of [lindex [run_post tone_step $scratch/tone_headroom] 1]]
+    lassign [post::window_headroom 245.76 307.2 [post::window_codes $post::windows] 1.5] low high
+    list [near [dict get $figures ratio_headroom_low_codes] $low 0.01] [near [dict get $figures ratio_headroom_high_codes] $high 0.01]
+} -result {1 1}
+
+test post-tone-step-no-settling {a run with adc_settling at 0 reads no track phases and needs none} -body {
+    set folder $scratch/tone_no_settling
+    write_tone_run $folder
+    file delete $folder/tone_step.adc.dat $folder/tone_step.adc_on.dat $folder/tone_step.adc_held.dat
+    set ::env(SIGNOFF_ADC_SETTLING) 0
+    lassign [run_post tone_step $folder] code output
+    unset ::env(SIGNOFF_ADC_SETTLING)
+    list $code [regexp {settle_} $output] [regexp {rise_ratio =} $output] [regexp {ratio_headroom_high_codes =} $output]
+} -result {0 0 1 1}
+
+test post-tone-step-settling-garbled {adc_settling that is no number fails the run} -body {
+    set folder $scratch/tone_settling_garbled
+    write_tone_run $folder
+    set ::env(SIGNOFF_ADC_SETTLING) off
+    lassign [run_post tone_step $folder] code output
+    unset ::env(SIGNOFF_ADC_SETTLING)
+    list $code $output
+} -result {1 {tone_step: adc_settling is 'off'}}
+
 test post-tone-step-no-reference {a reference detector that does not rise reads no ratio} -body {
     write_tone_run $scratch/tone_no_reference ref_rise 0.0
     lassign [run_post tone_step $scratch/tone_no_reference] code output
