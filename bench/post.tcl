@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] runs.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] bist judge.tcl]
 
 namespace eval post {
@@ -128,13 +129,7 @@ proc post::adc_share_db {rise reference lsb} {
 
 # The controller's reset codes.
 proc post::window_codes {path} {
-    if {![file readable $path]} {
-        error "no windows header $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    judge::read_windows $text
+    judge::read_windows [runs::read_file $path]
 }
 
 # The headroom of a ratio to the production window in ratio codes, as {low high}: its distance to the

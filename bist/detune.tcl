@@ -168,7 +168,9 @@ proc detune::prepare {folder sources deck bench header} {
         error "the $deck deck does not include bench/board.sp"
     }
     set bench [string map [list ".include bench/board.sp" ".include $folder/board.sp"] $bench]
-    runs::write_file [file join $folder run.sp] [faults::deck $bench $header $folder $deck]
+    # Outside CI the parametric set keeps Gear at 5 ps, since the campaign's trapezoidal run with KLU
+    # stops on a singular matrix in healthy parts at slow_cold, fast_cold and ss_typical.
+    runs::write_file [file join $folder run.sp] [faults::deck $bench $header $folder $deck 0]
 }
 
 # The bench's own post-processing, kept in the folder for the read step; its exit status is not the

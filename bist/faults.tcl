@@ -171,7 +171,7 @@ proc faults::drawn_leaf {schematic drawn subckt} {
 
 # A bench's own deck (tone_step unless named) on a folder of leaf copies. The operating point is
 # written whole, so that any node beyond the supply shows.
-proc faults::deck {bench header folder {name tone_step}} {
+proc faults::deck {bench header folder {name tone_step} {quick 1}} {
     set text [string map [list ".include spice/crestsense.sp" ".include $folder/crestsense.sp\n.include $folder/lna.sp\n.include $folder/isense.sp\n.include $folder/envdet.sp"] $bench]
     if {[string first "$folder/lna.sp" $text] < 0} {
         error "the $name deck does not include spice/crestsense.sp"
@@ -189,7 +189,7 @@ proc faults::deck {bench header folder {name tone_step}} {
     # Gear needs 5 ps to hold the tanks, while the trapezoidal rule does not damp them: the healthy
     # ratio reads 0.9837 against 0.9879 with Gear at 5 ps (tt, the LNA as drawn).
     set options {}
-    if {$name eq "tone_step"} {
+    if {$name eq "tone_step" && $quick} {
         if {[regsub -line {^tran 5p 205n 0 5p$} $text "tran 10p 205n 0 10p" text] != 1} {
             error "the tone_step deck has no line 'tran 5p 205n 0 5p'"
         }

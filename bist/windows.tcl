@@ -7,6 +7,10 @@ namespace eval windows {
     variable tone_peaks [list 0.2104 $crossings::tone_worst_peak]
     variable samples 30
     variable sigmas 4.5
+    # crossings where the ratio reads lowest and highest, at which the tone's level and mismatch run
+    # on the extraction
+    variable ends {ss_fastpass_hot ss_cold_high}
+    variable end_samples 16
 
     # housekeeping ADC
     variable bits 10
@@ -22,8 +26,8 @@ namespace eval windows {
         tt {tt_cold_low tt_cold_high tt_hot_low tt_hot_high}
         ss_typical {slow_cold slow_hot ss_cold_high ss_hot_high}
         ff_typical {fast_cold ff_cold_low ff_lowsupply_hot ff_hot_high}
-        ss_fastpass_typical {ss_fastpass_hot ss_fastpass_cold}
-        ff_slowpass_typical {ff_slowpass_hot}
+        ss_fastpass_typical {ss_fastpass_hot ss_fastpass_cold ss_fastpass_cold_high ss_fastpass_hot_high}
+        ff_slowpass_typical {ff_slowpass_hot ff_slowpass_cold_low ff_slowpass_cold_high ff_slowpass_hot_high}
         fs_typical {fs_cold fs_hot}
         sf_typical {sf_cold sf_hot}
     }
@@ -69,20 +73,25 @@ proc windows::model_corners {corners} {
     return $names
 }
 
-# Each run set as {name config bench arguments}.
+# Each run set as {name config bench arguments}. signoff sim exits non-zero on the spread set, whose
+# runs print no settling for the rows that the field configuration inherits; the read step checks
+# every run that a set needs.
 proc windows::run_sets {corners} {
     variable tone_peaks
     variable samples
     variable field_config
+    variable ends
+    variable end_samples
     set vswr $crossings::vswr
     set vswr_phases $crossings::vswr_phases
     list \
         [list corners signoff/crossings/crossings.toml tone_step [list --corner [join $corners ,] --samples 0]] \
-        [list tone signoff/crestsense.toml tone_step [list --corner tt --at tone_peak=[join $tone_peaks ,] --samples 0]] \
+        [list tone $field_config tone_step [list --corner [join [list tt {*}$ends] ,] --at tone_peak=[join $tone_peaks ,] --samples 0]] \
         [list vswr signoff/crestsense.toml tone_step [list --corner tt --at vswr=$vswr --at vswr_phase=[join $vswr_phases ,] --samples 0]] \
         [list field $field_config tone_step [list --corner [join [field_corners $corners] ,] --samples 0]] \
         [list schematic signoff/crestsense.toml tone_step [list --corner tt --schematic --samples 0]] \
         [list mismatch signoff/crestsense.toml tone_step [list --corner tt --schematic --samples $samples]] \
+        [list spread $field_config tone_step [list --corner [join $ends ,] --at adc_settling=0 --samples $end_samples]] \
         [list model $field_config model [list --corner [join [model_corners $corners] ,] --samples 0]]
 }
 
@@ -272,6 +281,40 @@ proc windows::mismatch_scale {samples nominal key} {
     list [expr {min(1.0, $low / $middle)}] [expr {max(1.0, $high / $middle)}]
 }
 
+# The runs of a set at one corner, by the corner's name and the suffix that signoff gives them.
+proc windows::runs_at {runs corner pattern} {
+    set found [dict filter $runs key "${corner}_$pattern"]
+    if {[dict size $found] == 0} {
+        error "no run at $corner"
+    }
+    return $found
+}
+
+# The worst of several {fall grow} or {down up} pairs.
+proc windows::widest {pairs} {
+    if {[llength $pairs] == 0} {
+        error "nothing to widen"
+    }
+    list [tcl::mathfunc::min {*}[lmap pair $pairs {lindex $pair 0}]] [tcl::mathfunc::max {*}[lmap pair $pairs {lindex $pair 1}]]
+}
+
+# The healthy runs holding a figure's least and most, as {low low_at high high_at}.
+proc windows::extremes_at {runs key} {
+    lassign [extremes $runs $key] low high
+    set low_at ""
+    set high_at ""
+    foreach {name figures} $runs {
+        set value [dict get $figures $key]
+        if {$value == $low && $low_at eq ""} {
+            set low_at $name
+        }
+        if {$value == $high && $high_at eq ""} {
+            set high_at $name
+        }
+    }
+    list $low $low_at $high $high_at
+}
+
 # The ratio's change over the tone's range, from one end to the other, as {fall grow}. The stored and
 # the present reading can each see the tone anywhere within its tolerance.
 proc windows::level_change {tone typical key} {
@@ -415,14 +458,15 @@ proc windows::field_window {low high rise reference least_ratio} {
 
 # WINDOWS
 
-# Every window from the run sets: corners, tone, vswr and field on the extraction, schematic and
-# mismatch (the samples alone) on the schematic.
+# Every window from the run sets: corners, tone, vswr, field and spread (the samples at the ratio's
+# ends) on the extraction, schematic and mismatch (the samples alone) on the schematic.
 proc windows::derive {sets} {
     variable field
     variable inl
     variable difference_lsb
     variable ratio_one
     variable scale_error
+    variable ends
 
     set corners [dict get $sets corners]
     set typical [typical $corners]
@@ -430,21 +474,55 @@ proc windows::derive {sets} {
     set samples [dict get $sets mismatch]
     set tone [dict get $sets tone]
     set vswr [dict get $sets vswr]
-    # every healthy part, at the corners and crossings and at the field's ends
+    set spread [dict get $sets spread]
+    # every healthy part on a 50 ohm board: the corners, the crossings and the field runs
     set healthy [dict merge $corners [dict get $sets field]]
     set result [dict create]
 
-    # production: 50 ohm, corners, tone and mismatch
+    # the tone's level at tt and at the ratio's ends, each against its own run
+    set tone_corners [list tt {*}$ends]
+    foreach corner $tone_corners {
+        if {![dict exists $healthy $corner]} {
+            error "no healthy run at $corner"
+        }
+        dict set tones $corner [runs_at $tone $corner tone_peak_*]
+    }
+
+    # production: every healthy run, each end with the tone and mismatch at its own crossing
+    lassign [extremes_at $healthy rise_ratio] low low_at high high_at
+    foreach at [list $low_at $high_at] end $ends side {lowest highest} {
+        if {$at ne $end} {
+            error "the ratio reads $side at $at, not at $end, where the tone's level and mismatch run"
+        }
+    }
+    dict set result production extremes [list $low $low_at $high $high_at]
+    set end_factors [dict create]
+    foreach at $ends {
+        set own [dict get $healthy $at]
+        dict set end_factors $at tone [scale [dict get $tones $at] $own rise_ratio]
+        dict set end_factors $at mismatch [mismatch_scale [runs_at $spread $at *sample_*] $own rise_ratio]
+    }
+    set low [expr {$low * [lindex [dict get $end_factors $low_at tone] 0] * [lindex [dict get $end_factors $low_at mismatch] 0]}]
+    set high [expr {$high * [lindex [dict get $end_factors $high_at tone] 1] * [lindex [dict get $end_factors $high_at mismatch] 1]}]
+    dict set result production rise_ratio [list $low $high]
+    dict set result production ends $end_factors
+
+    # the rises, with the worst tone and mismatch of every set that holds them
     foreach key {rise_ratio amp_rise_codes ref_amp_rise_codes} {
-        lassign [extremes $corners $key] low high
-        lassign [scale $tone $typical $key] tone_fall tone_grow
-        lassign [mismatch_scale $samples $nominal $key] fall grow
-        dict set result production $key [list [expr {$low * $tone_fall * $fall}] [expr {$high * $tone_grow * $grow}]]
-        dict set result tone $key [list $tone_fall $tone_grow]
-        dict set result mismatch $key [list $fall $grow]
+        dict set result tone $key [widest [lmap corner $tone_corners {
+            scale [dict get $tones $corner] [dict get $healthy $corner] $key
+        }]]
+        dict set result mismatch $key [widest [list [mismatch_scale $samples $nominal $key] {*}[lmap at $ends {
+            mismatch_scale [runs_at $spread $at *sample_*] [dict get $healthy $at] $key
+        }]]]
         dict set result vswr $key [scale $vswr $typical $key]
     }
-    lassign [dict get $result production rise_ratio] low high
+    foreach key {amp_rise_codes ref_amp_rise_codes} {
+        lassign [extremes $healthy $key] least most
+        dict set result production $key [list [expr {$least * [lindex [dict get $result tone $key] 0] \
+            * [lindex [dict get $result mismatch $key] 0]}] [expr {$most * [lindex [dict get $result tone $key] 1] \
+            * [lindex [dict get $result mismatch $key] 1]}]]
+    }
     set rise [lindex [dict get $result production amp_rise_codes] 0]
     set reference [lindex [dict get $result production ref_amp_rise_codes] 0]
     dict set result production rises [list $rise $reference]
@@ -468,7 +546,9 @@ proc windows::derive {sets} {
 
     # field: each process against its own reference, with the tone's whole range
     lassign [field_change $healthy $field] change_low change_high low_at high_at
-    lassign [level_change $tone $typical rise_ratio] level_fall level_grow
+    lassign [widest [lmap corner $tone_corners {
+        level_change [dict get $tones $corner] [dict get $healthy $corner] rise_ratio
+    }]] level_fall level_grow
     set field_low [expr {$change_low * $level_fall}]
     set field_high [expr {$change_high * $level_grow}]
     set field_runs [dict filter $healthy script {name figures} {
@@ -496,7 +576,9 @@ proc windows::derive {sets} {
     # levels that every mode reads: Vcs, the tone-off VEDRAW and the reference rise
     foreach key {vcs_off_v vcs_on_v ved_off_v} {
         lassign [extremes $healthy $key] low high
-        lassign [shift $tone $typical $key] tone_down tone_up
+        lassign [widest [lmap corner $tone_corners {
+            shift [dict get $tones $corner] [dict get $healthy $corner] $key
+        }]] tone_down tone_up
         lassign [shift $vswr $typical $key] circle_down circle_up
         lassign [fit [values $samples $key]] mean sigma
         lassign [mismatch_shift $samples $nominal $key] down up
@@ -541,14 +623,16 @@ proc windows::derive {sets} {
     dict set result codes AGREE_CODES [expr {2 * $inl}]
     dict set result codes GUARD_CODES [expr {int(ceil(2 * $difference_lsb))}]
 
-    # the ratio's healthy ends and spread under mismatch, for the distances
-    lassign [fit [values $samples rise_ratio]] mean sigma
-    set middle [dict get $nominal rise_ratio]
-    lassign [extremes $corners rise_ratio] low high
-    lassign [dict get $result tone rise_ratio] tone_fall tone_grow
-    dict set result levels rise_ratio [dict create \
-        healthy_low [expr {$low * $tone_fall * $mean / $middle}] sigma_low [expr {$low * $tone_fall * $sigma / $middle}] \
-        healthy_high [expr {$high * $tone_grow * $mean / $middle}] sigma_high [expr {$high * $tone_grow * $sigma / $middle}]]
+    # the ratio's healthy ends and spread under mismatch at their own crossings, for the distances
+    set ratio_level [dict create]
+    foreach at $ends side {low high} index {0 1} {
+        lassign [fit [values [runs_at $spread $at *sample_*] rise_ratio]] mean sigma
+        set middle [dict get $healthy $at rise_ratio]
+        set tone_end [lindex [dict get $end_factors $at tone] $index]
+        dict set ratio_level healthy_$side [expr {$tone_end * $mean}]
+        dict set ratio_level sigma_$side [expr {$tone_end * $sigma}]
+    }
+    dict set result levels rise_ratio $ratio_level
     dict set result distances [distances $result]
     return $result
 }
@@ -649,10 +733,18 @@ proc windows::run_rows {channel runs source} {
     }
 }
 
+proc windows::sample_row {channel label runs nominal key} {
+    lassign [fit [values $runs $key]] mean sigma
+    lassign [extremes $runs $key] least most
+    puts $channel [format "| %s | %s | %.5g | %.5g | %.5g | %.5g | %.3g | %.2f |" $label $key [dict get $nominal $key] \
+        $least $most $mean $sigma [expr {100 * $sigma / $mean}]]
+}
+
 proc windows::write_record {path made commands sets result} {
     variable samples
     variable sigmas
     variable field
+    variable ends
     variable ratio_one
     variable difference_lsb
     set codes [dict get $result codes]
@@ -685,15 +777,23 @@ proc windows::write_record {path made commands sets result} {
     }
 
     puts $channel "\n## Runs\n"
-    puts $channel "Every run below is tone_step. The corners and crossings, the tone level (+-1.5 dB at tt), the board"
-    puts $channel "on the 2:1 VSWR circle (eight phases, 45 deg apart, at tt) and the field runs (the references at"
-    puts $channel "27 C and 1.2 V and the spread corners of signoff/field/field.toml) ran on the rejoined extraction."
-    puts $channel "Mismatch ran [dict size [dict get $sets mismatch]] fixed-seed samples at tt on the schematic, against the"
-    puts $channel "schematic's own nominal run, because as many extracted transients would take about three CPU-hours"
-    puts $channel [format "more. The schematic reads another ratio than the extraction (%.4f against %.4f at tt), so" \
+    lassign $ends low_end high_end
+    set spread [dict get $sets spread]
+    puts $channel "Every run below is tone_step on a 50 ohm board unless its name says otherwise, on the rejoined"
+    puts $channel "extraction unless it is marked schematic. The field runs are the references at 27 C and 1.2 V and"
+    puts $channel "the spread corners of signoff/field/field.toml, which take tt, ss and ff, and ss and ff against"
+    puts $channel "their passives, to both supply and both temperature ends. The tone level runs at +-1.5 dB at tt"
+    puts $channel "and at the crossings where the ratio reads lowest and highest ($low_end and $high_end), and"
+    puts $channel "the board at eight phases of the 2:1 VSWR circle, 45 deg apart, at tt."
+    puts $channel ""
+    puts $channel "The ratio's mismatch ran [dict size [runs_at $spread $high_end *sample_*]] fixed-seed samples at $low_end and at $high_end, without"
+    puts $channel "the ADC's track phases, and each end of the production window takes the spread of its own"
+    puts $channel "crossing. The levels (Vcs, VEDRAW and the reference rise) take [dict size [dict get $sets mismatch]] fixed-seed samples at tt on"
+    puts $channel "the schematic, against the schematic's own nominal run. Its ratio differs from the extraction's"
+    puts $channel [format "(%.4f against %.4f at tt), so mismatch scales a rise by its fraction of the nominal run and" \
         [dict get [typical [dict get $sets schematic]] rise_ratio] [dict get [typical [dict get $sets corners]] rise_ratio]]
-    puts $channel "mismatch scales a rise or the ratio by its fraction of the nominal run, and shifts a level. Rises"
-    puts $channel "are in ideal ADC codes (1.0 V over 1024), and the ratio is rise_ratio.\n"
+    puts $channel "shifts a level. The rises take the widest of the three sample sets. Rises are in ideal ADC codes"
+    puts $channel "(1.0 V over 1024), and the ratio is rise_ratio.\n"
     puts $channel "| Run | Netlist | Vcs off (V) | Vcs on (V) | VEDRAW off (V) | VED rise | VEDREF rise | Ratio |"
     puts $channel "|---|---|---|---|---|---|---|---|"
     foreach set {corners field tone vswr} {
@@ -702,24 +802,28 @@ proc windows::write_record {path made commands sets result} {
     run_rows $channel [dict get $sets schematic] schematic
 
     puts $channel "\nThe mismatch samples are fitted with a normal distribution. Each mismatch spread below is"
-    puts $channel "$sigmas sigma of that fit, taken against the nominal run.\n"
-    puts $channel "| Figure | Nominal | Least | Most | Mean | Sigma | Sigma (%) |"
-    puts $channel "|---|---|---|---|---|---|---|"
+    puts $channel "$sigmas sigma of that fit, taken against the nominal run of the same netlist and crossing.\n"
+    puts $channel "| Samples | Figure | Nominal | Least | Most | Mean | Sigma | Sigma (%) |"
+    puts $channel "|---|---|---|---|---|---|---|---|"
     set nominal [typical [dict get $sets schematic]]
     foreach key {vcs_off_v vcs_on_v ved_off_v amp_rise_codes ref_amp_rise_codes rise_ratio} {
-        lassign [fit [values [dict get $sets mismatch] $key]] mean sigma
-        lassign [extremes [dict get $sets mismatch] $key] least most
-        puts $channel [format "| %s | %.5g | %.5g | %.5g | %.5g | %.3g | %.2f |" $key [dict get $nominal $key] \
-            $least $most $mean $sigma [expr {100 * $sigma / $mean}]]
+        sample_row $channel "tt, schematic" [dict get $sets mismatch] $nominal $key
+    }
+    set healthy [dict merge [dict get $sets corners] [dict get $sets field]]
+    foreach at $ends {
+        foreach key {amp_rise_codes ref_amp_rise_codes rise_ratio} {
+            sample_row $channel "$at, extraction" [runs_at $spread $at *sample_*] [dict get $healthy $at] $key
+        }
     }
 
     puts $channel "\n## Levels\n"
     puts $channel "Vcs (both tone states), VEDRAW with the tone off and the reference rise are judged in every"
     puts $channel "mode, so their spread is taken over every healthy run: the extremes of the corners, crossings and"
-    puts $channel "field runs, shifted by the worst that the tone level and the board do at tt and by $sigmas sigma of"
-    puts $channel "mismatch. A level's code holds every code that the ADC (1.0 V full scale +-1 %, INL +-2 LSB) can"
-    puts $channel "give inside that spread. The reference rise is a difference of two codes and carries the"
-    puts $channel "full-scale error and the difference error of +-$difference_lsb LSB.\n"
+    puts $channel "field runs, shifted by the worst that the tone level does at tt and at the ratio's ends, by the"
+    puts $channel "worst that the board does at tt and by $sigmas sigma of mismatch. A level's code holds every code"
+    puts $channel "that the ADC (1.0 V full scale +-1 %, INL +-2 LSB) can give inside that spread. The reference"
+    puts $channel "rise is a difference of two codes and carries the full-scale error and the difference error of"
+    puts $channel "+-$difference_lsb LSB.\n"
     puts $channel "| Level | Spread | Code |"
     puts $channel "|---|---|---|"
     set levels [dict get $result levels]
@@ -743,16 +847,18 @@ proc windows::write_record {path made commands sets result} {
         puts $channel [format "of %.1f codes and more below are larger. The figure is used there as it stands." [lindex $wide 0]]
     }
     puts $channel ""
-    puts $channel "- Production: the corners and crossings on a 50 ohm board, scaled by the tone level's worst effect"
-    puts $channel "  at tt and by $sigmas sigma of mismatch."
+    puts $channel "- Production: every healthy run on a 50 ohm board (the corners, the crossings and the field runs),"
+    puts $channel "  each end scaled by the tone level's worst effect and by $sigmas sigma of mismatch at the crossing"
+    puts $channel "  that holds it."
     puts $channel "- No reference: production scaled by the 2:1 circle's span, each phase's ratio against the"
     puts $channel "  50 ohm ratio at tt."
     puts $channel "- Field: each process's spread corners against its own reference at 27 C and 1.2 V, the worst"
-    puts $channel "  over the processes, scaled by the ratio's change from one end of the tone's range to the other,"
-    puts $channel "  since the stored and the present reading can each see any tone level. Mismatch does not enter,"
-    puts $channel "  because the part is its own reference, but the least rises include it and the circle's lowest"
-    puts $channel "  phase, since the part's own board can be anywhere on the circle. The difference error enters"
-    puts $channel "  twice (the stored and the present reading), and the rounding of both ratio codes once each.\n"
+    puts $channel "  over the processes, scaled by the ratio's widest change from one end of the tone's range to the"
+    puts $channel "  other (at tt or at either end of the production span), since the stored and the present"
+    puts $channel "  reading can each see any tone level. Mismatch does not enter, because the part is its own"
+    puts $channel "  reference, but the least rises include it and the circle's lowest phase, since the part's own"
+    puts $channel "  board can be anywhere on the circle. The difference error enters twice (the stored and the"
+    puts $channel "  present reading), and the rounding of both ratio codes once each.\n"
     set production [dict get $result production]
     set noref [dict get $result no_reference]
     set fielded [dict get $result field]
@@ -778,6 +884,15 @@ proc windows::write_record {path made commands sets result} {
         $low $high $rise $reference [db $down] [db $up] [dict get $codes FIELD_LO_RESET] [dict get $codes FIELD_HI_RESET] \
         [db [expr {[dict get $codes FIELD_LO_RESET] / double($ratio_one)}]] \
         [db [expr {[dict get $codes FIELD_HI_RESET] / double($ratio_one)}]]]
+    lassign [dict get $production extremes] least least_at most most_at
+    set at_least [dict get $production ends $least_at]
+    set at_most [dict get $production ends $most_at]
+    puts $channel [format "\nThe healthy runs on a 50 ohm board read a ratio of %.4f (%s) to %.4f (%s)." \
+        $least $least_at $most $most_at]
+    puts $channel [format "At %s the tone's level moves the ratio by %s dB and %s sigma of mismatch by %s dB," \
+        $least_at [db [lindex [dict get $at_least tone] 0]] $sigmas [db [lindex [dict get $at_least mismatch] 0]]]
+    puts $channel [format "and at %s by %s dB and %s dB." $most_at \
+        [db [lindex [dict get $at_most tone] 1]] [db [lindex [dict get $at_most mismatch] 1]]]
     lassign [dict get $fielded level] level_fall level_grow
     puts $channel [format "\nThe field's worst changes are %s dB at %s and %s dB at %s." \
         [db $change_low] $low_at [db $change_high] $high_at]
@@ -807,7 +922,8 @@ proc windows::write_record {path made commands sets result} {
     puts $channel "\n## Distance from healthy parts\n"
     puts $channel "For each limit that carries mismatch, the distance in sigma of the mismatch fit from the nearest"
     puts $channel "healthy extreme without mismatch (the fitted mean's offset included) to the level at which the"
-    puts $channel "ADC's worst reading first reaches the limit.\n"
+    puts $channel "ADC's worst reading first reaches the limit. The ratio's ends take the samples and the tone level"
+    puts $channel "of their own crossings ($low_end and $high_end).\n"
     puts $channel "| Limit | Code | Sigma | Distance (sigma) |"
     puts $channel "|---|---|---|---|"
     set distances [dict get $result distances]
@@ -875,7 +991,7 @@ proc windows::write_record {path made commands sets result} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv step cores
-    set names {all read corners tone vswr field schematic mismatch model}
+    set names {all read corners tone vswr field schematic mismatch spread model}
     if {$step ni $names} {
         puts stderr "usage: tclsh bist/windows.tcl [join $names |] \[CORES\]"
         exit 2
@@ -908,6 +1024,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set sets [lindex $set 0] [windows::read_set [lindex $set 0]]
         }
         dict set sets mismatch [windows::sample_runs [dict get $sets mismatch] $windows::samples]
+        foreach at $windows::ends {
+            windows::sample_runs [windows::runs_at [dict get $sets spread] $at *] $windows::end_samples
+        }
         set models [windows::read_models [windows::model_corners $corners]]
         set result [windows::derive $sets]
         set codes [dict get $result codes]

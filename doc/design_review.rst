@@ -5,7 +5,8 @@ The plan was read against the specification before design work began, in passes 
 operation, on limits and mode changes, and on the budgets. Each finding below was worked as a
 concrete failing case. A second reading, after the first circuit had landed, added the cases 12 to 19, and the self-test
 work added 20 to 23. A third reading, after the drawn core and the self-test had landed, added 24
-to 35, and a fourth, after the honest RF figures had landed, added 36 to 44. The last column
+to 35, a fourth, after the honest RF figures had landed, added 36 to 44, and a failing
+healthy part added 45. The last column
 names the bench or test that covers each finding, and whether that check is built yet.
 
 .. list-table::
@@ -239,10 +240,10 @@ names the bench or test that covers each finding, and whether that check is buil
        0.13 um finger at 1:73 (LNA current sigma 5 to 6.5 %).
      - serious
      - Mb is six interdigitated fingers at 1:12 from IREF 600 uA (sigma 2.9 % on the schematic,
-       2.3 % on the extraction). Every window that carries mismatch takes 4.5 sigma of the 30 samples'
-       fitted normal, never their extremes.
+       2.3 % on the extraction). Every window that carries mismatch takes 4.5 sigma of its fixed-seed
+       samples' fitted normal, never their extremes.
      - ``make windows``: doc/windows.md prints sigma and each limit's distance from the nearest
-       healthy extreme (4.6 to 5.5 sigma); tests/windows.test.
+       healthy extreme (4.6 to 8.3 sigma); tests/windows.test.
    * - 29
      - The IIP3 came from a compression law that no transistor follows, holding RFOUT at twice the
        supply.
@@ -270,8 +271,8 @@ names the bench or test that covers each finding, and whether that check is buil
      - Population windows cannot reach a 4 dB threshold, since injection times gain spans 3.5 dB.
      - serious
      - The ADC's difference error of +-1.5 LSB is the guard band; production windows on the ratio of
-       the amplified rises (codes 169 to 293); field windows against the part's stored reading
-       (-1.93 / +0.99 dB). The production threshold is 1.1 to 1.7 dB at the four corners and every
+       the amplified rises (codes 167 to 314); field windows against the part's stored reading
+       (-2.10 / +1.14 dB). The production threshold is 1.1 to 1.7 dB at the four corners and every
        chip fault that loses 4 dB is flagged.
      - ``make detune`` prints the smallest loss each mode flags and the largest it passes at each
        corner; ``make windows``.
@@ -382,6 +383,12 @@ names the bench or test that covers each finding, and whether that check is buil
        it.
      - bist_tb with own_ratio at 0, at 1023, stale and not valid, and end-of-line readings 12 dB low
        and 9 dB high, both refused.
+   * - 45
+     - Healthy parts at ss, -40 C, 1.26 V read above the production window, whose span omitted the
+       field runs.
+     - serious
+     - The span takes every healthy run, each end with its own crossing's tone and mismatch.
+     - ``ratio_spread_high``, signoff/crestsense_spread.toml.
 
 Also confirmed: DRC, LVS and extraction run only in a configuration of kind analog, so the drawn
 leaves get their own configuration (crestsense_drawn) with its own locked limits when the layout

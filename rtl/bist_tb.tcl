@@ -22,8 +22,7 @@ namespace eval bist_tb {
     }
 
     # cases that fail and stay in as listed misses, with the reason
-    variable listed [dict create \
-        slow_hot/healthy_40_dbm_0_hz_in_phase "a steady -40 dBm signal on the tone's own frequency and in phase with it: the RFOUT detector is past its knee at a healthy tone level, so the mean of a pair (tone plus and less the signal) less the tone-off level, which holds the signal's own detection, reads about 12 % under the quiet rise, and the pair means agree, so the reading is accepted"]
+    variable listed [dict create]
 }
 
 # CASE LIST

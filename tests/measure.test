@@ -682,7 +682,7 @@ test window-headroom-lost {a rise within the difference error reads no headroom}
 
 test window-codes-missing {a missing header fails} -body {
     post::window_codes $scratch/no_windows.svh
-} -returnCodes error -match glob -result {no windows header *}
+} -returnCodes error -match glob -result {no file *no_windows.svh}
 
 test window-codes-garbled {a header without the production window fails} -body {
     write_file $scratch/garbled_windows.svh "localparam logic \[9:0\] RATIO_LO_RESET = 10'd169;\n"

@@ -31,17 +31,31 @@ proc samples {} {
     return $runs
 }
 
+# Samples at a crossing: rises of low and high alternating over a fixed reference.
+proc end_samples {corner low high reference} {
+    set runs {}
+    foreach index {1 2 3 4} rise [list $low $high $low $high] {
+        lappend runs ${corner}_adc_settling_0_sample_$index [run 0.40 0.37 $rise $reference]
+    }
+    return $runs
+}
+
+# The ratio reads lowest at slow_hot (160/240) and highest at fast_cold (240/250) of the healthy runs.
 proc sets {} {
     dict create \
         corners [list tt [run 0.40 0.37 200.0 250.0] slow_hot [run 0.35 0.39 160.0 240.0] fast_cold [run 0.44 0.36 240.0 250.0]] \
-        tone [list low [run 0.40 0.37 180.0 230.0] high [run 0.40 0.37 220.0 270.0]] \
+        tone [list tt_tone_peak_0.2104 [run 0.40 0.37 180.0 230.0] tt_tone_peak_0.2971 [run 0.40 0.37 220.0 270.0] \
+            slow_hot_tone_peak_0.2104 [run 0.35 0.39 144.0 220.0] slow_hot_tone_peak_0.2971 [run 0.35 0.39 176.0 260.0] \
+            fast_cold_tone_peak_0.2104 [run 0.44 0.36 216.0 230.0] fast_cold_tone_peak_0.2971 [run 0.44 0.36 264.0 270.0]] \
         vswr [list tt_vswr_2.0_vswr_phase_0.0 [run 0.40 0.37 100.0 250.0] tt_vswr_2.0_vswr_phase_180.0 [run 0.40 0.37 300.0 250.0]] \
         field [list tt_hot [run 0.42 0.38 190.0 250.0] tt_cold [run 0.38 0.36 210.0 250.0]] \
         schematic [list tt [run 0.40 0.37 200.0 250.0]] \
-        mismatch [samples]
+        mismatch [samples] \
+        spread [concat [end_samples slow_hot 156.0 164.0 240.0] [end_samples fast_cold 236.0 244.0 250.0]]
 }
 
 set windows::field {tt {tt_hot tt_cold}}
+set windows::ends {slow_hot fast_cold}
 
 # STATISTICS
 
@@ -224,14 +238,41 @@ test distances-known {each limit's distance in sigma from the healthy extreme, t
 
 # WINDOWS
 
-test derive-production {the production window from the corners, the tone and 4.5 sigma of mismatch} -body {
+test derive-production {each end of the production window with the tone and 4.5 sigma of mismatch at its own crossing} -body {
     set result [windows::derive [sets]]
-    set sigma [expr {0.032 / sqrt(3)}]
-    set low [expr {160 / 240.0 * (180 / 230.0 / 0.8) * (0.8 - 4.5 * $sigma) / 0.8}]
-    set high [expr {240 / 250.0 * (220 / 270.0 / 0.8) * (0.8 + 4.5 * $sigma) / 0.8}]
+    set sigma_low [expr {2 * 4 / 240.0 / sqrt(3)}]
+    set sigma_high [expr {2 * 4 / 250.0 / sqrt(3)}]
+    set low [expr {144 / 220.0 * (160 / 240.0 - 4.5 * $sigma_low) / (160 / 240.0)}]
+    set high [expr {264 / 270.0 * (0.96 + 4.5 * $sigma_high) / 0.96}]
     lassign [dict get $result production rise_ratio] found_low found_high
-    list [near $found_low $low 1e-12] [near $found_high $high 1e-12]
-} -result {1 1}
+    list [near $found_low $low 1e-12] [near $found_high $high 1e-12] [dict get $result production extremes]
+} -result {1 1 {0.6666666666666666 slow_hot 0.96 fast_cold}}
+
+test derive-field-run-end {a field run above every corner sets the high end, and must be where the samples are} -body {
+    set high [sets]
+    dict set high field tt_cold [run 0.38 0.36 250.0 250.0]
+    windows::derive $high
+} -returnCodes error -result {the ratio reads highest at tt_cold, not at fast_cold, where the tone's level and mismatch run}
+
+test derive-end-order {the ends are found whichever order the runs come in} -body {
+    set backward [sets]
+    dict set backward corners [reverse_pairs [dict get $backward corners]]
+    dict set backward tone [reverse_pairs [dict get $backward tone]]
+    dict set backward spread [reverse_pairs [dict get $backward spread]]
+    expr {[dict get [windows::derive [sets]] production rise_ratio] eq [dict get [windows::derive $backward] production rise_ratio]}
+} -result 1
+
+test derive-no-end-samples {an end without its samples fails} -body {
+    set broken [sets]
+    dict set broken spread [end_samples slow_hot 156.0 164.0 240.0]
+    windows::derive $broken
+} -returnCodes error -result {no run at fast_cold}
+
+test derive-no-end-tone {an end without its tone runs fails} -body {
+    set broken [sets]
+    dict set broken tone [dict filter [dict get $broken tone] key tt_*]
+    windows::derive $broken
+} -returnCodes error -result {no run at slow_hot}
 
 test derive-order {the corners' order does not move a code} -body {
     set forward [sets]
@@ -239,6 +280,7 @@ test derive-order {the corners' order does not move a code} -body {
     dict set backward corners [reverse_pairs [dict get $forward corners]]
     dict set backward field [reverse_pairs [dict get $forward field]]
     dict set backward mismatch [reverse_pairs [dict get $forward mismatch]]
+    dict set backward spread [reverse_pairs [dict get $forward spread]]
     expr {[dict get [windows::derive $forward] codes] eq [dict get [windows::derive $backward] codes]}
 } -result 1
 
@@ -256,23 +298,27 @@ test derive-no-reference {the no_reference window holds the production window an
         [expr {[dict get $codes NOREF_HI_RESET] > [dict get $codes RATIO_HI_RESET]}]
 } -result {1 1}
 
-test derive-reference-rise {the least reference rise: 240 codes, the tone's 230/250 and 4.5 sigma, less the ADC} -body {
+test derive-reference-rise {the least reference rise: 240 codes and the tone's worst fall, 220/240 at slow_hot, less the ADC} -body {
     set codes [dict get [windows::derive [sets]] codes]
     dict get $codes REF_RISE_MIN_RESET
-} -result [expr {int(floor(240 * 230 / 250.0 / 1.01 - 1.5))}]
+} -result [expr {int(floor(240 * 220 / 240.0 / 1.01 - 1.5))}]
 
-test derive-outside {a field run below the production window is listed, and held by no_reference} -body {
+test derive-outside {the production span holds every field run, so none reads outside either window} -body {
+    set result [windows::derive [sets]]
+    list [dict get $result production outside] [dict get $result no_reference outside]
+} -result {{} {}}
+
+test derive-field-run-low {a field run below every corner sets the low end, and must be where the samples are} -body {
     set low [sets]
     dict set low field tt_hot [run 0.42 0.38 125.0 250.0]
-    set result [windows::derive $low]
-    list [dict get $result production outside] [dict get $result no_reference outside]
-} -result {tt_hot {}}
+    windows::derive $low
+} -returnCodes error -result {the ratio reads lowest at tt_hot, not at slow_hot, where the tone's level and mismatch run}
 
 test derive-empty-tone {a set with no run fails} -body {
     set broken [sets]
     dict set broken tone {}
     windows::derive $broken
-} -returnCodes error -result {no run holds rise_ratio}
+} -returnCodes error -result {no run at tt}
 
 test derive-no-field {field runs that miss a spread corner fail} -body {
     set broken [sets]
@@ -314,10 +360,15 @@ test run-sets-vswr {the board runs on the 2:1 circle at eight phases, 45 deg apa
     list [windows::command [lindex $sets 2] 2] [lindex [windows::command [lindex $sets 1] ""] 7]
 } -result {{signoff sim signoff/crestsense.toml tone_step --corner tt --at vswr=2 --at vswr_phase=0,45,90,135,180,225,270,315 --samples 0 -j 2 --out build/windows/vswr} tone_peak=0.2104,0.2971}
 
+test run-sets-ends {the tone's level at tt and the ratio's ends, and the ends' samples without the track phases} -body {
+    set sets [windows::run_sets {tt slow_hot}]
+    list [lrange [windows::command [lindex $sets 1] ""] 2 6] [windows::command [lindex $sets 6] ""]
+} -result {{signoff/field/field.toml tone_step --corner tt,slow_hot,fast_cold --at} {signoff sim signoff/field/field.toml tone_step --corner slow_hot,fast_cold --at adc_settling=0 --samples 16}}
+
 test run-sets-field {the field runs what the corners lack, and the model adds the references} -body {
     set windows::field {tt {tt_hot slow_hot} ss_typical {slow_hot ss_hot}}
     set sets [windows::run_sets {tt slow_hot}]
-    set result [list [windows::command [lindex $sets 3] ""] [windows::command [lindex $sets 6] ""]]
+    set result [list [windows::command [lindex $sets 3] ""] [windows::command [lindex $sets 7] ""]]
     set windows::field {tt {tt_hot tt_cold}}
     return $result
 } -result {{signoff sim signoff/field/field.toml tone_step --corner ss_typical,tt_hot,ss_hot --samples 0} {signoff sim signoff/field/field.toml model --corner tt,slow_hot,ss_typical --samples 0}}

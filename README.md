@@ -177,8 +177,10 @@ mismatch samples, and the worst sample is given. doc/datasheet.md has every figu
 
 The run ends SIGNOFF PASS. Every binding row is met, and the IIP3 stretch row is met as well. The
 fault-coverage stretch row gates nothing and is printed as missed (78.7 % against 90 % in the CI of 95da509), and
-signoff/pending keeps it with its three attempts. bist_tb lists one healthy part under a -40 dBm
-interferer as a miss, printed on every run (Self-test, below). The drawn leaves alone, from
+signoff/pending keeps it with its three attempts. `signoff run signoff/crestsense_spread.toml`
+ends SIGNOFF PASS: at ss with slow passives, -40 C and 1.26 V, 16 mismatch samples of a healthy part
+hold the ratio 6.7 sigma from the top of the production window and 29 sigma from its bottom
+(ratio_spread_high 0.149 and ratio_spread_low 0.034 against at most 0.2222, one over 4.5). The drawn leaves alone, from
 `signoff run signoff/crestsense_drawn.toml` (rejoined extraction, every corner), end SIGNOFF PASS:
 DRC clean and LVS matched for all three, lna_cell gain 16.57 dB, isense_cell line error 0.019 % and
 envdet_cell rise 78.8 mV, each the worst of four corners (slow_hot). CI of 95da509 took 23.5 minutes on 8 cores
@@ -224,7 +226,7 @@ more at every crossing.
 | model | model/crestsense_model.sv | real-number model: Rapp compression of the output amplitude with its limit below RFOUT's DC level and an AM-PM lag fitted to the transistors' two-tone, LNA current against IREF and input amplitude, Vcs against current and Ved against output amplitude, each sensor with its first-order lag |
 | model bench | model/model.tcl, model/model_fit.tcl, model/model_sweep.sv, with the decks bench/model_*.sp and bench/two_tone.sp | block runs at the corner, the transistor two-tone, tone_step at the nominal tone and at its worst case (135 deg), the fit on alternate level runs, the model in Icarus with its own tone step; gain_err_db on the levels not fitted, iip3_dbm, iip3_transistor_dbm, model_rise_err_pct, gain_vs_ac_db of every transient, the settling and the tone's margins |
 | crossings | bist/crossings.tcl, doc/crossings.md | `make crossings`: each block's shortest benches and the tone's worst case at eight phases, at the four corners and eight crossings, judged by the locked and the project's own rows |
-| windows | bist/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: the production, field and no_reference windows from tone_step over corners, crossings, field corners, tone level, eight phases of the 2:1 VSWR circle and 4.5 sigma of mismatch, ADC guard band, reset codes; model parameters at every corner, crossing and field reference |
+| windows | bist/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: the production, field and no_reference windows from tone_step over corners, crossings, field corners, the tone level and 4.5 sigma of mismatch at the ratio's ends, eight phases of the 2:1 VSWR circle, ADC guard band, reset codes; model parameters at every corner, crossing and field reference |
 | controller | rtl/bist_ctrl.sv | Vcs and VEDRAW tone off, both pedestals, four tone-phase pairs of VED and VEDREF tone on, VEDRAW and Vcs tone off again; the ratio of the amplified rises judged in production or field mode, no_tone, no_reference and store_ok; settle wait, discarded first conversion, retries, ADC time-out |
 | controller testbench | rtl/bist_tb.sv, rtl/bist_tb.tcl | Icarus, the controller around the model at each corner's and crossing's parameters |
 | controller flow | flow/ | stock OpenROAD flow at the slow and fast corners with a 5 % derate |
@@ -232,13 +234,17 @@ more at every crossing.
 | parametric faults | bist/detune.tcl, doc/detune.md | `make detune`: 34 faults of our own at the four corners through both window sets, each loss beside its verdicts |
 
 The windows come from `make windows` on the rejoined extraction (doc/windows.md). Production mode
-judges the ratio against codes 169 to 293 (0.66 to 1.14, 4.5 sigma of mismatch and the tone's
-+-1.5 dB over every corner and crossing on a 50 ohm board). Field mode judges it against -1.93 and
-+0.99 dB of the part's own reading, stored in the application with its antenna fitted, which holds
-temperature, supply and the tone's level. Without a valid stored reading the controller reports
-no_reference and judges against the production window widened by the 2:1 circle (codes 73 to 525),
-and end of line stores a reading only when store_ok is set, inside that window. The Vcs window spans
-codes 273 to 542, 4.6 sigma of mismatch from the nearest healthy extreme.
+judges the ratio against codes 167 to 314 (0.65 to 1.23). The window spans every healthy run on a
+50 ohm board, the corners and crossings and tt, ss and ff (and ss and ff against their passives) at
+both supply and both temperature ends, and each end is widened by the tone's +-1.5 dB and 4.5 sigma
+of mismatch at its own crossing. Field mode judges the ratio against -2.10 and +1.14 dB of the
+part's own reading, stored in the application with its antenna fitted, which holds temperature,
+supply and the tone's level. Without a valid stored reading the controller reports no_reference and
+judges against the production window widened by the 2:1 circle (codes 72 to 563), and end of line
+stores a reading only when store_ok is set, inside that window. The Vcs window spans codes 273 to
+571, 4.6 sigma of mismatch from the nearest healthy extreme. signoff/crestsense_spread.toml holds
+the top of the production window in CI at ss with slow passives, -40 C and 1.26 V, where the ratio
+reads highest: 16 mismatch samples of a healthy part lie 6.7 sigma below it.
 
 A change of the antenna's impedance after the reading was stored reads as detuned. Against a
 reading stored at 50 ohm, the field trips at six of the eight phases of the 2:1 circle (-7.1 to
@@ -250,8 +256,9 @@ On the parametric faults (`make detune`, doc/detune.md), every chip fault that l
 flagged in production and every one that loses 3 dB or more in the field, at tt, slow_cold,
 slow_hot and fast_cold. The smallest loss flagged is 1.1 to 1.7 dB in production and 1.1 to 1.3 dB
 in the field. The listed misses are an 18 nH gate coil on the board, which loses about 6 dB from
-the source while it raises the tone at RFIN, at fast_cold in production and at slow_hot in the field.
-No broken sensor or tone path reads as pass. The catastrophic campaign flags 81.3 % of 75 faults
+the source while it raises the tone at RFIN, in production at tt, slow_hot and fast_cold and in the
+field at slow_hot, and a missing Cdivide in production at slow_cold, whose ratio sits on the
+window's low end (it reads detuned in the field). The catastrophic campaign flags 81.3 % of 75 faults
 (signoff/pending has its three attempts), and the fault sets run the LNA leaf as drawn because the
 schematic's healthy ratio falls about 3 dB below the drawn one (doc/notes/faults-schematic-ratio.md).
 
@@ -259,9 +266,8 @@ bist_tb runs 180 cases around the model with each corner's, crossing's and field
 parameters: healthy parts in both modes, parts 4 dB low in production and 3 dB low in the field at
 every corner and crossing (all detuned), raised gain, no tone, the stored reading at 0, 1023, stale
 and not valid, refused end-of-line readings, and steady interferers at 0, 20 and 95 kHz and 1 and
-5 MHz at -50 and -40 dBm, each with a healthy part and a 6 dB low one. No faulty part passes. One
-healthy part is a listed miss: at slow_hot a -40 dBm signal on the tone's frequency and in phase with
-it reads 221 against the field bound of 222.6. doc/datasheet.md gives the whole case list.
+5 MHz at -50 and -40 dBm, each with a healthy part and a 6 dB low one. No faulty part passes and no
+healthy part reads detuned. doc/datasheet.md gives the whole case list.
 
 The planted faults are patches in tests/faults/: swapped coils (caught by the gain row), a load coil
 with a Q of 1 (gain), a missing via under M1's source (LVS of the drawn lna) and a reversed Ved rise
@@ -272,7 +278,7 @@ in the controller (bist_bench).
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-  `SIGNOFF OPEN` means that every failing item is on the pending list. Both configurations pass.
+  `SIGNOFF OPEN` means that every failing item is on the pending list. All three configurations pass.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 - KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) for the layout scripts,
   and Magic and Netgen, which signoff runs for LVS and extraction.
@@ -297,7 +303,9 @@ Run the tests and the whole sign-off of every configuration in signoff/ (this is
 Both build the drawn leaves and their rejoined netlists first (`make layout rejoin`).
 
 `make windows` reruns the window derivation and rewrites rtl/bist_windows.svh, model/cases.svh and
-doc/windows.md; with three jobs, beside other work, it took 2 hours 35 minutes on 8 cores. `make
+doc/windows.md. Its sets can run one at a time (`tclsh bist/windows.tcl SET CORES`, SET one of
+corners, tone, vswr, field, schematic, mismatch, spread and model) and be read together; run so, with
+eight jobs a set and two sets at once, they took 78 minutes on 8 cores. `make
 detune` runs the parametric faults and rewrites doc/detune.md (42 minutes), and `tclsh
 bist/detune.tcl read build/detune doc/detune.md` judges its runs again without running them. `make crossings` runs the crossings and rewrites doc/crossings.md (81 minutes with four jobs,
 most of them the tone's worst case at eight phases). `tclsh bist/windows.tcl read` and `tclsh
@@ -318,6 +326,6 @@ build/signoff/.
 | rtl/ | the self-test controller, its generated reset codes and its testbench (bist_tb.sv, run by bist_tb.tcl) |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | layout/ | the KLayout scripts that draw lna, isense and envdet, and the step that rejoins the RF cells of their extraction |
-| signoff/ | the configurations, the locked limits, the pending list, and the crossings and field configurations |
+| signoff/ | the configurations (the whole circuit, the drawn leaves, and the ratio's spread at its highest crossing), the locked limits, the pending list, and the crossings and field configurations |
 | tests/ | known-answer tests of the measurements, the RF-model netlist test, test decks in cases/, planted faults in faults/ |
 | doc/ | datasheet, design review, design notes, the crossings and windows tables, plots and the plot script |

@@ -290,36 +290,47 @@ measured).
 ### Windows
 
 `make windows` derives the reset codes from tone_step, the bench that measures what the controller
-reads, on the rejoined extraction: the four corners and eight crossings, the tone at +-1.5 dB and
-the board at eight phases of the 2:1 VSWR circle at tt, each process at both temperature and supply
-ends against its own reading at 27 C and 1.2 V (the field set), and 30 fixed-seed mismatch samples at
-tt on the schematic. A mismatch spread is taken as 4.5 sigma of the samples' fitted normal. The
-ADC's difference error of +-1.5 LSB on each rise is the guard band, taken at the least rises that each
+reads, on the rejoined extraction. It runs the four corners and eight crossings, and each process
+(tt, ss and ff, and ss and ff against their passives) at both temperature and both supply ends
+against its own reading at 27 C and 1.2 V (the field set). The production window spans every one of
+these runs on a 50 ohm board. Its low end is ss with fast passives at 125 C and 1.14 V (0.723) and
+its high end ss at -40 C and 1.26 V (1.109), and each end is widened by the tone's +-1.5 dB and by
+4.5 sigma of 16 fixed-seed mismatch samples, both run at that end's own crossing. The board runs at
+eight phases of the 2:1 VSWR circle at tt, and the levels take 30 mismatch samples at tt on the
+schematic. A mismatch spread is taken as 4.5 sigma of the samples' fitted normal. The ADC's
+difference error of +-1.5 LSB on each rise is the guard band, taken at the least rises that each
 set holds, and every code is rounded outward. doc/windows.md has every run.
 
 | Window | Healthy spread | Reset codes | Distance from the nearest healthy extreme |
 |---|---|---|---|
-| Vcs | 0.272 to 0.522 V | vcs_lo 273, vcs_hi 542 | 4.62 and 4.60 sigma (sigma 11.4 mV) |
-| VEDRAW with the tone off (quiet limit) | 0.474 V or less | 493 | |
-| Reference rise | 156.8 codes or more | ref_rise_min 153 | 5.46 sigma (sigma 0.79 codes) |
-| Ratio, production (50 ohm board) | 0.676 to 1.117 | ratio_lo 169, ratio_hi 293 (+-2.39 dB about 0.869) | 4.73 and 4.69 sigma |
-| Ratio, field, against own_ratio | 0.883 to 1.016 of own | field_lo 205, field_hi 287 (-1.93 / +0.99 dB) | |
-| Ratio, no_reference | 0.298 to 1.967 | noref_lo 73, noref_hi 525 (+-8.57 dB about 0.765) | |
+| Vcs | 0.272 to 0.549 V | vcs_lo 273, vcs_hi 571 | 4.62 and 4.61 sigma (sigma 11.4 mV) |
+| VEDRAW with the tone off (quiet limit) | 0.490 V or less | 510 | |
+| Reference rise | 151.1 codes or more | ref_rise_min 148 | 8.26 sigma (sigma 0.78 codes) |
+| Ratio, production (50 ohm board) | 0.671 to 1.196 | ratio_lo 167, ratio_hi 314 (+-2.74 dB about 0.895) | 4.92 and 4.69 sigma |
+| Ratio, field, against own_ratio | 0.868 to 1.033 of own | field_lo 201, field_hi 292 (-2.10 / +1.14 dB) | |
+| Ratio, no_reference | 0.295 to 2.106 | noref_lo 72, noref_hi 563 (+-8.93 dB about 0.787) | |
 | Tone-off readings agree, pair means agree | | 4 codes, 3 codes | |
 
+The production window's top end is held in CI by signoff/crestsense_spread.toml at ss with slow
+passives, -40 C and 1.26 V. There 16 fixed-seed mismatch samples of a healthy part read a mean ratio
+of 1.114 with a sigma of 1.4 %, which lies 6.7 sigma below the ratio at which the ADC's worst
+reading leaves the window and 29 sigma above the bottom end (rows ratio_spread_high and
+ratio_spread_low, which hold the sigma over the mean headroom to 1/4.5).
+
 The field window holds temperature, supply and tone level. Its worst change is -1.05 dB, ss from
-27 C to 125 C at 1.14 V, and the guard band enters twice (the stored reading and the present one)
-at the least rises the part's own board can give, 49 codes of VED at the circle's lowest phase.
+27 C to 125 C at 1.14 V, the tone's range moves the ratio by up to 0.18 dB (at ss, -40 C and
+1.26 V), and the guard band enters twice (the stored reading and the present one) at the least
+rises the part's own board can give, 47 codes of VED at the circle's lowest phase.
 
 A change of the antenna's impedance after the reading was stored moves the ratio and reads
 detuned, a fault of the receive path. Against a reading stored at 50 ohm, field mode trips at
 six of the eight phases of the 2:1 circle (0, 90, 135, 180, 270 and 315 deg, -7.1 to +4.9 dB), and stays quiet at 45 and 225 deg (+0.9 and +0.6 dB). Against a reading stored at 315 deg,
 the phase of least rise, every other phase and 50 ohm trip (+3.0 to +12.0 dB). The field therefore
-tolerates no VSWR change that moves the ratio by more than -1.9 or +1.0 dB (tt, rejoined
+tolerates no VSWR change that moves the ratio by more than -2.1 or +1.1 dB (tt, rejoined
 extraction, ideal ADC codes, doc/windows.md).
 
 Stacked together, the largest rise (ss at -40 C and 1.26 V), the tone at +1.5 dB, the circle's
-highest phase and 4.5 sigma of mismatch would put VED at 1.03 V, past the ADC's full scale. Such a
+highest phase and 4.5 sigma of mismatch would put VED at 1.06 V, past the ADC's full scale. Such a
 reading clips at the top code and reads a lower ratio than the part has. The full_scale row holds
 0.99 V at the tone's worst case at the four corners (0.83 V at worst).
 
@@ -337,18 +348,21 @@ LNA good. doc/detune.md has the table with each loss beside its verdicts.
 
 | Corner | Production: smallest loss flagged / largest passed (dB) | Field: smallest flagged / largest passed (dB) |
 |---|---|---|
-| tt | 1.25 / 3.39 | 1.09 / 1.66 |
+| tt | 1.25 / 6.06 (lg_18n) | 1.09 / 1.66 |
 | slow_cold | 1.26 / 3.08 | 1.26 / 1.49 |
-| slow_hot | 1.69 / 3.14 | 1.31 / 6.07 (lg_18n) |
+| slow_hot | 1.69 / 6.07 (lg_18n) | 1.31 / 6.07 (lg_18n) |
 | fast_cold | 1.13 / 5.98 (lg_18n) | 1.13 / 1.80 |
 
 Every chip fault that loses 4 dB or more is flagged in production, and every one that loses 3 dB or
-more in the field, at all four corners, so both aims are met for faults on the chip. The listed
-misses are the 18 nH gate coil on the board, which loses about 6 dB from the source while it raises
-the tone at RFIN: it passes production at fast_cold (ratio 243) and the field at slow_hot (ratio 307
-against its reference's 281). The broken sensors and tone paths are never read as pass: an open Cc
-reads no_tone, an open copy transistor in the current sensor reads dead, and an open follower in
-RFOUT's detector, a missing Cinj and a missing Cdivide read detuned.
+more in the field, at all four corners, so both aims are met for faults on the chip. The largest
+chip losses passed are 3.39 dB in production (tt) and 1.80 dB in the field (fast_cold). The 18 nH
+gate coil on the board loses about 6 dB from the source while it raises the tone at RFIN, and it is
+a listed miss in production at tt, slow_hot and fast_cold (ratio 297, 307 and 243) and in the field
+at slow_hot (ratio 307 against its reference's 281). Of the broken sensors and tone paths, an open
+Cc reads no_tone, an open copy transistor in the current sensor reads dead, and an open follower in
+RFOUT's detector and a missing Cinj read detuned. A missing Cdivide reads detuned at every corner in
+the field and at tt, slow_hot and fast_cold in production, and it is a listed miss in production at
+slow_cold, where its ratio of 167 sits on the window's low end.
 
 ### Interferers
 
@@ -360,15 +374,16 @@ and in quadrature), 20 kHz, 95 kHz, 1 MHz and 5 MHz from the tone, each with a h
 | Offset | Healthy part | 6 dB low |
 |---|---|---|
 | 0 Hz, in quadrature | pass | detuned |
-| 0 Hz, in phase | pass at -50 dBm; detuned at -40 dBm at slow_hot (listed miss) | detuned |
+| 0 Hz, in phase | pass | detuned |
 | 20 kHz | pass at -50 dBm, inconclusive at -40 dBm | detuned |
 | 95 kHz | inconclusive | inconclusive |
 | 1 MHz | pass | detuned |
 | 5 MHz | inconclusive | inconclusive |
 
-No 6 dB low part passes. The one listed miss is a healthy part that reads 221 against its bound of
-222.6: a -40 dBm signal on the tone's own frequency and in phase with it leaves the pair mean about
-12 % under the quiet rise, because the detector is past its knee, and the pair means agree.
+No 6 dB low part passes and no healthy part reads detuned. The closest is slow_hot under a -40 dBm
+signal on the tone's own frequency and in phase with it, which reads 221 against its field bound of
+218.3: the signal leaves the pair mean about 12 % under the quiet rise, because the detector is past
+its knee, and the pair means agree.
 
 ### bist_tb cases
 
@@ -449,3 +464,4 @@ rejoined extraction, at the four corners.
 | fault coverage, controller testbench | `signoff sim signoff/crestsense.toml faults --corner tt` and `signoff sim signoff/crestsense.toml bist_tb`, before the clean-clone CI run, which repeats both |
 | crossings | `make crossings` (doc/crossings.md) |
 | drawn leaves alone | `signoff run signoff/crestsense_drawn.toml` (SIGNOFF PASS) |
+| ratio spread at ss, -40 C, 1.26 V | `signoff run signoff/crestsense_spread.toml` in .ci/run (SIGNOFF PASS) |

@@ -34,17 +34,17 @@ The verdicts use the codes of rtl/bist_windows.svh as this step read them.
 | Code | Value |
 |---|---|
 | VCS_LO_RESET | 273 |
-| VCS_HI_RESET | 542 |
-| VED_QUIET_MAX | 493 |
+| VCS_HI_RESET | 571 |
+| VED_QUIET_MAX | 510 |
 | AGREE_CODES | 4 |
 | GUARD_CODES | 3 |
-| REF_RISE_MIN_RESET | 153 |
-| RATIO_LO_RESET | 169 |
-| RATIO_HI_RESET | 293 |
-| FIELD_LO_RESET | 205 |
-| FIELD_HI_RESET | 287 |
-| NOREF_LO_RESET | 73 |
-| NOREF_HI_RESET | 525 |
+| REF_RISE_MIN_RESET | 148 |
+| RATIO_LO_RESET | 167 |
+| RATIO_HI_RESET | 314 |
+| FIELD_LO_RESET | 201 |
+| FIELD_HI_RESET | 292 |
+| NOREF_LO_RESET | 72 |
+| NOREF_HI_RESET | 563 |
 
 ## Thresholds
 
@@ -53,11 +53,11 @@ when no part that loses the aim or more passes it.
 
 | Corner | Mode | Aim (dB) | Smallest loss flagged (dB) | Largest loss passed (dB) |
 |---|---|---|---|---|
-| tt | production | 4 | 1.25 | 3.39 |
+| tt | production | 4 | 1.25 | 6.06 |
 | tt | field | 3 | 1.09 | 1.66 |
 | slow_cold | production | 4 | 1.26 | 3.08 |
 | slow_cold | field | 3 | 1.26 | 1.49 |
-| slow_hot | production | 4 | 1.69 | 3.14 |
+| slow_hot | production | 4 | 1.69 | 6.07 |
 | slow_hot | field | 3 | 1.31 | 6.07 |
 | fast_cold | production | 4 | 1.13 | 5.98 |
 | fast_cold | field | 3 | 1.13 | 1.80 |
@@ -66,6 +66,9 @@ when no part that loses the aim or more passes it.
 
 A listed miss stays in the set and does not fail the step.
 
+- lg_18n at tt: loses 6.06 dB and passes production
+- cdivide_missing at slow_cold: a broken sensor or tone path passes production
+- lg_18n at slow_hot: loses 6.07 dB and passes production
 - lg_18n at slow_hot: loses 6.07 dB and passes field
 - lg_18n at fast_cold: loses 5.98 dB and passes production
 
@@ -120,7 +123,7 @@ A listed miss stays in the set and does not fail the step.
 | healthy | ff_typical | 0.00 | 0.00 | 212 | pass | pass |
 | ctrim_up_20 | tt | 1.09 | 1.38 | 193 | pass | detuned |
 | ctrim_up_20 | slow_cold | 1.61 | 1.80 | 190 | pass | detuned |
-| ctrim_up_20 | slow_hot | 1.91 | 2.03 | 168 | detuned | detuned |
+| ctrim_up_20 | slow_hot | 1.91 | 2.03 | 168 | pass | detuned |
 | ctrim_up_20 | fast_cold | 0.31 | 0.66 | 180 | pass | pass |
 | ctrim_up_50 | tt | 3.66 | 3.97 | 113 | detuned | detuned |
 | ctrim_up_50 | slow_cold | 4.45 | 4.61 | 106 | detuned | detuned |
@@ -135,7 +138,7 @@ A listed miss stays in the set and does not fail the step.
 | ctrim_up_150 | slow_hot | 11.83 | 11.51 | 22 | detuned | detuned |
 | ctrim_up_150 | fast_cold | 8.33 | 8.68 | 33 | detuned | detuned |
 | ctrim_down_30 | tt | 0.76 | 0.01 | 248 | pass | pass |
-| ctrim_down_30 | slow_cold | -0.05 | -0.78 | 302 | detuned | pass |
+| ctrim_down_30 | slow_cold | -0.05 | -0.78 | 302 | pass | pass |
 | ctrim_down_30 | slow_hot | -0.16 | -1.06 | 290 | pass | pass |
 | ctrim_down_30 | fast_cold | 1.15 | 0.65 | 176 | pass | pass |
 | ctrim_down_60 | tt | 3.31 | 2.31 | 153 | detuned | detuned |
@@ -172,7 +175,7 @@ A listed miss stays in the set and does not fail the step.
 | ls_q3 | fast_cold | 1.40 | 0.87 | 170 | pass | pass |
 | ls_q1_5 | tt | 3.11 | 2.00 | 166 | detuned | detuned |
 | ls_q1_5 | slow_cold | 3.05 | 1.94 | 179 | dead | dead |
-| ls_q1_5 | slow_hot | 2.96 | 1.88 | 168 | detuned | detuned |
+| ls_q1_5 | slow_hot | 2.96 | 1.88 | 168 | pass | detuned |
 | ls_q1_5 | fast_cold | 3.17 | 2.08 | 131 | dead | dead |
 | ls_2n2 | tt | 3.67 | 3.26 | 130 | detuned | detuned |
 | ls_2n2 | slow_cold | 3.68 | 3.23 | 139 | detuned | detuned |
@@ -193,10 +196,10 @@ A listed miss stays in the set and does not fail the step.
 | lg_12n | tt | 0.00 | 1.64 | 359 | detuned | detuned |
 | lg_12n | slow_cold | 0.00 | 1.59 | 382 | detuned | detuned |
 | lg_12n | slow_hot | 0.00 | 1.69 | 365 | detuned | detuned |
-| lg_12n | fast_cold | 0.00 | 1.52 | 300 | detuned | detuned |
-| lg_18n | tt | 0.00 | 6.06 | 297 | detuned | detuned |
+| lg_12n | fast_cold | 0.00 | 1.52 | 300 | pass | detuned |
+| lg_18n | tt | 0.00 | 6.06 | 297 | pass | detuned |
 | lg_18n | slow_cold | 0.00 | 5.98 | 321 | detuned | detuned |
-| lg_18n | slow_hot | 0.00 | 6.07 | 307 | detuned | pass |
+| lg_18n | slow_hot | 0.00 | 6.07 | 307 | pass | pass |
 | lg_18n | fast_cold | 0.00 | 5.98 | 243 | pass | detuned |
 | cblk_down_80 | tt | 1.66 | 0.62 | 220 | pass | pass |
 | cblk_down_80 | slow_cold | 1.49 | 0.54 | 238 | pass | pass |
@@ -218,8 +221,8 @@ A listed miss stays in the set and does not fail the step.
 | bias_weak_67 | slow_cold | 4.93 | 4.66 | 100 | dead | dead |
 | bias_weak_67 | slow_hot | 4.70 | 4.19 | 104 | dead | dead |
 | bias_weak_67 | fast_cold | 4.20 | 4.05 | 84 | dead | dead |
-| bias_strong_60 | tt | -0.84 | -0.89 | 298 | overcurrent, detuned | overcurrent, detuned |
-| bias_strong_60 | slow_cold | -0.68 | -0.75 | 298 | overcurrent, detuned | overcurrent |
+| bias_strong_60 | tt | -0.84 | -0.89 | 298 | overcurrent | overcurrent, detuned |
+| bias_strong_60 | slow_cold | -0.68 | -0.75 | 298 | overcurrent | overcurrent |
 | bias_strong_60 | slow_hot | -0.75 | -0.74 | 273 | overcurrent | overcurrent |
 | bias_strong_60 | fast_cold | -0.81 | -0.90 | 245 | overcurrent | overcurrent, detuned |
 | rsil_bridged_70 | tt | 2.68 | 2.53 | 150 | detuned | detuned |
@@ -247,7 +250,7 @@ A listed miss stays in the set and does not fail the step.
 | cc_open | slow_hot | 0.00 | 0.00 | 1023 | no_tone | no_tone |
 | cc_open | fast_cold | 0.00 | 0.00 | 1023 | no_tone | no_tone |
 | cdivide_missing | tt | 0.00 | 0.00 | 155 | detuned | detuned |
-| cdivide_missing | slow_cold | 0.00 | 0.00 | 167 | detuned | detuned |
+| cdivide_missing | slow_cold | 0.00 | 0.00 | 167 | pass | detuned |
 | cdivide_missing | slow_hot | 0.00 | 0.00 | 151 | detuned | detuned |
 | cdivide_missing | fast_cold | 0.00 | 0.00 | 126 | detuned | detuned |
 | mp_open | tt | 0.00 | 0.00 | 253 | dead | dead |
