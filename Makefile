@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := lna_ac isense_dc isense_loop ved_step tone_step top_tran model faults bist_tb bist_flow
+BENCHES := lna_ac isense_dc isense_loop ved_step tone_step top_tran reading_noise model faults bist_tb bist_flow
 PYTHON_EXE ?= /opt/eda/bin/python3
 PLOT_PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk

@@ -1,7 +1,7 @@
 .include adc.sp
 
 .subckt board BOARD RFIN RFOUT VCS VED VEDREF VEDRAW ED_SAMPLE IREF IBIAS IREFSET IBIASSET VDD VREFSUPPLY VSS
-+ adc_held=0 raw_held=0 adc_start=0 adc_swap=1 raw_start=0 raw_swap=1 sample_fall=1
++ adc_held=0 raw_held=0 adc_start=0 adc_swap=1 raw_start=0 raw_swap=1 sample_fall=1 sample_high=1
 
 * input
 xlg BOARD RFIN coil l=7.8n q=20 ; off-chip gate coil
@@ -20,7 +20,8 @@ xadcved VED VEDREF VSS adc start={adc_start} swap={adc_swap} held={adc_held}
 xadcref VEDREF VED VSS adc start={adc_start} swap={adc_swap} held={adc_held}
 
 * controller's ED_SAMPLE output, high from the operating point, falling at sample_fall
-vsample sample_drive VSS pwl(0 {vdd} {sample_fall} {vdd} {sample_fall+1n} 0)
+* sample_high=0 holds it low from the operating point on, the difference stage in amplify mode.
+vsample sample_drive VSS pwl(0 {vdd*sample_high} {sample_fall} {vdd*sample_high} {sample_fall+1n} 0)
 rsample sample_drive ED_SAMPLE 100
 
 * bias block mirrors from VDD

@@ -149,6 +149,43 @@ proc measure::noise_figure_db {total source} {
     db20 [expr {$total / $source}]
 }
 
+# RMS noise from a density sweep (V/rtHz against rising frequency) between two frequencies. Each
+# interval's power is integrated as the power law through its two ends.
+proc measure::noise_rms {frequencies densities low high} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $densities]} {
+        error "the noise sweep is empty or ragged"
+    }
+    if {$low >= $high} {
+        error "no band from $low to $high Hz"
+    }
+    if {$low < [lindex $frequencies 0] || $high > [lindex $frequencies end]} {
+        error "the sweep from [lindex $frequencies 0] to [lindex $frequencies end] Hz does not hold $low to $high Hz"
+    }
+    set power 0.0
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            d0 [lrange $densities 0 end-1] d1 [lrange $densities 1 end] {
+        if {$f1 <= $f0} {
+            error "the sweep does not rise at $f1 Hz"
+        }
+        if {$d0 <= 0.0 || $d1 <= 0.0} {
+            error "a noise density of [expr {min($d0, $d1)}] at [expr {$d0 <= 0.0 ? $f0 : $f1}] Hz"
+        }
+        if {$f1 <= $low || $f0 >= $high} {
+            continue
+        }
+        set slope [expr {2.0 * log($d1 / $d0) / log($f1 / $f0)}]
+        set start [expr {max($f0, $low)}]
+        set stop [expr {min($f1, $high)}]
+        set s0 [expr {$d0 * $d0 * ($start / $f0) ** $slope}]
+        if {abs($slope + 1.0) < 1e-9} {
+            set power [expr {$power + $s0 * $start * log($stop / $start)}]
+        } else {
+            set power [expr {$power + $s0 * $start / ($slope + 1.0) * (($stop / $start) ** ($slope + 1.0) - 1.0)}]
+        }
+    }
+    expr {sqrt($power)}
+}
+
 # Return ratio by Middlebrook's double injection. Voltage run: Va and Vb either side of the probe.
 # Current run: Io flows from the driving side into the probe, Iin from the probe into the loaded side.
 proc measure::return_ratio {va vb io iin} {

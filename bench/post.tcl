@@ -8,6 +8,10 @@ namespace eval post {
     variable codes 1024
     variable difference_lsb 1.5  ;# LSB, error of a difference of two codes under 100 codes apart
     variable periods 20
+    variable noise_band {1e3 1e9}  ;# Hz
+    variable slow_band 300e3       ;# Hz, the beat of readings 1.9 us apart
+    variable held_limit 1.0        ;# mV
+    variable hold_span {0.2e-6 20.2e-6}  ;# s, 20 us of hold from 100 ns after ED_SAMPLE falls
     variable windows [file join [file dirname [file dirname [file normalize [info script]]]] rtl bist_windows.svh]
     variable failed 0
 }
@@ -380,6 +384,59 @@ proc post::tone_step {folder} {
     }
 }
 
+# Each reading's noise in mV from the .noise density at the output with the stage amplifying, over
+# the band of the specification's estimate and above the band that stays put between two readings.
+# The figures stand only where the operating point held X at REF in both detectors.
+proc post::reading_noise {folder} {
+    variable noise_band
+    variable slow_band
+    variable held_limit
+    figure held_offset_mv %.3f {held_offset_mv [table $folder reading_noise.op.dat]}
+    set held [expr {![catch {held_offset_mv [table $folder reading_noise.op.dat]} offset] && $offset < $held_limit}]
+    foreach name {ved vedref} {
+        foreach {figure low} [list ${name}_noise_mv [lindex $noise_band 0] ${name}_fast_noise_mv $slow_band] {
+            figure $figure %.3f {
+                if {!$held} {
+                    error "the operating point does not hold X at REF"
+                }
+                set spectrum [table $folder reading_noise.$name.dat]
+                expr {1e3 * [measure::noise_rms [measure::column $spectrum frequency] \
+                    [measure::column $spectrum onoise_spectrum] $low [lindex $noise_band 1]]}
+            }
+        }
+        figure ${name}_droop_mv %.3f {
+            set hold [table $folder reading_noise.hold.dat]
+            droop_mv [measure::column $hold time] [measure::column $hold v($name)] {*}$post::hold_span
+        }
+    }
+}
+
+# The worse offset in mV of X from REF over the two detectors, from the operating point's table.
+proc post::held_offset_mv {op} {
+    set worst ""
+    foreach detector {xenvdet xrefdet} {
+        set x [measure::column $op v(xdut.xcore.$detector.x)]
+        set ref [measure::column $op v(xdut.xcore.$detector.ref)]
+        if {[llength $x] != 1 || [llength $ref] != 1} {
+            error "the operating point's table holds more than one point"
+        }
+        set offset [expr {1e3 * abs([lindex $x 0] - [lindex $ref 0])}]
+        set worst [expr {$worst eq "" ? $offset : max($worst, $offset)}]
+    }
+    return $worst
+}
+
+# A held output's change in mV from one time to another.
+proc post::droop_mv {times values start stop} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "the run is empty or ragged"
+    }
+    if {[lindex $times end] < $stop} {
+        error "the run ends at [lindex $times end] s, before $stop s"
+    }
+    expr {1e3 * ([value_at $times $values $stop] - [value_at $times $values $start])}
+}
+
 proc post::top_tran {folder} {
     variable tone
     set run [table $folder top_tran.tran.dat]
@@ -410,7 +467,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         set folder $env(SIGNOFF_DIR)
     }
-    if {$bench ni {lna_ac isense_dc isense_loop ved_step tone_step top_tran isense_cell envdet_cell lna_cell}} {
+    if {$bench ni {lna_ac isense_dc isense_loop ved_step tone_step top_tran reading_noise isense_cell envdet_cell lna_cell}} {
         puts stderr "no bench '$bench'"
         exit 2
     }

@@ -100,11 +100,14 @@ package bist_bench;
 endpackage
 
 // ADC STAND-IN
-// Full scale 1.0 V with a fixed gain error, a triangular INL of +-2 LSB and a fixed latency.
+// Full scale 1.0 V with a fixed gain error, a triangular INL of +-2 LSB and a fixed latency. A VED or
+// VEDREF reading can carry the difference stage's noise, drawn afresh for each reading, and the drift of
+// its held sample since ED_SAMPLE fell.
 module bist_adc #(
   parameter real GAIN_ERROR = 0.0,
   parameter int LATENCY = 4,
-  parameter bit SILENT = 0
+  parameter bit SILENT = 0,
+  parameter int SEED = 1
 ) (
   input  logic       clk,
   input  logic       start,
@@ -113,6 +116,11 @@ module bist_adc #(
   input  real        ved,
   input  real        vedref,
   input  real        vedraw,
+  input  logic       ed_sample = 1'b1,
+  input  real        noise_ved = 0.0,         // V rms a reading
+  input  real        noise_vedref = 0.0,
+  input  real        droop_ved = 0.0,         // V/ns while ED_SAMPLE is low
+  input  real        droop_vedref = 0.0,
   output logic [9:0] code,
   output logic       valid,
   output int         overlaps                 // requests while a conversion runs
@@ -120,9 +128,31 @@ module bist_adc #(
 
   real held;
   real sample;
+  real value;
+  real sample_fall;
   logic [1:0] held_channel;
   logic converting;
   int countdown;
+  int seed = SEED;
+
+  always @(negedge ed_sample)
+    sample_fall = $realtime;
+
+  // one standard normal draw, in steps of a millionth
+  function automatic real normal();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  function automatic real disturbance(input logic [1:0] selected);
+    real noise, droop, held_for;
+    case (selected)
+      2'd1: begin noise = noise_ved; droop = droop_ved; end
+      2'd2: begin noise = noise_vedref; droop = droop_vedref; end
+      default: return 0.0;
+    endcase
+    held_for = ed_sample === 1'b0 ? $realtime - sample_fall : 0.0;
+    return (noise > 0.0 ? noise * normal() : 0.0) + droop * held_for;
+  endfunction
 
   function automatic int inl(input int ideal);
     int phase;
@@ -155,6 +185,7 @@ module bist_adc #(
   // The sampling capacitor starts empty on the VED side, so the very first VCS conversion is stale.
   initial begin
     held = 0.0;
+    sample_fall = 0.0;
     held_channel = 2'd1;
     converting = 1'b0;
     countdown = 0;
@@ -169,10 +200,9 @@ module bist_adc #(
     if (start && converting) begin
       overlaps <= overlaps + 1;
     end else if (start) begin
-      sample = channel(sel);
-      if (sel != held_channel)
-        sample = held;
-      held = channel(sel);
+      value = channel(sel) + disturbance(sel);
+      sample = sel != held_channel ? held : value;
+      held = value;
       held_channel = sel;
       converting = 1'b1;
       countdown = LATENCY;
@@ -638,6 +668,172 @@ module bist_harness
 
 endmodule
 
+// QUIET TESTS
+// One healthy part on a quiet board, tested again and again in production mode with the reset windows,
+// the reading noise and the hold's drift of its own corner on every VED and VEDREF reading. Each
+// attempt turns the tone on once, so the tone pulses count the attempts and those that were retried.
+module bist_quiet_part
+  import bist_bench::*;
+#(
+  parameter int CASE_INDEX = 0,
+  parameter int TESTS = 100,
+  parameter int SEED = 1,
+  parameter int SETTLE = 32,
+  parameter int RETRIES = 3
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  output logic        finished,
+  output logic [15:0] failures
+);
+
+  localparam int TEST_CYCLES = 4000;
+
+  string case_name;
+  real slowest_lag_ns;
+  real vcs, ved, vedref, vedraw, refraw;
+  real rfin, rfout, gain_db, supply_current;
+  real noise_ved, noise_vedref, droop_ved, droop_vedref;
+  logic noise_found = 1'b0;
+
+  logic start = 1'b0;
+  logic [9:0] adc_code;
+  logic adc_valid, adc_start, tone_en, tone_phase, ed_sample;
+  logic [1:0] adc_sel;
+  logic [9:0] ratio;
+  logic busy, done, pass, dead, overcurrent, detuned, no_tone, inconclusive, adc_error;
+  logic no_reference, store_ok;
+  int overlaps;
+
+  `define BIST_CASE(index, name, h_source, h_tone, gain, out_sat, sharpness, i_per_iref, i_offset, i_rf, vcs_slope, vcs_offset, tau_cs, ved_zero, ved_slope, ved_knee, tau_ed, h_ref, ds_gain, pedestal, ref_slope, ref_knee) \
+    if (CASE_INDEX == index) begin \
+      crestsense_model #( \
+        .H_SOURCE(h_source), .H_TONE(h_tone), .H_REF(h_ref), .GAIN_DB(gain), \
+        .OUT_SAT(out_sat), .SHARPNESS(sharpness), \
+        .I_PER_IREF(i_per_iref), .I_OFFSET(i_offset), .I_RF(i_rf), \
+        .VCS_SLOPE(vcs_slope), .VCS_OFFSET(vcs_offset), .TAU_CS_NS(tau_cs), \
+        .VED_ZERO(ved_zero), .VED_SLOPE(ved_slope), .VED_KNEE(ved_knee), .TAU_ED_NS(tau_ed), \
+        .DS_GAIN(ds_gain), .PEDESTAL(pedestal), .REF_SLOPE(ref_slope), .REF_KNEE(ref_knee), \
+        .STEP_NS(MODEL_STEP_NS) \
+      ) model ( \
+        .source_emf(0.0), .source_offset_hz(0.0), .source_phase(0.0), \
+        .tone_emf(tone_en ? 0.25 : 0.0), .tone_phase(tone_phase), .iref(600e-6), .ed_sample(ed_sample), \
+        .rfin(rfin), .rfout(rfout), .gain_db(gain_db), .supply_current(supply_current), \
+        .vcs(vcs), .ved(vedraw), .refraw(refraw), .ved_amplified(ved), .vedref(vedref)); \
+      initial begin \
+        case_name = name; \
+        slowest_lag_ns = tau_cs > tau_ed ? tau_cs : tau_ed; \
+      end \
+    end
+  `include "cases.svh"
+  `undef BIST_CASE
+
+  // mV rms a reading, and mV over 20 us of hold
+  `define BIST_NOISE(index, name, ved_mv, vedref_mv, ved_droop_mv, vedref_droop_mv) \
+    if (CASE_INDEX == index) begin \
+      initial begin \
+        noise_ved = 1e-3 * ved_mv; \
+        noise_vedref = 1e-3 * vedref_mv; \
+        droop_ved = 1e-3 * ved_droop_mv / 20.0e3; \
+        droop_vedref = 1e-3 * vedref_droop_mv / 20.0e3; \
+        noise_found = 1'b1; \
+        #0 if (name != case_name) \
+          $display("FAIL %s/quiet: the reading noise is given for %s", case_name, name); \
+      end \
+    end
+  `include "reading_noise.svh"
+  `undef BIST_NOISE
+
+  bist_adc #(.GAIN_ERROR(0.0), .SEED(SEED)) adc (
+    .clk(clk), .start(adc_start), .sel(adc_sel), .vcs(vcs), .ved(ved), .vedref(vedref), .vedraw(vedraw),
+    .ed_sample(ed_sample), .noise_ved(noise_ved), .noise_vedref(noise_vedref),
+    .droop_ved(droop_ved), .droop_vedref(droop_vedref),
+    .code(adc_code), .valid(adc_valid), .overlaps(overlaps));
+
+  bist_ctrl controller (
+    .clk(clk), .rst_n(rst_n), .start(start), .mode(PRODUCTION),
+    .own_ratio(10'd0), .own_valid(1'b0),
+    .adc_code(adc_code), .adc_valid(adc_valid), .adc_start(adc_start), .adc_sel(adc_sel),
+    .tone_en(tone_en), .tone_phase(tone_phase), .ed_sample(ed_sample),
+    .window_load(1'b0), .vcs_lo(10'd0), .vcs_hi(10'd0), .ref_rise_min(10'd0),
+    .ratio_lo(10'd0), .ratio_hi(10'd0), .field_lo(10'd0), .field_hi(10'd0),
+    .noref_lo(10'd0), .noref_hi(10'd0),
+    .settle_cycles(8'(SETTLE)), .retries(3'(RETRIES)),
+    .ratio(ratio), .busy(busy), .done(done), .pass(pass), .dead(dead), .overcurrent(overcurrent),
+    .detuned(detuned), .no_tone(no_tone), .inconclusive(inconclusive), .adc_error(adc_error),
+    .no_reference(no_reference), .store_ok(store_ok));
+
+  int attempts = 0;
+  logic tone_last = 1'b0;
+
+  always @(posedge clk) begin
+    if (tone_en === 1'b1 && tone_last === 1'b0)
+      attempts++;
+    tone_last = tone_en;
+  end
+
+  int passed, flagged_detuned, undecided, other, retried, cycles, least, most;
+  real rejected_share, estimate;
+
+  initial begin
+    finished = 1'b0;
+    failures = 0;
+    passed = 0;
+    flagged_detuned = 0;
+    undecided = 0;
+    other = 0;
+    least = 1023;
+    most = 0;
+    wait (rst_n === 1'b0);
+    wait (rst_n === 1'b1);
+    repeat (60) @(negedge clk);
+    while ($time < 10.0 * slowest_lag_ns)
+      @(negedge clk);
+    if (!noise_found) begin
+      failures = failures + 1;
+      $display("FAIL %s/quiet: no reading noise for this case", case_name);
+    end
+
+    for (int test = 0; test < TESTS; test++) begin
+      @(negedge clk) start = 1'b1;
+      @(negedge clk) start = 1'b0;
+      cycles = 0;
+      while (done !== 1'b1 && cycles < TEST_CYCLES) begin
+        @(negedge clk);
+        cycles++;
+      end
+      if (done !== 1'b1) begin
+        failures = failures + 1;
+        $display("FAIL %s/quiet: no verdict within %0d cycles in test %0d", case_name, TEST_CYCLES, test);
+        break;
+      end
+      if (inconclusive)
+        undecided++;
+      else if (pass)
+        passed++;
+      else if (detuned)
+        flagged_detuned++;
+      else
+        other++;
+      if (!inconclusive) begin
+        least = ratio < least ? ratio : least;
+        most = ratio > most ? ratio : most;
+      end
+      repeat (4) @(negedge clk);
+    end
+
+    // an attempt is retried or ends inconclusive when it is rejected
+    retried = attempts - (passed + flagged_detuned + other);
+    rejected_share = attempts > 0 ? 1.0 * retried / attempts : 1.0;
+    estimate = 100.0 * rejected_share ** (RETRIES + 1);
+    $display("quiet %s: %0d tests, %0d pass, %0d detuned, %0d inconclusive, %0d other, ratio %0d..%0d; %0d attempts, %0d rejected; estimated inconclusive %0.4f %%",
+             case_name, passed + flagged_detuned + undecided + other, passed, flagged_detuned, undecided, other,
+             least, most, attempts, retried, estimate);
+    finished = 1'b1;
+  end
+
+endmodule
+
 // TOP
 module bist_tb;
   import bist_bench::*;
@@ -939,6 +1135,54 @@ module bist_tb;
     end
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
+    $display("bist_tb: end of run");
+    $finish;
+  end
+
+endmodule
+
+// QUIET TOP
+// Simulated on its own, since the harnesses above keep stepping their models after they finish.
+module bist_quiet;
+  import bist_bench::*;
+
+  localparam int CASES = `BIST_CASE_COUNT;
+  localparam int TESTS = 100;
+  localparam int BOUND_CYCLES = TESTS * 3000;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic [CASES-1:0] finished;
+  logic [16*CASES-1:0] failure_counts;
+
+  always #(CLOCK_NS / 2.0) clk = ~clk;
+
+  initial begin
+    #2 rst_n = 1'b0;
+    #200 rst_n = 1'b1;
+  end
+
+  // every case of the list, each with its own seed
+  for (genvar c = 0; c < CASES; c++) begin : quiet
+    bist_quiet_part #(.CASE_INDEX(c), .TESTS(TESTS), .SEED(1001 + c)) part (
+      .clk(clk), .rst_n(rst_n), .finished(finished[c]), .failures(failure_counts[16*c +: 16]));
+  end
+
+  int failures;
+
+  initial begin
+    for (int cycle = 0; cycle < BOUND_CYCLES && !(&finished === 1'b1); cycle++)
+      @(posedge clk);
+    failures = 0;
+    for (int k = 0; k < CASES; k++) begin
+      if (finished[k] !== 1'b1) begin
+        $display("FAIL bist_quiet: quiet part %0d did not finish within %0d cycles", k, BOUND_CYCLES);
+        failures++;
+      end
+      failures += failure_counts[16*k +: 16];
+    end
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = 0");
     $display("bist_tb: end of run");
     $finish;
   end

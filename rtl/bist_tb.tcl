@@ -2,6 +2,7 @@ namespace eval bist_tb {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable sources {model/crestsense_model.sv rtl/bist_ctrl.sv rtl/bist_tb.sv}
     variable cases_file model/cases.svh
+    variable noise_file model/reading_noise.svh
     variable parts_file bist_parts.svh
     variable end_line "bist_tb: end of run"
 
@@ -15,6 +16,7 @@ namespace eval bist_tb {
         ss_fastpass_cold ss_fastpass_typical
         ff_lowsupply_hot ff_typical
         ff_slowpass_hot ff_slowpass_typical
+        ss_cold_high ss_typical
         fs_cold fs_typical
         fs_hot fs_typical
         sf_cold sf_typical
@@ -50,6 +52,21 @@ proc bist_tb::read_cases {text} {
         error "the case list is empty"
     }
     return $cases
+}
+
+# The names of the reading noise list must be those of the case list, in the same order.
+proc bist_tb::check_noise {cases text} {
+    set names {}
+    foreach {-> index name} [regexp -all -inline -line {^`BIST_NOISE\((\d+), "([^"]+)",} $text] {
+        if {$index != [llength $names]} {
+            error "the reading noise of $name has index $index, expected [llength $names]"
+        }
+        lappend names $name
+    }
+    set expected [lmap entry $cases {lindex $entry 1}]
+    if {$names ne $expected} {
+        error "the reading noise is given for [join $names {, }], not for the cases [join $expected {, }]"
+    }
 }
 
 # The parts that the bench runs, each {case reference} by index, and the notes on references that
@@ -117,11 +134,59 @@ proc bist_tb::parts_header {parts} {
     return $text
 }
 
+# QUIET TESTS
+
+# One quiet part's line as a dict: tests, pass, detuned, inconclusive, other, attempts, rejected and
+# estimate (% of tests).
+proc bist_tb::quiet_line {line} {
+    set pattern {^quiet ([^:]+): (\d+) tests, (\d+) pass, (\d+) detuned, (\d+) inconclusive, (\d+) other, ratio (\d+)\.\.(\d+); (\d+) attempts, (\d+) rejected; estimated inconclusive ([0-9.]+) %$}
+    if {![regexp $pattern $line -> name tests pass detuned inconclusive other least most attempts rejected estimate]} {
+        error "'$line' is no quiet part's line"
+    }
+    if {$tests == 0 || $pass + $detuned + $inconclusive + $other != $tests} {
+        error "'$line' does not add up"
+    }
+    if {$rejected > $attempts || $attempts < $tests} {
+        error "'$line' has more rejected attempts than attempts or fewer attempts than tests"
+    }
+    dict create name $name tests $tests pass $pass detuned $detuned inconclusive $inconclusive other $other \
+        attempts $attempts rejected $rejected estimate $estimate
+}
+
+# The worst quiet part by each figure, as {figure value part}: the estimated share of inconclusive
+# tests from the share of attempts rejected, the share of tests that ended inconclusive, and the
+# share that read anything but pass or inconclusive.
+proc bist_tb::quiet_figures {lines count} {
+    if {[llength $lines] != $count} {
+        error "[llength $lines] quiet parts reported, not $count"
+    }
+    set figures {}
+    foreach {figure script} {
+        quiet_inconclusive_pct {dict get $part estimate}
+        quiet_observed_pct {expr {100.0 * [dict get $part inconclusive] / [dict get $part tests]}}
+        quiet_wrong_pct {expr {100.0 * ([dict get $part detuned] + [dict get $part other]) / [dict get $part tests]}}
+    } {
+        set worst ""
+        set worst_at ""
+        foreach line $lines {
+            set part [quiet_line $line]
+            set value [eval $script]
+            if {$worst eq "" || $value > $worst} {
+                set worst $value
+                set worst_at [dict get $part name]
+            }
+        }
+        lappend figures [list $figure $worst $worst_at]
+    }
+    return $figures
+}
+
 # LOG
 
-# The case lines and the two counts of a bench log, as a dict. A log that stops before the end
-# line, lacks a count, or whose counts disagree with its FAIL and UNKNOWN lines fails.
-proc bist_tb::read_log {text} {
+# The case lines, the quiet parts' lines and the two counts of a bench log, as a dict. A log that
+# stops before the end line, lacks a count, holds none of its kind's lines (cases or quiet), or whose
+# counts disagree with its FAIL and UNKNOWN lines fails.
+proc bist_tb::read_log {text {kind cases}} {
     variable end_line
     set lines [split $text "\n"]
     set ends [lsearch -all -exact $lines $end_line]
@@ -130,6 +195,7 @@ proc bist_tb::read_log {text} {
     }
     set counts [dict create]
     set cases {}
+    set quiet {}
     set fail_lines 0
     set unknown_lines 0
     foreach line [lrange $lines 0 [lindex $ends 0]] {
@@ -149,6 +215,8 @@ proc bist_tb::read_log {text} {
         } elseif {[string match "UNKNOWN *" $line]} {
             lappend cases $line
             incr unknown_lines
+        } elseif {[string match "quiet *" $line]} {
+            lappend quiet $line
         }
     }
     foreach name {failures reset_unknowns} {
@@ -156,8 +224,11 @@ proc bist_tb::read_log {text} {
             error "the log has no $name count"
         }
     }
-    if {[llength [lsearch -all -glob $cases "case *"]] == 0} {
+    if {$kind eq "cases" && [llength [lsearch -all -glob $cases "case *"]] == 0} {
         error "the log holds no case"
+    }
+    if {$kind eq "quiet" && [llength $quiet] == 0} {
+        error "the log holds no quiet part"
     }
     if {[dict get $counts failures] != $fail_lines} {
         error "failures = [dict get $counts failures] against $fail_lines FAIL lines"
@@ -166,6 +237,7 @@ proc bist_tb::read_log {text} {
         error "reset_unknowns = [dict get $counts reset_unknowns] against $unknown_lines UNKNOWN lines"
     }
     dict set counts lines $cases
+    dict set counts quiet $quiet
     return $counts
 }
 
@@ -228,8 +300,11 @@ proc bist_tb::prepare {folder} {
     variable root
     variable cases_file
     variable parts_file
+    variable noise_file
     variable references
-    lassign [parts [read_cases [read_text [file join $root $cases_file]]] $references] found notes
+    set cases [read_cases [read_text [file join $root $cases_file]]]
+    check_noise $cases [read_text [file join $root $noise_file]]
+    lassign [parts $cases $references] found notes
     file mkdir $folder
     set channel [open [file join $folder $parts_file] w]
     puts -nonewline $channel [parts_header $found]
@@ -237,18 +312,19 @@ proc bist_tb::prepare {folder} {
     return $notes
 }
 
-# Compiles and simulates the bench in a folder and returns the log text.
-proc bist_tb::simulate {folder} {
+# Compiles and simulates one top of the bench in a folder and returns the log text.
+proc bist_tb::simulate {folder {top bist_tb}} {
     variable root
     variable sources
     file mkdir $folder
-    set image [file join $folder bist_tb.vvp]
-    set log [file join $folder bist_tb.log]
+    set image [file join $folder $top.vvp]
+    set log [file join $folder $top.log]
+    set compile [file join $folder $top.compile.log]
     file delete -force $image $log
 
     cd $root
-    if {[catch {exec iverilog -g2012 -I rtl -I model -I $folder -o $image {*}$sources >& [file join $folder compile.log]} message]} {
-        error "iverilog failed ($message), see [file join $folder compile.log]"
+    if {[catch {exec iverilog -g2012 -s $top -I rtl -I model -I $folder -o $image {*}$sources >& $compile} message]} {
+        error "iverilog failed ($message), see $compile"
     }
     if {[catch {exec vvp -n $image >& $log} message]} {
         error "vvp failed ($message), see $log"
@@ -269,6 +345,9 @@ proc bist_tb::main {} {
         set counts [read_log [simulate $folder]]
         lassign [split_listed $counts $listed] failures misses
         set figures [lmap miss $misses {miss_figure $counts [lindex $miss 0]}]
+        set quiet_counts [read_log [simulate $folder bist_quiet] quiet]
+        incr failures [dict get $quiet_counts failures]
+        set quiet [quiet_figures [dict get $quiet_counts quiet] [llength [read_cases [read_text [file join $root $bist_tb::cases_file]]]]]
     } message]} {
         puts stderr "bist_tb: $message"
         exit 1
@@ -287,8 +366,16 @@ proc bist_tb::main {} {
             puts "listed miss $name: passes now"
         }
     }
+    foreach line [concat [dict get $quiet_counts lines] [dict get $quiet_counts quiet]] {
+        puts $line
+    }
     puts "failures = $failures"
     puts "reset_unknowns = [dict get $counts reset_unknowns]"
+    foreach entry $quiet {
+        lassign $entry figure value part
+        puts "worst $figure at $part"
+        puts [format "%s = %.4f" $figure $value]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -365,13 +365,13 @@ test run-sets-ends {the tone's level at tt and the ratio's ends, and the ends' s
     list [lrange [windows::command [lindex $sets 1] ""] 2 6] [windows::command [lindex $sets 6] ""]
 } -result {{signoff/field/field.toml tone_step --corner tt,slow_hot,fast_cold --at} {signoff sim signoff/field/field.toml tone_step --corner slow_hot,fast_cold --at adc_settling=0 --samples 16}}
 
-test run-sets-field {the field runs what the corners lack, and the model adds the references} -body {
+test run-sets-field {the field runs what the corners lack, and the model and the noise add the references and the ratio's ends} -body {
     set windows::field {tt {tt_hot slow_hot} ss_typical {slow_hot ss_hot}}
     set sets [windows::run_sets {tt slow_hot}]
-    set result [list [windows::command [lindex $sets 3] ""] [windows::command [lindex $sets 7] ""]]
+    set result [list [windows::command [lindex $sets 3] ""] [windows::command [lindex $sets 7] ""] [windows::command [lindex $sets 8] ""]]
     set windows::field {tt {tt_hot tt_cold}}
     return $result
-} -result {{signoff sim signoff/field/field.toml tone_step --corner ss_typical,tt_hot,ss_hot --samples 0} {signoff sim signoff/field/field.toml model --corner tt,slow_hot,ss_typical --samples 0}}
+} -result {{signoff sim signoff/field/field.toml tone_step --corner ss_typical,tt_hot,ss_hot --samples 0} {signoff sim signoff/field/field.toml reading_noise --corner tt,slow_hot,ss_typical,fast_cold --samples 0} {signoff sim signoff/field/field.toml model --corner tt,slow_hot,ss_typical,fast_cold --samples 0}}
 
 # RUNS
 
@@ -465,5 +465,44 @@ test write-cases {one macro line a corner, with its index and name} -body {
     close $channel
     list [lindex $lines 2] [string range [lindex $lines 4] 0 31]
 } -result {{`define BIST_CASE_COUNT 2} {`BIST_CASE(1, "ss_typical", 2.0,}}
+
+# READING NOISE
+
+proc write_noise_run {corner text} {
+    set run [file join $windows::folder noise spec reading_noise $corner]
+    file mkdir $run
+    set channel [open [file join $run post.log] w]
+    puts $channel $text
+    close $channel
+}
+
+test read-noise-known {each case's noise and drift in the list's order} -body {
+    set windows::folder [file join [exec mktemp -d] noise]
+    write_noise_run tt "held_offset_mv = 0.6\nved_noise_mv = 1.3\nvedref_noise_mv = 1.4\nved_droop_mv = 0.4\nvedref_droop_mv = 0.3"
+    write_noise_run slow_hot "ved_noise_mv = 1.5\nvedref_noise_mv = 1.6\nved_droop_mv = -0.2\nvedref_droop_mv = 0.1"
+    windows::read_noise {slow_hot tt}
+} -result {slow_hot {1.5 1.6 -0.2 0.1} tt {1.3 1.4 0.4 0.3}}
+
+test read-noise-missing {a case without its run, or a run without a figure, fails} -body {
+    set windows::folder [file join [exec mktemp -d] noise]
+    write_noise_run tt "ved_noise_mv = 1.3\nvedref_noise_mv = 1.4\nved_droop_mv = 0.4"
+    list [catch {windows::read_noise slow_hot} one] $one [catch {windows::read_noise tt} two] $two
+} -result {1 {no reading_noise run at slow_hot} 1 {reading_noise at tt has no vedref_droop_mv}}
+
+test case-names {the names of a case list in index order; a list out of order or empty fails} -body {
+    set text "`define BIST_CASE_COUNT 2\n`BIST_CASE(0, \"tt\", 1.0)\n`BIST_CASE(1, \"ss_typical\", 2.0)\n"
+    list [windows::case_names $text] [catch {windows::case_names [string map {(1, (3,} $text]} message] $message \
+        [catch {windows::case_names ""} empty] $empty
+} -result {{tt ss_typical} 1 {case ss_typical has index 3, expected 1} 1 {the case list holds no case}}
+
+test write-noise {one macro line a case, read back by the bench's check} -body {
+    set path [file join [exec mktemp -d] reading_noise.svh]
+    windows::write_noise $path {tt {1.3 1.4 0.4 0.3} ss_typical {1.5 1.6 0.2 0.1}}
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    source [file join $::root rtl bist_tb.tcl]
+    list [lindex [split [string trim $text] "\n"] 3] [bist_tb::check_noise {{0 tt} {1 ss_typical}} $text]
+} -result {{`BIST_NOISE(1, "ss_typical", 1.5, 1.6, 0.2, 0.1)} {}}
 
 tcltest::cleanupTests
