@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] crossings.tcl]
 source [file join [file dirname [info script]] judge.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench runs.tcl]
 
 namespace eval windows {
     variable folder build/windows
@@ -19,6 +20,15 @@ namespace eval windows {
     variable inl 2
     variable difference_lsb 1.5                           ;# two codes less than 100 apart
     variable ratio_one $judge::ratio_one
+
+    # reading noise, an estimate from .noise, and the controller's VED readings
+    variable noise_mv 1.6                                 ;# budget a reading, rms
+    variable lsb_mv [expr {1e3 / 1024}]
+    variable readings 8                                   ;# four pairs
+    variable conversion_us 1.9                            ;# settle_cycles 32 at 20 MHz
+    variable hold_us 20.0                                 ;# span of reading_noise's drift
+    # the range of four pair means that noise exceeds in one attempt of ten, in sigmas of one mean
+    variable range_quantile 3.24
 
     # field references at 27 C and 1.2 V, each with the spread corners of its process
     variable field_config signoff/field/field.toml
@@ -504,11 +514,83 @@ proc windows::ratio_window {low high rise reference} {
 
 # The field window in 1/256 of the stored ratio. The stored and the present reading each carry the
 # difference error, and both ratio codes are rounded.
-proc windows::field_window {low high rise reference least_ratio} {
+proc windows::field_window {low high rise reference least_ratio {noise 0.0}} {
     variable ratio_one
-    lassign [guard $rise $reference] down up
+    lassign [field_guard $rise $reference $noise] down up
     lassign [rounding $least_ratio] round_down round_up
-    outward [expr {$ratio_one * $low * $down / $up * $round_down}] [expr {$ratio_one * $high * $up / $down * $round_up}]
+    outward [expr {$ratio_one * $low * $down * $round_down}] [expr {$ratio_one * $high * $up * $round_up}]
+}
+
+# The field's guard as {down up}: the difference error of the stored and the present reading, and
+# sigmas of the noise of both, in root sum of squares of their logarithms.
+proc windows::field_guard {rise reference noise} {
+    variable sigmas
+    lassign [guard $rise $reference] down up
+    set error [expr {log($up / $down)}]
+    set spread [expr {log(1.0 + $sigmas * sqrt(2.0) * $noise)}]
+    set both [expr {sqrt($error ** 2 + $spread ** 2)}]
+    list [expr {exp(-$both)}] [expr {exp($both)}]
+}
+
+# READING NOISE
+
+# The reading noise budget in ADC codes; every noise run must stay within it.
+proc windows::noise_codes {noise} {
+    variable noise_mv
+    variable lsb_mv
+    foreach {name row} $noise {
+        lassign $row ved vedref
+        if {max($ved, $vedref) > $noise_mv} {
+            error "the reading noise at $name is [expr {max($ved, $vedref)}] mV, above the budget of $noise_mv mV"
+        }
+    }
+    expr {$noise_mv / $lsb_mv}
+}
+
+# The ratio's relative sigma in one test from the noise of its readings: the VED rise is the mean of
+# the tone-on readings less one pedestal, the VEDREF rise one reading less another.
+proc windows::ratio_noise {rise reference codes} {
+    variable readings
+    if {$rise <= 0.0 || $reference <= 0.0} {
+        error "a rise of $rise or $reference codes has no ratio"
+    }
+    expr {sqrt($codes ** 2 * (1.0 / $readings + 1.0) / $rise ** 2 + 2.0 * $codes ** 2 / $reference ** 2)}
+}
+
+# Mismatch and one test's noise together, as {fall grow} against one run: the samples' fitted sigma and
+# the noise's share of their mean in root sum of squares, sigmas of it either side of the mean.
+proc windows::spread_scale {samples own key noise} {
+    variable sigmas
+    lassign [fit [values $samples $key]] mean sigma
+    set total [expr {sqrt($sigma ** 2 + ($noise * $mean) ** 2)}]
+    set middle [dict get $own $key]
+    if {$middle <= 0.0} {
+        error "$key is $middle at the run that the samples are taken against"
+    }
+    list [expr {min(1.0, ($mean - $sigmas * $total) / $middle)}] [expr {max(1.0, ($mean + $sigmas * $total) / $middle)}]
+}
+
+# The largest drift of a held output between the first and the last pair mean, in codes.
+proc windows::drift_codes {noise} {
+    variable readings
+    variable conversion_us
+    variable hold_us
+    variable lsb_mv
+    set worst 0.0
+    foreach {name row} $noise {
+        lassign $row ved vedref ved_droop vedref_droop
+        set worst [expr {max($worst, abs($ved_droop), abs($vedref_droop))}]
+    }
+    expr {$worst * ($readings - 2) * $conversion_us / $hold_us / $lsb_mv}
+}
+
+# The guard band on the four pair means: the drift, and the ADC's difference error on two means with
+# the range that noise leaves in one attempt of ten in root sum of squares.
+proc windows::guard_codes {codes drift} {
+    variable difference_lsb
+    variable range_quantile
+    set mean_sigma [expr {$codes / sqrt(2.0)}]
+    expr {int(ceil($drift + sqrt((2.0 * $difference_lsb) ** 2 + ($range_quantile * $mean_sigma) ** 2)))}
 }
 
 # WINDOWS
@@ -533,6 +615,8 @@ proc windows::derive {sets} {
     # every healthy part on a 50 ohm board: the corners, the crossings and the field runs
     set healthy [dict merge $corners [dict get $sets field]]
     set result [dict create]
+    set noise_codes [noise_codes [dict get $sets noise]]
+    dict set result noise codes $noise_codes
 
     # the tone's level at tt and at the ratio's ends, each against its own run
     set tone_corners [list tt {*}$ends]
@@ -554,8 +638,10 @@ proc windows::derive {sets} {
     set end_factors [dict create]
     foreach at $ends {
         set own [dict get $healthy $at]
+        set noise [ratio_noise [dict get $own amp_rise_codes] [dict get $own ref_amp_rise_codes] $noise_codes]
+        dict set end_factors $at noise $noise
         dict set end_factors $at tone [scale [dict get $tones $at] $own rise_ratio]
-        dict set end_factors $at mismatch [mismatch_scale [runs_at $spread $at *sample_*] $own rise_ratio]
+        dict set end_factors $at mismatch [spread_scale [runs_at $spread $at *sample_*] $own rise_ratio $noise]
     }
     set low [expr {$low * [lindex [dict get $end_factors $low_at tone] 0] * [lindex [dict get $end_factors $low_at mismatch] 0]}]
     set high [expr {$high * [lindex [dict get $end_factors $high_at tone] 1] * [lindex [dict get $end_factors $high_at mismatch] 1]}]
@@ -615,16 +701,23 @@ proc windows::derive {sets} {
             * [lindex [dict get $result vswr $key] 0] * [lindex [dict get $result mismatch $key] 0]}]
     }
     lassign $least field_rise field_reference
-    set guard [guard $field_rise $field_reference]
+    # the noise at the least rises of the field runs with the tone at its low end, on a 50 ohm board
+    set quiet {}
+    foreach key {amp_rise_codes ref_amp_rise_codes} {
+        lappend quiet [expr {[lindex [extremes $field_runs $key] 0] * [lindex [dict get $result tone $key] 0]}]
+    }
+    set field_noise [ratio_noise {*}$quiet $noise_codes]
+    dict set result field noise [list {*}$quiet $field_noise]
+    set guard [field_guard $field_rise $field_reference $field_noise]
     set least_ratio [expr {$noref_low * [lindex [dict get $result no_reference guard] 0]}]
     dict set result field change [list $change_low $change_high $low_at $high_at]
     dict set result field level [list $level_fall $level_grow]
     dict set result field rise_ratio [list $field_low $field_high]
     dict set result field rises $least
-    dict set result field guard [list [expr {[lindex $guard 0] / [lindex $guard 1]}] [expr {[lindex $guard 1] / [lindex $guard 0]}]]
+    dict set result field guard $guard
     dict set result field rounding [rounding $least_ratio]
     dict set result field least_ratio $least_ratio
-    lassign [field_window $field_low $field_high $field_rise $field_reference $least_ratio] lo hi
+    lassign [field_window $field_low $field_high $field_rise $field_reference $least_ratio $field_noise] lo hi
     dict set result codes FIELD_LO_RESET $lo
     dict set result codes FIELD_HI_RESET $hi
 
@@ -676,7 +769,9 @@ proc windows::derive {sets} {
     }
 
     dict set result codes AGREE_CODES [expr {2 * $inl}]
-    dict set result codes GUARD_CODES [expr {int(ceil(2 * $difference_lsb))}]
+    set drift [drift_codes [dict get $sets noise]]
+    dict set result noise drift $drift
+    dict set result codes GUARD_CODES [guard_codes $noise_codes $drift]
 
     # the ratio's healthy ends and spread under mismatch at their own crossings, for the distances
     set ratio_level [dict create]
@@ -684,8 +779,9 @@ proc windows::derive {sets} {
         lassign [fit [values [runs_at $spread $at *sample_*] rise_ratio]] mean sigma
         set middle [dict get $healthy $at rise_ratio]
         set tone_end [lindex [dict get $end_factors $at tone] $index]
+        set total [expr {sqrt($sigma ** 2 + ([dict get $end_factors $at noise] * $mean) ** 2)}]
         dict set ratio_level healthy_$side [expr {$tone_end * $mean}]
-        dict set ratio_level sigma_$side [expr {$tone_end * $sigma}]
+        dict set ratio_level sigma_$side [expr {$tone_end * $total}]
     }
     dict set result levels rise_ratio $ratio_level
     dict set result distances [distances $result]
@@ -762,6 +858,57 @@ proc windows::trips {vswr typical codes} {
         lappend rows $row
     }
     list $least $rows
+}
+
+# The reading noise section of the record: the budget, the guard band and each case's figures.
+proc windows::noise_text {noise derived guard} {
+    variable noise_mv
+    variable range_quantile
+    variable readings
+    set text "Every VED and VEDREF reading carries the difference stage's noise, an estimate from .noise\n"
+    append text "(reading_noise, 1 kHz to 1 GHz with ED_SAMPLE low), and its held sample drifts on leakage. Each\n"
+    append text "case's figures go to model/reading_noise.svh, which bist_tb's quiet tests draw from. make windows\n"
+    append text [format "derives the guard band and the windows for a budget of %.1f mV (%.2f codes) a reading, which every\nrun below stays within.\n" \
+        $noise_mv [dict get $derived codes]]
+    append text "\nThe four pair means of a healthy part differ by the ADC's difference error on two means, by the\n"
+    append text [format "range that noise leaves on four means, taken at %.2f sigma of one mean (exceeded in one attempt of\n" $range_quantile]
+    append text "ten, so that all four attempts fail in one test of ten thousand), in root sum of squares, and by the\n"
+    append text [format "worst drift over the %d readings of a pulse (%.2f codes). That gives GUARD_CODES = %d.\n" \
+        $readings [dict get $derived drift] $guard]
+    append text "\n| Case | VED (mV rms) | VEDREF (mV rms) | VED drift (mV in 20 us) | VEDREF drift (mV in 20 us) |\n"
+    append text "|---|---|---|---|---|\n"
+    foreach {name row} $noise {
+        append text [format "| %s | %.3f | %.3f | %+.3f | %+.3f |\n" $name {*}$row]
+    }
+    append text "\n"
+    return $text
+}
+
+# The noise step alone: the guard band in the header and the record's reading noise section and
+# GUARD_CODES row, the rest as the last whole run left them, with a note that says so.
+proc windows::update_noise {header record noise} {
+    set derived [dict create codes [noise_codes $noise] drift [drift_codes $noise]]
+    set guard [guard_codes [dict get $derived codes] [dict get $derived drift]]
+    set text [runs::read_file $header]
+    if {![regsub {GUARD_CODES = 10'd\d+;} $text "GUARD_CODES = 10'd$guard;" text]} {
+        error "$header has no GUARD_CODES"
+    }
+    runs::write_file $header $text
+    set text [runs::read_file $record]
+    if {![regsub {\| GUARD_CODES \| \d+ \|} $text "| GUARD_CODES | $guard |" text]} {
+        error "$record has no GUARD_CODES row"
+    }
+    set section "## Reading noise\n\n[noise_text $noise $derived $guard]"
+    append section "The guard band and the table above come from `tclsh bist/windows.tcl noise` alone. The other\n"
+    append section "codes, the runs and the ratio windows above, and model/cases.svh, come from the last whole run,\n"
+    append section "on the circuit before the detector's bias filter and without the reading noise.\n\n"
+    if {[regexp -indices {## Reading noise\n.*?(?=\n## )} $text range]} {
+        set text [string replace $text [lindex $range 0] [lindex $range 1] [string trimright $section "\n"]]
+    } elseif {![regsub {## Model cases} $text "[string map {& \\& \\ \\\\} $section]## Model cases" text]} {
+        error "$record has no section to put the reading noise before"
+    }
+    runs::write_file $record $text
+    return $guard
 }
 
 # OUTPUT
@@ -903,8 +1050,8 @@ proc windows::write_record {path made commands sets result} {
     }
     puts $channel ""
     puts $channel "- Production: every healthy run on a 50 ohm board (the corners, the crossings and the field runs),"
-    puts $channel "  each end scaled by the tone level's worst effect and by $sigmas sigma of mismatch at the crossing"
-    puts $channel "  that holds it."
+    puts $channel "  each end scaled by the tone level's worst effect and by $sigmas sigma of mismatch and one test's"
+    puts $channel "  reading noise in root sum of squares, both at the crossing that holds it."
     puts $channel "- No reference: production scaled by the 2:1 circle's span, each phase's ratio against the"
     puts $channel "  50 ohm ratio at tt."
     puts $channel "- Field: each process's spread corners against its own reference at 27 C and 1.2 V, the worst"
@@ -913,7 +1060,9 @@ proc windows::write_record {path made commands sets result} {
     puts $channel "  reading can each see any tone level. Mismatch does not enter, because the part is its own"
     puts $channel "  reference, but the least rises include it and the circle's lowest phase, since the part's own"
     puts $channel "  board can be anywhere on the circle. The difference error enters twice (the stored and the"
-    puts $channel "  present reading), and the rounding of both ratio codes once each.\n"
+    puts $channel "  present reading), in root sum of squares with $sigmas sigma of both readings' noise, and the"
+    puts $channel "  rounding of both ratio codes once each. The noise is taken at the least rises of the field runs"
+    puts $channel "  with the tone at its low end on a 50 ohm board, not at the circle's lowest phase.\n"
     set production [dict get $result production]
     set noref [dict get $result no_reference]
     set fielded [dict get $result field]
@@ -1031,6 +1180,14 @@ proc windows::write_record {path made commands sets result} {
         puts $channel "\n[join $over {, and }].\nSuch a reading would clip at the ADC's top code."
     }
 
+    puts $channel "\n## Reading noise\n"
+    puts -nonewline $channel [noise_text [dict get $sets noise] [dict get $result noise] [dict get $codes GUARD_CODES]]
+    puts $channel [format "One test's ratio scatters by %.2f %% at %s and %.2f %% at %s (one sigma), and by %.2f %% at" \
+        [expr {100 * [dict get $result production ends $low_end noise]}] $low_end \
+        [expr {100 * [dict get $result production ends $high_end noise]}] $high_end \
+        [expr {100 * [lindex [dict get $result field noise] 2]}]]
+    puts $channel [format "the least field rises (%.1f and %.1f codes)." {*}[lrange [dict get $result field noise] 0 1]]
+
     puts $channel "\n## Model cases\n"
     puts $channel "The model bench ran on the extraction at every corner and crossing and at each field reference."
     puts $channel "Its fitted parameters are written to model/cases.svh, one case a corner by its name, which gives"
@@ -1069,11 +1226,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set channel [open model/cases.svh]
             set names [windows::case_names [read $channel]]
             close $channel
-            windows::write_noise model/reading_noise.svh [windows::read_noise $names]
+            set noise [windows::read_noise $names]
+            windows::write_noise model/reading_noise.svh $noise
+            set guard [windows::update_noise rtl/bist_windows.svh doc/windows.md $noise]
         } message]} {
             puts stderr "windows: $message"
             exit 1
         }
+        puts "windows: GUARD_CODES $guard"
         exit 0
     }
     if {$step ni {all read}} {
@@ -1100,6 +1260,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         set models [windows::read_models [windows::model_corners $corners]]
         set noise [windows::read_noise [windows::model_corners $corners]]
+        dict set sets noise $noise
         set result [windows::derive $sets]
         set codes [dict get $result codes]
         windows::write_header rtl/bist_windows.svh $codes

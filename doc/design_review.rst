@@ -5,8 +5,8 @@ The plan was read against the specification before design work began, in passes 
 operation, on limits and mode changes, and on the budgets. Each finding below was worked as a
 concrete failing case. A second reading, after the first circuit had landed, added the cases 12 to 19, and the self-test
 work added 20 to 23. A third reading, after the drawn core and the self-test had landed, added 24
-to 35, a fourth, after the honest RF figures had landed, added 36 to 44, and a failing
-healthy part added 45. The last column
+to 35, a fourth, after the honest RF figures had landed, added 36 to 44, a failing
+healthy part added 45, and noisy readings 46. The last column
 names the bench or test that covers each finding, and whether that check is built yet.
 
 .. list-table::
@@ -389,6 +389,11 @@ names the bench or test that covers each finding, and whether that check is buil
      - serious
      - The span takes every healthy run, each end with its own crossing's tone and mismatch.
      - ``ratio_spread_high``, signoff/crestsense_spread.toml.
+   * - 46
+     - Reading noise of 2.2 to 2.7 mV left 3 to 27 % of quiet healthy self-tests inconclusive.
+     - moderate
+     - RBIAS and CBIAS filter the detector's bias (1.2 to 1.4 mV); the guard band takes the noise.
+     - ``reading_noise_ved``, ``reading_noise_vedref``, ``quiet_verdict``.
 
 Also confirmed: DRC, LVS and extraction run only in a configuration of kind analog, so the drawn
 leaves get their own configuration (crestsense_drawn) with its own locked limits when the layout

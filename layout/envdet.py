@@ -418,7 +418,7 @@ def draw(path):
     rect(top, "Metal1", gate.left, gate.bottom, gate_head.right, gate.top)
     rect(top, "Metal1", gate_head.left, gate.bottom, gate_head.right, gate_head.top)
 
-    # BIAS: source drains, replica drain and gate, RGATE far end
+    # BIAS: source drains, replica drain and gate
     replica = device(top, "nmos", 17.6, pmos_row, w="4u", l="0.13u", ng="1")
     replica_gate = gate_strap(top, [replica], "top")
     replica_drain = strips(replica)[1]
@@ -427,12 +427,42 @@ def draw(path):
     via_stack(top, bias_x, pmos_row + 1.0, "Metal1", "Metal2", 1, 1)
     rect(top, "Metal1", replica_gate.left - 0.07, replica_gate.bottom, replica_drain.right, replica_gate.top)
     rect(top, "Metal1", replica_drain.left, replica_drain.top, replica_drain.right, replica_gate.top)
-    bias_head = heads[3][0]
-    bias_column = bias_head.center().x
-    via_stack(top, bias_column, bias_head.center().y, "Metal1", "Metal3", 1, 1)
-    via_stack(top, bias_column, pmos_row + 1.0, "Metal2", "Metal3", 1, 1)
-    rect(top, "Metal3", bias_column - 0.145, pmos_row + 1.0, bias_column + 0.145, bias_head.center().y)
-    rect(top, "Metal2", bias_column - 0.145, pmos_row + 1.0 - BAR / 2, bias_x, pmos_row + 1.0 + BAR / 2)
+
+    # BIAS FILTER
+    # RBIAS hangs below the tap row from RGATE's far end (xrbias12) to under the BIAS bar (xrbias1),
+    # and CBIAS is drawn over its bodies. The VSS bottom plate screens the chain from the BIASF plate,
+    # and both ends drop straight across the mirror row in Metal5.
+    filter_y = -49.6
+    chain = [device(top, "rppd", 16.4 + 1.6 * i, filter_y, w="0.5u", l="47.8u", b="0") for i in range(12)]
+    ends = [sorted(boxes(s, "Metal1"), key=lambda b: b.bottom) for s in chain]
+    for i in range(11):
+        low, high = ends[i][i % 2], ends[i + 1][i % 2]
+        rect(top, "Metal1", low.left, low.bottom, high.right, low.top)
+    cbias_y = filter_y + 1.4
+    device(top, "cmim", 15.6, cbias_y, w="45u", l="45u")
+
+    # BIASF: RGATE far end, xrbias12, CBIAS top plate
+    rgate_end = heads[3][0]
+    biasf_x = rgate_end.center().x
+    biasf_end = ends[0][1]
+    via_stack(top, biasf_x, rgate_end.center().y, "Metal1", "Metal5", 1, 1)
+    via_stack(top, biasf_x, biasf_end.center().y, "Metal1", "TopMetal1", 1, 1)
+    wire(top, "Metal5", biasf_x, biasf_end.center().y, biasf_x, rgate_end.center().y)
+    rect(top, "TopMetal1", biasf_x - 0.82, cbias_y + 43.0, biasf_x + 0.82, biasf_end.center().y + 0.82)
+    label(top, "Metal5", biasf_x, 3.0, "BIASF")
+
+    # BIAS down to xrbias1
+    bias_end = ends[11][1]
+    bias_drop = bias_end.center().x
+    rect(top, "Metal2", bias_bar.right - 0.3, pmos_row + 1.0 - BAR / 2, bias_drop + 0.145, pmos_row + 1.0 + BAR / 2)
+    via_stack(top, bias_drop, pmos_row + 1.0, "Metal2", "Metal5", 1, 1)
+    via_stack(top, bias_drop, bias_end.center().y, "Metal1", "Metal5", 1, 1)
+    wire(top, "Metal5", bias_drop, bias_end.center().y, bias_drop, pmos_row + 1.0)
+
+    # CBIAS bottom plate up to the tap row
+    x = 50.0
+    rect(top, "Metal5", x - 0.5, cbias_y + 44.4, x + 0.5, 0.7)
+    via_stack(top, x, 0.39, "Metal1", "Metal5", 1, 1)
 
     # RSET: replica source to the bank, far end to the tap row
     replica_source = strips(replica)[0]

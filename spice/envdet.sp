@@ -18,9 +18,26 @@ xrset4 RSET_3 VSS VSS rppd w=0.5u l=16.55u b=0
 xmfollower VDD RFOUT BUFFER VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1 ; 9.8 fF at RFOUT as drawn, fast_cold
 xmfollowsink BUFFER IBIAS VSS VSS sg13_lv_nmos w=56u l=2u ng=28 ; 280 uA, 17 % left on the downswing at 0.30 V peak
 
+* BIAS FILTER
+* RBIAS and CBIAS keep the noise of the mirror, the replica and RSET off the rectifier's gate, where
+* the difference stage would carry it eightfold into every reading. No current flows in RBIAS.
+xrbias1 BIAS RBIAS_1 VSS rppd w=0.5u l=47.8u b=0 ; 300k in twelve segments, 180 kHz with CBIAS
+xrbias2 RBIAS_1 RBIAS_2 VSS rppd w=0.5u l=47.8u b=0
+xrbias3 RBIAS_2 RBIAS_3 VSS rppd w=0.5u l=47.8u b=0
+xrbias4 RBIAS_3 RBIAS_4 VSS rppd w=0.5u l=47.8u b=0
+xrbias5 RBIAS_4 RBIAS_5 VSS rppd w=0.5u l=47.8u b=0
+xrbias6 RBIAS_5 RBIAS_6 VSS rppd w=0.5u l=47.8u b=0
+xrbias7 RBIAS_6 RBIAS_7 VSS rppd w=0.5u l=47.8u b=0
+xrbias8 RBIAS_7 RBIAS_8 VSS rppd w=0.5u l=47.8u b=0
+xrbias9 RBIAS_8 RBIAS_9 VSS rppd w=0.5u l=47.8u b=0
+xrbias10 RBIAS_9 RBIAS_10 VSS rppd w=0.5u l=47.8u b=0
+xrbias11 RBIAS_10 RBIAS_11 VSS rppd w=0.5u l=47.8u b=0
+xrbias12 RBIAS_11 BIASF VSS rppd w=0.5u l=47.8u b=0
+xcbias BIASF VSS cap_cmim w=45u l=45u ; 3 pF, 0.9 us with RBIAS
+
 * RECTIFIER
 xccouple GATE BUFFER cap_cmim w=8u l=8u ; 96 fF, bottom plate on the driven side
-xrgate1 BIAS GATE_1 VSS rppd w=0.5u l=14.8u b=0 ; 31k in all, 3 ns with the coupling cap
+xrgate1 BIASF GATE_1 VSS rppd w=0.5u l=14.8u b=0 ; 31k in all, 3 ns with the coupling cap
 xrgate2 GATE_1 GATE_2 VSS rppd w=0.5u l=14.8u b=0
 xrgate3 GATE_2 GATE_3 VSS rppd w=0.5u l=14.8u b=0
 xrgate4 GATE_3 GATE VSS rppd w=0.5u l=14.8u b=0

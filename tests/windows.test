@@ -51,8 +51,12 @@ proc sets {} {
         field [list tt_hot [run 0.42 0.38 190.0 250.0] tt_cold [run 0.38 0.36 210.0 250.0]] \
         schematic [list tt [run 0.40 0.37 200.0 250.0]] \
         mismatch [samples] \
-        spread [concat [end_samples slow_hot 156.0 164.0 240.0] [end_samples fast_cold 236.0 244.0 250.0]]
+        spread [concat [end_samples slow_hot 156.0 164.0 240.0] [end_samples fast_cold 236.0 244.0 250.0]] \
+        noise [list tt {0.0 0.0 0.0 0.0} slow_hot {0.0 0.0 0.0 0.0} fast_cold {0.0 0.0 0.0 0.0}]
 }
+
+# The windows' tests below take noiseless readings unless they set a budget of their own.
+set windows::noise_mv 0.0
 
 set windows::field {tt {tt_hot tt_cold}}
 set windows::ends {slow_hot fast_cold}
@@ -504,5 +508,100 @@ test write-noise {one macro line a case, read back by the bench's check} -body {
     source [file join $::root rtl bist_tb.tcl]
     list [lindex [split [string trim $text] "\n"] 3] [bist_tb::check_noise {{0 tt} {1 ss_typical}} $text]
 } -result {{`BIST_NOISE(1, "ss_typical", 1.5, 1.6, 0.2, 0.1)} {}}
+
+# NOISE IN THE WINDOWS
+
+test noise-codes {the budget in codes, and a run above it fails} -body {
+    set windows::noise_mv 1.6
+    set codes [windows::noise_codes {tt {1.2 1.3 0.1 0.1}}]
+    set over [catch {windows::noise_codes {tt {1.2 1.3 0.1 0.1} slow_hot {1.3 1.7 0.1 0.1}}} message]
+    set windows::noise_mv 0.0
+    list [near $codes 1.6384 1e-9] $over $message
+} -result {1 1 {the reading noise at slow_hot is 1.7 mV, above the budget of 1.6 mV}}
+
+test ratio-noise {eight readings less a pedestal and one less another, in both orders} -body {
+    list [near [windows::ratio_noise 100.0 200.0 2.0] [expr {sqrt(4 * 1.125 / 1e4 + 8.0 / 4e4)}] 1e-12] \
+        [near [windows::ratio_noise 200.0 100.0 2.0] [expr {sqrt(4 * 1.125 / 4e4 + 8.0 / 1e4)}] 1e-12]
+} -result {1 1}
+
+test ratio-noise-zero {a rise of zero has no ratio} -body {
+    windows::ratio_noise 0.0 100.0 1.0
+} -returnCodes error -result {a rise of 0.0 or 100.0 codes has no ratio}
+
+test spread-scale {noise joins the samples' sigma in root sum of squares} -body {
+    set samples [dict create s1 {rise_ratio 0.98} s2 {rise_ratio 1.02}]
+    set own {rise_ratio 1.0}
+    set sigma [expr {0.04 / sqrt(2)}]
+    set total [expr {sqrt($sigma ** 2 + 0.03 ** 2)}]
+    lassign [windows::spread_scale $samples $own rise_ratio 0.03] fall grow
+    list [expr {[windows::spread_scale $samples $own rise_ratio 0.0] eq [windows::mismatch_scale $samples $own rise_ratio]}] \
+        [near $fall [expr {1.0 - 4.5 * $total}] 1e-12] [near $grow [expr {1.0 + 4.5 * $total}] 1e-12]
+} -result {1 1 1}
+
+test drift-codes {the largest drift of either output, either sign, over six conversions of 20 us's drift} -body {
+    set expected [expr {1.0 * 6 * 1.9 / 20.0 / (1e3 / 1024)}]
+    list [near [windows::drift_codes {tt {1 1 0.5 -1.0} slow_hot {1 1 0.2 0.3}}] $expected 1e-12] \
+        [near [windows::drift_codes {slow_hot {1 1 0.2 0.3} tt {1 1 -1.0 0.5}}] $expected 1e-12]
+} -result {1 1}
+
+test guard-codes {the ADC's 3 codes alone, the budget with the drift, and twice the budget} -body {
+    list [windows::guard_codes 0.0 0.0] [windows::guard_codes 1.6384 0.92] [windows::guard_codes 3.2768 0.92]
+} -result {3 6 10}
+
+test field-guard {without noise the difference error of both readings, with it their root sum of squares} -body {
+    lassign [windows::guard 100.0 150.0] down up
+    lassign [windows::field_guard 100.0 150.0 0.0] plain_down plain_up
+    lassign [windows::field_guard 100.0 150.0 0.01] noisy_down noisy_up
+    set both [expr {sqrt(log($up / $down) ** 2 + log(1 + 4.5 * sqrt(2) * 0.01) ** 2)}]
+    list [near $plain_down [expr {$down / $up}] 1e-12] [near $plain_up [expr {$up / $down}] 1e-12] \
+        [near $noisy_down [expr {exp(-$both)}] 1e-12] [near $noisy_up [expr {exp($both)}] 1e-12]
+} -result {1 1 1 1}
+
+test derive-noise {a budget widens the production window and the guard band} -body {
+    set quiet [dict get [windows::derive [sets]] codes]
+    set windows::noise_mv 1.6
+    set noisy_sets [dict replace [sets] noise {tt {1.0 1.0 1.0 1.0} slow_hot {1.0 1.0 0.0 0.0} fast_cold {1.0 1.0 0.0 0.0}}]
+    set noisy [dict get [windows::derive $noisy_sets] codes]
+    set windows::noise_mv 0.0
+    list [dict get $quiet GUARD_CODES] [dict get $noisy GUARD_CODES] \
+        [expr {[dict get $noisy RATIO_LO_RESET] < [dict get $quiet RATIO_LO_RESET]}] \
+        [expr {[dict get $noisy RATIO_HI_RESET] > [dict get $quiet RATIO_HI_RESET]}] \
+        [expr {[dict get $noisy FIELD_LO_RESET] < [dict get $quiet FIELD_LO_RESET]}]
+} -result {3 6 1 1 1}
+
+test write-record {the record is written whole, with the reading noise of every case} -body {
+    set path [file join [exec mktemp -d] windows.md]
+    set sets [sets]
+    windows::write_record $path "tclsh bist/windows.tcl read" {} $sets [windows::derive $sets]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [string match "# Pass windows*" $text] [regexp {## Reading noise} $text] [regexp {\| fast_cold \| 0\.000 \|} $text] \
+        [regexp {GUARD_CODES = 3\.} $text]
+} -result {1 1 1 1}
+
+test update-noise {the guard band and the record's section from the noise set alone, twice over} -body {
+    set folder [exec mktemp -d]
+    set header [file join $folder bist_windows.svh]
+    set record [file join $folder windows.md]
+    runs::write_file $header "localparam logic \[9:0\] AGREE_CODES = 10'd4;\nlocalparam logic \[9:0\] GUARD_CODES = 10'd3;\n"
+    runs::write_file $record "# Pass windows\n\n| GUARD_CODES | 3 | the pair means agree within it |\n\n## Model cases\n\nMade by it.\n"
+    set windows::noise_mv 1.6
+    set noise {tt {1.2 1.3 0.4 0.3} slow_hot {1.3 1.4 1.5 -1.6}}
+    set first [windows::update_noise $header $record $noise]
+    set second [windows::update_noise $header $record $noise]
+    set windows::noise_mv 0.0
+    set text [runs::read_file $record]
+    list $first $second [regexp {GUARD_CODES = 10'd6;} [runs::read_file $header]] [regexp {\| GUARD_CODES \| 6 \|} $text] \
+        [llength [regexp -all -inline {## Reading noise} $text]] [regexp {\| slow_hot \| 1\.300 \| 1\.400 \| \+1\.500 \| -1\.600 \|} $text] \
+        [regexp {\n## Model cases\n} $text]
+} -result {6 6 1 1 1 1 1}
+
+test update-noise-no-guard {a header without GUARD_CODES fails} -body {
+    set folder [exec mktemp -d]
+    runs::write_file [file join $folder bist_windows.svh] "localparam logic \[9:0\] AGREE_CODES = 10'd4;\n"
+    runs::write_file [file join $folder windows.md] "## Model cases\n"
+    windows::update_noise [file join $folder bist_windows.svh] [file join $folder windows.md] {tt {0.0 0.0 0.0 0.0}}
+} -returnCodes error -match glob -result {*has no GUARD_CODES}
 
 tcltest::cleanupTests

@@ -94,7 +94,7 @@ and the top is not drawn.
 |---|---|---|
 | lna | 21,476 um2 | M1 and M2 as four rfnmos cells, each in the ptap ring the cell draws, no shared diffusion; M1's source plates run straight to the SOURCE port; Mb's six fingers side by side under one poly strap; the shunt's rsil runs from the RFOUT bar over Cvdd; tank parts return to VDDL; Cc and Cdivide at the left edge above TONE, Rref along Cblk to VDDL |
 | isense | 57,978 um2 | input pair in common centroid (gates A L L A A L L A), R1 and Rout from one 25-unit rppd array with a shorted dummy at each end, PMOS sources interleaved, the NMOS load mirror (one long gate each) side by side, Rs's nine segments side by side |
-| envdet | 7,159 um2 | follower as an rfnmos cell, IBIAS mirrors with equal 2 um fingers in one orientation; the difference stage in a band above, its PMOS sources in one row of the bias diode's unit, the input pair in common centroid (ABBA), X and Y one via each from their capacitor plates |
+| envdet | 12,167 um2 | follower as an rfnmos cell, IBIAS mirrors with equal 2 um fingers in one orientation; the difference stage in a band above, its PMOS sources in one row of the bias diode's unit, the input pair in common centroid (ABBA), X and Y one via each from their capacitor plates; RBIAS's twelve segments below the mirror row under CBIAS, whose VSS plate screens the chain from BIASF |
 
 ![lna](doc/plots/lna.png)
 ![isense](doc/plots/isense.png)
@@ -173,6 +173,8 @@ mismatch samples, and the worst sample is given. doc/datasheet.md has every figu
 | Highest VED or VEDREF at the tone's worst case | model (tone_step) | 0.99 V max (own row) | 0.746 V | 0.830 V (slow_cold) | | |
 | Faults flagged by the windows (stretch, tt; the LNA as drawn, the sensors as schematic) | faults | 90 % min | 78.7 % (CI of 95da509; 81.3 % with Gear at 5 ps) | | | |
 | Controller testbench failures, unknowns after reset (180 cases) | bist_tb | 0 | 0, 0 | | | |
+| Reading noise of one VED and one VEDREF reading, an estimate from .noise | reading_noise | 1.6 mV max (own rows) | 1.348, 1.348 mV | 1.425, 1.426 mV (slow_hot) | | |
+| Healthy quiet tests ending inconclusive, estimated from the rejected attempts | bist_tb | 0.1 % max (own row) | 0 % (0 of 1,900 attempts rejected) | | | |
 | Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 34.57 ns, 0.058 ns, 0 | | | |
 
 The run ends SIGNOFF PASS. Every binding row is met, and the IIP3 stretch row is met as well. The
@@ -226,9 +228,10 @@ more at every crossing.
 | model | model/crestsense_model.sv | real-number model: Rapp compression of the output amplitude with its limit below RFOUT's DC level and an AM-PM lag fitted to the transistors' two-tone, LNA current against IREF and input amplitude, Vcs against current and Ved against output amplitude, each sensor with its first-order lag |
 | model bench | model/model.tcl, model/model_fit.tcl, model/model_sweep.sv, with the decks bench/model_*.sp and bench/two_tone.sp | block runs at the corner, the transistor two-tone, tone_step at the nominal tone and at its worst case (135 deg), the fit on alternate level runs, the model in Icarus with its own tone step; gain_err_db on the levels not fitted, iip3_dbm, iip3_transistor_dbm, model_rise_err_pct, gain_vs_ac_db of every transient, the settling and the tone's margins |
 | crossings | bist/crossings.tcl, doc/crossings.md | `make crossings`: each block's shortest benches and the tone's worst case at eight phases, at the four corners and eight crossings, judged by the locked and the project's own rows |
-| windows | bist/windows.tcl, rtl/bist_windows.svh, model/cases.svh, doc/windows.md | `make windows`: the production, field and no_reference windows from tone_step over corners, crossings, field corners, the tone level and 4.5 sigma of mismatch at the ratio's ends, eight phases of the 2:1 VSWR circle, ADC guard band, reset codes; model parameters at every corner, crossing and field reference |
+| windows | bist/windows.tcl, rtl/bist_windows.svh, model/cases.svh, model/reading_noise.svh, doc/windows.md | `make windows`: the production, field and no_reference windows from tone_step over corners, crossings, field corners, the tone level and 4.5 sigma of mismatch and reading noise at the ratio's ends, eight phases of the 2:1 VSWR circle, ADC guard band, the pair means' guard band from the reading noise and hold drift, reset codes; model parameters, reading noise and drift at every corner, crossing and field reference |
+| reading noise | bench/reading_noise.sp | .noise at VED and VEDREF with both difference stages amplifying, each reading's noise from 1 kHz to 1 GHz (an estimate), and each held output's drift over 20 us |
 | controller | rtl/bist_ctrl.sv | Vcs and VEDRAW tone off, both pedestals, four tone-phase pairs of VED and VEDREF tone on, VEDRAW and Vcs tone off again; the ratio of the amplified rises judged in production or field mode, no_tone, no_reference and store_ok; settle wait, discarded first conversion, retries, ADC time-out |
-| controller testbench | rtl/bist_tb.sv, rtl/bist_tb.tcl | Icarus, the controller around the model at each corner's and crossing's parameters |
+| controller testbench | rtl/bist_tb.sv, rtl/bist_tb.tcl | Icarus, the controller around the model at each corner's and crossing's parameters; the quiet tests, 100 healthy tests a case with its reading noise and drift |
 | controller flow | flow/ | stock OpenROAD flow at the slow and fast corners with a 5 % derate |
 | fault campaign | bist/faults.tcl, bist/judge.tcl | 100 Mohm opens and 1 ohm shorts in the LNA's transistors, capacitors and coils, tone_step on each at tt, judged as the controller does with an ideal ADC |
 | parametric faults | bist/detune.tcl, doc/detune.md | `make detune`: 34 faults of our own at the four corners through both window sets, each loss beside its verdicts |
@@ -237,7 +240,10 @@ The windows come from `make windows` on the rejoined extraction (doc/windows.md)
 judges the ratio against codes 167 to 314 (0.65 to 1.23). The window spans every healthy run on a
 50 ohm board, the corners and crossings and tt, ss and ff (and ss and ff against their passives) at
 both supply and both temperature ends, and each end is widened by the tone's +-1.5 dB and 4.5 sigma
-of mismatch at its own crossing. Field mode judges the ratio against -2.10 and +1.14 dB of the
+of mismatch at its own crossing. These ratio windows come from the last whole `make windows`, on
+the circuit before the detector's bias filter and without the reading noise; the pair means' guard
+band of 6 codes comes from the reading noise of the present circuit (`tclsh bist/windows.tcl noise`).
+Field mode judges the ratio against -2.10 and +1.14 dB of the
 part's own reading, stored in the application with its antenna fitted, which holds temperature,
 supply and the tone's level. Without a valid stored reading the controller reports no_reference and
 judges against the production window widened by the 2:1 circle (codes 72 to 563), and end of line
@@ -322,7 +328,7 @@ build/signoff/.
 | spice/ | the blocks and the top |
 | bench/ | ngspice decks, the board and ADC fixtures, the measurements in Tcl (measure.tcl, post.tcl) and the deck runner that the model and fault programs share (runs.tcl) |
 | bist/ | the self-test's programs: the window derivation (windows.tcl), the controller's verdict for the fault sets (judge.tcl), the fault campaign (faults.tcl), the parametric faults (detune.tcl) and the crossings (crossings.tcl) |
-| model/ | the real-number model, its sweep top, its command bench and fit (model.tcl, model_fit.tcl) and the generated corner parameters |
+| model/ | the real-number model, its sweep top, its command bench and fit (model.tcl, model_fit.tcl), the generated corner parameters and each corner's reading noise |
 | rtl/ | the self-test controller, its generated reset codes and its testbench (bist_tb.sv, run by bist_tb.tcl) |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | layout/ | the KLayout scripts that draw lna, isense and envdet, and the step that rejoins the RF cells of their extraction |

@@ -181,6 +181,17 @@ tone-off level. Once ED_SAMPLE falls, VED (or VEDREF) is the pedestal, about 0.1
 eight set by two cmim, a bias diode of its own and its own supply pin (VDDAMP, tied to VDD in the
 top), and drives its pin through 2.2 kohm so that the ADC's 2 pF stays out of its loop.
 
+The detector's bias reaches the rectifier's gate through RBIAS (300 kohm, rppd) and CBIAS (3 pF,
+cmim), a low-pass at 180 kHz that carries no current, so the noise of the bias PMOS, its mirror and
+RSET stays off the gate. Each VED or VEDREF reading then carries 1.21 to 1.43 mV rms of noise over
+the corners, crossings and field references, an estimate from .noise (reading_noise on the rejoined
+extraction, 1 kHz to 1 GHz with ED_SAMPLE low and the output on the ADC's 2 pF through 200 ohm).
+About 1.0 to 1.1 mV of it lies above 300 kHz, so readings 1.9 us apart are uncorrelated, and most of
+it is the difference stage's own input pair, mirror and load. A held output also drifts on leakage,
+by at most 1.57 mV over 20 us (ff with fast passives at 125 C and 1.14 V). ngspice has no periodic
+noise analysis and its devices are silent in transient, so these figures are estimates, and
+bist_tb adds them to every VED and VEDREF reading of its quiet tests.
+
 The controller must drive ED_SAMPLE as follows:
 
 - high whenever no test runs, and through the tone-off readings, so that no node floats;
@@ -229,8 +240,14 @@ It waits settle_cycles after every tone, tone_phase or channel change and throws
 conversion after each channel change, since the ADC's sampling capacitor still holds the other
 channel. An attempt counts only when the two tone-off readings of Vcs and of VEDRAW agree within 4
 codes, VEDRAW is below the quiet limit and the four pair means of VED agree within the guard band
-of 3 codes. Otherwise it is retried, and after `retries` more attempts the result is inconclusive,
+of 6 codes. Otherwise it is retried, and after `retries` more attempts the result is inconclusive,
 never detuned. An ADC that does not answer within 200 cycles ends the test with adc_error.
+
+Inconclusive results come from a received signal, which raises VEDRAW, moves a tone-off reading or
+beats with the tone. Reading noise alone rejected none of 1,900 attempts of a healthy part on a quiet
+board (bist_tb's quiet tests, 100 tests at each of the 18 cases with each case's noise and drift on
+every VED and VEDREF reading). No attempt in 100 bounds a case's rejected share at 3 % (95 %
+confidence), so fewer than 0.0001 % of such tests end inconclusive, and none of them read detuned.
 
 A received signal beats with the tone on VED. Inverting the tone reverses the sign of the beat's
 cross term, so the two readings of a pair cancel it at any offset slow enough to stay put between
@@ -301,6 +318,14 @@ schematic. A mismatch spread is taken as 4.5 sigma of the samples' fitted normal
 difference error of +-1.5 LSB on each rise is the guard band, taken at the least rises that each
 set holds, and every code is rounded outward. doc/windows.md has every run.
 
+The guard band on the pair means (6 codes) takes the ADC's difference error on two means and the
+range that a reading noise of 1.6 mV leaves on four means in one attempt of ten, in root sum of
+squares, and adds the worst hold drift over a tone pulse (0.92 codes). It comes from the reading
+noise runs on the present circuit. The ratio windows, the levels and the model cases below come from
+the last whole `make windows`, on the circuit before the bias filter and without the reading noise,
+which moved the healthy ratio by about 0.5 % (tone_step, tt, schematic). `make windows` now widens
+each end of the ratio windows by one test's noise; it has not been rerun for this circuit.
+
 | Window | Healthy spread | Reset codes | Distance from the nearest healthy extreme |
 |---|---|---|---|
 | Vcs | 0.272 to 0.549 V | vcs_lo 273, vcs_hi 571 | 4.62 and 4.61 sigma (sigma 11.4 mV) |
@@ -309,7 +334,7 @@ set holds, and every code is rounded outward. doc/windows.md has every run.
 | Ratio, production (50 ohm board) | 0.671 to 1.196 | ratio_lo 167, ratio_hi 314 (+-2.74 dB about 0.895) | 4.92 and 4.69 sigma |
 | Ratio, field, against own_ratio | 0.868 to 1.033 of own | field_lo 201, field_hi 292 (-2.10 / +1.14 dB) | |
 | Ratio, no_reference | 0.295 to 2.106 | noref_lo 72, noref_hi 563 (+-8.93 dB about 0.787) | |
-| Tone-off readings agree, pair means agree | | 4 codes, 3 codes | |
+| Tone-off readings agree, pair means agree | | 4 codes, 6 codes | |
 
 The production window's top end is held in CI by signoff/crestsense_spread.toml at ss with slow
 passives, -40 C and 1.26 V. There 16 fixed-seed mismatch samples of a healthy part read a mean ratio
@@ -397,7 +422,10 @@ stored at the circle's high and low phases (detuned) and one of another healthy 
 end-of-line readings 12 dB low and 9 dB high (detuned with no_reference, refused), the interferers
 above, a silent ADC, starting, stopping and toggling received signals, a start while busy, a reset in
 mid-test and a window load while busy. The field cases take their own reading from an end-of-line
-run of the same part at its process at 27 C, stored only when store_ok is set.
+run of the same part at its process at 27 C, stored only when store_ok is set. In a simulation of
+their own (the quiet tests), a healthy part of each of the 18 cases is tested 100 times in
+production mode on a quiet board, with its case's reading noise, drawn afresh with a fixed seed, and
+hold drift on every VED and VEDREF reading.
 
 ### Fault coverage
 
@@ -460,6 +488,7 @@ rejoined extraction, at the four corners.
 | LNA current's mismatch | `signoff sim signoff/crestsense.toml isense_dc --corner tt --samples 30`, with and without `--schematic`, the current through Ls at IREF 600 uA |
 | schematic | `signoff sim signoff/crestsense.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic` for lna_ac, isense_dc (30 samples), isense_loop, ved_step, tone_step and top_tran |
 | windows, crossings' model figures | `make windows` (doc/windows.md) |
+| reading noise and hold drift at every case, guard band | `tclsh bist/windows.tcl noise 8`, which runs reading_noise on signoff/field/field.toml and rewrites model/reading_noise.svh and GUARD_CODES |
 | parametric faults | `make detune` (doc/detune.md) |
 | fault coverage, controller testbench | `signoff sim signoff/crestsense.toml faults --corner tt` and `signoff sim signoff/crestsense.toml bist_tb`, before the clean-clone CI run, which repeats both |
 | crossings | `make crossings` (doc/crossings.md) |

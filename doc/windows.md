@@ -12,7 +12,7 @@ written by `make windows` (bist/windows.tcl).
 | VCS_HI_RESET | 571 | Vcs above it reads overcurrent |
 | VED_QUIET_MAX | 510 | VEDRAW with the tone off above it reads inconclusive (a received signal) |
 | AGREE_CODES | 4 | the two tone-off readings of Vcs and of VEDRAW agree within it |
-| GUARD_CODES | 3 | the pair means of the tone-on VED readings agree within it |
+| GUARD_CODES | 6 | the pair means of the tone-on VED readings agree within it |
 | REF_RISE_MIN_RESET | 148 | VEDREF's amplified rise below it reads no_tone |
 | RATIO_LO_RESET | 167 | production window on the ratio code, low end |
 | RATIO_HI_RESET | 314 | production window on the ratio code, high end |
@@ -218,6 +218,43 @@ VED reaches 1.059 V with its largest rise (at ss_cold_high), the tone at +1.5 dB
 board at the circle's highest phase and 4.5 sigma of mismatch stacked.
 Such a reading would clip at the ADC's top code.
 
+## Reading noise
+
+Every VED and VEDREF reading carries the difference stage's noise, an estimate from .noise
+(reading_noise, 1 kHz to 1 GHz with ED_SAMPLE low), and its held sample drifts on leakage. Each
+case's figures go to model/reading_noise.svh, which bist_tb's quiet tests draw from. make windows
+derives the guard band and the windows for a budget of 1.6 mV (1.64 codes) a reading, which every
+run below stays within.
+
+The four pair means of a healthy part differ by the ADC's difference error on two means, by the
+range that noise leaves on four means, taken at 3.24 sigma of one mean (exceeded in one attempt of
+ten, so that all four attempts fail in one test of ten thousand), in root sum of squares, and by the
+worst drift over the 8 readings of a pulse (0.92 codes). That gives GUARD_CODES = 6.
+
+| Case | VED (mV rms) | VEDREF (mV rms) | VED drift (mV in 20 us) | VEDREF drift (mV in 20 us) |
+|---|---|---|---|---|
+| tt | 1.348 | 1.348 | +0.464 | +0.404 |
+| slow_cold | 1.291 | 1.292 | +0.175 | +0.111 |
+| slow_hot | 1.425 | 1.426 | +0.246 | +0.167 |
+| fast_cold | 1.253 | 1.253 | +0.862 | +0.836 |
+| ss_fastpass_hot | 1.282 | 1.283 | +0.225 | +0.182 |
+| ss_fastpass_cold | 1.234 | 1.234 | +0.164 | +0.142 |
+| ff_lowsupply_hot | 1.206 | 1.207 | +1.573 | +1.524 |
+| ff_slowpass_hot | 1.319 | 1.320 | +1.356 | +1.264 |
+| fs_cold | 1.251 | 1.252 | +0.243 | +0.193 |
+| fs_hot | 1.377 | 1.378 | +0.409 | +0.334 |
+| sf_cold | 1.276 | 1.277 | +0.526 | +0.478 |
+| sf_hot | 1.313 | 1.314 | +0.923 | +0.855 |
+| ss_typical | 1.423 | 1.423 | +0.225 | +0.145 |
+| ff_typical | 1.299 | 1.299 | +1.196 | +1.159 |
+| ss_fastpass_typical | 1.334 | 1.335 | +0.209 | +0.174 |
+| ff_slowpass_typical | 1.269 | 1.270 | +1.031 | +0.942 |
+| fs_typical | 1.387 | 1.387 | +0.307 | +0.244 |
+| sf_typical | 1.316 | 1.317 | +0.726 | +0.668 |
+
+The guard band and the table above come from `tclsh bist/windows.tcl noise` alone. The other
+codes, the runs and the ratio windows above, and model/cases.svh, come from the last whole run,
+on the circuit before the detector's bias filter and without the reading noise.
 ## Model cases
 
 The model bench ran on the extraction at every corner and crossing and at each field reference.
