@@ -160,6 +160,7 @@ proc bist_tb::quiet_figures {lines count} {
     if {[llength $lines] != $count} {
         error "[llength $lines] quiet parts reported, not $count"
     }
+    set parts [lmap line $lines {quiet_line $line}]
     set figures {}
     foreach {figure script} {
         quiet_inconclusive_pct {dict get $part estimate}
@@ -168,8 +169,7 @@ proc bist_tb::quiet_figures {lines count} {
     } {
         set worst ""
         set worst_at ""
-        foreach line $lines {
-            set part [quiet_line $line]
+        foreach part $parts {
             set value [eval $script]
             if {$worst eq "" || $value > $worst} {
                 set worst $value
@@ -183,9 +183,9 @@ proc bist_tb::quiet_figures {lines count} {
 
 # LOG
 
-# The case lines, the quiet parts' lines and the two counts of a bench log, as a dict. A log that
-# stops before the end line, lacks a count, holds none of its kind's lines (cases or quiet), or whose
-# counts disagree with its FAIL and UNKNOWN lines fails.
+# The case lines, the quiet parts' lines and the counts of a bench log, as a dict: failures, and for
+# the cases reset_unknowns. A log that stops before the end line, lacks a count, holds none of its
+# kind's lines (cases or quiet), or whose counts disagree with its FAIL and UNKNOWN lines fails.
 proc bist_tb::read_log {text {kind cases}} {
     variable end_line
     set lines [split $text "\n"]
@@ -219,7 +219,8 @@ proc bist_tb::read_log {text {kind cases}} {
             lappend quiet $line
         }
     }
-    foreach name {failures reset_unknowns} {
+    set names [dict get {cases {failures reset_unknowns} quiet failures} $kind]
+    foreach name $names {
         if {![dict exists $counts $name]} {
             error "the log has no $name count"
         }
@@ -233,7 +234,10 @@ proc bist_tb::read_log {text {kind cases}} {
     if {[dict get $counts failures] != $fail_lines} {
         error "failures = [dict get $counts failures] against $fail_lines FAIL lines"
     }
-    if {[dict get $counts reset_unknowns] != $unknown_lines} {
+    if {"reset_unknowns" ni $names && ([dict exists $counts reset_unknowns] || $unknown_lines > 0)} {
+        error "a $kind log has no reset checks"
+    }
+    if {"reset_unknowns" in $names && [dict get $counts reset_unknowns] != $unknown_lines} {
         error "reset_unknowns = [dict get $counts reset_unknowns] against $unknown_lines UNKNOWN lines"
     }
     dict set counts lines $cases
@@ -295,7 +299,8 @@ proc bist_tb::read_text {path} {
     return $text
 }
 
-# Writes the parts header into a folder and returns the notes on missing references.
+# Writes the parts header into a folder and returns the case list and the notes on missing
+# references.
 proc bist_tb::prepare {folder} {
     variable root
     variable cases_file
@@ -309,7 +314,7 @@ proc bist_tb::prepare {folder} {
     set channel [open [file join $folder $parts_file] w]
     puts -nonewline $channel [parts_header $found]
     close $channel
-    return $notes
+    list $cases $notes
 }
 
 # Compiles and simulates one top of the bench in a folder and returns the log text.
@@ -341,13 +346,13 @@ proc bist_tb::main {} {
         set folder [file join $root build bist_tb]
     }
     if {[catch {
-        set notes [prepare $folder]
+        lassign [prepare $folder] cases notes
         set counts [read_log [simulate $folder]]
         lassign [split_listed $counts $listed] failures misses
         set figures [lmap miss $misses {miss_figure $counts [lindex $miss 0]}]
         set quiet_counts [read_log [simulate $folder bist_quiet] quiet]
         incr failures [dict get $quiet_counts failures]
-        set quiet [quiet_figures [dict get $quiet_counts quiet] [llength [read_cases [read_text [file join $root $bist_tb::cases_file]]]]]
+        set quiet [quiet_figures [dict get $quiet_counts quiet] [llength $cases]]
     } message]} {
         puts stderr "bist_tb: $message"
         exit 1
