@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] crossings.tcl]
 source [file join [file dirname [info script]] judge.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench runs.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] rtl bist_tb.tcl]
 
 namespace eval windows {
     variable folder build/windows
@@ -162,75 +163,55 @@ proc windows::sample_runs {runs count} {
     return $found
 }
 
-# The model's fitted parameters at every corner, in the order of the harness's macro.
-proc windows::read_models {corners} {
+# Each name's figures in the order of keys, as {name row ...}. path is the folder of a name's run
+# under the windows folder, file the file there, read a command that gives a file's figures as a dict
+# and what the kind of run. A name without its file, or a file without one of the figures, fails.
+proc windows::rows {names path file read keys what} {
     variable folder
-    variable model_names
-    set models {}
-    foreach corner $corners {
-        set path [file join $folder model spec model $corner params.txt]
-        if {![file readable $path]} {
-            error "no model parameters at $corner"
-        }
-        set channel [open $path]
-        set values [dict create]
-        foreach line [split [string trim [read $channel]] "\n"] {
-            if {![regexp {^(\w+) ([-0-9.eE+]+)$} $line -> name value] || ![string is double -strict $value]} {
-                close $channel
-                error "$path: '$line' is no parameter"
-            }
-            dict set values $name $value
-        }
-        close $channel
-        set row {}
-        foreach name $model_names {
-            if {![dict exists $values $name]} {
-                error "$path has no $name"
-            }
-            lappend row [dict get $values $name]
-        }
-        lappend models $corner $row
-    }
-    return $models
-}
-
-# Each case's reading noise and hold drift, in the order of the case list; a case without its run, or a
-# run without one of the figures, fails.
-proc windows::read_noise {names} {
-    variable folder
-    variable noise_names
-    set noise {}
+    set rows {}
     foreach name $names {
-        set path [file join $folder noise spec reading_noise $name post.log]
-        if {![file readable $path]} {
-            error "no reading_noise run at $name"
+        set found [file join $folder $path $name $file]
+        if {![file readable $found]} {
+            error "no $what at $name"
         }
-        set values [crossings::read_figures $path]
+        set values [{*}$read $found]
         set row {}
-        foreach key $noise_names {
+        foreach key $keys {
             if {![dict exists $values $key]} {
-                error "reading_noise at $name has no $key"
+                error "the $what at $name has no $key"
             }
             lappend row [dict get $values $key]
         }
-        lappend noise $name $row
+        lappend rows $name $row
     }
-    return $noise
+    return $rows
 }
 
-# The names of a case list, in index order.
-proc windows::case_names {text} {
-    set names {}
-    foreach {-> index name} [regexp -all -inline -line {^`BIST_CASE\((\d+), "([^"]+)",} $text] {
-        if {$index != [llength $names]} {
-            error "case $name has index $index, expected [llength $names]"
+# The model bench's fitted parameters in a file, one "NAME value" a line, as a dict.
+proc windows::read_parameters {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach line [split [string trim $text] "\n"] {
+        if {![regexp {^(\w+) ([-0-9.eE+]+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path: '$line' is no parameter"
         }
-        lappend names $name
+        dict set values $name $value
     }
-    if {[llength $names] == 0} {
-        error "the case list holds no case"
-    }
-    return $names
+    return $values
+}
+
+# The model's fitted parameters at every corner, in the order of the harness's macro.
+proc windows::read_models {corners} {
+    variable model_names
+    rows $corners [file join model spec model] params.txt windows::read_parameters $model_names "model run"
+}
+
+# Each case's reading noise and hold drift, in the order of the case list.
+proc windows::read_noise {names} {
+    variable noise_names
+    rows $names [file join noise spec reading_noise] post.log crossings::read_figures $noise_names "reading_noise run"
 }
 
 proc windows::write_noise {path noise} {
@@ -1224,7 +1205,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         windows::run [list [lsearch -inline -index 0 $run_sets noise]] $cores
         if {[catch {
             set channel [open model/cases.svh]
-            set names [windows::case_names [read $channel]]
+            set names [lmap entry [bist_tb::read_cases [read $channel]] {lindex $entry 1}]
             close $channel
             set noise [windows::read_noise $names]
             windows::write_noise model/reading_noise.svh $noise

@@ -453,7 +453,7 @@ test read-models-missing {a corner without parameters, or with one missing, fail
     set windows::folder [file join [exec mktemp -d] models]
     write_parameters tt "GAIN_DB 17.0"
     list [catch {windows::read_models slow_hot} one] $one [catch {windows::read_models tt} two] $two
-} -match glob -result {1 {no model parameters at slow_hot} 1 {*/tt/params.txt has no H_SOURCE}}
+} -result {1 {no model run at slow_hot} 1 {the model run at tt has no H_SOURCE}}
 
 test read-models-garbled {a garbled line fails} -body {
     set windows::folder [file join [exec mktemp -d] models]
@@ -491,13 +491,7 @@ test read-noise-missing {a case without its run, or a run without a figure, fail
     set windows::folder [file join [exec mktemp -d] noise]
     write_noise_run tt "ved_noise_mv = 1.3\nvedref_noise_mv = 1.4\nved_droop_mv = 0.4"
     list [catch {windows::read_noise slow_hot} one] $one [catch {windows::read_noise tt} two] $two
-} -result {1 {no reading_noise run at slow_hot} 1 {reading_noise at tt has no vedref_droop_mv}}
-
-test case-names {the names of a case list in index order; a list out of order or empty fails} -body {
-    set text "`define BIST_CASE_COUNT 2\n`BIST_CASE(0, \"tt\", 1.0)\n`BIST_CASE(1, \"ss_typical\", 2.0)\n"
-    list [windows::case_names $text] [catch {windows::case_names [string map {(1, (3,} $text]} message] $message \
-        [catch {windows::case_names ""} empty] $empty
-} -result {{tt ss_typical} 1 {case ss_typical has index 3, expected 1} 1 {the case list holds no case}}
+} -result {1 {no reading_noise run at slow_hot} 1 {the reading_noise run at tt has no vedref_droop_mv}}
 
 test write-noise {one macro line a case, read back by the bench's check} -body {
     set path [file join [exec mktemp -d] reading_noise.svh]
