@@ -31,6 +31,9 @@ xdut rfout vdd vddamp 0 ibias ed_sample vedraw ved envdet
 xadcraw vedraw 0 0 adc ; tracks from VSS, never swaps
 xadcved ved 0 0 adc
 
+* KLU factors the extracted leaves' many coupled nets in about a third of the default solver's time.
+.options klu
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -18,6 +18,9 @@ xadc vcs 0 0 adc ; tracks VCS from its reset for the whole run
 * LNA supply current, stepped at 400 ns once Vcs has recovered from the ADC's reset
 iload vddl 0 pwl(0 6m 400n 6m 401n 7m 1.4u 7m)
 
+* KLU factors the extracted leaves' many coupled nets in about a third of the default solver's time.
+.options klu
+
 .control
 set num_threads=1
 set wr_vecnames

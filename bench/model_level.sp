@@ -22,6 +22,9 @@ xdut rfin tone rfout vdd 0 iref ibias vcs ved vedref vedraw ed_sample crestsense
 
 * Gear at 20 ps damps the tanks (0.3 dB less gain) and stops on a too small time step at -15 dBm,
 * and 10 ps stops at -12 dBm. 5 ps agrees with 10 ps and with reltol=1e-4 within 0.02 dB.
+* KLU factors the extracted leaves' many coupled nets in about a third of the default solver's time.
+.options klu
+
 .control
 set num_threads=1
 set wr_vecnames

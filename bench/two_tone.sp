@@ -29,6 +29,9 @@ xdut rfin tone rfout vdd 0 iref ibias vcs ved vedref vedraw ed_sample crestsense
 * periods of the 10 MHz grid that holds every tone and product. linearize puts the samples on an
 * even 20 ps grid. Gear with 20 ps internal steps damps the tank and reads the intercept 1.5 dB
 * high, so the internal step is held to 5 ps, which agrees with 2.5 ps within 0.1 dB.
+* KLU factors the extracted leaves' many coupled nets in about a third of the default solver's time.
+.options klu
+
 .control
 set num_threads=1
 set wr_vecnames

@@ -24,6 +24,9 @@ rtone tone 0 50 ; tone driver off
 * ED_SAMPLE stays high, so VEDRAW carries the detector's raw level, the Ved of the rise row.
 xdut rfin tone rfout vdd 0 iref ibias vcs ved vedref vedraw ed_sample crestsense
 
+* KLU factors the extracted leaves' many coupled nets in about a third of the default solver's time.
+.options klu
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -149,14 +149,14 @@ test deck-tone-step {the tone_step deck runs on the folder's copies, with its op
         [lindex $lines 2] [lsearch -all -inline -glob $lines {tran *p 205n*}]
 } -result {{.include /tmp/header.spice} {.include /tmp/run/lna.sp} 1 1 -1 {{.param adc_settling=0}} {.options klu method=trap} {{tran 10p 205n 0 10p}}}
 
-test deck-tone-step-gear {tone_step asked for in full keeps Gear at 5 ps, without the track phases} -body {
+test deck-tone-step-gear {tone_step asked for in full keeps the deck's Gear at 5 ps and its options, without the track phases} -body {
     set channel [open [file join $root bench tone_step.sp]]
     set bench [read $channel]
     close $channel
     set lines [split [faults::deck $bench /tmp/header.spice /tmp/run tone_step 0] "\n"]
-    list [lsearch -glob $lines {.options*}] [lsearch -all -inline -glob $lines {tran *p 205n*}] \
+    list [lsearch -all -inline -glob $lines {.option*}] [lsearch -all -inline -glob $lines {tran *p 205n*}] \
         [lsearch -all -inline -glob $lines {.param adc_settling*}]
-} -result {-1 {{tran 5p 205n 0 5p}} {{.param adc_settling=0}}}
+} -result {{{.options klu}} {{tran 5p 205n 0 5p}} {{.param adc_settling=0}}}
 
 test deck-other-bench {a deck other than tone_step keeps its own method and step} -body {
     set lines [split [faults::deck "title\n.include spice/crestsense.sp\n.control\nset wr_singlescale\nac lin 1 1 1\n.endc\n" /tmp/header.spice /tmp/run lna_ac] "\n"]
