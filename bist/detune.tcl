@@ -168,8 +168,12 @@ proc detune::prepare {folder sources deck bench header} {
         error "the $deck deck does not include bench/board.sp"
     }
     set bench [string map [list ".include bench/board.sp" ".include $folder/board.sp"] $bench]
-    # Outside CI the parametric set keeps Gear at 5 ps, since the campaign's trapezoidal run with KLU
-    # stops on a singular matrix in healthy parts at slow_cold, fast_cold and ss_typical.
+    # Outside CI the parametric set keeps Gear at 5 ps and the default solver. With KLU the operating
+    # point of healthy parts warns of a singular matrix at slow_cold, fast_cold and ss_typical, which
+    # fails a run here, although gmin stepping then reaches the default solver's operating point.
+    if {$deck eq "tone_step" && [regsub -line {^\.options klu$} $bench "" bench] != 1} {
+        error "the tone_step deck has no line '.options klu'"
+    }
     runs::write_file [file join $folder run.sp] [faults::deck $bench $header $folder $deck 0]
 }
 

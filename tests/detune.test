@@ -114,7 +114,7 @@ test edit-copy-unused {a copy of the detector that the top does not use fails} -
 
 # RUN DECKS
 
-test prepare-decks {both decks run on the folder's copies, tone_step without its track phases} -body {
+test prepare-decks {both decks run on the folder's copies, tone_step without its track phases or KLU} -body {
     set texts [dict create]
     foreach {name path} $detune::sources {
         dict set texts $name [runs::read_file [file join $root $path]]
@@ -125,10 +125,20 @@ test prepare-decks {both decks run on the folder's copies, tone_step without its
         detune::prepare $folder $texts $deck [runs::read_file [file join $root bench $deck.sp]] /tmp/header.spice
         set text [runs::read_file [file join $folder run.sp]]
         lappend found [regexp "\n.include $folder/board.sp\n" $text] [regexp {bench/board.sp} $text] \
-            [regexp -line {^\.param adc_settling=1$} $text] [regexp "\n.include /tmp/header.spice\n" $text]
+            [regexp -line {^\.param adc_settling=1$} $text] [regexp "\n.include /tmp/header.spice\n" $text] \
+            [regexp -line {klu} $text]
     }
     lappend found [regexp -line "^.include $folder/adc.sp$" [runs::read_file [file join $folder board.sp]]]
-} -result {1 0 0 1 1 0 0 1 1}
+} -result {1 0 0 1 0 1 0 0 1 0 1}
+
+test prepare-no-klu {a tone_step deck without its KLU line fails} -body {
+    set texts [dict create]
+    foreach {name path} $detune::sources {
+        dict set texts $name [runs::read_file [file join $root $path]]
+    }
+    set bench [string map {".options klu\n" ""} [runs::read_file [file join $root bench tone_step.sp]]]
+    detune::prepare [file join $scratch noklu] $texts tone_step $bench /tmp/header.spice
+} -returnCodes error -result {the tone_step deck has no line '.options klu'}
 
 test prepare-no-board {a deck that does not include the board fails} -body {
     detune::prepare [file join $scratch noboard] {lna {} isense {} envdet {} coil {} crestsense {} adc {} board ".include adc.sp\n"} \

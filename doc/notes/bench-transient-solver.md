@@ -17,3 +17,9 @@ same 40 ns take 17.3 s on the filtered circuit, and ved_step at tt takes 4.4 min
 top_tran at tt and slow_hot and tone_step at tt print the same figures as with the default solver to
 every printed digit. The .noise benches (lna_ac, reading_noise) keep the default solver, which KLU
 breaks.
+
+At the cold corners (slow_cold, fast_cold and the cold crossings) and at ss_typical KLU warns of a
+singular matrix at the operating point, on an internal equation of M2b's model or on the detector's
+amp node, and recovers by gmin stepping. The operating point it reaches agrees with the default
+solver's within 1.6 uV on every node (tone_step at slow_cold). The parametric fault set fails a run on
+that warning, so make detune strips the KLU line and keeps the default solver, as it ran before.
