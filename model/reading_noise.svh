@@ -18,3 +18,4 @@
 `BIST_NOISE(15, "ff_slowpass_typical", 1.269, 1.270, 1.031, 0.942)
 `BIST_NOISE(16, "fs_typical", 1.387, 1.387, 0.307, 0.244)
 `BIST_NOISE(17, "sf_typical", 1.316, 1.317, 0.726, 0.668)
+`BIST_NOISE(18, "ss_cold_high", 1.364, 1.365, 0.195, 0.120)
