@@ -35,16 +35,16 @@ The verdicts use the codes of rtl/bist_windows.svh as this step read them.
 |---|---|
 | VCS_LO_RESET | 273 |
 | VCS_HI_RESET | 571 |
-| VED_QUIET_MAX | 510 |
+| VED_QUIET_MAX | 500 |
 | AGREE_CODES | 4 |
-| GUARD_CODES | 3 |
-| REF_RISE_MIN_RESET | 148 |
-| RATIO_LO_RESET | 167 |
-| RATIO_HI_RESET | 314 |
-| FIELD_LO_RESET | 201 |
-| FIELD_HI_RESET | 292 |
-| NOREF_LO_RESET | 72 |
-| NOREF_HI_RESET | 563 |
+| GUARD_CODES | 6 |
+| REF_RISE_MIN_RESET | 147 |
+| RATIO_LO_RESET | 160 |
+| RATIO_HI_RESET | 316 |
+| FIELD_LO_RESET | 189 |
+| FIELD_HI_RESET | 310 |
+| NOREF_LO_RESET | 68 |
+| NOREF_HI_RESET | 566 |
 
 ## Thresholds
 
@@ -54,23 +54,26 @@ when no part that loses the aim or more passes it.
 | Corner | Mode | Aim (dB) | Smallest loss flagged (dB) | Largest loss passed (dB) |
 |---|---|---|---|---|
 | tt | production | 4 | 1.25 | 6.06 |
-| tt | field | 3 | 1.09 | 1.66 |
+| tt | field | 3 | 1.25 | 6.06 |
 | slow_cold | production | 4 | 1.26 | 3.08 |
-| slow_cold | field | 3 | 1.26 | 1.49 |
+| slow_cold | field | 3 | 1.26 | 5.98 |
 | slow_hot | production | 4 | 1.69 | 6.07 |
 | slow_hot | field | 3 | 1.31 | 6.07 |
 | fast_cold | production | 4 | 1.13 | 5.98 |
-| fast_cold | field | 3 | 1.13 | 1.80 |
+| fast_cold | field | 3 | 1.13 | 5.98 |
 
 ## Misses
 
 A listed miss stays in the set and does not fail the step.
 
 - lg_18n at tt: loses 6.06 dB and passes production
+- lg_18n at tt: loses 6.06 dB and passes field
+- lg_18n at slow_cold: loses 5.98 dB and passes field
 - cdivide_missing at slow_cold: a broken sensor or tone path passes production
 - lg_18n at slow_hot: loses 6.07 dB and passes production
 - lg_18n at slow_hot: loses 6.07 dB and passes field
 - lg_18n at fast_cold: loses 5.98 dB and passes production
+- lg_18n at fast_cold: loses 5.98 dB and passes field
 
 ## Fault set
 
@@ -115,145 +118,145 @@ A listed miss stays in the set and does not fail the step.
 
 | Fault | Corner | Loss (dB) | Loss from the source (dB) | Ratio code | Production | Field |
 |---|---|---|---|---|---|---|
-| healthy | tt | 0.00 | 0.00 | 253 | pass | pass |
-| healthy | slow_cold | 0.00 | 0.00 | 267 | pass | pass |
+| healthy | tt | 0.00 | 0.00 | 252 | pass | pass |
+| healthy | slow_cold | 0.00 | 0.00 | 268 | pass | pass |
 | healthy | slow_hot | 0.00 | 0.00 | 249 | pass | pass |
-| healthy | fast_cold | 0.00 | 0.00 | 204 | pass | pass |
+| healthy | fast_cold | 0.00 | 0.00 | 203 | pass | pass |
 | healthy | ss_typical | 0.00 | 0.00 | 281 | pass | pass |
-| healthy | ff_typical | 0.00 | 0.00 | 212 | pass | pass |
-| ctrim_up_20 | tt | 1.09 | 1.38 | 193 | pass | detuned |
+| healthy | ff_typical | 0.00 | 0.00 | 211 | pass | pass |
+| ctrim_up_20 | tt | 1.09 | 1.38 | 193 | pass | pass |
 | ctrim_up_20 | slow_cold | 1.61 | 1.80 | 190 | pass | detuned |
-| ctrim_up_20 | slow_hot | 1.91 | 2.03 | 168 | pass | detuned |
-| ctrim_up_20 | fast_cold | 0.31 | 0.66 | 180 | pass | pass |
+| ctrim_up_20 | slow_hot | 1.91 | 2.03 | 169 | pass | detuned |
+| ctrim_up_20 | fast_cold | 0.31 | 0.66 | 179 | pass | pass |
 | ctrim_up_50 | tt | 3.66 | 3.97 | 113 | detuned | detuned |
-| ctrim_up_50 | slow_cold | 4.45 | 4.61 | 106 | detuned | detuned |
+| ctrim_up_50 | slow_cold | 4.45 | 4.61 | 105 | detuned | detuned |
 | ctrim_up_50 | slow_hot | 5.01 | 5.00 | 90 | detuned | detuned |
-| ctrim_up_50 | fast_cold | 2.03 | 2.58 | 120 | detuned | detuned |
-| ctrim_up_100 | tt | 7.60 | 7.73 | 52 | detuned | detuned |
-| ctrim_up_100 | slow_cold | 8.37 | 8.38 | 46 | detuned | detuned |
+| ctrim_up_50 | fast_cold | 2.03 | 2.57 | 120 | detuned | detuned |
+| ctrim_up_100 | tt | 7.60 | 7.73 | 50 | detuned | detuned |
+| ctrim_up_100 | slow_cold | 8.37 | 8.38 | 45 | detuned | detuned |
 | ctrim_up_100 | slow_hot | 9.07 | 8.86 | 39 | detuned | detuned |
-| ctrim_up_100 | fast_cold | 5.56 | 6.02 | 58 | detuned | detuned |
-| ctrim_up_150 | tt | 10.41 | 10.41 | 30 | detuned | detuned |
-| ctrim_up_150 | slow_cold | 11.10 | 11.01 | 26 | detuned | detuned |
+| ctrim_up_100 | fast_cold | 5.56 | 6.02 | 57 | detuned | detuned |
+| ctrim_up_150 | tt | 10.41 | 10.41 | 28 | detuned | detuned |
+| ctrim_up_150 | slow_cold | 11.10 | 11.01 | 25 | detuned | detuned |
 | ctrim_up_150 | slow_hot | 11.83 | 11.51 | 22 | detuned | detuned |
-| ctrim_up_150 | fast_cold | 8.33 | 8.68 | 33 | detuned | detuned |
+| ctrim_up_150 | fast_cold | 8.33 | 8.68 | 32 | detuned | detuned |
 | ctrim_down_30 | tt | 0.76 | 0.01 | 248 | pass | pass |
-| ctrim_down_30 | slow_cold | -0.05 | -0.78 | 302 | pass | pass |
-| ctrim_down_30 | slow_hot | -0.16 | -1.06 | 290 | pass | pass |
+| ctrim_down_30 | slow_cold | -0.05 | -0.78 | 303 | pass | pass |
+| ctrim_down_30 | slow_hot | -0.16 | -1.06 | 291 | pass | pass |
 | ctrim_down_30 | fast_cold | 1.15 | 0.65 | 176 | pass | pass |
-| ctrim_down_60 | tt | 3.31 | 2.31 | 153 | detuned | detuned |
+| ctrim_down_60 | tt | 3.31 | 2.31 | 152 | detuned | detuned |
 | ctrim_down_60 | slow_cold | 2.55 | 1.53 | 191 | pass | detuned |
-| ctrim_down_60 | slow_hot | 2.80 | 1.49 | 173 | pass | detuned |
+| ctrim_down_60 | slow_hot | 2.80 | 1.49 | 174 | pass | detuned |
 | ctrim_down_60 | fast_cold | 3.25 | 2.60 | 113 | detuned | detuned |
 | ctrim_down_80 | tt | 5.10 | 4.12 | 102 | detuned | detuned |
 | ctrim_down_80 | slow_cold | 4.52 | 3.54 | 123 | detuned | detuned |
 | ctrim_down_80 | slow_hot | 4.93 | 3.66 | 108 | detuned | detuned |
-| ctrim_down_80 | fast_cold | 4.71 | 4.08 | 85 | detuned | detuned |
+| ctrim_down_80 | fast_cold | 4.71 | 4.08 | 82 | detuned | detuned |
 | ld_8n | tt | 3.48 | 3.84 | 116 | detuned | detuned |
 | ld_8n | slow_cold | 3.92 | 4.12 | 117 | detuned | detuned |
-| ld_8n | slow_hot | 4.48 | 4.53 | 98 | detuned | detuned |
+| ld_8n | slow_hot | 4.48 | 4.53 | 99 | detuned | detuned |
 | ld_8n | fast_cold | 2.13 | 2.75 | 116 | detuned | detuned |
-| ld_3n8 | tt | 2.33 | 1.46 | 184 | pass | detuned |
+| ld_3n8 | tt | 2.33 | 1.46 | 183 | pass | detuned |
 | ld_3n8 | slow_cold | 1.22 | 0.38 | 243 | pass | pass |
 | ld_3n8 | slow_hot | 1.25 | 0.20 | 229 | pass | pass |
-| ld_3n8 | fast_cold | 2.79 | 2.23 | 124 | detuned | detuned |
-| ld_3n | tt | 6.44 | 5.56 | 78 | detuned | detuned |
-| ld_3n | slow_cold | 5.30 | 4.40 | 102 | detuned | detuned |
+| ld_3n8 | fast_cold | 2.80 | 2.23 | 124 | detuned | detuned |
+| ld_3n | tt | 6.44 | 5.56 | 75 | detuned | detuned |
+| ld_3n | slow_cold | 5.30 | 4.40 | 101 | detuned | detuned |
 | ld_3n | slow_hot | 5.72 | 4.54 | 89 | detuned | detuned |
-| ld_3n | fast_cold | 6.52 | 5.99 | 56 | detuned | detuned |
-| ld_q5 | tt | 2.13 | 2.08 | 165 | detuned | detuned |
+| ld_3n | fast_cold | 6.52 | 5.99 | 54 | detuned | detuned |
+| ld_q5 | tt | 2.13 | 2.08 | 164 | pass | detuned |
 | ld_q5 | slow_cold | 2.04 | 1.95 | 178 | pass | detuned |
 | ld_q5 | slow_hot | 2.20 | 2.05 | 154 | detuned | detuned |
-| ld_q5 | fast_cold | 1.87 | 1.93 | 135 | detuned | detuned |
-| ld_q2 | tt | 5.93 | 5.90 | 70 | detuned | detuned |
+| ld_q5 | fast_cold | 1.87 | 1.93 | 134 | detuned | detuned |
+| ld_q2 | tt | 5.93 | 5.90 | 69 | detuned | detuned |
 | ld_q2 | slow_cold | 5.81 | 5.70 | 65 | detuned | detuned |
 | ld_q2 | slow_hot | 6.25 | 5.99 | 42 | detuned | detuned |
-| ld_q2 | fast_cold | 5.27 | 5.46 | 63 | detuned | detuned |
+| ld_q2 | fast_cold | 5.27 | 5.46 | 61 | detuned | detuned |
 | ls_q3 | tt | 1.38 | 0.84 | 212 | pass | pass |
 | ls_q3 | slow_cold | 1.35 | 0.82 | 227 | pass | pass |
-| ls_q3 | slow_hot | 1.31 | 0.79 | 212 | pass | detuned |
-| ls_q3 | fast_cold | 1.40 | 0.87 | 170 | pass | pass |
-| ls_q1_5 | tt | 3.11 | 2.00 | 166 | detuned | detuned |
+| ls_q3 | slow_hot | 1.31 | 0.79 | 212 | pass | pass |
+| ls_q3 | fast_cold | 1.40 | 0.87 | 169 | pass | pass |
+| ls_q1_5 | tt | 3.11 | 2.00 | 165 | pass | detuned |
 | ls_q1_5 | slow_cold | 3.05 | 1.94 | 179 | dead | dead |
 | ls_q1_5 | slow_hot | 2.96 | 1.88 | 168 | pass | detuned |
-| ls_q1_5 | fast_cold | 3.17 | 2.08 | 131 | dead | dead |
-| ls_2n2 | tt | 3.67 | 3.26 | 130 | detuned | detuned |
+| ls_q1_5 | fast_cold | 3.17 | 2.08 | 130 | dead | dead |
+| ls_2n2 | tt | 3.67 | 3.26 | 128 | detuned | detuned |
 | ls_2n2 | slow_cold | 3.68 | 3.23 | 139 | detuned | detuned |
 | ls_2n2 | slow_hot | 3.25 | 2.91 | 137 | detuned | detuned |
-| ls_2n2 | fast_cold | 3.93 | 3.51 | 96 | detuned | detuned |
-| ls_3n3 | tt | 6.33 | 5.55 | 79 | detuned | detuned |
+| ls_2n2 | fast_cold | 3.93 | 3.51 | 95 | detuned | detuned |
+| ls_3n3 | tt | 6.33 | 5.55 | 77 | detuned | detuned |
 | ls_3n3 | slow_cold | 6.35 | 5.51 | 84 | detuned | detuned |
 | ls_3n3 | slow_hot | 5.76 | 5.04 | 86 | detuned | detuned |
-| ls_3n3 | fast_cold | 6.67 | 5.92 | 57 | detuned | detuned |
-| ls_0n55 | tt | -2.23 | -2.30 | 388 | detuned | detuned |
-| ls_0n55 | slow_cold | -2.22 | -2.26 | 396 | detuned | detuned |
+| ls_3n3 | fast_cold | 6.67 | 5.92 | 55 | detuned | detuned |
+| ls_0n55 | tt | -2.23 | -2.30 | 387 | detuned | detuned |
+| ls_0n55 | slow_cold | -2.22 | -2.26 | 397 | detuned | detuned |
 | ls_0n55 | slow_hot | -1.80 | -1.95 | 357 | detuned | detuned |
 | ls_0n55 | fast_cold | -2.52 | -2.57 | 337 | detuned | detuned |
-| lg_3n3 | tt | 0.00 | 2.40 | 49 | detuned | detuned |
+| lg_3n3 | tt | 0.00 | 2.40 | 47 | detuned | detuned |
 | lg_3n3 | slow_cold | 0.00 | 2.39 | 50 | detuned | detuned |
 | lg_3n3 | slow_hot | 0.00 | 2.31 | 46 | detuned | detuned |
-| lg_3n3 | fast_cold | 0.00 | 2.54 | 38 | detuned | detuned |
+| lg_3n3 | fast_cold | 0.00 | 2.54 | 35 | detuned | detuned |
 | lg_12n | tt | 0.00 | 1.64 | 359 | detuned | detuned |
 | lg_12n | slow_cold | 0.00 | 1.59 | 382 | detuned | detuned |
 | lg_12n | slow_hot | 0.00 | 1.69 | 365 | detuned | detuned |
-| lg_12n | fast_cold | 0.00 | 1.52 | 300 | pass | detuned |
-| lg_18n | tt | 0.00 | 6.06 | 297 | pass | detuned |
-| lg_18n | slow_cold | 0.00 | 5.98 | 321 | detuned | detuned |
+| lg_12n | fast_cold | 0.00 | 1.52 | 299 | pass | detuned |
+| lg_18n | tt | 0.00 | 6.06 | 297 | pass | pass |
+| lg_18n | slow_cold | 0.00 | 5.98 | 321 | detuned | pass |
 | lg_18n | slow_hot | 0.00 | 6.07 | 307 | pass | pass |
-| lg_18n | fast_cold | 0.00 | 5.98 | 243 | pass | detuned |
+| lg_18n | fast_cold | 0.00 | 5.98 | 243 | pass | pass |
 | cblk_down_80 | tt | 1.66 | 0.62 | 220 | pass | pass |
 | cblk_down_80 | slow_cold | 1.49 | 0.54 | 238 | pass | pass |
-| cblk_down_80 | slow_hot | 1.52 | 0.52 | 219 | pass | detuned |
-| cblk_down_80 | fast_cold | 1.80 | 0.76 | 173 | pass | pass |
-| cblk_down_90 | tt | 3.39 | 1.69 | 175 | pass | detuned |
+| cblk_down_80 | slow_hot | 1.52 | 0.52 | 220 | pass | pass |
+| cblk_down_80 | fast_cold | 1.80 | 0.76 | 172 | pass | pass |
+| cblk_down_90 | tt | 3.39 | 1.69 | 174 | pass | detuned |
 | cblk_down_90 | slow_cold | 3.08 | 1.46 | 195 | pass | detuned |
 | cblk_down_90 | slow_hot | 3.14 | 1.43 | 178 | pass | detuned |
 | cblk_down_90 | fast_cold | 3.64 | 2.03 | 129 | detuned | detuned |
-| cblk_down_97 | tt | 9.63 | 7.86 | 45 | detuned | detuned |
-| cblk_down_97 | slow_cold | 9.00 | 7.11 | 55 | detuned | detuned |
+| cblk_down_97 | tt | 9.63 | 7.86 | 42 | detuned | detuned |
+| cblk_down_97 | slow_cold | 9.00 | 7.11 | 52 | detuned | detuned |
 | cblk_down_97 | slow_hot | 9.13 | 7.12 | 46 | detuned | detuned |
-| cblk_down_97 | fast_cold | 10.11 | 8.66 | 29 | detuned | detuned |
-| bias_weak_33 | tt | 1.25 | 1.21 | 198 | dead | dead |
+| cblk_down_97 | fast_cold | 10.11 | 8.66 | 27 | detuned | detuned |
+| bias_weak_33 | tt | 1.25 | 1.21 | 197 | dead | dead |
 | bias_weak_33 | slow_cold | 1.26 | 1.24 | 210 | dead | dead |
 | bias_weak_33 | slow_hot | 1.31 | 1.20 | 197 | pass | detuned |
-| bias_weak_33 | fast_cold | 1.13 | 1.15 | 160 | dead | dead |
-| bias_weak_67 | tt | 4.52 | 4.19 | 104 | dead | dead |
+| bias_weak_33 | fast_cold | 1.13 | 1.15 | 159 | dead | dead |
+| bias_weak_67 | tt | 4.52 | 4.19 | 103 | dead | dead |
 | bias_weak_67 | slow_cold | 4.93 | 4.66 | 100 | dead | dead |
-| bias_weak_67 | slow_hot | 4.70 | 4.19 | 104 | dead | dead |
-| bias_weak_67 | fast_cold | 4.20 | 4.05 | 84 | dead | dead |
-| bias_strong_60 | tt | -0.84 | -0.89 | 298 | overcurrent | overcurrent, detuned |
+| bias_weak_67 | slow_hot | 4.70 | 4.19 | 103 | dead | dead |
+| bias_weak_67 | fast_cold | 4.20 | 4.05 | 83 | dead | dead |
+| bias_strong_60 | tt | -0.84 | -0.89 | 298 | overcurrent | overcurrent |
 | bias_strong_60 | slow_cold | -0.68 | -0.75 | 298 | overcurrent | overcurrent |
-| bias_strong_60 | slow_hot | -0.75 | -0.74 | 273 | overcurrent | overcurrent |
-| bias_strong_60 | fast_cold | -0.81 | -0.90 | 245 | overcurrent | overcurrent, detuned |
-| rsil_bridged_70 | tt | 2.68 | 2.53 | 150 | detuned | detuned |
+| bias_strong_60 | slow_hot | -0.75 | -0.74 | 274 | overcurrent | overcurrent |
+| bias_strong_60 | fast_cold | -0.81 | -0.90 | 244 | overcurrent | overcurrent |
+| rsil_bridged_70 | tt | 2.68 | 2.53 | 149 | detuned | detuned |
 | rsil_bridged_70 | slow_cold | 2.34 | 2.17 | 172 | pass | detuned |
-| rsil_bridged_70 | slow_hot | 2.38 | 2.13 | 158 | detuned | detuned |
-| rsil_bridged_70 | fast_cold | 2.65 | 2.62 | 116 | detuned | detuned |
-| rsil_bridged_90 | tt | 4.19 | 3.98 | 110 | detuned | detuned |
+| rsil_bridged_70 | slow_hot | 2.38 | 2.13 | 159 | detuned | detuned |
+| rsil_bridged_70 | fast_cold | 2.65 | 2.62 | 115 | detuned | detuned |
+| rsil_bridged_90 | tt | 4.19 | 3.98 | 108 | detuned | detuned |
 | rsil_bridged_90 | slow_cold | 3.61 | 3.38 | 132 | detuned | detuned |
 | rsil_bridged_90 | slow_hot | 4.00 | 3.64 | 113 | detuned | detuned |
-| rsil_bridged_90 | fast_cold | 3.95 | 3.92 | 87 | detuned | detuned |
-| shunt_bridged | tt | 7.24 | 6.95 | 56 | detuned | detuned |
+| rsil_bridged_90 | fast_cold | 3.95 | 3.92 | 85 | detuned | detuned |
+| shunt_bridged | tt | 7.24 | 6.95 | 55 | detuned | detuned |
 | shunt_bridged | slow_cold | 6.72 | 6.40 | 66 | detuned | detuned |
 | shunt_bridged | slow_hot | 6.52 | 6.04 | 65 | detuned | detuned |
-| shunt_bridged | fast_cold | 7.38 | 7.34 | 41 | detuned | detuned |
-| envdet_follower_open | tt | 0.13 | 0.16 | 3 | detuned | detuned |
+| shunt_bridged | fast_cold | 7.38 | 7.34 | 39 | detuned | detuned |
+| envdet_follower_open | tt | 0.13 | 0.16 | 1 | detuned | detuned |
 | envdet_follower_open | slow_cold | 0.17 | 0.19 | 1 | detuned | detuned |
 | envdet_follower_open | slow_hot | 0.19 | 0.20 | 1 | detuned | detuned |
-| envdet_follower_open | fast_cold | 0.06 | 0.10 | 4 | detuned | detuned |
-| cinj_missing | tt | 0.00 | -0.06 | 2 | detuned | detuned |
+| envdet_follower_open | fast_cold | 0.06 | 0.10 | 1 | detuned | detuned |
+| cinj_missing | tt | 0.00 | -0.06 | 0 | detuned | detuned |
 | cinj_missing | slow_cold | 0.00 | -0.06 | 1 | detuned | detuned |
-| cinj_missing | slow_hot | 0.00 | -0.07 | 1 | detuned | detuned |
+| cinj_missing | slow_hot | 0.00 | -0.07 | 0 | detuned | detuned |
 | cinj_missing | fast_cold | 0.00 | -0.04 | 1 | detuned | detuned |
 | cc_open | tt | 0.00 | 0.00 | 1023 | no_tone | no_tone |
 | cc_open | slow_cold | 0.00 | 0.00 | 1023 | no_tone | no_tone |
 | cc_open | slow_hot | 0.00 | 0.00 | 1023 | no_tone | no_tone |
 | cc_open | fast_cold | 0.00 | 0.00 | 1023 | no_tone | no_tone |
 | cdivide_missing | tt | 0.00 | 0.00 | 155 | detuned | detuned |
-| cdivide_missing | slow_cold | 0.00 | 0.00 | 167 | pass | detuned |
+| cdivide_missing | slow_cold | 0.00 | 0.00 | 166 | pass | detuned |
 | cdivide_missing | slow_hot | 0.00 | 0.00 | 151 | detuned | detuned |
-| cdivide_missing | fast_cold | 0.00 | 0.00 | 126 | detuned | detuned |
-| mp_open | tt | 0.00 | 0.00 | 253 | dead | dead |
-| mp_open | slow_cold | 0.00 | 0.00 | 267 | dead | dead |
+| cdivide_missing | fast_cold | 0.00 | 0.00 | 125 | detuned | detuned |
+| mp_open | tt | 0.00 | 0.00 | 252 | dead | dead |
+| mp_open | slow_cold | 0.00 | 0.00 | 268 | dead | dead |
 | mp_open | slow_hot | 0.00 | 0.00 | 249 | dead | dead |
-| mp_open | fast_cold | 0.00 | 0.00 | 204 | dead | dead |
+| mp_open | fast_cold | 0.00 | 0.00 | 203 | dead | dead |
