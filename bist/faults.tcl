@@ -185,7 +185,8 @@ proc faults::deck {bench header folder {name tone_step} {quick 1}} {
     if {$name eq "tone_step" && [regsub -line {^\.param adc_settling=1$} $text ".param adc_settling=0" text] != 1} {
         error "the tone_step deck has no line '.param adc_settling=1'"
     }
-    # The fault sets run the tone-on transient trapezoidal at 10 ps with KLU, in under half the time.
+    # The fault sets run the tone-on transient trapezoidal at 10 ps with KLU, half the steps of Gear at
+    # 5 ps.
     # Gear needs 5 ps to hold the tanks, while the trapezoidal rule does not damp them: the healthy
     # ratio reads 0.9837 against 0.9879 with Gear at 5 ps (tt, the LNA as drawn).
     set options {}

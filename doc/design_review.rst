@@ -271,8 +271,8 @@ names the bench or test that covers each finding, and whether that check is buil
      - Population windows cannot reach a 4 dB threshold, since injection times gain spans 3.5 dB.
      - serious
      - The ADC's difference error of +-1.5 LSB is the guard band; production windows on the ratio of
-       the amplified rises (codes 167 to 314); field windows against the part's stored reading
-       (-2.10 / +1.14 dB). The production threshold is 1.1 to 1.7 dB at the four corners and every
+       the amplified rises (codes 160 to 316); field windows against the part's stored reading
+       (-2.64 / +1.66 dB). The production threshold is 1.1 to 1.7 dB at the four corners and every
        chip fault that loses 4 dB is flagged.
      - ``make detune`` prints the smallest loss each mode flags and the largest it passes at each
        corner; ``make windows``.
@@ -392,7 +392,8 @@ names the bench or test that covers each finding, and whether that check is buil
    * - 46
      - Reading noise of 2.2 to 2.7 mV left 3 to 27 % of quiet healthy self-tests inconclusive.
      - moderate
-     - RBIAS and CBIAS filter the detector's bias (1.2 to 1.4 mV); the guard band takes the noise.
+     - RBIAS and CBIAS filter the detector's bias (1.2 to 1.4 mV); guard band and windows take the
+       noise.
      - ``reading_noise_ved``, ``reading_noise_vedref``, ``quiet_verdict``.
 
 Also confirmed: DRC, LVS and extraction run only in a configuration of kind analog, so the drawn

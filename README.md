@@ -172,7 +172,7 @@ mismatch samples, and the worst sample is given. doc/datasheet.md has every figu
 | Follower's least current at the tone's worst case (135 deg), RFOUT detector and refdet | model (tone_step) | 0 min (own rows) | 18.6 %, 37.5 % | 10.6 % (slow_cold), 30.6 % (slow_cold) | | |
 | Highest VED or VEDREF at the tone's worst case | model (tone_step) | 0.99 V max (own row) | 0.746 V | 0.830 V (slow_cold) | | |
 | Faults flagged by the windows (stretch, tt; the LNA as drawn, the sensors as schematic) | faults | 90 % min | 78.7 % (CI of 95da509; 81.3 % with Gear at 5 ps) | | | |
-| Controller testbench failures, unknowns after reset (180 cases) | bist_tb | 0 | 0, 0 | | | |
+| Controller testbench failures, unknowns after reset (190 cases) | bist_tb | 0 | 0, 0 | | | |
 | Reading noise of one VED and one VEDREF reading, an estimate from .noise | reading_noise | 1.6 mV max (own rows) | 1.348, 1.348 mV | 1.425, 1.426 mV (slow_hot) | | |
 | Healthy quiet tests ending inconclusive, estimated from the rejected attempts | bist_tb | 0.1 % max (own row) | 0 % (0 of 1,900 attempts rejected) | | | |
 | Controller setup and hold slack, route violations | bist_flow | 0 min, 0 max | 34.57 ns, 0.058 ns, 0 | | | |
@@ -237,23 +237,22 @@ more at every crossing.
 | parametric faults | bist/detune.tcl, doc/detune.md | `make detune`: 34 faults of our own at the four corners through both window sets, each loss beside its verdicts |
 
 The windows come from `make windows` on the rejoined extraction (doc/windows.md). Production mode
-judges the ratio against codes 167 to 314 (0.65 to 1.23). The window spans every healthy run on a
+judges the ratio against codes 160 to 316 (0.63 to 1.23). The window spans every healthy run on a
 50 ohm board, the corners and crossings and tt, ss and ff (and ss and ff against their passives) at
-both supply and both temperature ends, and each end is widened by the tone's +-1.5 dB and 4.5 sigma
-of mismatch at its own crossing. These ratio windows come from the last whole `make windows`, on
-the circuit before the detector's bias filter and without the reading noise; the pair means' guard
-band of 6 codes comes from the reading noise of the present circuit (`tclsh bist/windows.tcl noise`).
-Field mode judges the ratio against -2.10 and +1.14 dB of the
-part's own reading, stored in the application with its antenna fitted, which holds temperature,
-supply and the tone's level. Without a valid stored reading the controller reports no_reference and
-judges against the production window widened by the 2:1 circle (codes 72 to 563), and end of line
-stores a reading only when store_ok is set, inside that window. The Vcs window spans codes 273 to
-571, 4.6 sigma of mismatch from the nearest healthy extreme. signoff/crestsense_spread.toml holds
-the top of the production window in CI at ss with slow passives, -40 C and 1.26 V, where the ratio
-reads highest: 16 mismatch samples of a healthy part lie 6.7 sigma below it.
+both supply and both temperature ends, and each end is widened by the tone's +-1.5 dB and by 4.5
+sigma of mismatch and of one test's reading noise at its own crossing. Field mode judges the ratio
+against -2.64 and +1.66 dB of the part's own reading, stored in the application with its antenna
+fitted, which holds temperature, supply, the tone's level and the noise of both readings. Without a
+valid stored reading the controller reports no_reference and judges against the production window
+widened by the 2:1 circle (codes 68 to 566), and end of line stores a reading only when store_ok is
+set, inside that window. The Vcs window spans codes 273 to 571, 4.6 sigma of mismatch from the
+nearest healthy extreme. The pair means' guard band of 6 codes comes from the reading noise and the
+hold drift. signoff/crestsense_spread.toml holds the top of the production window in CI at ss with
+slow passives, -40 C and 1.26 V, where the ratio reads highest: 16 mismatch samples of a healthy
+part lie 7.5 sigma below it.
 
 A change of the antenna's impedance after the reading was stored reads as detuned. Against a
-reading stored at 50 ohm, the field trips at six of the eight phases of the 2:1 circle (-7.1 to
+reading stored at 50 ohm, the field trips at six of the eight phases of the 2:1 circle (-7.2 to
 +4.9 dB of ratio), and stays quiet at 45 and 225 deg (+0.9 and +0.6 dB). Against a reading stored at
 315 deg, the phase of least rise, every other phase and 50 ohm trip (doc/windows.md, tt, rejoined
 extraction).
@@ -263,12 +262,12 @@ flagged in production and every one that loses 3 dB or more in the field, at tt,
 slow_hot and fast_cold. The smallest loss flagged is 1.1 to 1.7 dB in production and 1.1 to 1.3 dB
 in the field. The listed misses are an 18 nH gate coil on the board, which loses about 6 dB from
 the source while it raises the tone at RFIN, in production at tt, slow_hot and fast_cold and in the
-field at slow_hot, and a missing Cdivide in production at slow_cold, whose ratio sits on the
-window's low end (it reads detuned in the field). The catastrophic campaign flags 81.3 % of 75 faults
+field at all four corners, and a missing Cdivide in production at slow_cold, whose ratio lies 6
+codes inside the window's low end (it reads detuned in the field). The catastrophic campaign flags 81.3 % of 75 faults
 (signoff/pending has its three attempts), and the fault sets run the LNA leaf as drawn because the
 schematic's healthy ratio falls about 3 dB below the drawn one (doc/notes/faults-schematic-ratio.md).
 
-bist_tb runs 180 cases around the model with each corner's, crossing's and field reference's
+bist_tb runs 190 cases around the model with each corner's, crossing's and field reference's
 parameters: healthy parts in both modes, parts 4 dB low in production and 3 dB low in the field at
 every corner and crossing (all detuned), raised gain, no tone, the stored reading at 0, 1023, stale
 and not valid, refused end-of-line readings, and steady interferers at 0, 20 and 95 kHz and 1 and
@@ -308,12 +307,14 @@ Run the tests and the whole sign-off of every configuration in signoff/ (this is
 
 Both build the drawn leaves and their rejoined netlists first (`make layout rejoin`).
 
-`make windows` reruns the window derivation and rewrites rtl/bist_windows.svh, model/cases.svh and
-doc/windows.md. Its sets can run one at a time (`tclsh bist/windows.tcl SET CORES`, SET one of
-corners, tone, vswr, field, schematic, mismatch, spread and model) and be read together; run so, with
-eight jobs a set and two sets at once, they took 78 minutes on 8 cores. `make
-detune` runs the parametric faults and rewrites doc/detune.md (42 minutes), and `tclsh
-bist/detune.tcl read build/detune doc/detune.md` judges its runs again without running them. `make crossings` runs the crossings and rewrites doc/crossings.md (81 minutes with four jobs,
+`make windows` reruns the window derivation and rewrites rtl/bist_windows.svh, model/cases.svh,
+model/reading_noise.svh and doc/windows.md. Its sets can run one at a time (`tclsh bist/windows.tcl
+SET CORES`, SET one of corners, tone, vswr, field, schematic, mismatch, spread, noise and model) and
+be read together; run so, with three jobs a set and up to four sets at once, they took 109 minutes
+on 8 cores, the model set alone 95. `make detune` runs the parametric faults and rewrites
+doc/detune.md; its six corners, run side by side as one `signoff sim` each, took 53 minutes, half
+of it beside another job. `tclsh bist/detune.tcl read build/detune doc/detune.md` judges its runs
+again without running them. `make crossings` runs the crossings and rewrites doc/crossings.md (81 minutes with four jobs,
 most of them the tone's worst case at eight phases). `tclsh bist/windows.tcl read` and `tclsh
 bist/crossings.tcl doc/crossings.md 4 read` rewrite their tables from the run folders without running
 again. `make plots` redraws the datasheet plots from the last whole run. `make faults` runs the fault

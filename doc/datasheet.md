@@ -92,9 +92,9 @@ is the real-number model fitted at each corner from block runs on the rejoined e
 
 Rows marked "own row" are the project's own, in signoff/crestsense.toml after the locked rows; the
 specification names no limit for them. Every deck that carries the Q-10 tanks runs Gear at a 5 ps
-step and checks its transient gain against a one-point AC analysis of the same circuit, which reads
-lna_ac's gain at the same corner; at 20 ps the tanks were damped by about 0.7 dB
-(doc/notes/bench-transient-step.md). The power-up run reads its gain and power at 600 ns, after M1's
+step with the KLU solver (doc/notes/bench-transient-solver.md) and checks its transient gain
+against a one-point AC analysis of the same circuit, which reads lna_ac's gain at the same corner;
+at 20 ps the tanks were damped by about 0.7 dB (doc/notes/bench-transient-step.md). The power-up run reads its gain and power at 600 ns, after M1's
 gate has settled through Rb and Cblk (doc/notes/bench-powerup-settling.md).
 
 The finger-split extraction reads about 1 dB more gain, 0.5 to 0.7 dB less NF and about 5 dB better S11
@@ -116,7 +116,7 @@ fitted on the levels up to the 1 dB point with its limit held below RFOUT's DC l
 term fitted so that the model's own two-tone gives the transistors' intercept, so both IIP3 rows
 read the same. The fit takes alternate level runs up to the 1 dB point, always with the highest of
 them, and the gain error is judged on the levels between. Over the eight crossings the model meets
-the gain error at 0.105 dB at worst (ff_lowsupply_hot), and the IIP3 lies between -11.9 and
+the gain error at 0.106 dB at worst (ff_lowsupply_hot), and the IIP3 lies between -12.0 and
 -7.6 dBm (model runs of `make windows`).
 
 M2's gate sits on VDDL, so the sense resistor's drop does not come off RFOUT's downswing. At -25 dBm
@@ -245,7 +245,7 @@ never detuned. An ADC that does not answer within 200 cycles ends the test with 
 
 Inconclusive results come from a received signal, which raises VEDRAW, moves a tone-off reading or
 beats with the tone. Reading noise alone rejected none of 1,900 attempts of a healthy part on a quiet
-board (bist_tb's quiet tests, 100 tests at each of the 18 cases with each case's noise and drift on
+board (bist_tb's quiet tests, 100 tests at each of the 19 cases with each case's noise and drift on
 every VED and VEDREF reading). No attempt in 100 bounds a case's rejected share at 3 % (95 %
 confidence), so fewer than 0.0001 % of such tests end inconclusive, and none of them read detuned.
 
@@ -310,9 +310,10 @@ measured).
 reads, on the rejoined extraction. It runs the four corners and eight crossings, and each process
 (tt, ss and ff, and ss and ff against their passives) at both temperature and both supply ends
 against its own reading at 27 C and 1.2 V (the field set). The production window spans every one of
-these runs on a 50 ohm board. Its low end is ss with fast passives at 125 C and 1.14 V (0.723) and
-its high end ss at -40 C and 1.26 V (1.109), and each end is widened by the tone's +-1.5 dB and by
-4.5 sigma of 16 fixed-seed mismatch samples, both run at that end's own crossing. The board runs at
+these runs on a 50 ohm board. Its low end is ss with fast passives at 125 C and 1.14 V (0.7235) and
+its high end ss at -40 C and 1.26 V (1.1081), and each end is widened by the tone's +-1.5 dB and by
+4.5 sigma of 16 fixed-seed mismatch samples and of one test's reading noise in root sum of squares,
+all at that end's own crossing. The board runs at
 eight phases of the 2:1 VSWR circle at tt, and the levels take 30 mismatch samples at tt on the
 schematic. A mismatch spread is taken as 4.5 sigma of the samples' fitted normal. The ADC's
 difference error of +-1.5 LSB on each rise is the guard band, taken at the least rises that each
@@ -320,38 +321,39 @@ set holds, and every code is rounded outward. doc/windows.md has every run.
 
 The guard band on the pair means (6 codes) takes the ADC's difference error on two means and the
 range that a reading noise of 1.6 mV leaves on four means in one attempt of ten, in root sum of
-squares, and adds the worst hold drift over a tone pulse (0.92 codes). It comes from the reading
-noise runs on the present circuit. The ratio windows, the levels and the model cases below come from
-the last whole `make windows`, on the circuit before the bias filter and without the reading noise,
-which moved the healthy ratio by about 0.5 % (tone_step, tt, schematic). `make windows` now widens
-each end of the ratio windows by one test's noise; it has not been rerun for this circuit.
+squares, and adds the worst hold drift over a tone pulse (0.92 codes). From the reading noise runs,
+one test's ratio scatters by 1.50 % (one sigma) at ss with fast passives, 125 C and 1.14 V, by
+0.88 % at ss, -40 C and 1.26 V, and by 2.09 % at the least rises of the field runs. Every figure of
+this section comes from the whole `make windows` on the present circuit (doc/windows.md).
 
 | Window | Healthy spread | Reset codes | Distance from the nearest healthy extreme |
 |---|---|---|---|
-| Vcs | 0.272 to 0.549 V | vcs_lo 273, vcs_hi 571 | 4.62 and 4.61 sigma (sigma 11.4 mV) |
-| VEDRAW with the tone off (quiet limit) | 0.490 V or less | 510 | |
-| Reference rise | 151.1 codes or more | ref_rise_min 148 | 8.26 sigma (sigma 0.78 codes) |
-| Ratio, production (50 ohm board) | 0.671 to 1.196 | ratio_lo 167, ratio_hi 314 (+-2.74 dB about 0.895) | 4.92 and 4.69 sigma |
-| Ratio, field, against own_ratio | 0.868 to 1.033 of own | field_lo 201, field_hi 292 (-2.10 / +1.14 dB) | |
-| Ratio, no_reference | 0.295 to 2.106 | noref_lo 72, noref_hi 563 (+-8.93 dB about 0.787) | |
+| Vcs | 0.272 to 0.549 V | vcs_lo 273, vcs_hi 571 | 4.62 and 4.62 sigma (sigma 11.4 mV) |
+| VEDRAW with the tone off (quiet limit) | 0.481 V or less | 500 | |
+| Reference rise | 150.4 codes or more | ref_rise_min 147 | 7.01 sigma (sigma 0.91 codes) |
+| Ratio, production (50 ohm board) | 0.644 to 1.202 | ratio_lo 160, ratio_hi 316 (+-2.96 dB about 0.878) | 4.83 and 4.78 sigma |
+| Ratio, field, against own_ratio | 0.872 to 1.026 of own | field_lo 189, field_hi 310 (-2.64 / +1.66 dB) | |
+| Ratio, no_reference | 0.280 to 2.118 | noref_lo 68, noref_hi 566 (+-9.20 dB about 0.766) | |
 | Tone-off readings agree, pair means agree | | 4 codes, 6 codes | |
 
 The production window's top end is held in CI by signoff/crestsense_spread.toml at ss with slow
 passives, -40 C and 1.26 V. There 16 fixed-seed mismatch samples of a healthy part read a mean ratio
-of 1.114 with a sigma of 1.4 %, which lies 6.7 sigma below the ratio at which the ADC's worst
-reading leaves the window and 29 sigma above the bottom end (rows ratio_spread_high and
+of 1.111 with a sigma of 1.4 %, which lies 7.5 sigma below the ratio at which the ADC's worst
+reading leaves the window and 31 sigma above the bottom end (rows ratio_spread_high and
 ratio_spread_low, which hold the sigma over the mean headroom to 1/4.5).
 
 The field window holds temperature, supply and tone level. Its worst change is -1.05 dB, ss from
-27 C to 125 C at 1.14 V, the tone's range moves the ratio by up to 0.18 dB (at ss, -40 C and
-1.26 V), and the guard band enters twice (the stored reading and the present one) at the least
-rises the part's own board can give, 47 codes of VED at the circle's lowest phase.
+27 C to 125 C at 1.14 V, the tone's range moves the ratio by up to 0.14 dB, and the guard band
+enters twice (the stored reading and the present one) at the least rises the part's own board can
+give, 47 codes of VED at the circle's lowest phase, in root sum of squares with 4.5 sigma of both
+readings' noise. The noise is taken at the least rises of the field runs on a 50 ohm board (116
+and 159 codes), not at the circle's lowest phase, where a part's readings are noisier.
 
 A change of the antenna's impedance after the reading was stored moves the ratio and reads
 detuned, a fault of the receive path. Against a reading stored at 50 ohm, field mode trips at
-six of the eight phases of the 2:1 circle (0, 90, 135, 180, 270 and 315 deg, -7.1 to +4.9 dB), and stays quiet at 45 and 225 deg (+0.9 and +0.6 dB). Against a reading stored at 315 deg,
-the phase of least rise, every other phase and 50 ohm trip (+3.0 to +12.0 dB). The field therefore
-tolerates no VSWR change that moves the ratio by more than -2.1 or +1.1 dB (tt, rejoined
+six of the eight phases of the 2:1 circle (0, 90, 135, 180, 270 and 315 deg, -7.2 to +4.9 dB), and stays quiet at 45 and 225 deg (+0.9 and +0.6 dB). Against a reading stored at 315 deg,
+the phase of least rise, every other phase and 50 ohm trip (+3.0 to +12.2 dB). The field therefore
+tolerates no VSWR change that moves the ratio by more than -2.6 or +1.7 dB (tt, rejoined
 extraction, ideal ADC codes, doc/windows.md).
 
 Stacked together, the largest rise (ss at -40 C and 1.26 V), the tone at +1.5 dB, the circle's
@@ -373,21 +375,22 @@ LNA good. doc/detune.md has the table with each loss beside its verdicts.
 
 | Corner | Production: smallest loss flagged / largest passed (dB) | Field: smallest flagged / largest passed (dB) |
 |---|---|---|
-| tt | 1.25 / 6.06 (lg_18n) | 1.09 / 1.66 |
-| slow_cold | 1.26 / 3.08 | 1.26 / 1.49 |
+| tt | 1.25 / 6.06 (lg_18n) | 1.25 / 6.06 (lg_18n) |
+| slow_cold | 1.26 / 3.08 | 1.26 / 5.98 (lg_18n) |
 | slow_hot | 1.69 / 6.07 (lg_18n) | 1.31 / 6.07 (lg_18n) |
-| fast_cold | 1.13 / 5.98 (lg_18n) | 1.13 / 1.80 |
+| fast_cold | 1.13 / 5.98 (lg_18n) | 1.13 / 5.98 (lg_18n) |
 
 Every chip fault that loses 4 dB or more is flagged in production, and every one that loses 3 dB or
 more in the field, at all four corners, so both aims are met for faults on the chip. The largest
 chip losses passed are 3.39 dB in production (tt) and 1.80 dB in the field (fast_cold). The 18 nH
 gate coil on the board loses about 6 dB from the source while it raises the tone at RFIN, and it is
 a listed miss in production at tt, slow_hot and fast_cold (ratio 297, 307 and 243) and in the field
-at slow_hot (ratio 307 against its reference's 281). Of the broken sensors and tone paths, an open
+at all four corners (ratio 297, 321, 307 and 243 against its references' 252, 281, 281 and 211),
+since the field window also carries the noise of both readings. Of the broken sensors and tone paths, an open
 Cc reads no_tone, an open copy transistor in the current sensor reads dead, and an open follower in
 RFOUT's detector and a missing Cinj read detuned. A missing Cdivide reads detuned at every corner in
 the field and at tt, slow_hot and fast_cold in production, and it is a listed miss in production at
-slow_cold, where its ratio of 167 sits on the window's low end.
+slow_cold, where its ratio of 166 lies 6 codes inside the window's low end.
 
 ### Interferers
 
@@ -412,10 +415,10 @@ its knee, and the pair means agree.
 
 ### bist_tb cases
 
-At each of the twelve corners and crossings: a healthy part in production and in field mode at
-+1 % and -1 % of ADC gain error (pass), the end-of-line reading (pass with no_reference and
-store_ok), a part 4 dB low in production (ratio 84 to 124, detuned), 3 dB low against its own
-reading (ratio 103 to 151, detuned), 10 dB low (detuned), a dead and an overcurrent part, and a
+At each of the four corners, the eight crossings and ss at -40 C and 1.26 V: a healthy part in
+production and in field mode at +1 % and -1 % of ADC gain error (pass), the end-of-line reading (pass with no_reference and
+store_ok), a part 4 dB low in production (ratio 85 to 130, detuned), 3 dB low against its own
+reading (ratio 103 to 158, detuned), 10 dB low (detuned), a dead and an overcurrent part, and a
 broken RFOUT detector (detuned). Beside them: a part 3 dB high in both modes (detuned), no tone and a
 broken refdet (no_tone), own_ratio at 0, at 1023 and not valid (pass with no_reference), a reading
 stored at the circle's high and low phases (detuned) and one of another healthy part (pass),
@@ -423,7 +426,7 @@ end-of-line readings 12 dB low and 9 dB high (detuned with no_reference, refused
 above, a silent ADC, starting, stopping and toggling received signals, a start while busy, a reset in
 mid-test and a window load while busy. The field cases take their own reading from an end-of-line
 run of the same part at its process at 27 C, stored only when store_ok is set. In a simulation of
-their own (the quiet tests), a healthy part of each of the 18 cases is tested 100 times in
+their own (the quiet tests), a healthy part of each of the 19 cases is tested 100 times in
 production mode on a quiet board, with its case's reading noise, drawn afresh with a fixed seed, and
 hold drift on every VED and VEDREF reading.
 
@@ -464,7 +467,7 @@ three times the earlier controller, most of them the divider and the field bound
 | Hold slack, worst of slow and fast | 0.058 ns |
 | Violations after detailed routing | 0 |
 
-bist_tb (rtl/bist_tb.sv) runs 180 cases (bist_tb cases, above) and reports no failure and no unknown
+bist_tb (rtl/bist_tb.sv) runs 190 cases (bist_tb cases, above) and reports no failure and no unknown
 output after reset. Two cases are printed and not counted: settle_cycles of zero, below the sensor
 lags, and a burst that covers only the tone-on readings, which leaves both tone-off readings quiet.
 
@@ -487,9 +490,8 @@ rejoined extraction, at the four corners.
 | finger-split extraction | `signoff sim signoff/crestsense.toml lna_ac --corner tt,slow_cold,slow_hot,fast_cold -D rf_netlists=build/extracted` |
 | LNA current's mismatch | `signoff sim signoff/crestsense.toml isense_dc --corner tt --samples 30`, with and without `--schematic`, the current through Ls at IREF 600 uA |
 | schematic | `signoff sim signoff/crestsense.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic` for lna_ac, isense_dc (30 samples), isense_loop, ved_step, tone_step and top_tran |
-| windows, crossings' model figures | `make windows` (doc/windows.md) |
-| reading noise and hold drift at every case, guard band | `tclsh bist/windows.tcl noise 8`, which runs reading_noise on signoff/field/field.toml and rewrites model/reading_noise.svh and GUARD_CODES |
-| parametric faults | `make detune` (doc/detune.md) |
+| windows, guard band, reading noise and hold drift at every case, crossings' model figures | `make windows` (doc/windows.md), its sets run side by side as `tclsh bist/windows.tcl SET 3` and read by `tclsh bist/windows.tcl read 3` |
+| parametric faults | `make detune` (doc/detune.md), its six corners run side by side as one `signoff sim` each |
 | fault coverage, controller testbench | `signoff sim signoff/crestsense.toml faults --corner tt` and `signoff sim signoff/crestsense.toml bist_tb`, before the clean-clone CI run, which repeats both |
 | crossings | `make crossings` (doc/crossings.md) |
 | drawn leaves alone | `signoff run signoff/crestsense_drawn.toml` (SIGNOFF PASS) |

@@ -23,12 +23,16 @@ the chain below the mirror row and CBIAS over it.
 The reading noise is now 1.21 to 1.43 mV over the 19 corners, crossings and field references
 (reading_noise), against the budget of 1.6 mV that the rows reading_noise_ved and
 reading_noise_vedref hold. The guard band on the pair means comes from that budget and the worst hold
-drift, 6 codes, and the quiet tests rejected none of 1,900 attempts. make windows widens each ratio
-window by the noise of one test, but a whole run did not fit here: four tone_step or model runs took
-about 27 minutes a wave on eight cores, so the ratio windows and the model cases are still those of
-the circuit before the filter. The listed misses of the parametric faults (lg_18n and
-cdivide_missing, rerun alone at the six corners of make detune) kept their ratio codes, and
-cdivide_missing at slow_cold moved from 167 (a pass) to 166 (detuned).
+drift, 6 codes, and the quiet tests rejected none of 1,900 attempts. A whole make windows on the
+filtered circuit (its transients on KLU, doc/notes/bench-transient-solver.md) widened each ratio
+window by the noise of one test: production from codes 167..314 to 160..316 and the field window
+from -2.10 / +1.14 dB to -2.64 / +1.66 dB around the part's own reading, since one test's ratio
+scatters by up to 2.09 % (one sigma) at the least field rises. In a whole make detune through
+these windows every chip fault that loses 4 dB is still flagged in production and every one that
+loses 3 dB in the field, but the 18 nH gate coil on the board, a listed miss, now also passes the
+field at tt, slow_cold and fast_cold (ratio 297, 321 and 243 against own readings of 252, 281 and
+211), and a missing Cdivide passes production at slow_cold again (166), as it did before the
+filter.
 
 A first bench read 0.073 mV. With ED_SAMPLE at VSS the operating point has no path to X and Y but
 leakage, and the stage sat at the rail. The deck now lowers the switches' gates only as far as they
