@@ -137,14 +137,14 @@ the rejoined figures.
 ## Results
 
 The signed-off figures come from `signoff run signoff/crestsense.toml` in .ci/run on a clean clone
-(9302b98, whose circuit and benches are those of this tree; the model rows at tt and the settling come
-from the model and tone_step runs of `make windows` on the same circuit, and the self-test rows from
-the runs named in them), on the rejoined extraction of the drawn leaves (capacitance only, coils lumped). The finger-split
-column is signoff's own extraction of the same layout
+of 25e52dc, on the rejoined extraction of the drawn leaves (capacitance only, coils lumped), and the
+self-test rows from the runs named in them. The finger-split column is signoff's own extraction of
+the same layout
 (`signoff sim signoff/crestsense.toml lna_ac --corner tt,slow_cold,slow_hot,fast_cold -D rf_netlists=build/extracted`),
 and the schematic column comes from
 `signoff sim signoff/crestsense.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic` for
-each analog bench, on the same sources. vcs_linearity holds at each corner over 30 fixed-seed
+each analog bench. Both were run on the circuit before the detector's bias filter and have not been
+run again since; the filter carries no current and leaves the LNA alone. vcs_linearity holds at each corner over 30 fixed-seed
 mismatch samples, and the worst sample is given. doc/datasheet.md has every figure at every corner.
 
 | Figure | Bench | Limit | Rejoined, tt | Rejoined, worst of four | Finger-split, worst of four | Schematic, worst of four |
@@ -152,25 +152,25 @@ mismatch samples, and the worst sample is given. doc/datasheet.md has every figu
 | Gain, pad to RFOUT at 2.44 GHz | lna_ac | 15 dB min | 17.05 dB | 16.52 dB (slow_hot) | 17.43 dB (fast_cold) | 16.24 dB (slow_hot) |
 | Noise figure at 2.44 GHz | lna_ac | 4.5 dB max | 1.74 dB | 2.23 dB (slow_hot) | 1.49 dB (slow_hot) | 2.61 dB (slow_hot) |
 | S11, 2.40 to 2.48 GHz | lna_ac | -7 dB max | -12.5 dB | -11.6 dB (fast_cold) | -17.4 dB (fast_cold) | -20.3 dB (fast_cold) |
-| Vcs linearity, 50 to 150 % | isense_dc | 2 % FS max | 0.003 % | 0.079 % (slow_hot) | | 0.084 % (slow_hot) |
-| Sensor loop phase margin, worst of 50/100/150 % | isense_loop | 60 deg min | 69.9 deg | 66.9 deg (fast_cold) | | 70.8 deg (fast_cold) |
-| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 88.4 mV | 68.6 mV (slow_hot) | | 66.2 mV (slow_hot) |
+| Vcs linearity, 50 to 150 % | isense_dc | 2 % FS max | 0.003 % | 0.093 % (slow_hot) | | 0.084 % (slow_hot) |
+| Sensor loop phase margin, worst of 50/100/150 % | isense_loop | 60 deg min | 69.9 deg | 66.8 deg (fast_cold) | | 70.8 deg (fast_cold) |
+| Ved rise, -35 to -25 dBm | ved_step | 10 mV min | 89.9 mV | 69.3 mV (slow_hot) | | 66.2 mV (slow_hot) |
 | M2's downswing margin at -25 dBm | ved_step | 0 min (own row) | 64 mV | 47 mV (fast_cold) | | 108 mV (fast_cold) |
-| Gain lost from -35 to -25 dBm | ved_step | printed | 0.046 dB | 0.062 dB (slow_hot) | | 0.041 dB (slow_hot) |
+| Gain lost from -35 to -25 dBm | ved_step | printed | 0.046 dB | 0.064 dB (slow_hot) | | 0.041 dB (slow_hot) |
 | Transient gain from power-up, -30 dBm, at 600 ns | top_tran | 15 dB min | 17.02 dB | 16.45 dB (slow_hot) | | 16.18 dB (slow_hot) |
-| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 9.01 mW | | | |
-| Transient gain less the same deck's AC gain, worst of ved_step, tone_step, top_tran and the model's runs | all four | +-0.1 dB (own rows) | -0.035 dB | -0.065 dB (slow_hot, top_tran) | | -0.060 dB (slow_hot, top_tran) |
-| Model gain against the transistors, on the levels it was not fitted to | model | 0.5 dB max | 0.050 dB | 0.071 dB (fast_cold) | | |
-| Model tone rise and Vcs against tone_step | model | 5 % max (own row) | 0.33 % | -2.04 % (fast_cold) | | |
+| Power, whole circuit with both references | top_tran | 11 mW max (tt) | 8.94 mW | | | |
+| Transient gain less the same deck's AC gain, worst of ved_step, tone_step, top_tran and the model's runs | all four | +-0.1 dB (own rows) | -0.035 dB | -0.066 dB (slow_hot, top_tran) | | -0.060 dB (slow_hot, top_tran) |
+| Model gain against the transistors, on the levels it was not fitted to | model | 0.5 dB max | 0.051 dB | 0.071 dB (fast_cold) | | |
+| Model tone rise and Vcs against tone_step | model | 5 % max (own row) | 0.33 % | 1.88 % (slow_hot) | | |
 | IIP3, two-tone of the model (stretch) | model | -12 dBm min | -10.2 dBm | -10.3 dBm (fast_cold) | | |
 | IIP3, two-tone of the transistors, -25 dBm per tone | model | printed | -10.2 dBm | -10.3 dBm (fast_cold) | | |
 | VCS, VED and VEDREF settling at 200 ns into the ADC's 2 pF | tone_step | 0.977 mV max for VED and VEDREF (own rows) | 0.006, 0.026, 0.026 mV | 0.024 mV (slow_hot), 0.054, 0.054 mV (fast_cold) | | |
-| VEDRAW settling at 200 ns | tone_step | printed, 1 LSB aim | 0.54 mV | 1.29 mV (slow_hot) | | |
-| Ratio of the amplified rises, 50 ohm board | tone_step | printed | 0.979 | 0.794 (fast_cold) to 1.044 (slow_cold) | | |
-| Gain the ADC's +-1.5 LSB can move the ratio by | tone_step | 0.5 dB max (own row) | 0.096 dB | 0.112 dB (slow_hot) | | |
+| VEDRAW settling at 200 ns | tone_step | printed, 1 LSB aim | 0.55 mV | 1.31 mV (slow_hot) | | |
+| Ratio of the amplified rises, 50 ohm board | tone_step | printed | 0.979 | 0.786 (fast_cold) to 1.045 (slow_cold) | | |
+| Gain the ADC's +-1.5 LSB can move the ratio by | tone_step | 0.5 dB max (own row) | 0.096 dB | 0.111 dB (slow_hot) | | |
 | M2's margin at the tone's worst case (135 deg) | model (tone_step) | 0 min (own row) | 151 mV | 149 mV (slow_hot) | | |
-| Follower's least current at the tone's worst case (135 deg), RFOUT detector and refdet | model (tone_step) | 0 min (own rows) | 18.6 %, 37.5 % | 10.6 % (slow_cold), 30.6 % (slow_cold) | | |
-| Highest VED or VEDREF at the tone's worst case | model (tone_step) | 0.99 V max (own row) | 0.746 V | 0.830 V (slow_cold) | | |
+| Follower's least current at the tone's worst case (135 deg), RFOUT detector and refdet | model (tone_step) | 0 min (own rows) | 18.5 %, 37.4 % | 10.5 % (slow_cold), 30.5 % (slow_cold) | | |
+| Highest VED or VEDREF at the tone's worst case | model (tone_step) | 0.99 V max (own row) | 0.752 V | 0.835 V (slow_cold) | | |
 | Faults flagged by the windows (stretch, tt; the LNA as drawn, the sensors as schematic) | faults | 90 % min | 78.7 % (CI of 95da509; 81.3 % with Gear at 5 ps) | | | |
 | Controller testbench failures, unknowns after reset (190 cases) | bist_tb | 0 | 0, 0 | | | |
 | Reading noise of one VED and one VEDREF reading, an estimate from .noise | reading_noise | 1.6 mV max (own rows) | 1.348, 1.348 mV | 1.425, 1.426 mV (slow_hot) | | |
@@ -181,12 +181,14 @@ The run ends SIGNOFF PASS. Every binding row is met, and the IIP3 stretch row is
 fault-coverage stretch row gates nothing and is printed as missed (78.7 % against 90 % in the CI of 95da509), and
 signoff/pending keeps it with its three attempts. `signoff run signoff/crestsense_spread.toml`
 ends SIGNOFF PASS: at ss with slow passives, -40 C and 1.26 V, 16 mismatch samples of a healthy part
-hold the ratio 6.7 sigma from the top of the production window and 29 sigma from its bottom
-(ratio_spread_high 0.149 and ratio_spread_low 0.034 against at most 0.2222, one over 4.5). The drawn leaves alone, from
+hold the ratio 7.5 sigma from the top of the production window and 31 sigma from its bottom
+(ratio_spread_high 0.133 and ratio_spread_low 0.032 against at most 0.2222, one over 4.5). The drawn leaves alone, from
 `signoff run signoff/crestsense_drawn.toml` (rejoined extraction, every corner), end SIGNOFF PASS:
 DRC clean and LVS matched for all three, lna_cell gain 16.57 dB, isense_cell line error 0.019 % and
-envdet_cell rise 78.8 mV, each the worst of four corners (slow_hot). CI of 95da509 took 23.5 minutes on 8 cores
-and 149.3 core-minutes of CPU time (.ci/run on a clean clone, which prints the CPU time).
+envdet_cell rise 81.0 mV, each the worst of four corners (slow_hot). CI of 25e52dc took 37.7 minutes on 8 cores
+and 259.0 core-minutes of CPU time (.ci/run on a clean clone with an empty HOME, which prints the CPU
+time), over the 30 minutes and 200 core-minutes that CI is planned for: a 2-core machine would need
+about 130 minutes.
 
 The rows marked "own row" are the project's own, in signoff/crestsense.toml after the locked rows;
 the specification names no limit for them. Every deck that carries the Q-10 tanks runs Gear at a

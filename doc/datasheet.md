@@ -54,11 +54,13 @@ drawn leaves (capacitance only, coils lumped) with each RF cell of lna and envde
 the device that the schematic names; it is the netlist that signoff signs off on. The finger-split
 extraction is signoff's own, which simulates every rfnmos finger as a device and so counts the RF
 model's gate resistance once a finger. The schematic is the same circuit from spice/, and the model
-is the real-number model fitted at each corner from block runs on the rejoined extraction.
+is the real-number model fitted at each corner from block runs on the rejoined extraction. The rejoined
+and model rows come from the clean-clone CI of 25e52dc; the finger-split and schematic rows were run
+on the circuit before the detector's bias filter, which carries no current, and not again since.
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| Gain, pad to RFOUT at 2.44 GHz (dB) | 15 min | rejoined extraction | 17.05 | 16.65 | 16.51 | 16.64 |
+| Gain, pad to RFOUT at 2.44 GHz (dB) | 15 min | rejoined extraction | 17.05 | 16.65 | 16.52 | 16.64 |
 | | | finger-split extraction | 18.03 | 17.60 | 17.63 | 17.43 |
 | | | schematic | 16.79 | 16.37 | 16.24 | 16.44 |
 | Noise figure at 2.44 GHz (dB) | 4.5 max | rejoined extraction | 1.74 | 1.38 | 2.23 | 1.40 |
@@ -67,25 +69,25 @@ is the real-number model fitted at each corner from block runs on the rejoined e
 | S11, 2.40 to 2.48 GHz, worst (dB) | -7 max | rejoined extraction | -12.5 | -12.9 | -13.4 | -11.6 |
 | | | finger-split extraction | -17.8 | -18.4 | -17.9 | -17.4 |
 | | | schematic | -22.8 | -22.7 | -24.7 | -20.3 |
-| Vcs line error, 50 to 150 %, worst of 30 samples (% FS) | 2 max | rejoined extraction | 0.003 | 0.001 | 0.079 | 0.002 |
+| Vcs line error, 50 to 150 %, worst of 30 samples (% FS) | 2 max | rejoined extraction | 0.003 | 0.001 | 0.093 | 0.002 |
 | | | schematic | 0.003 | 0.001 | 0.084 | 0.002 |
-| Sensor loop phase margin, worst of 50/100/150 % (deg) | 60 min | rejoined extraction | 69.9 | 71.8 | 72.6 | 66.9 |
+| Sensor loop phase margin, worst of 50/100/150 % (deg) | 60 min | rejoined extraction | 69.9 | 71.8 | 72.6 | 66.8 |
 | | | schematic | 73.2 | 75.4 | 75.2 | 70.8 |
-| Ved rise, -35 to -25 dBm (mV) | 10 min | rejoined extraction | 90.9 | 88.3 | 72.0 | 92.4 |
+| Ved rise, -35 to -25 dBm (mV) | 10 min | rejoined extraction | 89.9 | 86.9 | 69.3 | 92.4 |
 | | | schematic | 82.9 | 81.4 | 66.2 | 83.5 |
-| M2's downswing margin at -25 dBm (V) | 0 min, own row | rejoined extraction | 0.064 | 0.143 | 0.097 | 0.047 |
+| M2's downswing margin at -25 dBm (V) | 0 min, own row | rejoined extraction | 0.064 | 0.142 | 0.097 | 0.047 |
 | | | schematic | 0.128 | 0.203 | 0.154 | 0.108 |
-| Gain lost from -35 to -25 dBm (dB) | | rejoined extraction | 0.046 | 0.049 | 0.062 | 0.035 |
+| Gain lost from -35 to -25 dBm (dB) | | rejoined extraction | 0.046 | 0.049 | 0.064 | 0.034 |
 | | | schematic | 0.031 | 0.032 | 0.041 | 0.025 |
 | Transient gain from power-up, -30 dBm, at 600 ns (dB) | 15 min | rejoined extraction | 17.02 | 16.60 | 16.45 | 16.63 |
 | | | schematic | 16.76 | 16.32 | 16.18 | 16.43 |
-| Power with both sensors and references (mW) | 11 max at tt | rejoined extraction | 8.35 | 7.23 | 7.59 | 9.18 |
+| Power with both sensors and references (mW) | 11 max at tt | rejoined extraction | 8.94 | 7.75 | 8.13 | 9.85 |
 | | | schematic | 8.35 | 7.22 | 7.59 | 9.17 |
-| Transient gain less the same deck's AC gain, worst of ved_step, tone_step, top_tran and the model's runs (dB) | +-0.1, own rows | rejoined extraction | -0.035 | -0.054 | -0.065 | -0.012 |
+| Transient gain less the same deck's AC gain, worst of ved_step, tone_step, top_tran and the model's runs (dB) | +-0.1, own rows | rejoined extraction | -0.035 | -0.055 | -0.066 | -0.012 |
 | | | schematic (ved_step, tone_step, top_tran) | -0.035 | -0.052 | -0.060 | -0.015 |
-| Model against transistors, worst gain error on the levels not fitted (dB) | 0.5 max | model | 0.050 | 0.049 | 0.045 | 0.071 |
-| Model tone rise and Vcs against tone_step, the worse (%) | 5 max, own row | model | -1.81 | 1.47 | 1.99 | -2.31 |
-| Model small-signal gain, RFIN to RFOUT (dB) | | model | 17.01 | 16.59 | 16.45 | 16.56 |
+| Model against transistors, worst gain error on the levels not fitted (dB) | 0.5 max | model | 0.051 | 0.050 | 0.046 | 0.071 |
+| Model tone rise and Vcs against tone_step, the worse (%) | 5 max, own row | model | 0.33 | 1.46 | 1.88 | 1.10 |
+| Model small-signal gain, RFIN to RFOUT (dB) | | model | 17.02 | 16.59 | 16.45 | 16.57 |
 | Input 1 dB compression (dBm) | | rejoined extraction | -16.1 | -15.8 | -16.5 | -15.0 |
 | IIP3, two-tone at -25 dBm per tone (dBm) | | rejoined extraction | -10.2 | -7.7 | -9.2 | -10.3 |
 | IIP3, two-tone run of the model (dBm) | -12 min, stretch | model | -10.2 | -7.7 | -9.2 | -10.3 |
@@ -132,26 +134,26 @@ tone's worst case M2 keeps 50 mV or more at every corner and crossing (doc/cross
 The tone enters RFIN through Cinj, a 30 fF cmim (2.2 kohm at 2.44 GHz), so it is a current into the
 pad node. Its level follows the impedance at RFIN, which the board sets through Lg. With a 50 ohm
 board, 250 mV on TONE gives about 0.175 V peak at RFOUT at tt, the level of -32 dBm from the board,
-and a tone rise of 21.8 to 39.5 mV over the corners and crossings. Around the 2:1 VSWR circle the
-rise at tt spans 15.6 mV (69.5 - j36.8 ohm) to 59.5 mV (28.1 + j14.9 ohm). Cinj is sized for the tone's worst
+and a tone rise of 21.1 to 39.7 mV over the corners and crossings. Around the 2:1 VSWR circle the
+rise at tt spans 14.7 mV (69.5 - j36.8 ohm) to 59.0 mV (28.1 + j14.9 ohm). Cinj is sized for the tone's worst
 case, 1.5 dB up at the worst phase of the circle, which must keep M2 saturated and the detector's
 follower inside its slew at every corner and crossing (table below and doc/crossings.md). During
 the test the tone leaves through the antenna at -30.6 dBm (tone_step, tt, rejoined extraction, into
 the board's 50 ohm). With settle_cycles of 32 it is on for about 17 us an attempt (four tone-phase pairs
 of VED and one VEDREF conversion), so about 70 us at most over four attempts.
 
-| Tone figure (tone_step in the model bench, rejoined extraction) | tt | slow_cold | slow_hot | fast_cold | worst crossing |
+| Tone figure (tone_step in the model bench, rejoined extraction; clean-clone CI of 25e52dc, crossings from the model runs of `make windows`) | tt | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|
-| Tone rise, 50 ohm board (mV) | 34.2 | 39.5 | 29.8 | 27.8 | 21.8 (ss_fastpass_hot) |
-| M2 margin at the tone's worst case, 135 deg (V) | 0.152 | 0.199 | 0.149 | 0.160 | 0.050 (ff_slowpass_hot) |
-| Follower's least current at the worst case, 135 deg (% of idle) | 25.2 | 16.6 | 19.8 | 33.7 | 23.1 (sf_cold) |
-| Transient gain at a tenth of the tone less the AC gain (dB) | -0.021 | -0.038 | -0.044 | -0.002 | -0.046 (ff_slowpass_hot) |
-| The model's tone rise and Vcs against tone_step, worse of the two (%) | -1.81 | 1.47 | 1.99 | -2.31 | -3.39 (ff_lowsupply_hot) |
+| Tone rise, 50 ohm board (mV) | 33.6 | 39.7 | 29.3 | 27.5 | 21.1 (ss_fastpass_hot) |
+| M2 margin at the tone's worst case, 135 deg (V) | 0.151 | 0.198 | 0.149 | 0.158 | 0.052 (ff_slowpass_hot) |
+| Follower's least current at the worst case, 135 deg (% of idle) | 18.5 | 10.5 | 14.3 | 26.4 | 16.2 (sf_cold) |
+| Transient gain at a tenth of the tone less the AC gain (dB) | -0.017 | -0.035 | -0.042 | +0.002 | -0.043 (ff_slowpass_hot) |
+| The model's tone rise and Vcs against tone_step, worse of the two (%) | 0.33 | 1.46 | 1.88 | 1.10 | 2.68 (ss_fastpass_hot) |
 
 The worst case is run at eight phases of the circle at every corner and crossing by `make
 crossings`, and 135 deg (28.1 + j14.9 ohm) is the worst for both margins everywhere, so the model
-bench in CI runs that phase alone. The worst crossings come from doc/crossings.md and, for the
-model's rise, from the model runs of `make windows`.
+bench in CI runs that phase alone. The worst crossings come from the model runs of `make
+windows`, and the tone rises from its tone_step runs.
 
 The housekeeping ADC must be referred to the bandgap: 10 bits, 1.0 V full scale (+-1 %), INL within
 +-2 LSB, codes round(V / 1.0 V * 1024). A supply-referred ADC is not supported, because the windows
@@ -209,22 +211,22 @@ in RFOUT's detector, leaves the reference rise normal and RFOUT's rise missing, 
 and the part reads as a fault of the LNA, a safe fail that blames the amplifier. The controller
 reports the first two as no_tone and the last two as detuned (Controller, below).
 
-| Figure (tone_step, rejoined extraction, clean-clone CI of 9302b98) | tt | slow_cold | slow_hot | fast_cold |
+| Figure (tone_step, rejoined extraction, clean-clone CI of 25e52dc) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Raw rise, RFOUT detector / refdet (mV) | 33.25 / 33.96 | 39.39 / 37.73 | 28.98 / 29.81 | 27.74 / 34.89 |
-| Amplified rise, VED / VEDREF (codes) | 267.7 / 273.5 | 320.3 / 306.7 | 229.4 / 236.1 | 223.7 / 281.8 |
-| Ratio of the amplified rises | 0.979 | 1.044 | 0.972 | 0.794 |
-| Gain the ADC's +-1.5 LSB costs on the ratio (dB, 0.5 max) | 0.096 | 0.083 | 0.112 | 0.105 |
+| Raw rise, RFOUT detector / refdet (mV) | 33.55 / 34.27 | 39.73 / 38.04 | 29.25 / 30.07 | 27.52 / 34.96 |
+| Amplified rise, VED / VEDREF (codes) | 269.9 / 275.7 | 322.9 / 309.0 | 231.7 / 238.3 | 221.9 / 282.3 |
+| Ratio of the amplified rises | 0.979 | 1.045 | 0.972 | 0.786 |
+| Gain the ADC's +-1.5 LSB costs on the ratio (dB, 0.5 max) | 0.096 | 0.083 | 0.111 | 0.105 |
 | Pedestal (V) | 0.152 | 0.160 | 0.165 | 0.141 |
 | Offset / charge injection (mV) | 1.14 / -1.98 | 1.10 / -1.59 | 1.55 / -1.36 | 0.94 / -2.62 |
-| Stage gain | 7.86 | 7.94 | 7.73 | 7.88 |
+| Stage gain | 7.86 | 7.94 | 7.74 | 7.87 |
 | VED and VEDREF settling at 200 ns (mV, 0.977 max) | 0.026 | 0.008 | 0.011 | 0.054 |
-| VEDRAW settling at 200 ns (mV) | 0.54 | 0.98 | 1.29 | 0.20 |
-| Highest VED or VEDREF at the tone's worst case (V, 0.99 max, model bench) | 0.746 | 0.830 | 0.667 | 0.661 |
+| VEDRAW settling at 200 ns (mV) | 0.55 | 0.98 | 1.31 | 0.20 |
+| Highest VED or VEDREF at the tone's worst case (V, 0.99 max, model bench) | 0.752 | 0.835 | 0.672 | 0.666 |
 | Stage power, drawn leaf alone (mW, 0.15 max) | 0.126 | 0.116 | 0.116 | 0.139 |
 
-VEDRAW misses 1 LSB at 200 ns at slow_hot (1.29 mV), a shortfall of the raw channel only, which the
-loud check's window carries. Power at tt is 9.01 mW with everything in place (top_tran).
+VEDRAW misses 1 LSB at 200 ns at slow_hot (1.31 mV), a shortfall of the raw channel only, which the
+loud check's window carries. Power at tt is 8.94 mW with everything in place (top_tran).
 
 ### Controller
 
