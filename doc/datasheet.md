@@ -23,7 +23,7 @@ not drawn. The drawn part is three leaf cells, lna, isense and envdet.
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN | input | RF input pad; Lg lands here |
+| RFIN | input | RF input pad; Lg lands here. The match is tuned with 150 fF of pad and ESD capacitance at RFIN, and S11 misses -7 dB without it |
 | TONE | input | the radio's 2.44 GHz test tone, 250 mV peak from 50 ohm when on, held at VSS through 50 ohm when off |
 | RFOUT | output | LNA output, drives the mixer input (100 fF in parallel with 1 kohm, behind a DC block) |
 | VDD, VSS | supply | 1.2 V (1.14 to 1.26 V), ground |
@@ -99,6 +99,8 @@ against a one-point AC analysis of the same circuit, which reads lna_ac's gain a
 at 20 ps the tanks were damped by about 0.7 dB (doc/notes/bench-transient-step.md). The power-up run reads its gain and power at 600 ns, after M1's
 gate has settled through Rb and Cblk (doc/notes/bench-powerup-settling.md).
 
+The match is tuned with 150 fF of pad and ESD capacitance at RFIN, and S11 misses -7 dB without it
+(-5.5 to -6.4 dB at the four corners, lna_ac on the rejoined extraction with the 150 fF left off).
 The finger-split extraction reads about 1 dB more gain, 0.5 to 0.7 dB less NF and about 5 dB better S11
 than the rejoined one. The schematic carries no wiring capacitance, so its match sits elsewhere, and
 it reads 0.2 to 0.3 dB less gain and about 0.3 dB more NF than the rejoined extraction. We take the
@@ -198,10 +200,12 @@ The controller must drive ED_SAMPLE as follows:
 
 - high whenever no test runs, and through the tone-off readings, so that no node floats;
 - VEDRAW, the raw tone-off level for the loud check, is read only while ED_SAMPLE is high, because
-  its conversion kicks the sampling capacitor, and at least 400 ns before ED_SAMPLE falls. After a
-  conversion from VSS it recovers with a time constant of about 45 ns at slow_hot: 1.3 mV short at
-  the end of the 200 ns track phase, 0.2 mV at 300 ns and 0.03 mV at 400 ns. VED would carry eight
-  times what is left when ED_SAMPLE falls;
+  its conversion kicks the sampling capacitor. A VEDRAW conversion that starts from another channel
+  or from VSS ends at least 400 ns before ED_SAMPLE falls: after a conversion from VSS, VEDRAW
+  recovers with a time constant of about 45 ns at slow_hot, 1.3 mV short at the end of the 200 ns
+  track phase, 0.2 mV at 300 ns and 0.03 mV at 400 ns, and VED would carry eight times what is left
+  when ED_SAMPLE falls. bist_ctrl throws that conversion away and drops ED_SAMPLE on the clock after
+  the next, which starts from VEDRAW's own level;
 - low before the tone comes on. tone_step drops it 38 ns ahead, by which time the pedestal has
   settled from the switches' charge injection (about -2 mV);
 - VED and VEDREF are read 150 ns or more after the tone comes on, as tone_step reads them.
