@@ -189,11 +189,8 @@ proc windows::rows {names path file read keys what} {
 
 # The model bench's fitted parameters in a file, one "NAME value" a line, as a dict.
 proc windows::read_parameters {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set values [dict create]
-    foreach line [split [string trim $text] "\n"] {
+    foreach line [split [string trim [runs::read_file $path]] "\n"] {
         if {![regexp {^(\w+) ([-0-9.eE+]+)$} $line -> name value] || ![string is double -strict $value]} {
             error "$path: '$line' is no parameter"
         }
